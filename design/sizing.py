@@ -1,0 +1,403 @@
+#!/usr/bin/env python3
+"""Load-line sizing of the sbpa output stage (sbpa_core) and its output balun.
+
+Runs ngspice DC sweeps of one M1/M2 stack side at the drain-trough condition (design/stack_sweep.sp) at
+ss_cold and ss_hot, 3.0 V, and one small-signal run at tt (design/stack_ac.sp), then applies the
+specification's load line, per side, with output-network efficiency eta:
+
+    Pd    = Pout / (2 eta)
+    V1    = kv * min(VDD - Vknee, BVdss - VDD)            at VDD = 3.0 V
+    I1    = 2 Pd / V1,    Ropt = V1 / I1
+    Ipeak = 2 I1,         Iq = 0.2 I1
+    W     >= Ipeak / Jpeak   (each device)
+
+Vknee: the stack's drain voltage where its current has fallen to 90 % of its value with the drain at VDD
+(M1's gate at its peak drive, g2 at its trough). Jpeak: the stack's current per um of each device with the
+drain at its trough, VDD - V1. g2's trough depends on V1 (g2 = g2DC - k V1), so V1 is iterated to a fixed
+point. The worst (largest Vknee, smallest Jpeak) of the two slow corners sizes the stage.
+
+Writes cir/sizing.spice (global .param lines). Deterministic: same bytes each run.
+Usage: python3 design/sizing.py [--out PATH] [--workdir DIR]
+"""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+
+# ---- specification and design choices -------------------------------------------------------------
+POUT_DBM = 17.0        # design Pout, 2 dB over the 15 dBm floor
+ETA = 0.7              # output-network efficiency assumed by the load line
+KV = 0.9               # fraction of the available swing used
+VDD_MIN = 3.0          # load line at the lowest supply
+BVDSS = 10.5           # nfet_g5v0d10v5 drain rating (10.5 V); never the limit here
+KNEE_FRAC = 0.9        # Vknee: current down to 90 % of its value at Vd = VDD
+VG1PK = 1.40           # M1's gate at the current peak (amplitude <= 0.9 V over its ~0.6-0.8 V bias)
+K_G2 = 0.08            # RF fraction of the drain swing on g2, k = Vg2/Vd: low enough that x stays <= ~1.7 V at the drain peak
+R_W = 3.5              # W(M2)/W(M1): beyond 3.5 the knee improves < 40 mV per step of 0.5, C(drain) +14 %
+WF1_NOM = 2.7          # M1 finger width in the sweeps, um; the design's is W1/M (M1r is one finger of it)
+WF2_NOM = WF1_NOM * R_W  # M2 likewise, W2/M
+IREF = 50e-6           # iref_core at tt
+FREQ = 2.45e9
+W0 = 2 * math.pi * FREQ
+Q_L = 15.0             # inductor Q of the lumped models
+CC_OVER_CIN = 2.5      # interstage Cc against M1's input capacitance: gate gets Cc/(Cc+Cin) = 0.71 of the drive
+RCS_MAX = 3.0e3        # CS gate-bias resistor (<= 3.3 kohm), checked against R (Cc + Cin1) <= 8 ns
+TAU_CS_MAX = 8e-9
+A_DIV = 0.10           # Rg/(Rb+Rg): g2 moves 0.1 V per volt of VDD
+TAU_RB = 15e-9         # (Rb || Rg)(Cb + Cg2) <= 20 ns (finding 6), with margin
+C_G2_EST = 0.15e-12    # switches (Sfc, Sb, pull-down) and wire on g2, estimate
+# replica chain that makes vg2c / vgr (copy divider, Rbc/Rgc = Rb/Rg, over a thick and a thin diode)
+R_CHAIN = 1.45e3       # Rbc + Rgc: ~0.8 mA chain at tt, vg2c source impedance ~0.5 kohm for the fast charge
+W2V = 44.0             # thick diode: threshold copy of M2 with body effect (source at ~1 V)
+W1V = 18.0             # thin diode: the "x" share under it; with W2V sets g2DC ~2.3 V at tt
+# balun: coupling of the primary halves to the secondary, and between the halves
+K_EFF = 0.80           # coupling of the whole (differential) primary to the secondary
+KB_PP = 0.64           # between the primary halves (a centre-tapped winding)
+KB_M = round(K_EFF * math.sqrt((1 + KB_PP) / 2), 4)   # half to secondary, so that the whole primary sees K_EFF
+RLOAD = 50.0
+
+# kit closed forms (models_resistors.spice / models_capacitors.spice, nominal corner)
+RSH_HPO = 325.0        # res_high_po body, ohm/sq
+RHEAD_HPO = 345.8312   # head term, ohm*um
+CA_MIM = 2.0e-15       # cap_mim_m3_1, F/um^2, with 0.15 um edge growth
+
+
+def die(msg):
+    sys.stderr.write("sizing.py: " + msg + "\n")
+    sys.exit(1)
+
+
+def res_hpo(w, l):
+    weff = w - 0.001
+    return RHEAD_HPO / (weff + 0.1558) + RSH_HPO * (l + 0.247) / weff
+
+
+def res_len(r, w):
+    weff = w - 0.001
+    l = (r - RHEAD_HPO / (weff + 0.1558)) * weff / RSH_HPO - 0.247
+    if l < 1.0:
+        die("resistor %.0f ohm too short at w=%.2f" % (r, w))
+    return round(l, 2)
+
+
+def res_w(r):
+    return 1.0 if r >= 1500 else (5.0 if r >= 400 else 10.0)
+
+
+def mim_side(c):
+    s = math.sqrt(c / CA_MIM) - 0.15
+    return round(s, 1)
+
+
+def mim_c(w, l):
+    return CA_MIM * (w + 0.15) * (l + 0.15)
+
+
+def junction(w, nf):
+    """ad, as, pd, ps for nf fingers of w/nf, shared inner diffusions 0.29 um long."""
+    wf = w / nf
+    nd = (nf + 1) // 2
+    ns = (nf + 2) // 2
+    return (round(nd * wf * 0.29, 4), round(ns * wf * 0.29, 4),
+            round(2 * nd * (wf + 0.29), 4), round(2 * ns * (wf + 0.29), 4))
+
+
+def fill(template, subs):
+    text = open(os.path.join(HERE, template)).read()
+    for k, v in subs.items():
+        text = text.replace("@" + k + "@", str(v))
+    left = re.findall(r"@[A-Z0-9_]+@", text)
+    if left:
+        die("unfilled %s in %s" % (left, template))
+    return text
+
+
+def run_deck(text, workdir, name):
+    path = os.path.join(workdir, name + ".sp")
+    with open(path, "w") as f:
+        f.write(text)
+    with open(os.path.join(workdir, ".spiceinit"), "w") as f:
+        f.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    try:
+        p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=workdir, capture_output=True, text=True,
+                           timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as e:
+        die("cannot run ngspice on %s: %s" % (name, e))
+    log = p.stdout + p.stderr
+    with open(os.path.join(workdir, name + ".log"), "w") as f:
+        f.write(log)
+    if p.returncode != 0:
+        die("ngspice failed on %s (rc %d), see %s.log" % (name, p.returncode, name))
+    return log
+
+
+def grab(log, key, name):
+    m = re.findall(r"^\s*" + re.escape(key) + r"\s*=\s*([-+0-9.eE]+)", log, re.M)
+    if not m:
+        die("no '%s' in the output of %s" % (key, name))
+    return float(m[-1])
+
+
+def load_xy(path, ncol, name):
+    try:
+        d = np.loadtxt(path)
+    except Exception as e:  # unparsed sweep
+        die("cannot read %s from %s: %s" % (path, name, e))
+    if d.ndim != 2 or d.shape[1] < ncol or d.shape[0] < 50 or not np.all(np.isfinite(d)):
+        die("sweep %s from %s is short or garbled" % (path, name))
+    return d
+
+
+# ---- the two slow corners -------------------------------------------------------------------------
+CORNERS = [("ss_cold", "ss", -40), ("ss_hot", "ss", 85)]
+UNIT_NF1 = 2                           # sweep unit: 2 fingers of M1 and 2 of M2, R_W times wider
+UNIT_W1 = UNIT_NF1 * WF1_NOM
+UNIT_NF2 = 2
+UNIT_W2 = round(UNIT_NF2 * WF2_NOM, 3)
+
+
+def chain_values():
+    rgc = A_DIV * R_CHAIN
+    rbc = R_CHAIN - rgc
+    return rbc, rgc
+
+
+def sweep(corner, proc, temp, v1, workdir):
+    rbc, rgc = chain_values()
+    rbc_w, rgc_w = res_w(rbc), res_w(rgc)
+    j1 = junction(UNIT_W1, UNIT_NF1)
+    j2 = junction(UNIT_W2, UNIT_NF2)
+    j2v = junction(W2V, 2)
+    j1v = junction(W1V, 2)
+    name = "sweep_%s" % corner
+    subs = dict(CORNER=proc, TEMP=temp, VDD=VDD_MIN, VG1PK=VG1PK, KV1="%.4f" % (K_G2 * v1),
+                W1=UNIT_W1, NF1=UNIT_NF1, W2=UNIT_W2, NF2=UNIT_NF2,
+                AD1=j1[0], AS1=j1[1], PD1=j1[2], PS1=j1[3], AD2=j2[0], AS2=j2[1], PD2=j2[2], PS2=j2[3],
+                W2V=W2V, W1V=W1V, AD2V=j2v[0], AS2V=j2v[1], PD2V=j2v[2], PS2V=j2v[3],
+                AD1V=j1v[0], AS1V=j1v[1], PD1V=j1v[2], PS1V=j1v[3],
+                RBC_W=rbc_w, RBC_L=res_len(rbc, rbc_w), RGC_W=rgc_w, RGC_L=res_len(rgc, rgc_w),
+                OUTA=name + "_a.txt", OUTB=name + "_b.txt")
+    for f in (name + "_a.txt", name + "_b.txt"):
+        if os.path.exists(os.path.join(workdir, f)):
+            os.remove(os.path.join(workdir, f))
+    log = run_deck(fill("stack_sweep.sp", subs), workdir, name)
+    if "sweep done" not in log:
+        die("sweep %s did not finish" % name)
+    vg2dc = grab(log, "vg2dc", name)
+    a = load_xy(os.path.join(workdir, name + "_a.txt"), 2, name)
+    b = load_xy(os.path.join(workdir, name + "_b.txt"), 4, name)
+    vd, i, x = b[:, 0], b[:, 1], b[:, 3]
+    if np.any(np.diff(i) < -1e-9) or i[-1] <= 0:
+        die("stack current of %s is not monotonic" % name)
+    isat = i[-1]
+    vknee = float(np.interp(KNEE_FRAC * isat, i, vd))
+    vtr = VDD_MIN - v1
+    itr = float(np.interp(vtr, vd, i))
+    # M1 alone: its own knee (90 % of its current at 1.8 V), for the record
+    ia = a[:, 1]
+    knee1 = float(np.interp(KNEE_FRAC * ia[-1], ia, a[:, 0]))
+    return dict(vg2dc=vg2dc, vg2tr=vg2dc - K_G2 * v1, vknee=vknee, x_knee=float(np.interp(vknee, vd, x)),
+                x_tr=float(np.interp(vtr, vd, x)), j1=itr / UNIT_W1, j2=itr / UNIT_W2, jsat1=isat / UNIT_W1,
+                knee1=knee1)
+
+
+def load_line(vknee):
+    return KV * min(VDD_MIN - vknee, BVDSS - VDD_MIN)
+
+
+def balun(cout, rdiff):
+    """Centre-tapped transformer, primary halves lh (dp-ct, ct-dn), secondary ls (out-gnd). Q_L per winding:
+    the whole primary, 2 lh (1 + kpp), carries R = w 2 lh (1 + kpp)/Q_L, split between its halves.
+    Shunt cp across dp-dn and cs across the 50 ohm load tune it; each drain carries cout to ground.
+    For each (lh, ls) on a grid, cs is found so that Re(Yin) = 1/rdiff and cp cancels Im(Yin);
+    the pair with the highest efficiency P(50 ohm)/P(in) is kept."""
+    def solve(lh, ls, cs, cp):
+        L = np.array([[lh, KB_PP * lh, KB_M * math.sqrt(lh * ls)],
+                      [KB_PP * lh, lh, KB_M * math.sqrt(lh * ls)],
+                      [KB_M * math.sqrt(lh * ls), KB_M * math.sqrt(lh * ls), ls]])
+        rh = W0 * lh * (1 + KB_PP) / Q_L
+        Zb = 1j * W0 * L + np.diag([rh, rh, W0 * ls / Q_L])
+        Yb = np.linalg.inv(Zb)
+        A = np.array([[1, 0, 0], [0, -1, 0], [0, 0, 1]], dtype=float)   # branch V from node V (dp, dn, out)
+        Y = A.T @ Yb @ A
+        Y = Y + np.diag([1j * W0 * cout, 1j * W0 * cout, 1j * W0 * cs + 1 / RLOAD])
+        yc = 1j * W0 * cp
+        Y = Y + np.array([[yc, -yc, 0], [-yc, yc, 0], [0, 0, 0]])
+        v = np.linalg.solve(Y, np.array([1.0, -1.0, 0.0]))
+        zin = v[0] - v[1]
+        pin = 0.5 * np.real(zin)
+        pout = 0.5 * abs(v[2]) ** 2 / RLOAD
+        return 1 / zin, pout / pin
+
+    best = None
+    for lh in np.arange(0.40e-9, 2.001e-9, 0.05e-9):
+        for ls in np.arange(0.50e-9, 4.001e-9, 0.05e-9):
+            cs_grid = np.arange(0.0, 3.0001e-12, 0.1e-12)
+            g = np.array([np.real(solve(lh, ls, c, 0.0)[0]) for c in cs_grid]) - 1 / rdiff
+            k = np.where(np.sign(g[:-1]) != np.sign(g[1:]))[0]
+            for idx in k[:1]:
+                lo, hi = cs_grid[idx], cs_grid[idx + 1]
+                for _ in range(40):
+                    mid = 0.5 * (lo + hi)
+                    gm = np.real(solve(lh, ls, mid, 0.0)[0]) - 1 / rdiff
+                    if np.sign(gm) == np.sign(g[idx]):
+                        lo = mid
+                    else:
+                        hi = mid
+                cs = 0.5 * (lo + hi)
+                yin, _ = solve(lh, ls, cs, 0.0)
+                cp = -np.imag(yin) / W0
+                if cp < 0:
+                    continue
+                yin, eff = solve(lh, ls, cs, cp)
+                if best is None or eff > best[0] + 1e-9:
+                    best = (eff, lh, ls, cs, cp)
+    if best is None:
+        die("no balun tuning found")
+    return best
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--out", default=os.path.join(ROOT, "cir", "sizing.spice"))
+    ap.add_argument("--workdir", default=os.path.join(ROOT, "build", "sizing"))
+    args = ap.parse_args()
+    os.makedirs(args.workdir, exist_ok=True)
+
+    # ---- fixed point on V1 over both slow corners
+    v1 = 1.9
+    res = None
+    for _ in range(8):
+        res = {c: sweep(c, p, t, v1, args.workdir) for c, p, t in CORNERS}
+        vknee = max(r["vknee"] for r in res.values())
+        v1_new = load_line(vknee)
+        if abs(v1_new - v1) < 2e-3:
+            v1 = v1_new
+            break
+        v1 = v1_new
+    else:
+        die("V1 did not converge")
+    res = {c: sweep(c, p, t, v1, args.workdir) for c, p, t in CORNERS}   # final sweeps at the fixed V1
+    vknee = max(r["vknee"] for r in res.values())
+    j1 = min(r["j1"] for r in res.values())
+    j2 = min(r["j2"] for r in res.values())
+
+    pout = 1e-3 * 10 ** (POUT_DBM / 10)
+    pd = pout / (2 * ETA)
+    i1 = 2 * pd / v1
+    ropt = v1 / i1
+    ipk = 2 * i1
+    iq = 0.2 * i1
+    # M fingers per device, so that the replica (one finger each) has the very finger of M1 and M2:
+    # narrow devices bin differently (a 2.7 um finger against 5 um ones is 2x off at ff, -40 C)
+    mrep = 2 * int(round(iq / IREF / 2))
+    wf1 = math.ceil(ipk / j1 / mrep * 100) / 100
+    wf2 = math.ceil(max(ipk / j2, R_W * wf1 * mrep) / mrep * 100) / 100
+    nf1 = nf2 = mrep
+    w1 = round(wf1 * mrep, 2)
+    w2 = round(wf2 * mrep, 2)
+    w1r, w2r = wf1, wf2
+
+    # ---- small-signal capacitances at the quiescent point, tt
+    rw, rl = 1.0, 8.0
+    cw, cl = 30.0, 30.0
+    j1f, j2f = junction(w1, nf1), junction(w2, nf2)
+    subs = dict(VG2DC=res["ss_cold"]["vg2dc"], W1=w1, NF1=nf1, W2=w2, NF2=nf2, IQ="%.6e" % iq,
+                AD1=j1f[0], AS1=j1f[1], PD1=j1f[2], PS1=j1f[3], AD2=j2f[0], AS2=j2f[1], PD2=j2f[2], PS2=j2f[3],
+                RW=rw, RL=rl, CW=cw, CL=cl)
+    log = run_deck(fill("stack_ac.sp", subs), args.workdir, "stack_ac")
+    cgd2, cdd, cg2, cin1 = (grab(log, k, "stack_ac") for k in ("cgd2", "cdd", "cg2", "cin1"))
+    rres, cmim, vgq = grab(log, "rres", "stack_ac"), grab(log, "cmim", "stack_ac"), grab(log, "vgq", "stack_ac")
+    if abs(rres / res_hpo(rw, rl) - 1) > 0.01 or abs(cmim / mim_c(cw, cl) - 1) > 0.01:
+        die("kit passives disagree with the closed forms: R %.1f vs %.1f, C %.4g vs %.4g"
+            % (rres, res_hpo(rw, rl), cmim, mim_c(cw, cl)))
+
+    cb = cgd2 / K_G2 - cg2 - C_G2_EST
+    cb_s = mim_side(cb)
+    cb_real = mim_c(cb_s, cb_s)
+    cout = cdd - K_G2 * cgd2
+    cc = CC_OVER_CIN * cin1
+    cc_s = mim_side(cc)
+    cc_real = mim_c(cc_s, cc_s)
+    rcs = min(RCS_MAX, 0.9 * TAU_CS_MAX / (cc_real + cin1))
+    rpar = TAU_RB / (cb_real + cg2 + C_G2_EST)
+    rg = rpar / (1 - A_DIV)
+    rb = rg * (1 - A_DIV) / A_DIV
+    rbc, rgc = chain_values()
+    resistors = {"rb": rb, "rg": rg, "rcs": rcs, "rbc": rbc, "rgc": rgc, "rsf": 16e3}
+    rgeo = {k: (res_w(v), res_len(v, res_w(v))) for k, v in resistors.items()}
+
+    eff, lh, ls, cs, cp = balun(cout, 2 * ropt)
+
+    # ---- write
+    L = []
+    L.append("* Generated by design/sizing.py -- do not edit; run make sizing")
+    L.append("* sbpa output stage (sbpa_core) and output balun (sbpa_outbal): sizes from the load line.")
+    L.append("* Stack sweeps (design/stack_sweep.sp), 3.0 V, M1 gate at %.2f V, g2 at its trough g2DC - k*V1, k = %.2f."
+             % (VG1PK, K_G2))
+    L.append("* Vknee: drain voltage where the stack current is 90 % of its value at Vd = VDD; Jpeak at Vd = VDD - V1.")
+    L.append("* Sweep unit: M1 %g um (%d fingers), M2 %g um (%d fingers)." % (UNIT_W1, UNIT_NF1, UNIT_W2, UNIT_NF2))
+    for c, _, t in CORNERS:
+        r = res[c]
+        L.append("*   %-7s (ss, %4d C): g2DC %.3f V, g2 trough %.3f V, Vknee %.3f V (x %.3f V), x at trough %.3f V,"
+                 % (c, t, r["vg2dc"], r["vg2tr"], r["vknee"], r["x_knee"], r["x_tr"]))
+        L.append("*                          Jpeak M1 %.1f uA/um, M2 %.1f uA/um; M1 alone: knee %.3f V, Jsat %.1f uA/um"
+                 % (r["j1"] * 1e6, r["j2"] * 1e6, r["knee1"], r["jsat1"] * 1e6))
+    L.append("* Load line (per side), Pout %.1f dBm, eta %.2f, kv %.2f, BVdss %.1f V:" % (POUT_DBM, ETA, KV, BVDSS))
+    L.append("*   Vknee %.3f V  V1 %.3f V  Pd %.2f mW  I1 %.2f mA  Ropt %.2f ohm (%.1f ohm differential)"
+             % (vknee, v1, pd * 1e3, i1 * 1e3, ropt, 2 * ropt))
+    L.append("*   Ipeak %.2f mA  Iq %.2f mA  W1 >= %.1f um  W2 >= %.1f um"
+             % (ipk * 1e3, iq * 1e3, ipk / j1, ipk / j2))
+    L.append("* Quiescent point, tt 3.3 V (design/stack_ac.sp): M1 gate %.3f V for Iq; at 2.45 GHz" % vgq)
+    L.append("*   Cgd2 %.3f pF  Cg2 %.3f pF  Cdd %.3f pF  Cin(M1) %.3f pF  ->  Cb %.3f pF, Cout per drain %.3f pF"
+             % (cgd2 * 1e12, cg2 * 1e12, cdd * 1e12, cin1 * 1e12, cb * 1e12, cout * 1e12))
+    L.append("*   Cc %.3f pF (%.1f x Cin), Rcs %.0f ohm: tau %.2f ns;  Rb %.0f, Rg %.0f ohm: tau %.1f ns"
+             % (cc_real * 1e12, CC_OVER_CIN, rcs, rcs * (cc_real + cin1) * 1e9, rb, rg,
+                rpar * (cb_real + cg2 + C_G2_EST) * 1e9))
+    L.append("* Balun (Q %.0f per winding, k %.2f primary to secondary, kpp %.2f): efficiency %.3f into %.1f ohm differential" %
+             (Q_L, K_EFF, KB_PP, eff, 2 * ropt))
+    L.append("*")
+    P = []
+    P.append(("w1", w1, "M1 total width, um (Ipeak/Jpeak)"))
+    P.append(("nf1", nf1, "M1 fingers of %g um (= mrep)" % wf1))
+    P.append(("w2", w2, "M2 total width, um (Ipeak/Jpeak and W1*%.1f)" % R_W))
+    P.append(("nf2", nf2, "M2 fingers of %g um (= mrep)" % wf2))
+    P.append(("mrep", mrep, "replica ratio 1:M, Iq = M * iref_core"))
+    P.append(("w1r", w1r, "replica M1r = W1/M, one finger of M1"))
+    P.append(("w2r", w2r, "replica M2r = W2/M, one finger of M2"))
+    P.append(("w2v", W2V, "chain thick diode (M2 threshold copy)"))
+    P.append(("w1v", W1V, "chain thin diode"))
+    for k in ("rb", "rg", "rcs", "rbc", "rgc", "rsf"):
+        w, l = rgeo[k]
+        P.append((k + "_w", w, "%s res_high_po width, um" % k))
+        P.append((k + "_l", l, "%s length, um: %.0f ohm" % (k, res_hpo(w, l))))
+    P.append(("cb_w", cb_s, "Cb MIM side, um: %.3f pF" % (cb_real * 1e12)))
+    P.append(("cc_w", cc_s, "Cc MIM side, um: %.3f pF" % (cc_real * 1e12)))
+    yop = 1 / (1 / (1j * W0 * cc_real) + 1 / (1j * W0 * cin1 + 1 / rcs))
+    P.append(("cin1", "%.4e" % cin1, "M1 input capacitance at Iq, tt, F (benches and the driver's tank)"))
+    P.append(("cop", "%.4e" % (np.imag(yop) / W0), "capacitance seen at op/on: Cc in series with Cin1 || Rcs, F"))
+    P.append(("rop", "%.4e" % (1 / np.real(yop)), "parallel resistance seen at op/on (Rcs through Cc), ohm"))
+    P.append(("lb_p", "%.4e" % lh, "balun primary half, H"))
+    P.append(("lb_s", "%.4e" % ls, "balun secondary, H"))
+    P.append(("kb_m", KB_M, "primary half to secondary coupling (k %.2f for the whole primary)" % K_EFF))
+    P.append(("kb_pp", KB_PP, "primary half to half coupling"))
+    P.append(("cb_p", "%.4e" % cp, "balun primary tuning, dp-dn, F"))
+    P.append(("cb_s", "%.4e" % cs, "balun secondary tuning, F"))
+    for name, val, why in P:
+        L.append("* %s: %s" % (name, why))
+        L.append(".param %s = %s" % (name, val))
+    os.makedirs(os.path.dirname(os.path.abspath(args.out)), exist_ok=True)
+    with open(args.out, "w") as f:
+        f.write("\n".join(L) + "\n")
+    print("sizing: V1 %.3f V, Ropt %.1f ohm, W1 %g um, W2 %g um, M %d -> %s" % (v1, ropt, w1, w2, mrep, args.out))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,179 @@
+"""Post-processing of the sbpa benches: reads what a deck wrote with wrdata, prints `name = number`.
+
+    python3 meas/post.py compression [FOLDER]
+    python3 meas/post.py stress [FOLDER]
+    python3 meas/post.py wake [FOLDER]
+    python3 meas/post.py harmonic [FOLDER]
+
+FOLDER defaults to $SIGNOFF_DIR (the run's folder, where the deck wrote wave.txt), else the current
+folder. The drive schedule is read from tb/drive.spice, the file the decks include, so the deck and
+this script share one schedule. Any figure that cannot be judged ends the script with exit code 1.
+"""
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import rf  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+SETTLED_CYCLES = 16  # cycles measured at the end of each drive level (>= 12, whole periods)
+
+
+def schedule(path=ROOT / "tb" / "drive.spice"):
+    """The .param values of the drive schedule as floats (SPICE suffixes n, p, g, m, u, k read)."""
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    found = {}
+    pairs = [pair for line in re.findall(r"(?im)^\.param\s+(.*)$", Path(path).read_text())
+             for pair in re.findall(r"(\w+)\s*=\s*(\S+)", line)]
+    for name, value in pairs:
+        match = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", value.lower())
+        if not match:
+            raise rf.MeasureError(f"{path}: .param {name} = {value} is not a number")
+        found[name.lower()] = float(match[1]) * scale.get(match[2] or "", 1.0)
+    levels = [found[f"pin{i}"] for i in range(8) if f"pin{i}" in found]
+    for key in ("f0", "t_first", "t_level"):
+        if key not in found:
+            raise rf.MeasureError(f"{path} has no .param {key}")
+    if not levels:
+        raise rf.MeasureError(f"{path} has no drive level pin0")
+    found["levels"] = levels
+    return found
+
+
+def column(wave, *fragments):
+    """The one column whose name holds every fragment (names as ngspice writes them, lower case)."""
+    hits = [name for name in wave if all(part in name for part in fragments)]
+    if len(hits) != 1:
+        raise rf.MeasureError(f"{len(hits)} columns match {fragments}: {sorted(wave)}")
+    return wave[hits[0]]
+
+
+def supply_watts(wave, supplies):
+    """Instantaneous power drawn from each supply source: sum of V * (-I), the source's current being ngspice's."""
+    total = 0.0
+    for name, volts in supplies.items():
+        total = total + volts * -column(wave, f"i({name})")
+    return total
+
+
+def levels_of(wave, drive, supplies, probes=()):
+    """Per drive level: pin_dbm, pout_dbm, pdc_w and each probe's fundamental amplitude (V)."""
+    t, out = wave["time"], column(wave, "rfout")
+    power = supply_watts(wave, supplies)
+    found = []
+    for k, pin in enumerate(drive["levels"]):
+        end = drive["t_first"] + (k + 1) * drive["t_level"]
+        start = end - SETTLED_CYCLES / drive["f0"]
+        level = {"pin_dbm": pin, "pout_dbm": rf.pout_dbm(t, out, drive["f0"], start, SETTLED_CYCLES),
+                 "pdc_w": rf.mean(t, power, start, end)}
+        for name, fragments in probes:
+            level[name] = abs(rf.harmonic(t, column(wave, *fragments[:1]) - (column(wave, *fragments[1:]) if len(fragments) > 1 else 0),
+                                          drive["f0"], start, SETTLED_CYCLES))
+        found.append(level)
+    return found
+
+
+def emit(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise rf.MeasureError(f"{name} is not finite")
+        print(f"{name} = {value:.6g}")
+
+
+def supplies_from_env():
+    return {"vvdd": float(os.environ.get("SIGNOFF_VDD", "3.3")), "vvdig": float(os.environ.get("SIGNOFF_VDIG", "1.8"))}
+
+
+# Differential probes of the RF path, as the top netlist names its nodes.
+GATE_PROBES = (("drv_amp_v", ("(xdut.op)", "(xdut.on)")), ("m1_gate_amp_v", ("xcore.g1p",)))
+
+
+def compression(folder):
+    wave = rf.read_wrdata(folder / "wave.txt")
+    drive = schedule()
+    found = rf.compression(levels_of(wave, drive, supplies_from_env(), GATE_PROBES))
+    emit({"p1db_dbm": found["p1db_dbm"], "pae_pct": found["pae_pct"], "gain_db": found["gain_db"],
+          "gain_next_db": found["gain_next_db"], "pin1db_dbm": found["pin1db_dbm"],
+          "drv_amp_v": found["drv_amp_v"], "m1_gate_amp_v": found["m1_gate_amp_v"]})
+
+
+def stress(folder):
+    """The stepped search gives P1dB's drive; the stress phase must be driven at least 3 dB past it.
+
+    The deck writes each stress as a ratio to its rating already: columns s_* (a drain against its
+    rating: cascode gate-drain / 5.0 V, input device Vds or Vdg / 1.95 V) and o_* (an input device's
+    |Vgs| / 1.95 V). The worst over the whole run, every phase, is the figure.
+    """
+    drive = schedule()
+    stress_figures(rf.read_wrdata(folder / "wave.txt"), drive, drive["pin_stress"])
+
+
+def stress_figures(wave, drive, pin_stress):
+    """Print the stress figures of one run whose stress phase was driven at pin_stress (dBm)."""
+    found = rf.compression(levels_of(wave, drive, supplies_from_env()))
+    if pin_stress < found["pin1db_dbm"] + 3.0 - 1e-6 or pin_stress < 3.0 - 1e-6:
+        raise rf.MeasureError(f"the stress phase is driven at {pin_stress:.2f} dBm, under P1dB's drive "
+                              f"{found['pin1db_dbm']:.2f} dBm + 3 dB or the rated +3 dBm")
+    ratios = {name[2:]: float(max(values)) for name, values in wave.items() if name.startswith("s_")}
+    oxide = {name[2:]: float(max(values)) for name, values in wave.items() if name.startswith("o_")}
+    if not ratios or not oxide:
+        raise rf.MeasureError("the deck wrote no s_ (drain) or no o_ (oxide) stress column")
+    worst, ratio = rf.worst(ratios)
+    print(f"* worst drain stress: {worst}; worst oxide stress: {rf.worst(oxide)[0]}")
+    figures = {"ratio": ratio, "oxide_ratio": rf.worst(oxide)[1], "pin1db_dbm": found["pin1db_dbm"], "pin_stress_dbm": pin_stress}
+    figures |= {f"ratio_{name}": value for name, value in sorted(ratios.items())}
+    figures |= {f"oxide_{name}": value for name, value in sorted(oxide.items())}
+    emit(figures)
+
+
+def wake(folder):
+    wave = rf.read_wrdata(folder / "wave.txt")
+    drive = schedule()
+    t, en = wave["time"], column(wave, "(en)")
+    rising = (en[:-1] < 0.5 * en.max()) & (en[1:] >= 0.5 * en.max())
+    if not rising.any():
+        raise rf.MeasureError("EN never rises")
+    t_en = float(t[1:][rising][0])
+    on, final = rf.on_time(t, column(wave, "rfout"), drive["f0"], t_en)
+    period = 1.0 / drive["f0"]
+    settles = {name: rf.settle_time(t, wave[name], period, t_en, 0.02)
+               for name in wave if name.startswith("v(") and "rfout" not in name and "(en)" not in name}
+    if not settles:
+        raise rf.MeasureError("no bias node was written")
+    slowest, settle = rf.worst(settles)
+    print(f"* slowest bias node: {slowest}")
+    emit({"on_ns": on * 1e9, "pout_dbm": final, "bias_settle_ns": settle * 1e9})
+
+
+def harmonic(folder):
+    wave = rf.read_wrdata(folder / "wave.txt")
+    drive = schedule()
+    t, out = wave["time"], column(wave, "rfout")
+    start = t[-1] - SETTLED_CYCLES / drive["f0"]
+    first = abs(rf.harmonic(t, out, drive["f0"], start, SETTLED_CYCLES, 1, points_per_cycle=128))
+    second = abs(rf.harmonic(t, out, drive["f0"], start, SETTLED_CYCLES, 2, points_per_cycle=128))
+    if first <= 0 or second <= 0:
+        raise rf.MeasureError("no fundamental or no second harmonic")
+    emit({"h2_dbc": 20 * math.log10(second / first), "pout_dbm": rf.dbm(first ** 2 / (2 * rf.R_LOAD))})
+
+
+def main(argv):
+    benches = {"compression": compression, "stress": stress, "wake": wake, "harmonic": harmonic}
+    if len(argv) not in (2, 3) or argv[1] not in benches:
+        print(__doc__, file=sys.stderr)
+        return 2
+    folder = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        benches[argv[1]](folder)
+    except rf.MeasureError as error:
+        print(f"error: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,30 @@
+* sbpa stability: S-parameters of the RF path in run state between its 50 ohm ports, 0.1-10 GHz,
+* and the Edwards-Sinsky factor mu = (1 - |S11|^2) / (|S22 - conj(S11) D| + |S12 S21|),
+* D = S11 S22 - S12 S21. Prints mu_min (and mu_prime_min, the input-side factor, as a cross-check).
+.param vdd=3.3 vdig=1.8
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cir/sizing.spice
+.include ../cir/lumped.spice
+.include ../cir/sbpa.spice
+
+xdut rfin rfout vdd vdig 0 iref bias_on fc drv_on sbpa_rf
+vvdd vdd 0 {vdd}
+vvdig vdig 0 {vdig}
+.include iref.spice
+.include run_state.spice
+vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
+
+.sp dec 50 0.1g 10g
+.control
+run
+let d = s_1_1 * s_2_2 - s_1_2 * s_2_1
+let c11 = real(s_1_1) - j(imag(s_1_1))
+let c22 = real(s_2_2) - j(imag(s_2_2))
+let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - c11 * d) + mag(s_1_2 * s_2_1))
+let mup = (1 - mag(s_2_2)^2) / (mag(s_1_1 - c22 * d) + mag(s_1_2 * s_2_1))
+let mu_min = vecmin(real(mu))
+let mu_prime_min = vecmin(real(mup))
+print mu_min mu_prime_min
+.endc
+.end

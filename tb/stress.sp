@@ -1,0 +1,60 @@
+* sbpa stress: its own stepped compression search, then power-down, wake, run and enable falling
+* at pin_stress (tb/drive.spice, +3 dBm). meas/stress.py runs it and, where P1dB's drive + 3 dB
+* exceeds +3 dBm, runs it again with pin_stress there; the post checks the drive it was given. Each stress is written as a ratio to its rating over the whole run:
+*   s_cas*: output cascode gate-drain / 5.0 V;  s_m1*: M1 Vds and Vdg / 1.95 V;
+*   s_dcas*: driver cascode gate-drain / 5.0 V; s_dcs*: driver CS Vds and Vdg / 1.95 V;
+*   o_*: input devices' |Vgs| / 1.95 V (the project's oxide row).
+* Prints ratio oxide_ratio (and each device's ratio) through the post.
+.param vdd=3.3 vdig=1.8
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cir/sizing.spice
+.include ../cir/lumped.spice
+.include ../cir/sbpa.spice
+.include drive.spice
+.include stepped.spice
+.include iref.spice
+
+xdut rfin rfout vdd vdig 0 iref bias_on fc drv_on sbpa_rf
+vvdd vdd 0 {vdd}
+vvdig vdig 0 {vdig}
+rload rfout 0 50
+* Logic as the sequencer drives it (50 ohm, 200 ps edges): run through the search; at t_a enable
+* falls (all outputs clear at once); 60 ns of power-down with RF on; wake: bias_on and fc rise,
+* after two 64 MHz cycles fc falls as drv_on rises; 60 ns of run; enable falls; 40 ns of ring-down.
+.param t_a={t_first+8*t_level+1n} t_w={t_a+60n} t_r={t_w+31.25n} t_o={t_r+60n} t_end={t_o+40n}
+vbias_on bias_on_s 0 pwl(0 {vdig} {t_a} {vdig} {t_a+0.2n} 0 {t_w} 0 {t_w+0.2n} {vdig} {t_o} {vdig} {t_o+0.2n} 0)
+rbias_on bias_on_s bias_on 50
+vfc fc_s 0 pwl(0 0 {t_w} 0 {t_w+0.2n} {vdig} {t_r} {vdig} {t_r+0.2n} 0)
+rfc fc_s fc 50
+vdrv_on drv_on_s 0 pwl(0 {vdig} {t_a} {vdig} {t_a+0.2n} 0 {t_r} 0 {t_r+0.2n} {vdig} {t_o} {vdig} {t_o+0.2n} 0)
+rdrv_on drv_on_s drv_on 50
+
+.save v(rfout) i(vvdd) i(vvdig) v(xdut.dp) v(xdut.dn) v(xdut.op) v(xdut.on) v(xdut.inp) v(xdut.inn) v(xdut.vcasd)
++ v(xdut.xcore.g1p) v(xdut.xcore.g1n) v(xdut.xcore.g2p) v(xdut.xcore.g2n) v(xdut.xcore.xp) v(xdut.xcore.xn)
++ v(xdut.xdrv.xp) v(xdut.xdrv.xn)
+.tran 2p {t_end} 0 5.1p
+.control
+run
+let s_cas_p = (v(xdut.dp) - v(xdut.xcore.g2p)) / 5.0
+let s_cas_n = (v(xdut.dn) - v(xdut.xcore.g2n)) / 5.0
+let s_m1ds_p = v(xdut.xcore.xp) / 1.95
+let s_m1ds_n = v(xdut.xcore.xn) / 1.95
+let s_m1dg_p = (v(xdut.xcore.xp) - v(xdut.xcore.g1p)) / 1.95
+let s_m1dg_n = (v(xdut.xcore.xn) - v(xdut.xcore.g1n)) / 1.95
+let s_dcas_p = (v(xdut.op) - v(xdut.vcasd)) / 5.0
+let s_dcas_n = (v(xdut.on) - v(xdut.vcasd)) / 5.0
+let s_dcsds_p = v(xdut.xdrv.xp) / 1.95
+let s_dcsds_n = v(xdut.xdrv.xn) / 1.95
+let s_dcsdg_p = (v(xdut.xdrv.xp) - v(xdut.inp)) / 1.95
+let s_dcsdg_n = (v(xdut.xdrv.xn) - v(xdut.inn)) / 1.95
+let o_m1_p = abs(v(xdut.xcore.g1p)) / 1.95
+let o_m1_n = abs(v(xdut.xcore.g1n)) / 1.95
+let o_dcs_p = abs(v(xdut.inp)) / 1.95
+let o_dcs_n = abs(v(xdut.inn)) / 1.95
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata wave.txt v(rfout) i(vvdd) i(vvdig) s_cas_p s_cas_n s_m1ds_p s_m1ds_n s_m1dg_p s_m1dg_n
++ s_dcas_p s_dcas_n s_dcsds_p s_dcsds_n s_dcsdg_p s_dcsdg_n o_m1_p o_m1_n o_dcs_p o_dcs_n
+.endc
+.end

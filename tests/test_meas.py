@@ -1,0 +1,216 @@
+"""Short tests of the measurement code on signals with known answers.
+
+Each known answer is tight enough to catch a factor of 2 (3 dB or 6 dB) or a swapped edge or sign.
+"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "meas"))
+import post  # noqa: E402
+import rf  # noqa: E402
+
+F0 = 2.45e9
+CASES = ROOT / "tests" / "cases"
+
+
+def sine(amplitude, cycles=40, phase=0.3, dc=0.7, h2=0.0, points=200):
+    t = np.linspace(0, cycles / F0, cycles * points + 1)
+    # the simulator's points are not uniform: stretch the grid a little, keeping its ends
+    t = t + 0.2 / F0 / points * np.sin(np.linspace(0, 7, len(t)))
+    v = dc + amplitude * np.sin(2 * np.pi * F0 * t + phase) + h2 * np.cos(4 * np.pi * F0 * t)
+    return t, v
+
+
+def test_harmonic_amplitude_and_power():
+    t, v = sine(2.0, h2=0.3)
+    assert abs(rf.harmonic(t, v, F0, 5 / F0, 16)) == pytest.approx(2.0, rel=1e-3)
+    assert abs(rf.harmonic(t, v, F0, 5 / F0, 16, order=2)) == pytest.approx(0.3, rel=1e-2)
+    # 2 V peak into 50 ohm is 40 mW, 16.02 dBm: a factor of 2 in voltage would be 6 dB off
+    assert rf.pout_dbm(t, v, F0, 5 / F0, 16) == pytest.approx(16.0206, abs=0.01)
+
+
+def test_available_power():
+    # 0.2 V open circuit behind 50 ohm: 0.04 / 400 = 0.1 mW = -10 dBm (not -4 or -7)
+    assert rf.available_dbm(0.2) == pytest.approx(-10.0, abs=1e-9)
+
+
+def test_mean_of_a_ramp():
+    t = np.linspace(0, 10e-9, 1001)
+    assert rf.mean(t, 3.0 * t / 10e-9, 2e-9, 6e-9) == pytest.approx(1.2, rel=1e-9)
+    with pytest.raises(rf.MeasureError):
+        rf.mean(t, t, 5e-9, 12e-9)
+
+
+def levels_from(pins, gain_of, pdc=0.1):
+    return [{"pin_dbm": p, "pout_dbm": p + gain_of(p), "pdc_w": pdc, "probe": 0.1 * (i + 1)} for i, p in enumerate(pins)]
+
+
+def test_compression_known_point():
+    # gain 20 dB up to -10 dBm in, then 0.5 dB less for each dB more: 1 dB down at -8 dBm in, 11 dBm out
+    pins = [-35, -30, -14, -10, -9, -7, -5, 0]
+    found = rf.compression(levels_from(pins, lambda p: 20.0 - max(0.0, p + 10) * 0.5))
+    assert found["gain_db"] == pytest.approx(20.0)
+    assert found["pin1db_dbm"] == pytest.approx(-8.0)
+    assert found["p1db_dbm"] == pytest.approx(11.0)
+    # PAE at P1dB: (12.59 mW - 0.16 mW) / 100 mW
+    assert found["pae_pct"] == pytest.approx(100 * (10 ** 1.1 - 10 ** -0.8) * 1e-3 / 0.1, rel=1e-3)
+    # a per-level figure is interpolated at the same drive: halfway between levels 4 (0.5) and 5 (0.6)
+    assert found["probe"] == pytest.approx(0.55)
+
+
+def test_compression_after_expansion():
+    # a class-AB curve: the gain rises 0.6 dB before it falls; P1dB is where it is 1 dB under the reference
+    def gain(p):
+        return 20.0 + (0.3 * (p + 16) if -16 < p <= -12 else 0.0) + (1.2 - 0.6 * (p + 12) if p > -12 else 0.0)
+    pins = [-35, -30, -16, -14, -12, -9, -6, -3]
+    found = rf.compression(levels_from(pins, gain))
+    # gain at -9 is 19.4, at -6 is 17.6: 19 dB at -9 + 0.4/1.8 * 3 dB
+    assert found["pin1db_dbm"] == pytest.approx(-9 + 3 * 0.4 / 1.8)
+    assert found["gain_db"] == pytest.approx(20.0)
+
+
+def test_compression_refuses_a_large_signal_reference():
+    pins = [-35, -30, -20, -10]
+    with pytest.raises(rf.MeasureError, match="not small-signal"):
+        rf.compression(levels_from(pins, lambda p: 20.0 + 0.02 * (p + 35)))
+
+
+def test_compression_without_compression_fails():
+    pins = [-35, -30, -20, -10]
+    with pytest.raises(rf.MeasureError, match="never falls"):
+        rf.compression(levels_from(pins, lambda p: 20.0))
+
+
+def test_compression_levels_out_of_order_fail():
+    with pytest.raises(rf.MeasureError, match="do not rise"):
+        rf.compression(levels_from([-35, -30, -40, -10], lambda p: 20.0))
+
+
+def step(t_event, before, after, tau, length=200e-9, ripple=0.15):
+    t = np.linspace(0, length, 200001)
+    base = np.where(t < t_event, before, after + (before - after) * np.exp(-(t - t_event) / tau))
+    return t, base + ripple * np.sin(2 * np.pi * F0 * t)
+
+
+@pytest.mark.parametrize("before,after", [(0.0, 2.4), (2.4, 0.0)])
+def test_settle_time_of_an_exponential_both_ways(before, after):
+    # 2 % of a full step takes ln(50) tau = 3.91 tau, whichever way it goes; the RF ripple on the node
+    # (15 %) is removed by the one-period running mean
+    tau, t_event = 10e-9, 50e-9
+    t, v = step(t_event, before, after, tau)
+    final = after if after else None
+    if after == 0.0:
+        # a band of 2 % of zero would be empty: judge a fall in volts
+        found = rf.settle_time(t, v, 1 / F0, t_event, 0.02 * 2.4, final=0.0, relative=False)
+    else:
+        found = rf.settle_time(t, v, 1 / F0, t_event, 0.02, final=final)
+    assert found == pytest.approx(math.log(50) * tau, rel=0.05)
+
+
+def test_settle_time_never_settling_fails():
+    t = np.linspace(0, 100e-9, 10001)
+    with pytest.raises(rf.MeasureError):
+        rf.settle_time(t, t * 1e9, 1 / F0, 10e-9, 0.02, final=0.0, relative=False)
+
+
+def test_on_time_of_a_rising_envelope():
+    # the envelope rises linearly from 0 at 100 ns to 2 V at 140 ns; within 0.5 dB means above
+    # 2 * 10**(-0.5/20) = 1.888 V, reached at 137.8 ns: on time 37.8 ns from the event, not 40 or 0
+    t = np.linspace(0, 300e-9, 300001)
+    envelope = np.clip((t - 100e-9) / 40e-9, 0, 1) * 2.0
+    on, final = rf.on_time(t, envelope * np.sin(2 * np.pi * F0 * t), F0, 100e-9)
+    assert final == pytest.approx(16.0206, abs=0.01)
+    assert on == pytest.approx(40e-9 * 10 ** (-0.5 / 20), abs=0.7e-9)
+
+
+def test_on_time_of_a_falling_envelope_is_not_zero():
+    # an overshoot that decays: 3 V at the event down to 2 V; within 0.5 dB (2.119 V) at tau ln(1/0.119)
+    t = np.linspace(0, 300e-9, 300001)
+    tau = 10e-9
+    envelope = np.where(t < 100e-9, 0.0, 2.0 + np.exp(-(t - 100e-9) / tau))
+    on, _ = rf.on_time(t, envelope * np.sin(2 * np.pi * F0 * t), F0, 100e-9)
+    assert on == pytest.approx(tau * math.log(1 / (2 * 10 ** (0.5 / 20) - 2)), abs=0.6e-9)
+
+
+@pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a"), ("b", "c", "a")])
+def test_worst_picks_the_largest_in_any_order(order):
+    values = {"a": 0.91, "b": 0.42, "c": 0.97}
+    assert rf.worst({key: values[key] for key in order}) == ("c", 0.97)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(rf.MeasureError):
+        rf.worst({})
+
+
+def test_read_wrdata_reads_a_good_file():
+    wave = rf.read_wrdata(CASES / "wave_good.txt")
+    assert sorted(wave) == ["i(vvdd)", "time", "v(rfout)"]
+    assert wave["v(rfout)"][2] == pytest.approx(-0.25)
+
+
+@pytest.mark.parametrize("name", ["wave_garbled.txt", "wave_short_row.txt", "wave_time_back.txt", "wave_empty.txt", "no_such_file.txt"])
+def test_read_wrdata_refuses_bad_input(name):
+    with pytest.raises(rf.MeasureError):
+        rf.read_wrdata(CASES / name)
+
+
+def test_post_fails_on_a_missing_wave(tmp_path, capsys):
+    assert post.main(["post.py", "compression", str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
+
+
+def test_schedule_reads_the_drive_file():
+    drive = post.schedule()
+    assert drive["levels"][0] == -35 and len(drive["levels"]) <= 8
+    assert drive["f0"] == pytest.approx(2.45e9)
+    assert drive["levels"] == sorted(drive["levels"])
+
+
+def test_schedule_refuses_a_garbled_param(tmp_path):
+    path = tmp_path / "drive.spice"
+    path.write_text(".param f0=2.45g t_first=20n t_level=2x4n\n.param pin0=-35\n")
+    with pytest.raises(rf.MeasureError, match="not a number"):
+        post.schedule(path)
+
+
+def stepped_wave(path, gain_of, supply_amps):
+    """A wave.txt as tb/compression.sp writes it, for the schedule of tb/drive.spice."""
+    drive = post.schedule()
+    t = np.arange(0, drive["t_first"] + len(drive["levels"]) * drive["t_level"] + 0.1e-9, 2e-12)
+    level = np.clip(((t - drive["t_first"]) // drive["t_level"]).astype(int), 0, len(drive["levels"]) - 1)
+    pins = np.array(drive["levels"])[level]
+    out = np.sqrt(2 * 50 * 1e-3 * 10 ** ((pins + np.vectorize(gain_of)(pins)) / 10))
+    phase = np.sin(2 * np.pi * drive["f0"] * t + 0.4)
+    columns = {"time": t, "v(rfout)": out * phase, "i(vvdd)": -supply_amps(level), "i(vvdig)": 0 * t,
+               "v(xdut.op)": 3.3 + 0.05 * (level + 1) * phase, "v(xdut.on)": 3.3 - 0.05 * (level + 1) * phase,
+               "v(xdut.xcore.g1p)": 0.5 - 0.2 * (level + 1) * phase}
+    data = np.column_stack(list(columns.values()))
+    np.savetxt(path / "wave.txt", data, fmt="%.9e", header=" ".join(columns), comments=" ")
+
+
+def printed(text):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in text.splitlines() if " = " in line}
+
+
+def test_post_compression_end_to_end(tmp_path, capsys, monkeypatch):
+    # gain 25 dB, 0.4 dB less for each dB over -15 dBm in: 1 dB down at -12.5 dBm in, 11.5 dBm out
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VDIG", "1.8")
+    stepped_wave(tmp_path, lambda p: 25 - 0.4 * max(0.0, p + 15), lambda level: 0.05 + 0.005 * level)
+    assert post.main(["post.py", "compression", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert post.schedule()["levels"][2:4] == [-15, -10], "this test's known answer assumes these two levels"
+    assert figures["gain_db"] == pytest.approx(25.0, abs=0.01)
+    assert figures["p1db_dbm"] == pytest.approx(11.5, abs=0.02)
+    assert figures["pin1db_dbm"] == pytest.approx(-12.5, abs=0.02)
+    # PAE: (14.13 mW - 0.056 mW) / (3.3 V * 62.5 mA)
+    assert figures["pae_pct"] == pytest.approx(100 * (10 ** 1.15 - 10 ** -1.25) / (3.3 * 62.5), rel=0.01)
+    assert figures["drv_amp_v"] == pytest.approx(0.35, rel=0.01)
+    assert figures["m1_gate_amp_v"] == pytest.approx(0.7, rel=0.01)
