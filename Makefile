@@ -11,7 +11,7 @@ LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C
 BENCH ?= wake
 CORNER ?= tt
 
-.PHONY: all rtl sizing sizing-check test pytest signoff sim clean
+.PHONY: all rtl sizing sizing-check test pytest signoff sim plots clean
 
 all: rtl sizing-check
 
@@ -47,3 +47,8 @@ sim: all
 
 clean:
 	rm -rf build
+
+# The datasheet's curves (schematic, tt): doc/compression_tt.png and doc/wake_tt.png, committed.
+plots: all
+	signoff sim signoff/sbpa.toml compression wake --corner tt --out build/plots
+	$(PYTHON) doc/plots.py build/plots doc

@@ -5,8 +5,10 @@
 * kit cells (build/rtl/sbpa_seq.spice). Decks include sizing, lumped, this file and the sequencer.
 
 * Driver load inductance: resonates, at 2.45 GHz, the output stage's input seen at op/on (Cc in series
-* with M1's gate, ~0.41 pF at tt) with the driver's drain capacitance and the wire load.
-.param l_drv=11.5n
+* with M1's gate, ~0.41 pF at tt) with the driver's drain capacitance and the wire load, ~0.59 pF a
+* side in all; 7.2 nH centres the driver's small-signal response (op-on over the source, .ac at tt)
+* on 2.45 GHz (11.5 nH had put it at 2.05 GHz, 2.3 dB down at 2.45 GHz).
+.param l_drv=7.2n
 
 * ---------------------------------------------------------------------------------------------
 * sbpa_rf: everything but the sequencer. bias_on, fc and drv_on are the sequencer's outputs at
@@ -23,13 +25,24 @@ xlop vdd op sbpa_ind l={l_drv}
 xlon vdd on sbpa_ind l={l_drv}
 xcore op on dp dn iref_core en_hv en_hv_b fc_hv fc_hv_b vdd vss sbpa_core
 xoutbal dp dn rfout vdd vss sbpa_outbal
-* estimated wire loads between the blocks (routes of about 100-200 um on metal 3-4)
+* estimate: wire loads of the RF routes between the blocks (about 100-200 um on metal 3-4)
 cwop op vss 20f
 cwon on vss 20f
 cwdp dp vss 40f
 cwdn dn vss 40f
 cwinp inp vss 15f
 cwinn inn vss 15f
+* estimate: wire loads of the bias routes from sbpa_bias to the driver and the core (about 300 um on metal 2)
+cwvcm vcm vss 30f
+cwvcasd vcasd vss 30f
+cwiref iref_core vss 30f
+* estimate: wire loads of the level shifters' outputs to the switch gates (about 300 um on metal 2)
+cwen en_hv vss 30f
+cwenb en_hv_b vss 30f
+cwfc fc_hv vss 30f
+cwfcb fc_hv_b vss 30f
+cwdrv drv_hv vss 30f
+cwdrvb drv_hv_b vss 30f
 .ends sbpa_rf
 
 * ---------------------------------------------------------------------------------------------

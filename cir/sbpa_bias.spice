@@ -5,63 +5,71 @@
 *   en_hv  (bias on):   MN1 -> pfet diode MPa -> MPc sources iref_core (50 uA) through MPSc;
 *                       MPa -> MPx -> nfet diode MNd -> MN2 -> pfet diode MPb (driver branch),
 *                       which settles during charge.
-*   drv_hv (driver on): MPm -> MPSm -> vcm, the 1:16 replica diode MR1 of the driver CS (260 uA, so
-*                       4.2 mA a side by area; the driver's Vds differs, tt gives ~4.3 mA);
-*                       MPk -> MPSk -> vcasd, the 1:30 replica diode MR2 of the driver CG (360 uA)
-*                       over Roff, so the driver stack is current-limited near 10.8 mA a side.
-*                       drv_hv low: MDm, MDk hold vcm and vcasd at 0 V (driver off).
+*   drv_hv (driver on): MPm -> MPSm -> vcm, the 1:16 replica diode MR1 of the driver CS over Rs
+*                       (260 uA; vcm = Vgs + 0.35 V, so the driver's tail has ~0.3 V of headroom);
+*                       MPk -> MPSk -> vcasd: Ik = 360 uA into the driver's CG/tail replica stack
+*                       (in sbpa_driver), which sets the driver's tail current at 20.7 x Ik.
+*                       drv_hv low: MDm, MDk hold vcm and vcasd at 0 V (driver off) and MXm, MXk
+*                       steer MPm's and MPk's currents to VSS, so no charge waits on pm, pk.
 * Power-down (en_hv and drv_hv low): every switch in a VDD-to-VSS path is open; no DC current
 * (6 nA at ff, 3.6 V, 85 C, bench tb/blk_driver.sp). Supply current when on: ~0.9 mA (tt).
 * All devices are thick oxide (g5v0d10v5) except MR1, which must match the driver's nfet_01v8 and
 * sees at most its own Vgs. Mirror units: nfet 5/1 um at 10 uA (Vgs ~1.0 V); pfet 5/1 um at 10 uA on
-* pga (|Vgs| ~1.28 V); pfet 5/0.5 um at 10 uA on pgb (|Vgs| ~1.05 V, leaving ~0.8 V for MPk at
-* vcasd ~2.1 V, VDD 3.0 V).
+* pga (|Vgs| ~1.28 V); pfet 10/1 um at 10 uA on pgb (|Vgs| ~1.35 V at ss_cold, leaving ~0.5 V for MPk
+* at vcasd ~2.4 V, VDD 3.0 V).
 * Junction areas: fingers of width w/nf, diffusion strips 0.29 um long (estimate).
 *
 .subckt sbpa_bias iref vcm vcasd iref_core en_hv en_hv_b drv_hv drv_hv_b vdd vss
 * IREF input diode, 10 uA: W 5 L 1 for matching, Vgs ~1.0 V
-XMN0 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XMN0 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * --- core reference branch (en_hv) ---
 * 2 units: 20 uA into MPa
-XMN1 na iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+XMN1 na iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * series switch: W 5 gives < 20 mV drop at 20 uA with en_hv at VDD
-XMSa pga en_hv na vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XMSa pga en_hv na vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * pfet diode, 2 fingers of 5/1 um (20 uA); L 1 here (not 0.5) for output resistance, since iref_core
 * works at ~0.65 V, 1.6 V below the diode's drain
-XMPa pga pga vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+XMPa pga pga vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * 2.4:1 (five 4.8 um fingers): 50 uA into the core's replica diode at tt (its residual channel-
 * length modulation at Vds 2.6 V is worth +4 % over the 2.4:1 area ratio)
-XMPc pc pga vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 nf=5 ad=4.176 as=4.176 pd=6.54 ps=6.54
+XMPc pc pga vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 nf=5 ad=4.176 as=4.176 pd=30.54 ps=30.54
 * series switch on en_hv_b; W 5, |Vgs| = VDD
-XMPSc iref_core en_hv_b pc vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=5.58 ps=5.58
+XMPSc iref_core en_hv_b pc vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * --- driver branch: isolated from the IREF pin by one more mirror stage, so the pin (1/gm ~10 kohm
 * with ~1.2 pF) only sees MN1 switching at wake and its disturbance on iref_core stays small ---
 * 4 fingers of 5/1 um on pga: 40 uA into the nfet diode MNd
-XMPx ngd pga vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+XMPx ngd pga vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * nfet diode, 40 uA (4 units of 5/1 um); off with pga (no switch needed)
-XMNd ngd ngd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=1.16 ps=11.74
+XMNd ngd ngd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * 2.5:1 from MNd: 100 uA, so pgb (~0.6 pF of mirror gates) is stiff against the output switches' kicks
-XMN2 pgb ngd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 nf=10 ad=7.25 as=8.7 pd=2.9 ps=13.48
-* pfet diode, 10 units (100 uA)
-XMPb pgb pgb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=10 ad=7.25 as=8.7 pd=2.9 ps=13.48
+XMN2 pgb ngd vss vss sky130_fd_pr__nfet_g5v0d10v5 w=50 l=1 nf=10 ad=7.25 as=8.7 pd=52.9 ps=63.48
+* pfet diode, 10 units of 10/1 um (100 uA); L 1 (not 0.5) so that MPk's current holds within a few %
+* while its Vds goes from 0.7 V (3.0 V, ss) to 1.4 V (3.6 V, ff): it sets the driver's tail current
+XMPb pgb pgb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5
 * vcm branch: 26 units (260 uA); the current also slews vcm's ~0.7 pF (two CS gates) in < 3 ns
-XMPm pm pgb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=130 l=0.5 nf=26 ad=18.85 as=20.3 pd=7.54 ps=18.12
+XMPm pm pgb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=260 l=1 nf=26 ad=37.7 as=40.6 pd=267.5 ps=288.1
 * series switch on drv_hv_b; W 10 for < 30 mV drop at 260 uA
-XMPSm vcm drv_hv_b pm vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+XMPSm vcm drv_hv_b pm vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* steering switch, driver off (bias on): takes MPm's current to VSS, so pm is not left at VDD to
+* dump its charge onto vcm when MPSm closes (a ~0.27 V overshoot of vcm at ff_hot without it);
+* W 2: pm sits at ~0.3 V while steered. No current in power-down (pgb is off)
+XMXm pm drv_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * replica of the driver CS: 2 fingers of 5 um, L 0.15 = 1:16 of the driver's 32 fingers
-XMR1 vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+XMR1 vcm vcm sr1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* Rs ~1.35 kohm (kit poly, w 2.85 l 10.58): lifts vcm by ~0.35 V at 260 uA: the driver's 15 ohm
+* source degeneration (~0.06 V) plus ~0.29 V of headroom for its tail (the tail node sits one CS Vgs
+* and one degeneration drop below vcm)
+XRs sr1 vss vss sky130_fd_pr__res_high_po w=2.85 l=10.58
 * pull-down, driver off: W 2 discharges vcm in < 1 ns
-XMDm vcm drv_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XMDm vcm drv_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * vcasd branch: 36 units (360 uA)
-XMPk pk pgb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=180 l=0.5 nf=36 ad=26.1 as=27.55 pd=10.44 ps=21.02
-* series switch on drv_hv_b; W 10
-XMPSk vcasd drv_hv_b pk vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
-* replica of the driver CG: one 4 um finger, L 0.5 = 1:30 of the driver's 30 fingers; its source is
-* held at ~0.3 V by Roff, so the driver stack reaches 30 x 360 uA = 10.8 mA when the CS pulls x down
-* to 0.3 V, and x sits at ~0.65 V at the quiescent point (CS saturated over more of the swing)
-XMR2 vcasd vcasd sr2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=4.58 ps=4.58
-* Roff ~830 ohm (kit poly, w 2.85 l 6): 0.3 V at 360 uA
-XRoff sr2 vss vss sky130_fd_pr__res_high_po w=2.85 l=6
+XMPk pk pgb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=360 l=1 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391
+* series switch on drv_hv_b; W 40 (4 fingers of 10 um): ~0.15 kohm, < 60 mV at 360 uA, so MPk keeps
+* its Vds at 3.0 V (a W 10 switch dropped ~0.25 V of it and MPk's current fell with VDD)
+XMPSk vcasd drv_hv_b pk vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* steering switch, driver off (bias on): as MXm, for pk and vcasd (a ~0.18 V overshoot of vcasd,
+* and so of the tail current, at ff_hot without it)
+XMXk pk drv_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pull-down, driver off
-XMDk vcasd drv_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58
+XMDk vcasd drv_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends sbpa_bias

@@ -16,6 +16,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import rf  # noqa: E402
 
@@ -131,22 +133,36 @@ def stress_figures(wave, drive, pin_stress):
 
 
 def wake(folder):
+    """on_ns, pout_dbm and bias_settle_ns; and g2 (each side) at the fast charge's release against its
+    final value, and its final value against its target, the replica's copy vg2c (design review
+    finding 2), both in % on one-period running means."""
     wave = rf.read_wrdata(folder / "wave.txt")
     drive = schedule()
-    t, en = wave["time"], column(wave, "(en)")
-    rising = (en[:-1] < 0.5 * en.max()) & (en[1:] >= 0.5 * en.max())
-    if not rising.any():
-        raise rf.MeasureError("EN never rises")
-    t_en = float(t[1:][rising][0])
+    t, en, fc = wave["time"], column(wave, "(en)"), column(wave, "fc_hv")
+    t_en = rf.crossing(t, en, 0.5 * en.max())
+    t_release = rf.crossing(t, fc, 0.5 * fc.max(), rising=False, after=t_en)
     on, final = rf.on_time(t, column(wave, "rfout"), drive["f0"], t_en)
     period = 1.0 / drive["f0"]
-    settles = {name: rf.settle_time(t, wave[name], period, t_en, 0.02)
-               for name in wave if name.startswith("v(") and "rfout" not in name and "(en)" not in name}
-    if not settles:
+    nodes = [name for name in wave if name.startswith("v(") and not any(part in name for part in ("rfout", "(en)", "fc_hv"))]
+    if not nodes:
         raise rf.MeasureError("no bias node was written")
+    settles = {name: rf.settle_time(t, wave[name], period, t_en, 0.02) for name in nodes}
     slowest, settle = rf.worst(settles)
     print(f"* slowest bias node: {slowest}")
-    emit({"on_ns": on * 1e9, "pout_dbm": final, "bias_settle_ns": settle * 1e9})
+
+    def mean_at(name, when):
+        grid, means = rf.running_mean(t, wave[name], period)
+        return float(np.interp(when, grid, means))
+
+    target = mean_at(next(name for name in nodes if "xcore.vg2c" in name), t[-1])
+    sides = [name for name in nodes if "xcore.g2" in name]
+    if len(sides) != 2:
+        raise rf.MeasureError(f"expected g2 of both sides, found {sides}")
+    at_release = {name: 100 * abs(mean_at(name, t_release) / mean_at(name, t[-1]) - 1) for name in sides}
+    against_target = {name: 100 * abs(mean_at(name, t[-1]) / target - 1) for name in sides}
+    emit({"on_ns": on * 1e9, "pout_dbm": final, "bias_settle_ns": settle * 1e9,
+          "release_ns": (t_release - t_en) * 1e9, "g2_release_err_pct": rf.worst(at_release)[1],
+          "g2_target_err_pct": rf.worst(against_target)[1]})
 
 
 def harmonic(folder):

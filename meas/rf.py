@@ -135,6 +135,17 @@ def compression(levels):
     return result
 
 
+def crossing(t, v, level, rising=True, after=None):
+    """Time of v's first crossing of level in the given direction, after `after`, by linear interpolation."""
+    start = 0 if after is None else int(np.searchsorted(t, after))
+    a, b = v[start:-1] - level, v[start + 1:] - level
+    hits = np.nonzero((a < 0) & (b >= 0) if rising else (a > 0) & (b <= 0))[0]
+    if len(hits) == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} crossing of {level:.4g}")
+    i = start + hits[0]
+    return float(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
+
+
 def running_mean(t, v, period, step=None):
     """One-period running mean of v on a uniform grid: (grid, mean), the grid being each window's end."""
     step = step or period / 64

@@ -3,5 +3,5 @@
 * pin1 its linearity check (within 0.05 dB), then up to six levels to past 1 dB compression.
 * Each level lasts t_level (60 periods); the last 16 periods of each are measured.
 .param f0=2.45g t_first=20n t_level=24.4898n
-.param pin0=-35 pin1=-30 pin2=-15 pin3=-10 pin4=-7 pin5=-4 pin6=-1 pin7=3
+.param pin0=-35 pin1=-30 pin2=-12 pin3=-7 pin4=-3 pin5=0 pin6=3 pin7=6
 .param pin_stress=3

@@ -25,7 +25,4 @@ bidd idd 0 v = -1e6 * (i(vvdd) + i(vvdig))
 .tran 10p {5n+40*tclk} 0 50p
 .meas tran idd_ua avg v(idd) from={5n+8*tclk} to={5n+40*tclk}
 .meas tran viref_v max v(iref) from={5n+8*tclk} to={5n+40*tclk}
-.control
-run
-.endc
 .end

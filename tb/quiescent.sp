@@ -23,7 +23,4 @@ bpdc pdc 0 v = -1e3 * ({vdd} * i(vvdd) + {vdig} * i(vvdig))
 .save v(pdc)
 .tran 10p {5n+20*tclk} 0 50p
 .meas tran pdc_mw avg v(pdc) from={5n+12*tclk} to={5n+20*tclk}
-.control
-run
-.endc
 .end

@@ -1,6 +1,7 @@
 * sbpa stability: S-parameters of the RF path in run state between its 50 ohm ports, 0.1-10 GHz,
 * and the Edwards-Sinsky factor mu = (1 - |S11|^2) / (|S22 - conj(S11) D| + |S12 S21|),
-* D = S11 S22 - S12 S21. Prints mu_min (and mu_prime_min, the input-side factor, as a cross-check).
+* D = S11 S22 - S12 S21. Prints mu_min (and mu_prime_min, the input-side factor, as a cross-check),
+* and S11 and S21 at 2.45 GHz in dB.
 .param vdd=3.3 vdig=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/sizing.spice
@@ -26,5 +27,10 @@ let mup = (1 - mag(s_2_2)^2) / (mag(s_1_1 - c22 * d) + mag(s_1_2 * s_2_1))
 let mu_min = vecmin(real(mu))
 let mu_prime_min = vecmin(real(mup))
 print mu_min mu_prime_min
+* the input match and the gain at the carrier, for the datasheet
+let s11_db = db(s_1_1)
+let s21_db = db(s_2_1)
+meas sp s11_db_2g45 find s11_db at=2.45e9
+meas sp s21_db_2g45 find s21_db at=2.45e9
 .endc
 .end

@@ -2,8 +2,8 @@
 * at pin_stress (tb/drive.spice, +3 dBm). meas/stress.py runs it and, where P1dB's drive + 3 dB
 * exceeds +3 dBm, runs it again with pin_stress there; the post checks the drive it was given. Each stress is written as a ratio to its rating over the whole run:
 *   s_cas*: output cascode gate-drain / 5.0 V;  s_m1*: M1 Vds and Vdg / 1.95 V;
-*   s_dcas*: driver cascode gate-drain / 5.0 V; s_dcs*: driver CS Vds and Vdg / 1.95 V;
-*   o_*: input devices' |Vgs| / 1.95 V (the project's oxide row).
+*   s_dcas*: driver cascode gate-drain / 5.0 V; s_dcs*: driver CS Vds and Vdg / 1.95 V, from its own
+*   source (sp/sn, above the tail); o_*: input devices' |Vgs| / 1.95 V (the project's oxide row).
 * Prints ratio oxide_ratio (and each device's ratio) through the post.
 .param vdd=3.3 vdig=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -31,7 +31,7 @@ rdrv_on drv_on_s drv_on 50
 
 .save v(rfout) i(vvdd) i(vvdig) v(xdut.dp) v(xdut.dn) v(xdut.op) v(xdut.on) v(xdut.inp) v(xdut.inn) v(xdut.vcasd)
 + v(xdut.xcore.g1p) v(xdut.xcore.g1n) v(xdut.xcore.g2p) v(xdut.xcore.g2n) v(xdut.xcore.xp) v(xdut.xcore.xn)
-+ v(xdut.xdrv.xp) v(xdut.xdrv.xn)
++ v(xdut.xdrv.xp) v(xdut.xdrv.xn) v(xdut.xdrv.sp) v(xdut.xdrv.sn) v(xdut.xdrv.ntail) v(xdut.xdrv.nt)
 .tran 2p {t_end} 0 5.1p
 .control
 run
@@ -43,18 +43,21 @@ let s_m1dg_p = (v(xdut.xcore.xp) - v(xdut.xcore.g1p)) / 1.95
 let s_m1dg_n = (v(xdut.xcore.xn) - v(xdut.xcore.g1n)) / 1.95
 let s_dcas_p = (v(xdut.op) - v(xdut.vcasd)) / 5.0
 let s_dcas_n = (v(xdut.on) - v(xdut.vcasd)) / 5.0
-let s_dcsds_p = v(xdut.xdrv.xp) / 1.95
-let s_dcsds_n = v(xdut.xdrv.xn) / 1.95
+let s_dcsds_p = (v(xdut.xdrv.xp) - v(xdut.xdrv.sp)) / 1.95
+let s_dcsds_n = (v(xdut.xdrv.xn) - v(xdut.xdrv.sn)) / 1.95
 let s_dcsdg_p = (v(xdut.xdrv.xp) - v(xdut.inp)) / 1.95
 let s_dcsdg_n = (v(xdut.xdrv.xn) - v(xdut.inn)) / 1.95
+* the driver's thin tail device too
+let s_dtail = v(xdut.xdrv.ntail) / 1.95
+let o_dtail = abs(v(xdut.xdrv.nt)) / 1.95
 let o_m1_p = abs(v(xdut.xcore.g1p)) / 1.95
 let o_m1_n = abs(v(xdut.xcore.g1n)) / 1.95
-let o_dcs_p = abs(v(xdut.inp)) / 1.95
-let o_dcs_n = abs(v(xdut.inn)) / 1.95
+let o_dcs_p = abs(v(xdut.inp) - v(xdut.xdrv.sp)) / 1.95
+let o_dcs_n = abs(v(xdut.inn) - v(xdut.xdrv.sn)) / 1.95
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata wave.txt v(rfout) i(vvdd) i(vvdig) s_cas_p s_cas_n s_m1ds_p s_m1ds_n s_m1dg_p s_m1dg_n
-+ s_dcas_p s_dcas_n s_dcsds_p s_dcsds_n s_dcsdg_p s_dcsdg_n o_m1_p o_m1_n o_dcs_p o_dcs_n
++ s_dcas_p s_dcas_n s_dcsds_p s_dcsds_n s_dcsdg_p s_dcsdg_n s_dtail o_m1_p o_m1_n o_dcs_p o_dcs_n o_dtail
 .endc
 .end

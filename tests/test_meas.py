@@ -200,17 +200,32 @@ def printed(text):
 
 
 def test_post_compression_end_to_end(tmp_path, capsys, monkeypatch):
-    # gain 25 dB, 0.4 dB less for each dB over -15 dBm in: 1 dB down at -12.5 dBm in, 11.5 dBm out
+    # gain 25 dB, 0.4 dB less for each dB over the third level: 1 dB down 2.5 dB above it, the
+    # output then 2.5 dB + 24 dB above it; the probes are interpolated at the same share
     monkeypatch.setenv("SIGNOFF_VDD", "3.3")
     monkeypatch.setenv("SIGNOFF_VDIG", "1.8")
-    stepped_wave(tmp_path, lambda p: 25 - 0.4 * max(0.0, p + 15), lambda level: 0.05 + 0.005 * level)
+    levels = post.schedule()["levels"]
+    knee = levels[2]
+    assert levels[3] - knee >= 2.5, "this test's known answer needs the 1 dB point between the third and fourth levels"
+    stepped_wave(tmp_path, lambda p: 25 - 0.4 * max(0.0, p - knee), lambda level: 0.05 + 0.005 * level)
     assert post.main(["post.py", "compression", str(tmp_path)]) == 0
     figures = printed(capsys.readouterr().out)
-    assert post.schedule()["levels"][2:4] == [-15, -10], "this test's known answer assumes these two levels"
+    share = 2.5 / (levels[3] - knee)
     assert figures["gain_db"] == pytest.approx(25.0, abs=0.01)
-    assert figures["p1db_dbm"] == pytest.approx(11.5, abs=0.02)
-    assert figures["pin1db_dbm"] == pytest.approx(-12.5, abs=0.02)
-    # PAE: (14.13 mW - 0.056 mW) / (3.3 V * 62.5 mA)
-    assert figures["pae_pct"] == pytest.approx(100 * (10 ** 1.15 - 10 ** -1.25) / (3.3 * 62.5), rel=0.01)
-    assert figures["drv_amp_v"] == pytest.approx(0.35, rel=0.01)
-    assert figures["m1_gate_amp_v"] == pytest.approx(0.7, rel=0.01)
+    assert figures["pin1db_dbm"] == pytest.approx(knee + 2.5, abs=0.02)
+    assert figures["p1db_dbm"] == pytest.approx(knee + 2.5 + 24.0, abs=0.02)
+    # PAE: (Pout - Pin) / (3.3 V * the supply current interpolated at the same share)
+    pdc = 3.3 * (0.05 + 0.005 * (2 + share))
+    assert figures["pae_pct"] == pytest.approx(100 * 1e-3 * (10 ** ((knee + 26.5) / 10) - 10 ** ((knee + 2.5) / 10)) / pdc, rel=0.01)
+    assert figures["drv_amp_v"] == pytest.approx(0.1 * (3 + share), rel=0.01)
+    assert figures["m1_gate_amp_v"] == pytest.approx(0.2 * (3 + share), rel=0.01)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_crossing_finds_the_edge_asked_for(rising):
+    # a pulse up at 10 ns and down at 30 ns (1 ns edges): half-way crossings at 10.5 and 30.5 ns
+    t = np.linspace(0, 50e-9, 50001)
+    v = np.clip((t - 10e-9) / 1e-9, 0, 1) - np.clip((t - 30e-9) / 1e-9, 0, 1)
+    assert rf.crossing(t, v, 0.5, rising=rising) == pytest.approx(10.5e-9 if rising else 30.5e-9, abs=2e-12)
+    with pytest.raises(rf.MeasureError):
+        rf.crossing(t, v, 0.5, rising=rising, after=40e-9)

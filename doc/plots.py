@@ -1,0 +1,87 @@
+"""Draws the datasheet's curves from bench runs (schematic) into small PNGs.
+
+    python3 doc/plots.py RUNS_FOLDER [OUT_FOLDER]
+
+RUNS_FOLDER is the --out folder of
+    signoff sim signoff/sbpa.toml compression wake --corner tt --out RUNS_FOLDER
+and holds spec/compression/tt/wave.txt and spec/wake/tt/wave.txt. Writes compression_tt.png and
+wake_tt.png (default: doc/). Each plot's title names the run that made it; the files are generated,
+and committed with this generator. `make plots` runs both steps.
+"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "meas"))
+import post  # noqa: E402
+import rf  # noqa: E402
+
+RUN = "signoff sim signoff/sbpa.toml {bench} --corner tt (schematic)"
+
+
+def compression(folder, out):
+    wave = rf.read_wrdata(folder / "wave.txt")
+    drive = post.schedule()
+    levels = post.levels_of(wave, drive, {"vvdd": 3.3, "vvdig": 1.8})
+    found = rf.compression(levels)
+    pin = np.array([level["pin_dbm"] for level in levels])
+    pout = np.array([level["pout_dbm"] for level in levels])
+    figure, left = plt.subplots(figsize=(5.6, 3.6), dpi=100)
+    left.plot(pin, pout, "o-", color="tab:blue", label="Pout")
+    left.axhline(found["p1db_dbm"], color="tab:blue", lw=0.6, ls=":")
+    left.set_xlabel("available input power (dBm)")
+    left.set_ylabel("output power into 50 ohm (dBm)", color="tab:blue")
+    right = left.twinx()
+    right.plot(pin, pout - pin, "s--", color="tab:red", label="gain")
+    right.set_ylabel("transducer gain (dB)", color="tab:red")
+    left.set_title(f"P1dB {found['p1db_dbm']:.1f} dBm, gain {found['gain_db']:.1f} dB, tt 3.3 V 27 C\n"
+                   + RUN.format(bench="compression"), fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out / "compression_tt.png")
+    plt.close(figure)
+
+
+def wake(folder, out):
+    wave = rf.read_wrdata(folder / "wave.txt")
+    drive = post.schedule()
+    t = wave["time"]
+    en = post.column(wave, "(en)")
+    t_en = rf.crossing(t, en, 0.5 * en.max())
+    ends, power = rf.power_envelope(t, post.column(wave, "rfout"), drive["f0"])
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.6, 4.6), dpi=100, sharex=True)
+    top.plot((ends - t_en) * 1e9, np.maximum(power, -20), color="tab:blue")
+    top.set_ylabel("Pout (dBm)")
+    top.set_title("wake: EN at 0 ns, FCCNT = 2 at 64 MHz, +3 dBm in, tt 3.3 V 27 C\n" + RUN.format(bench="wake"), fontsize=8)
+    for fragment, label in (("xcore.g2p", "g2 (cascode gate)"), ("xcore.vgr", "vgr"), ("xcore.g1p", "M1 gate"),
+                            ("xrf.vcasd", "driver vcasd"), ("xrf.vcm", "driver vcm")):
+        grid, means = rf.running_mean(t, post.column(wave, fragment), 1 / drive["f0"])
+        bottom.plot((grid - t_en) * 1e9, means, label=label)
+    bottom.set_ylabel("one-period mean (V)")
+    bottom.set_xlabel("time from EN (ns)")
+    bottom.legend(fontsize=7, loc="center right")
+    bottom.set_xlim(-20, 150)
+    figure.tight_layout()
+    figure.savefig(out / "wake_tt.png")
+    plt.close(figure)
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print(__doc__, file=sys.stderr)
+        return 2
+    runs = Path(argv[1]) / "spec"
+    out = Path(argv[2]) if len(argv) == 3 else ROOT / "doc"
+    compression(runs / "compression" / "tt", out)
+    wake(runs / "wake" / "tt", out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
