@@ -10,11 +10,14 @@
 *                       MPk -> MPSk -> vcasd: Ik = 360 uA into the driver's CG/tail replica stack
 *                       (in sbpa_driver), which sets the driver's tail current at 20.7 x Ik.
 *                       drv_hv low: MDm, MDk hold vcm and vcasd at 0 V (driver off) and MXm, MXk
-*                       steer MPm's and MPk's currents to VSS, so no charge waits on pm, pk.
+*                       steer MPm's and MPk's currents away: MXm to VSS, MXk into a dummy of the
+*                       driver's vcasd stack (MR2d, Rmd, MTrd). Each steering device is a pfet on
+*                       drv_hv, a twin of its series switch, so pm and pk rest at their run
+*                       voltages and the swap leaves pgb (the mirror gate, ~2.5 pF) unkicked.
 * Power-down (en_hv and drv_hv low): every switch in a VDD-to-VSS path is open; no DC current
 * (6 nA at ff, 3.6 V, 85 C, bench tb/blk_driver.sp). Supply current when on: ~0.9 mA (tt).
-* All devices are thick oxide (g5v0d10v5) except MR1, which must match the driver's nfet_01v8 and
-* sees at most its own Vgs. Mirror units: nfet 5/1 um at 10 uA (Vgs ~1.0 V); pfet 5/1 um at 10 uA on
+* All devices are thick oxide (g5v0d10v5) except MR1 and MTrd, which must match the driver's nfet_01v8
+* and see at most their own Vgs. Mirror units: nfet 5/1 um at 10 uA (Vgs ~1.0 V); pfet 5/1 um at 10 uA on
 * pga (|Vgs| ~1.28 V); pfet 10/1 um at 10 uA on pgb (|Vgs| ~1.35 V at ss_cold, leaving ~0.5 V for MPk
 * at vcasd ~2.4 V, VDD 3.0 V).
 * Junction areas: fingers of width w/nf, diffusion strips 0.29 um long (estimate).
@@ -50,10 +53,15 @@ XMPb pgb pgb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=10 ad=14.5 as=17.
 XMPm pm pgb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=260 l=1 nf=26 ad=37.7 as=40.6 pd=267.5 ps=288.1
 * series switch on drv_hv_b; W 10 for < 30 mV drop at 260 uA
 XMPSm vcm drv_hv_b pm vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* steering switch, driver off (bias on): takes MPm's current to VSS, so pm is not left at VDD to
-* dump its charge onto vcm when MPSm closes (a ~0.27 V overshoot of vcm at ff_hot without it);
-* W 2: pm sits at ~0.3 V while steered. No current in power-down (pgb is off)
-XMXm pm drv_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* steering device, driver off (bias on): takes MPm's current to VSS, so pm is not left at VDD to
+* dump its charge onto vcm when MPSm closes (a ~0.27 V overshoot of vcm at ff_hot without it).
+* A pfet on drv_hv, the twin of MPSm (gate at 0 V, its source pm at one |Vgs| at 260 uA): pm rests
+* within ~5 mV of its run value (MPSm saturated, vcm below it), so the swap moves MPm's current, not
+* pm. W 8 (not MPSm's 10) for the longer channel's pull of its 2 V drain. An nfet switch to VSS had
+* left pm at 0.3 V: its 1.8 V step at drv_hv, with pk's, kicked pgb by +65 mV through MPm's and MPk's
+* Cgd, and pgb's 3-4 ns recovery (MPb's 1/gm into its gates) was the slow tail of vcm and vcasd
+* (9.2 and 8.1 ns to 2 % at ff_hot). No current in power-down (pgb is off)
+XMXm pm drv_hv vss vdd sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * replica of the driver CS: 2 fingers of 5 um, L 0.15 = 1:16 of the driver's 32 fingers
 XMR1 vcm vcm sr1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * Rs ~1.35 kohm (kit poly, w 2.85 l 10.58): lifts vcm by ~0.35 V at 260 uA: the driver's 15 ohm
@@ -67,9 +75,16 @@ XMPk pk pgb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=360 l=1 nf=36 ad=52.2 as=55.1
 * series switch on drv_hv_b; W 40 (4 fingers of 10 um): ~0.15 kohm, < 60 mV at 360 uA, so MPk keeps
 * its Vds at 3.0 V (a W 10 switch dropped ~0.25 V of it and MPk's current fell with VDD)
 XMPSk vcasd drv_hv_b pk vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-* steering switch, driver off (bias on): as MXm, for pk and vcasd (a ~0.18 V overshoot of vcasd,
-* and so of the tail current, at ff_hot without it)
-XMXk pk drv_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* steering device, driver off (bias on): as MXm, for pk and vcasd (a ~0.18 V overshoot of vcasd,
+* and so of the tail current, at ff_hot without it). MPSk works in triode (pk = vcasd + its drop), so
+* no lone pfet's |Vgs| tracks pk over the corners (a W 8 twin to VSS held it 0.08-0.19 V low, ff_hot to
+* ss_hot): MXk, the twin of MPSk on drv_hv, steers Ik into a dummy of the driver's vcasd stack, and pk
+* rests within 5 mV of its run value at every corner. No current in run (MXk open) or power-down
+XMXk pk drv_hv vkd vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+* dummy vcasd stack, copies of sbpa_driver's MR2 (CG replica diode), Rm and MTr (tail replica)
+XMR2d vkd vkd ntd vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XRmd ntd nqd vss sky130_fd_pr__res_high_po w=1 l=3.4
+XMTrd nqd ntd vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
 * pull-down, driver off
 XMDk vcasd drv_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends sbpa_bias

@@ -63,6 +63,10 @@ R_CHAIN = 0.60e3       # Rbc + Rgc: ~1.8 mA chain at tt; the fast charge of both
                        # drawn through Rbc, so its current sets the charge time: 1.45 kohm left g2 21 % short at release, ss_hot
 W2V = 106.0            # thick diode: threshold copy of M2 with body effect (source at ~1 V); scaled with the chain current
 W1V = 43.0             # thin diode: the "x" share under it; with W2V sets g2DC ~2.3 V at tt (same density as at 0.75 mA)
+NFC = 3                # charge chain (on only while fc is high): NFC side-by-side copies of the replica chain (Rbc, Rgc, both
+                       # diodes, the supply switch), so its vg2f has vg2c's DC at 1/NFC of its source impedance. The chain
+                       # alone (~0.3 kohm at ss_hot with its diodes) charging both g2 nodes (~19 pF) gave a ~6 ns tail that
+                       # left vg2c itself 2 % short at release (ss_hot, 3.0 V); its 1.8 mA is sized for run, not the charge
 # balun: coupling of the primary halves to the secondary, and between the halves
 K_EFF = 0.80           # coupling of the whole (differential) primary to the secondary
 KB_PP = 0.64           # between the primary halves (a centre-tapped winding)
@@ -381,10 +385,22 @@ def main():
     P.append(("w2r", w2r, "replica M2r = W2/M, one finger of M2"))
     P.append(("w2v", W2V, "chain thick diode (M2 threshold copy)"))
     P.append(("w1v", W1V, "chain thin diode"))
+    P.append(("nfc", NFC, "charge chain: NFC copies of the replica chain, on only while fc is high (fast-charge source)"))
+    # In run (and in charge) the chain's diodes also carry both g2 nodes' Rb-Rg current, (VDD - vgr)/(Rb + Rg) each,
+    # which the charge chain's do not: its diodes are narrower by that share, so both run at one density (vgrf = vgr).
+    # At NFC x W2V, NFC x W1V vgrf sat 14 mV under vgr (ss_hot) and g2 came out of the charge 0.7 % low.
+    share = 1 + 2 * R_CHAIN / (res_hpo(*rgeo["rb"]) + res_hpo(*rgeo["rg"]))
+    P.append(("w2vf", round(NFC * W2V / share, 2), "charge chain thick diode, NFC x w2v / %.4f (the run diodes' extra share:"
+              " both g2 nodes' Rb-Rg current)" % share))
+    P.append(("w1vf", round(NFC * W1V / share, 2), "charge chain thin diode, NFC x w1v / %.4f" % share))
     for k in ("rb", "rg", "rcs", "rbc", "rgc", "rsf"):
         w, l = rgeo[k]
         P.append((k + "_w", w, "%s res_high_po width, um" % k))
         P.append((k + "_l", l, "%s length, um: %.0f ohm" % (k, res_hpo(w, l))))
+    for k in ("rbc", "rgc"):   # the charge chain's: NFC copies side by side, the same length
+        w, l = rgeo[k]
+        P.append((k + "f_w", NFC * w, "%sf (charge chain) res_high_po width, um: NFC x %s_w, length %s_l: %.1f ohm"
+                  % (k, k, k, res_hpo(NFC * w, l))))
     P.append(("cb_w", cb_s, "Cb MIM side, um: %.3f pF" % (cb_real * 1e12)))
     P.append(("cc_w", cc_s, "Cc MIM side, um: %.3f pF" % (cc_real * 1e12)))
     yop = 1 / (1 / (1j * W0 * cc_real) + 1 / (1j * W0 * cin1 + 1 / rcs))

@@ -45,17 +45,18 @@ extracted or from the model yet: neither exists.
 | P1dB, dBm (>= 15) | 20.0 | 17.6 | 19.6 | 20.0 | 20.2 |
 | PAE at P1dB, % (>= 20) | 37.9 | 29.9 | 40.4 | 35.3 | 34.6 |
 | small-signal gain, dB (>= 14) | 20.6 | 20.2 | 22.9 | 20.8 | 17.1 |
-| stress ratio, 3 dB past compression, power-down and wake (<= 1.0) | 0.87 | 0.79 | 0.83 | 0.88 | 0.92 |
-| oxide ratio, input devices' \|Vgs\| / 1.95 V (<= 1.0, own row) | 0.82 | 0.85 | 0.89 | 0.75 | 0.75 |
-| EN to output within 0.5 dB, ns (<= 100) | 55.5 | 56.3 | 54.7 | 56.3 | 57.6 |
-| self-bias start-up, every bias node within 2 %, ns (<= 100) | 60.9 | 64.8 | 63.9 | 58.0 | 57.9 |
+| stress ratio, 3 dB past compression, power-down and wake (<= 1.0) | 0.87 | 0.79 | 0.83 | 0.88 | 0.91 |
+| oxide ratio, input devices' \|Vgs\| / 1.95 V (<= 1.0, own row) | 0.82 | 0.85 | 0.89 | 0.75 | 0.74 |
+| EN to output within 0.5 dB, ns (<= 100) | 51.8 | 53.1 | 51.8 | 52.7 | 53.9 |
+| self-bias start-up, every bias node within 2 %, ns (<= 100) | 58.7 | 63.5 | 62.4 | 55.1 | 55.5 |
+| g2 at the fast charge's release, off its final value, % (<= 2, own row) | 0.08 | 0.16 | 0.00 | 0.16 | 0.32 |
 | whole circuit woken by its sequencer, +3 dBm in: Pout, dBm (>= 15) | 21.1 | 19.6 | 21.1 | 21.8 | 19.7 |
 | power-down current at 85 C, CLK running, uA (<= 5) | 0.48 | 0.41 | 0.41 | 0.64 | 0.64 |
 | quiescent power, mW (<= 120, tt only) | 85.5 | | | | |
 | stability, least mu 0.1-10 GHz (>= 1.0) | 1.029 | 1.029 | 1.029 | 1.028 | 1.028 |
 | IREF pin in power-down at 85 C, V (0.5-1.5, own row) | 0.93 | 0.97 | 0.97 | 0.89 | 0.89 |
 | level shifter worst delay over VDD 3.0/3.6 x VDIG 1.62/1.98, ns (<= 4, own row) | 2.50 | 3.00 | 2.57 | 2.06 | 2.40 |
-| second harmonic at +3 dBm, 8 mismatch samples, dBc (<= -35, stretch) | -64.6 worst | | | | |
+| second harmonic at +3 dBm, 8 mismatch samples, dBc (<= -35, stretch) | -62.2 worst | | | | |
 
 Not measured yet, and listed in `signoff/pending`: the model's P1dB against the transistors and the
 two-tone IM3 (no model yet), the sequencer's self-checking bench and reset test, and its OpenROAD flow.
@@ -65,6 +66,21 @@ Bench run times at tt, one core each, `signoff sim signoff/sbpa.toml BENCH --cor
 machine: compression 4.7 s, stress 9.8 s (one pass; 16 s where a second pass runs), wake 36 s,
 powerdown 12 s, quiescent 7.2 s, stability 0.6 s, harmonic 13.7 s (8 mismatch samples), lvlshift 1.9 s
 (4 supply pairs). The whole `signoff run` took 41 s on 8 cores.
+
+## Where the circuit departs from the plan
+
+- The driver's two common-source devices share a tail current source mirrored from IREF: the tail
+  sets the driver's saturated swing (and so caps M1's gate) from the reference, and keeps the pair's
+  second harmonic out of the common mode at the output stage's gates.
+- IREF's input diode stays conducting in power-down (the pin is not shunted to VSS): the pin holds one
+  Vgs, so nothing has to be recharged at wake (second review, `doc/design_review.rst`).
+- The fast charge ties each cascode gate to a charge-only copy of the replica chain, powered while fc
+  is high, so the cascode gates are delivered within 0.3 % by the release without run current.
+- The driver's bias settles in 3.5-5.5 ns from the release (budget 5 ns): vcm at ss_hot and ss_cold is
+  over the budget by up to 0.5 ns counted from the release, within it counted from driver-on.
+- The output stage's gain still droops 0.5-0.7 dB at mid drive before compression (M1's drain node
+  swings against its gate; `doc/failures.md`), and its stress at ff_hot (0.91) is over the 0.9 design
+  target, inside the 1.0 limit.
 
 ## Using it
 

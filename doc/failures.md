@@ -54,6 +54,16 @@ One short note per failure met while designing, newest last. Figures are schemat
   replica chain's 1.45 kohm at about 0.6 mA: g2 was 21 % short at release and the bias settled in 114 ns
   at ss_hot. Fix: chain 0.6 kohm (about 1.8 mA) with its diodes scaled to keep g2's DC: 62 ns.
 
+- **Fast charge short at ss_hot.** After Cb was doubled, g2 was 3.0 % short of its final value at the
+  release at ss_hot (the project's row `g2_release` holds it to 2 %). Cause: the replica chain was both the
+  run reference and the fast charge's source; its source impedance (about 0.3 kohm with its diodes) into
+  both g2 nodes (about 19 pF) left vg2c itself 2 % short after the 31 ns charge, and lowering the chain's
+  resistance only cost run power. Fix: a charge-only chain of three copies of the replica chain, powered
+  only while fc is high, at a third of the impedance and no run current: 0.3 % or less at every corner.
+- **Charge chain 14 mV low.** The first copy scaled the chain's diodes exactly three times, but the run
+  diodes also carry both g2 nodes' Rb-Rg current (about 7 %), so the copy ran at a lower density and g2
+  came out of the charge 0.7 % low at ss_hot. Fix: the copy's diodes narrower by 1 + 2 R_chain/(Rb + Rg).
+
 ## Driver, bias and input balun
 
 - **Driver swing limited only by the supply.** With vcasd fixed at 2.5 V and a high-impedance load the
@@ -88,6 +98,11 @@ One short note per failure met while designing, newest last. Figures are schemat
   edges (a 160 um device had pd = 9.28 um); the kit's models take PD and PS with the gate edges
   (perimod = 1). Fix: the stripe formula 2 k (W/nf + 0.29) everywhere, and a netlist test that a
   perimeter is at least its gate edges.
+- **Driver bias tail of 8-9 ns.** The steering nfets parked the switched mirror outputs at 0.3-0.7 V while
+  the driver was off; their 1.7 V jump at driver-on kicked the mirror gate by 65 mV through Cgd, and its
+  3-4 ns recovery was vcm's and vcasd's tail (7.4-9.4 ns to 2 %, budget 5 ns). Fix: pfet twins of the series
+  switches steer the mirror currents into a dummy of the driver's bias stack, so the outputs rest at their
+  run voltages: 3.5-5.5 ns.
 
 ## Benches
 
