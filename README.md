@@ -69,6 +69,8 @@ powerdown 12 s, quiescent 7.2 s, stability 0.6 s, harmonic 13.7 s (8 mismatch sa
 
 ## Where the circuit departs from the plan
 
+Figures in this section are schematic, from the wake and compression benches at the five corners.
+
 - The driver's two common-source devices share a tail current source mirrored from IREF: the tail
   sets the driver's saturated swing (and so caps M1's gate) from the reference, and keeps the pair's
   second harmonic out of the common mode at the output stage's gates.
@@ -90,6 +92,7 @@ and `signoff`:
     make sim BENCH=wake CORNER=tt      # the main bench: the whole circuit woken by its sequencer
     make test                          # the tests, then signoff run on each configuration in signoff/
 
+`make plots` redraws the curves in `doc/` (it needs matplotlib: `python3 -m pip install matplotlib`).
 `make` alone builds the sequencer's netlist from its RTL (`build/rtl/sbpa_seq.spice`) and checks that the
 committed `cir/sizing.spice` equals a fresh run of `design/sizing.py`. `.ci/run` installs what CI needs
 and runs `make test`.

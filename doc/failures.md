@@ -1,6 +1,9 @@
 # sbpa design failures: cause and fix
 
-One short note per failure met while designing, newest last. Figures are schematic unless stated.
+One short note per failure met while designing. Every figure here is schematic, from the run of the
+bench that showed the failure at the time (`signoff sim signoff/sbpa.toml BENCH --corner CORNER`, or the
+block benches `tb/blk_core.sp` and an earlier driver block bench where a note says block test); the
+circuit has changed since, and the README's table holds the current figures.
 
 ## Level shifter and sequencer
 
