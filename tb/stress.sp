@@ -1,6 +1,7 @@
 * sbpa stress: its own stepped compression search, then power-down, wake, run and enable falling
 * at pin_stress (tb/drive.spice, +3 dBm). meas/stress.py runs it and, where P1dB's drive + 3 dB
-* exceeds +3 dBm, runs it again with pin_stress there; the post checks the drive it was given. Each stress is written as a ratio to its rating over the whole run:
+* exceeds +3 dBm, runs it again with pin_stress there; the post checks the drive it was given.
+* Each stress is written as a ratio to its rating over the whole run:
 *   s_cas*: output cascode gate-drain / 5.0 V;  s_m1*: M1 Vds and Vdg / 1.95 V;
 *   s_dcas*: driver cascode gate-drain / 5.0 V; s_dcs*: driver CS Vds and Vdg / 1.95 V, from its own
 *   source (sp/sn, above the tail); o_*: input devices' |Vgs| / 1.95 V (the project's oxide row).
@@ -49,6 +50,7 @@ let s_dcsdg_p = (v(xdut.xdrv.xp) - v(xdut.inp)) / 1.95
 let s_dcsdg_n = (v(xdut.xdrv.xn) - v(xdut.inn)) / 1.95
 * the driver's thin tail device too
 let s_dtail = v(xdut.xdrv.ntail) / 1.95
+let s_dtaildg = (v(xdut.xdrv.ntail) - v(xdut.xdrv.nt)) / 1.95
 let o_dtail = abs(v(xdut.xdrv.nt)) / 1.95
 let o_m1_p = abs(v(xdut.xcore.g1p)) / 1.95
 let o_m1_n = abs(v(xdut.xcore.g1n)) / 1.95
@@ -58,6 +60,6 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata wave.txt v(rfout) i(vvdd) i(vvdig) s_cas_p s_cas_n s_m1ds_p s_m1ds_n s_m1dg_p s_m1dg_n
-+ s_dcas_p s_dcas_n s_dcsds_p s_dcsds_n s_dcsdg_p s_dcsdg_n s_dtail o_m1_p o_m1_n o_dcs_p o_dcs_n o_dtail
++ s_dcas_p s_dcas_n s_dcsds_p s_dcsds_n s_dcsdg_p s_dcsdg_n s_dtail s_dtaildg o_m1_p o_m1_n o_dcs_p o_dcs_n o_dtail
 .endc
 .end
