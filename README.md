@@ -65,8 +65,8 @@ Curves (schematic, tt, `make plots`): [compression](doc/compression_tt.png), [wa
 Bench run times at tt, one core each, `signoff sim signoff/sbpa.toml BENCH --corner tt -j 1` on this
 machine: compression 4.7 s, stress 9.8 s (one pass; 16 s where a second pass runs), wake 36 s,
 powerdown 12 s, quiescent 7.2 s, stability 0.6 s, harmonic 13.7 s (8 mismatch samples), lvlshift 1.9 s
-(4 supply pairs). The whole `signoff run` took 40-56 s on 8 cores (its runs of 2026-12-21; 56 s in
-the last `.ci/run` on a clean clone, which took about 70 s in all).
+(4 supply pairs). The whole `signoff run` took 40-56 s on 8 cores (its runs of 2026-12-21; 42 s in
+the last `.ci/run` on a clean clone, which took 54 s in all).
 
 ## Where the circuit departs from the plan
 

@@ -16,6 +16,6 @@ ff_hot as the locked limits define them.
 | 6 | RF onset moves g2 after release; a 2 % window on an RF node never closes. | tau(Rb-Cb) = 15 ns (`cir/sizing.spice`); `wake` judges every bias node on one-period running means: start-up (`bias_settle_ns`) 55-64 ns at every corner, the slowest node M1's gate or g2; g2's running mean is plotted in `doc/wake_tt.png` (tt). | closed (row `startup` met at every corner) |
 | 7 | The driver's drive was budgeted in dB and does not close. | `compression` prints the driver's differential output and M1's gate amplitude at P1dB: ss_hot 1.46 V / 0.54 V. The driver's tail current, from the reference, sets its saturated swing; P1dB at ss_hot is 17.6 dBm. | closed |
 | 8 | A -20 dBm gain reference is not small-signal. | `compression` takes the reference at -35 dBm and prints both reference gains (tt 20.587 / 20.584 dB at -35 / -30 dBm); `meas/rf.py` refuses a reference whose next level differs by more than 0.05 dB (`tests/test_meas.py`: `test_compression_refuses_a_large_signal_reference`, and `test_compression_after_expansion` on an expanding curve). | closed |
-| 9 | CI time. | Each compression search is one stepped-drive transient (8 levels of 60 periods, 5.1 ps maximum step); bench times at tt in the README (the longest, wake, 36 s on one core); the whole `signoff run` 40-56 s on 8 cores (56 s in the last `.ci/run` on a clean clone, about 70 s in all). | closed |
+| 9 | CI time. | Each compression search is one stepped-drive transient (8 levels of 60 periods, 5.1 ps maximum step); bench times at tt in the README (the longest, wake, 36 s on one core); the whole `signoff run` 40-56 s on 8 cores (42 s in the last `.ci/run` on a clean clone, 54 s in all). | closed |
 | R2-1 | The IREF pin must be recharged at each wake, and the bench gave it no capacitance. | See `doc/design_review.rst`. `powerdown`: `viref_v` 0.89-0.97 V (row `iref_pin`); `wake` with 1 pF on the pin: EN to output within 0.5 dB 52-54 ns at every corner. | closed |
 | R2-2 | Power-down current was measured with CLK stopped; the wake budget needs CLK running. | See `doc/design_review.rst`. The sequencer's clock is gated by EN (kit cell sky130_fd_sc_hd__dlclkp_1); `powerdown` runs with CLK at 64 MHz: at most 0.64 uA at 85 C (ff, 3.6 V, VDIG 1.98 V). | closed |
