@@ -32,8 +32,15 @@ Rb b1 inn {2*3.14159265*2.45e9*0.5n/15}
 Kpa Lp La 0.698
 Kpb Lp Lb 0.698
 Kab La Lb 0.6
-C1 rfin vss 1.66p
-C2 inp inn 1.46p
+* tuning capacitors, kit MIM: C1 one 28.7 um unit; C2 two halves in series, each two 26.9 um units, bottom plates
+* joined at the midpoint
+xc1 rfin vss sky130_fd_pr__cap_mim_m3_1 w=28.7 l=28.7
+xc2a1 inp nc2 sky130_fd_pr__cap_mim_m3_1 w=26.9 l=26.9
+xc2a2 inp nc2 sky130_fd_pr__cap_mim_m3_1 w=26.9 l=26.9
+xc2b1 inn nc2 sky130_fd_pr__cap_mim_m3_1 w=26.9 l=26.9
+xc2b2 inn nc2 sky130_fd_pr__cap_mim_m3_1 w=26.9 l=26.9
+* midpoint held at vcm, so the operating point has a DC path there (~21 kohm, no current)
+xrc2 nc2 vcm vss sky130_fd_pr__res_high_po_0p35 l=20
 .ends sbpa_inbal
 
 * ---------------------------------------------------------------------------------------------
@@ -43,8 +50,9 @@ C2 inp inn 1.46p
 * Coupling kb_pp between the halves (a centre-tapped winding) and kb_m from each half to the secondary,
 * so that the whole primary, 2 lb_p (1 + kb_pp), couples to the secondary with k = 0.8.
 * Q = 15 per winding at 2.45 GHz: series R = w L / 15, the whole primary's R split between its halves.
-* Tuning: cb_p across the drains absorbs the rest of M2's drain capacitance (~0.5 pF a drain) and cb_s
-* across the load transforms 50 ohm to ~2 Ropt (~109 ohm) differential at the drains.
+* Tuning: cb_p across the drains completes what M2's drain (~0.54 pF) and the drawn core's wiring and route
+* (~0.43 pF a drain, 57 fF drain to drain) bring, and cb_s across the load transforms 50 ohm to ~2 Ropt
+* (~112 ohm) differential at the drains.
 * Values from design/sizing.py (cir/sizing.spice); efficiency 0.85 there, into the load line.
 
 .subckt sbpa_outbal dp dn rfout vdd vss
@@ -60,7 +68,11 @@ rsec nsec vss {2*3.14159265*2.45e9*lb_s/15}
 kpp lpa lpb {kb_pp}
 kpas lpa lsec {kb_m}
 kpbs lpb lsec {kb_m}
-* tuning capacitors (lumped model)
-cpri dp dn {cb_p}
-csec rfout vss {cb_s}
+* tuning capacitors, kit MIM with the bottom plates on the quiet side: across the drains two in series
+* joined at their bottom plates, on the secondary to VSS
+xcpa dp npm sky130_fd_pr__cap_mim_m3_1 w={cbp_w} l={cbp_w}
+xcpb dn npm sky130_fd_pr__cap_mim_m3_1 w={cbp_w} l={cbp_w}
+xcs rfout vss sky130_fd_pr__cap_mim_m3_1 w={cbs_w} l={cbs_w}
+* midpoint held at VDD, so the operating point has a DC path there (~21 kohm, no current)
+xrpm npm vdd vss sky130_fd_pr__res_high_po_0p35 l=20
 .ends sbpa_outbal

@@ -4,11 +4,9 @@
 * .param lines of cir/sizing.spice. The sequencer sbpa_seq is synthesised from rtl/sbpa_seq.sv into
 * kit cells (build/rtl/sbpa_seq.spice). Decks include sizing, lumped, this file and the sequencer.
 
-* Driver load inductance: resonates, at 2.45 GHz, the output stage's input seen at op/on (Cc in series
-* with M1's gate, ~0.41 pF at tt) with the driver's drain capacitance and the wire load, ~0.59 pF a
-* side in all; 7.2 nH centres the driver's small-signal response (op-on over the source, .ac at tt)
-* on 2.45 GHz (11.5 nH had put it at 2.05 GHz, 2.3 dB down at 2.45 GHz).
-.param l_drv=7.2n
+* The driver's load inductance l_drv comes from cir/sizing.spice: it resonates, at 2.45 GHz, the drawn core's
+* input at op/on (Cc and its wiring in series with M1's gate and its wiring) with the route and the driver's
+* drain capacitance.
 
 * ---------------------------------------------------------------------------------------------
 * sbpa_rf: everything but the sequencer. bias_on, fc and drv_on are the sequencer's outputs at
@@ -23,7 +21,8 @@ xdrv inp inn op on vcasd vdd vss sbpa_driver
 * driver loads: lumped Q = 15 inductors that resonate the output stage's input (Cc in series with M1's gate)
 xlop vdd op sbpa_ind l={l_drv}
 xlon vdd on sbpa_ind l={l_drv}
-xcore op on dp dn iref_core en_hv en_hv_b fc_hv fc_hv_b vdd vss sbpa_core
+* the replica loop closes here: the follower's output vbf is vb1
+xcore op on dp dn iref_core vb1 vb1 en_hv en_hv_b fc_hv fc_hv_b vdd vss sbpa_core
 xoutbal dp dn rfout vdd vss sbpa_outbal
 * estimate: wire loads of the RF routes between the blocks (about 100-200 um on metal 3-4)
 cwop op vss 20f

@@ -1,30 +1,15 @@
-* sbpa_bias: bias block of the driver and reference for the output stage's replica mirror.
-* IREF (10 uA from the radio's reference) flows into the thick diode MN0 at all times: the pin sits
-* at one Vgs (~1.0 V) in power-down too, bounded, with nothing to recharge at wake. Only the
-* mirrored branches are switched:
-*   en_hv  (bias on):   MN1 -> pfet diode MPa -> MPc sources iref_core (50 uA) through MPSc;
-*                       MPa -> MPx -> nfet diode MNd -> MN2 -> pfet diode MPb (driver branch),
-*                       which settles during charge.
-*   drv_hv (driver on): MPm -> MPSm -> vcm, the 1:16 replica diode MR1 of the driver CS over Rs
-*                       (260 uA; vcm = Vgs + 0.35 V, so the driver's tail has ~0.3 V of headroom);
-*                       MPk -> MPSk -> vcasd: Ik = 360 uA into the driver's CG/tail replica stack
-*                       (in sbpa_driver), which sets the driver's tail current at 20.7 x Ik.
-*                       drv_hv low: MDm, MDk hold vcm and vcasd at 0 V (driver off) and MXm, MXk
-*                       steer MPm's and MPk's currents away: MXm to VSS, MXk into a dummy of the
-*                       driver's vcasd stack (MR2d, Rmd, MTrd). Each steering device is a pfet on
-*                       drv_hv, a twin of its series switch, so pm and pk rest at their run
-*                       voltages and the swap leaves pgb (the mirror gate, ~2.5 pF) unkicked.
-* Power-down (en_hv and drv_hv low): every switch in a VDD-to-VSS path is open; no DC current
-* (6 nA at ff, 3.6 V, 85 C, bench tb/blk_driver.sp). Supply current when on: ~0.9 mA (tt).
-* All devices are thick oxide (g5v0d10v5) except MR1 and MTrd, which must match the driver's nfet_01v8
-* and see at most their own Vgs. Mirror units: nfet 5/1 um at 10 uA (Vgs ~1.0 V); pfet 5/1 um at 10 uA on
-* pga (|Vgs| ~1.28 V); pfet 10/1 um at 10 uA on pgb (|Vgs| ~1.35 V at ss_cold, leaving ~0.5 V for MPk
-* at vcasd ~2.4 V, VDD 3.0 V).
-* Junction areas: fingers of width w/nf, diffusion strips 0.29 um long (estimate).
-*
+* The radio gates its 10 uA reference off in sleep. In power-down the keeper MPK1-3 feeds the input
+* diode a few hundred nA from VDD, so the pin rests about 0.2 V under its run voltage instead of at
+* 0 V, and the reference recharges most of that before the first clock edge turns the bias on.
+* The mirrored branches are switched, and steering devices keep the mirror nodes at their run
+* voltages while the driver is off.
 .subckt sbpa_bias iref vcm vcasd iref_core en_hv en_hv_b drv_hv drv_hv_b vdd vss
-* IREF input diode, 10 uA: W 5 L 1 for matching, Vgs ~1.0 V
+* input diode, 10 uA, vgs about 1.0 V
 XMN0 iref iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* power-down keeper, 0.3-0.9 uA, off in run
+XMPK1 pk1 en_hv vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPK2 pk2 en_hv pk1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPK3 iref en_hv pk2 vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * --- core reference branch (en_hv) ---
 * 2 units: 20 uA into MPa
 XMN1 na iref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -33,11 +18,11 @@ XMSa pga en_hv na vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.4
 * pfet diode, 2 fingers of 5/1 um (20 uA); L 1 here (not 0.5) for output resistance, since iref_core
 * works at ~0.65 V, 1.6 V below the diode's drain
 XMPa pga pga vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* 2.4:1 (five 4.8 um fingers): 50 uA into the core's replica diode at tt (its residual channel-
-* length modulation at Vds 2.6 V is worth +4 % over the 2.4:1 area ratio)
-XMPc pc pga vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 nf=5 ad=4.176 as=4.176 pd=30.54 ps=30.54
-* series switch on en_hv_b; W 5, |Vgs| = VDD
-XMPSc iref_core en_hv_b pc vdd sky130_fd_pr__pfet_g5v0d10v5 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 9.6:1, twenty 4.8 um fingers: 200 uA into the core's replica at tt (its channel-length
+* modulation at 2.6 V is worth +4 % over the area ratio)
+XMPc pc pga vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=96 l=1 nf=20 ad=13.92 as=15.31 pd=101.8 ps=111.98
+* series switch on en_hv_b
+XMPSc iref_core en_hv_b pc vdd sky130_fd_pr__pfet_g5v0d10v5 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * --- driver branch: isolated from the IREF pin by one more mirror stage, so the pin (1/gm ~10 kohm
 * with ~1.2 pF) only sees MN1 switching at wake and its disturbance on iref_core stays small ---
 * 4 fingers of 5/1 um on pga: 40 uA into the nfet diode MNd

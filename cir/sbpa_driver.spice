@@ -58,8 +58,11 @@ XMR2 vcasd vcasd nt vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=3 ad=2.32 as=
 * below ~1.2 V while op/on swing around VDD
 XM2p op vcasd xp vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.3
 XM2n on vcasd xn vss sky130_fd_pr__nfet_g5v0d10v5 w=120 l=0.5 nf=30 ad=17.4 as=18.56 pd=128.7 ps=137.3
-* differential drain resistor ~800 ohm (kit poly, w 2.85 l 5.76): with the Q = 15 load inductors
-* (7.2 nH) and the output stage's gate-bias resistors the tank is ~0.3 kohm a side (loaded Q ~2,
-* so the gain does not hang on the inductor's tuning); times 2/pi * Itail it is the saturated swing
-XRd op on vss sky130_fd_pr__res_high_po w=2.85 l=5.76
+* differential drain resistor ~900 ohm (kit poly, w 2.85 l 6.65): with the Q = 15 load inductors
+* (l_drv, ~5.9 nH) and the output stage's gate-bias resistors the tank is ~0.32 kohm a side (loaded Q ~2,
+* so the gain does not hang on the inductor's tuning); times 2/pi * Itail it is the saturated swing.
+* The drawn core's input wiring took the inductance down from 7.2 nH, and its loss resistance with it,
+* and gives M1's gate a smaller share of op's swing: Rd was raised from 800 ohm to make up part of
+* that. Beyond ~900 ohm M1's drain-gate stress at ff_hot nears its limit (0.96 at 1 kohm).
+XRd op on vss sky130_fd_pr__res_high_po w=2.85 l=6.65
 .ends sbpa_driver

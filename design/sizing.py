@@ -48,7 +48,8 @@ W1_FLAT = 1.25         # M1 wider than Ipeak/Jpeak: at Iq = 0.2 I1 the lower cur
 R_W = 3.5              # W(M2)/W(M1): beyond 3.5 the knee improves < 40 mV per step of 0.5, C(drain) +14 %
 WF1_NOM = 2.7          # M1 finger width in the sweeps, um; the design's is W1/M (M1r is one finger of it)
 WF2_NOM = WF1_NOM * R_W  # M2 likewise, W2/M
-IREF = 50e-6           # iref_core at tt
+IREF = 200e-6          # iref_core at tt
+NF_REP = 4             # replica fingers of each of M1r and M2r: one finger gave each side's Iq sigma ~10 % under mismatch
 FREQ = 2.45e9
 W0 = 2 * math.pi * FREQ
 Q_L = 15.0             # inductor Q of the lumped models
@@ -58,6 +59,22 @@ TAU_CS_MAX = 8e-9
 A_DIV = 0.10           # Rg/(Rb+Rg): g2 moves 0.1 V per volt of VDD
 TAU_RB = 15e-9         # (Rb || Rg)(Cb + Cg2) <= 20 ns (finding 6), with margin
 C_G2_EST = 0.15e-12    # switches (Sfc, Sb, pull-down) and wire on g2, estimate
+# drawn core: wiring capacitance of its RF nets, per side, from Magic's extraction of sbpa_core (capacitance
+# only, parallel fingers merged; the mean of the two sides). The balun and the driver's tank absorb it.
+C_D_VSS = 108e-15      # drain to VSS
+C_D_X = 202e-15        # drain to x: M2's drain and source straps run side by side over its fingers
+C_D_G2 = 82e-15        # drain to g2
+C_D_D = 57e-15         # drain to drain
+C_G1_VSS = 154e-15     # M1's gate to VSS
+C_G1_OP = 77e-15       # M1's gate to op, in parallel with Cc
+C_G1_G1 = 29e-15       # gate to gate
+C_G1_X = 21e-15        # M1's gate to x
+C_OP_VSS = 4e-15       # op to VSS, less the gate
+# outside the core: the top level's route estimates, and the driver's own drain capacitance per side (the
+# admittance at op/on at tt, schematic, less the tank and the core's input: 0.598 pF, of which the core 0.502)
+C_ROUTE_D = 40e-15
+C_ROUTE_OP = 20e-15
+C_DRV_OUT = 76e-15
 # replica chain that makes vg2c / vgr (copy divider, Rbc/Rgc = Rb/Rg, over a thick and a thin diode)
 R_CHAIN = 0.60e3       # Rbc + Rgc: ~1.8 mA chain at tt; the fast charge of both g2 nodes (2 x ~9.5 pF to ~2.3 V) is
                        # drawn through Rbc, so its current sets the charge time: 1.45 kohm left g2 21 % short at release, ss_hot
@@ -73,10 +90,17 @@ KB_PP = 0.64           # between the primary halves (a centre-tapped winding)
 KB_M = round(K_EFF * math.sqrt((1 + KB_PP) / 2), 4)   # half to secondary, so that the whole primary sees K_EFF
 RLOAD = 50.0
 
-# kit closed forms (models_resistors.spice / models_capacitors.spice, nominal corner)
-RSH_HPO = 325.0        # res_high_po body, ohm/sq
-RHEAD_HPO = 345.8312   # head term, ohm*um
-CA_MIM = 2.0e-15       # cap_mim_m3_1, F/um^2, with 0.15 um edge growth
+# kit closed forms at tt. res_high_po is drawn by Magic's generators only at five widths, each with its own
+# model (sky130_fd_pr__res_high_po_WpWW, R = rend + rsheet l, fitted at two lengths); cap_mim_m3_1 at
+# 2.0 fF/um^2 with 0.15 um edge growth, at most 30 um a side (the generator clamps a larger side to 30 um with
+# only a message on stderr)
+RES_GEN = {0.35: (963.3, 994.94), 0.69: (525.70, 470.976), 1.41: (277.89, 230.307),
+           2.85: (143.2, 113.90), 5.73: (72.76, 56.642)}
+RES_WIDTH = {"rb": 1.41, "rg": 1.41, "rcs": 1.41, "rsf": 0.69, "rbc": 5.73, "rgc": 5.73}
+# Rb with Rg, and Rbc with Rgc, share a width, so each divider's ratio tracks over process
+L_UNIT_MIN = 2.0       # shortest resistor unit, um; a lower value takes parallel units of this length or more
+CA_MIM = 2.0e-15
+MIM_SIDE_MAX = 30.0
 
 
 def die(msg):
@@ -84,30 +108,38 @@ def die(msg):
     sys.exit(1)
 
 
-def res_hpo(w, l):
-    weff = w - 0.001
-    return RHEAD_HPO / (weff + 0.1558) + RSH_HPO * (l + 0.247) / weff
+def res_model(w):
+    return "sky130_fd_pr__res_high_po_" + ("%.2f" % w).replace(".", "p")
 
 
-def res_len(r, w):
-    weff = w - 0.001
-    l = (r - RHEAD_HPO / (weff + 0.1558)) * weff / RSH_HPO - 0.247
-    if l < 1.0:
-        die("resistor %.0f ohm too short at w=%.2f" % (r, w))
-    return round(l, 2)
+def res_unit(w, l):
+    rcon, rsheet = RES_GEN[w]
+    return rcon + rsheet * l
 
 
-def res_w(r):
-    return 1.0 if r >= 1500 else (5.0 if r >= 400 else (10.0 if r >= 120 else 20.0))
+def res_geom(r, w):
+    """(units in parallel, unit length) of a resistor r at generator width w."""
+    rcon, rsheet = RES_GEN[w]
+    for n in range(1, 33):
+        l = (n * r - rcon) / rsheet
+        if l >= L_UNIT_MIN:
+            return n, round(l, 2)
+    die("resistor %.0f ohm needs more than 32 units at w=%.2f" % (r, w))
 
 
-def mim_side(c):
-    s = math.sqrt(c / CA_MIM) - 0.15
-    return round(s, 1)
+def res_value(w, n, l):
+    return res_unit(w, l) / n
 
 
 def mim_c(w, l):
     return CA_MIM * (w + 0.15) * (l + 0.15)
+
+
+def mim_array(c):
+    """(units, side) of a square MIM array of value c, each unit within the generator's 30 um."""
+    n = math.ceil(c / mim_c(MIM_SIDE_MAX, MIM_SIDE_MAX))
+    side = math.sqrt(c / n / CA_MIM) - 0.15
+    return n, min(round(side, 1), MIM_SIDE_MAX)
 
 
 def junction(w, nf):
@@ -179,9 +211,17 @@ def chain_values():
     return rbc, rgc
 
 
+def chain_lines():
+    """Rbc and Rgc of the replica chain as the core draws them, unit by unit."""
+    lines = []
+    for key, a, b, r in zip(("rbc", "rgc"), ("vdd", "vg2c"), ("vg2c", "vgr"), chain_values()):
+        w = RES_WIDTH[key]
+        n, l = res_geom(r, w)
+        lines += ["x%s%d %s %s 0 %s l=%g" % (key, i + 1, a, b, res_model(w), l) for i in range(n)]
+    return "\n".join(lines)
+
+
 def sweep(corner, proc, temp, v1, workdir):
-    rbc, rgc = chain_values()
-    rbc_w, rgc_w = res_w(rbc), res_w(rgc)
     j1 = junction(UNIT_W1, UNIT_NF1)
     j2 = junction(UNIT_W2, UNIT_NF2)
     j2v = junction(W2V, 2)
@@ -192,7 +232,7 @@ def sweep(corner, proc, temp, v1, workdir):
                 AD1=j1[0], AS1=j1[1], PD1=j1[2], PS1=j1[3], AD2=j2[0], AS2=j2[1], PD2=j2[2], PS2=j2[3],
                 W2V=W2V, W1V=W1V, AD2V=j2v[0], AS2V=j2v[1], PD2V=j2v[2], PS2V=j2v[3],
                 AD1V=j1v[0], AS1V=j1v[1], PD1V=j1v[2], PS1V=j1v[3],
-                RBC_W=rbc_w, RBC_L=res_len(rbc, rbc_w), RGC_W=rgc_w, RGC_L=res_len(rgc, rgc_w),
+                CHAIN=chain_lines(),
                 OUTA=name + "_a.txt", OUTB=name + "_b.txt")
     for f in (name + "_a.txt", name + "_b.txt"):
         if os.path.exists(os.path.join(workdir, f)):
@@ -222,10 +262,11 @@ def load_line(vknee):
     return KV * min(VDD_MIN - vknee, BVDSS - VDD_MIN)
 
 
-def balun(cout, rdiff):
+def balun(cout, rdiff, cdiff):
     """Centre-tapped transformer, primary halves lh (dp-ct, ct-dn), secondary ls (out-gnd). Q_L per winding:
     the whole primary, 2 lh (1 + kpp), carries R = w 2 lh (1 + kpp)/Q_L, split between its halves.
-    Shunt cp across dp-dn and cs across the 50 ohm load tune it; each drain carries cout to ground.
+    Shunt cp across dp-dn and cs across the 50 ohm load tune it; each drain carries cout to ground, and the
+    drains cdiff between them besides cp.
     For each (lh, ls) on a grid, cs is found so that Re(Yin) = 1/rdiff and cp cancels Im(Yin);
     the pair with the highest efficiency P(50 ohm)/P(in) is kept."""
     def solve(lh, ls, cs, cp):
@@ -238,7 +279,7 @@ def balun(cout, rdiff):
         A = np.array([[1, 0, 0], [0, -1, 0], [0, 0, 1]], dtype=float)   # branch V from node V (dp, dn, out)
         Y = A.T @ Yb @ A
         Y = Y + np.diag([1j * W0 * cout, 1j * W0 * cout, 1j * W0 * cs + 1 / RLOAD])
-        yc = 1j * W0 * cp
+        yc = 1j * W0 * (cp + cdiff)
         Y = Y + np.array([[yc, -yc, 0], [-yc, yc, 0], [0, 0, 0]])
         v = np.linalg.solve(Y, np.array([1.0, -1.0, 0.0]))
         zin = v[0] - v[1]
@@ -305,52 +346,66 @@ def main():
     ropt = v1 / i1
     ipk = 2 * i1
     iq = 0.2 * i1
-    # M fingers per device, so that the replica (one finger each) has the very finger of M1 and M2:
-    # narrow devices bin differently (a 2.7 um finger against 5 um ones is 2x off at ff, -40 C)
+    # NF_REP x M fingers per device, so that the replica (NF_REP fingers each) has the very finger of M1 and
+    # M2: narrow devices bin differently (a 2.7 um finger against 5 um ones is 2x off at ff, -40 C)
     mrep = 2 * int(round(iq / IREF / 2))
-    wf1_min = ipk / j1 / mrep
+    nf1 = nf2 = NF_REP * mrep
+    wf1_min = ipk / j1 / nf1
     wf1 = math.ceil(W1_FLAT * wf1_min * 100) / 100
-    wf2 = math.ceil(max(ipk / j2, R_W * wf1_min * mrep) / mrep * 100) / 100
-    nf1 = nf2 = mrep
-    w1 = round(wf1 * mrep, 2)
-    w2 = round(wf2 * mrep, 2)
-    w1r, w2r = wf1, wf2
+    wf2 = math.ceil(max(ipk / j2, R_W * wf1_min * nf1) / nf2 * 100) / 100
+    w1 = round(wf1 * nf1, 2)
+    w2 = round(wf2 * nf2, 2)
+    w1r, w2r = round(NF_REP * wf1, 2), round(NF_REP * wf2, 2)
 
     # ---- small-signal capacitances at the quiescent point, tt
-    rw, rl = 1.0, 8.0
+    checks = [(0.69, 20.0), (1.41, 10.0), (5.73, 5.0)]
     cw, cl = 30.0, 30.0
     j1f, j2f = junction(w1, nf1), junction(w2, nf2)
     subs = dict(VG2DC=res["ss_cold"]["vg2dc"], W1=w1, NF1=nf1, W2=w2, NF2=nf2, IQ="%.6e" % iq,
                 AD1=j1f[0], AS1=j1f[1], PD1=j1f[2], PS1=j1f[3], AD2=j2f[0], AS2=j2f[1], PD2=j2f[2], PS2=j2f[3],
-                RW=rw, RL=rl, CW=cw, CL=cl)
+                RMA=res_model(checks[0][0]), RLA=checks[0][1], RMB=res_model(checks[1][0]), RLB=checks[1][1],
+                RMC=res_model(checks[2][0]), RLC=checks[2][1],
+                CW=cw, CL=cl)
     log = run_deck(fill("stack_ac.sp", subs), args.workdir, "stack_ac")
     cgd2, cdd, cg2, cin1 = (grab(log, k, "stack_ac") for k in ("cgd2", "cdd", "cg2", "cin1"))
-    rres, cmim, vgq = grab(log, "rres", "stack_ac"), grab(log, "cmim", "stack_ac"), grab(log, "vgq", "stack_ac")
-    if abs(rres / res_hpo(rw, rl) - 1) > 0.01 or abs(cmim / mim_c(cw, cl) - 1) > 0.01:
-        die("kit passives disagree with the closed forms: R %.1f vs %.1f, C %.4g vs %.4g"
-            % (rres, res_hpo(rw, rl), cmim, mim_c(cw, cl)))
+    cmim, vgq = grab(log, "cmim", "stack_ac"), grab(log, "vgq", "stack_ac")
+    for key, (w, l) in zip(("rresa", "rresb", "rresc"), checks):
+        rres = grab(log, key, "stack_ac")
+        if abs(rres / res_unit(w, l) - 1) > 0.01:
+            die("%s disagrees with its closed form: %.1f vs %.1f ohm" % (res_model(w), rres, res_unit(w, l)))
+    if abs(cmim / mim_c(cw, cl) - 1) > 0.01:
+        die("cap_mim_m3_1 disagrees with its closed form: %.4g vs %.4g F" % (cmim, mim_c(cw, cl)))
 
     cb = cgd2 / K_G2 - cg2 - C_G2_EST
-    cb_s = mim_side(cb)
-    cb_real = mim_c(cb_s, cb_s)
+    cb_n, cb_s = mim_array(cb)
+    cb_real = cb_n * mim_c(cb_s, cb_s)
     cout = cdd - K_G2 * cgd2
     cc = CC_OVER_CIN * cin1
-    cc_s = mim_side(cc)
-    cc_real = mim_c(cc_s, cc_s)
+    cc_n, cc_s = mim_array(cc)
+    cc_real = cc_n * mim_c(cc_s, cc_s)
     rcs = min(RCS_MAX, 0.9 * TAU_CS_MAX / (cc_real + cin1))
     rpar = TAU_RB / (cb_real + cg2 + C_G2_EST)
     rg = rpar / (1 - A_DIV)
     rb = rg * (1 - A_DIV) / A_DIV
     rbc, rgc = chain_values()
     resistors = {"rb": rb, "rg": rg, "rcs": rcs, "rbc": rbc, "rgc": rgc, "rsf": 16e3}
-    rgeo = {k: (res_w(v), res_len(v, res_w(v))) for k, v in resistors.items()}
+    rgeo = {k: (RES_WIDTH[k],) + res_geom(v, RES_WIDTH[k]) for k, v in resistors.items()}
+    rval = {k: res_value(*g) for k, g in rgeo.items()}
 
-    eff, lh, ls, cs, cp = balun(cout, 2 * ropt)
+    # each drain's wiring to x and g2 counts as to ground: both are held by M2's source and by Cb
+    cdrain = cout + C_D_VSS + C_D_X + C_D_G2 + C_ROUTE_D
+    eff, lh, ls, cs, cp = balun(cdrain, 2 * ropt, C_D_D)
+    cbp_n, cbp_s = mim_array(2 * cp)
+    cp_real = cbp_n * mim_c(cbp_s, cbp_s) / 2
+    cbs_n, cbs_s = mim_array(cs)
+    cs_real = cbs_n * mim_c(cbs_s, cbs_s)
 
     # ---- write
     L = []
     L.append("* Generated by design/sizing.py -- do not edit; run make sizing")
-    L.append("* sbpa output stage (sbpa_core) and output balun (sbpa_outbal): sizes from the load line.")
+    L.append("* sbpa output stage (sbpa_core) and output balun (sbpa_outbal): sizes from the load line; the balun"
+             " and the driver's tank")
+    L.append("* are tuned with the drawn core's wiring capacitance.")
     L.append("* Stack sweeps (design/stack_sweep.sp), 3.0 V, M1 gate at %.2f V, g2 at its trough g2DC - k*V1, k = %.3f."
              % (VG1PK, K_G2))
     L.append("* Vknee: drain voltage where the stack current is 90 % of its value at Vd = VDD; Jpeak at Vd = VDD - V1.")
@@ -374,45 +429,63 @@ def main():
                 rpar * (cb_real + cg2 + C_G2_EST) * 1e9))
     L.append("* Balun (Q %.0f per winding, k %.2f primary to secondary, kpp %.2f): efficiency %.3f into %.1f ohm differential" %
              (Q_L, K_EFF, KB_PP, eff, 2 * ropt))
+    L.append("*   tuned with %.3f pF a drain to ground (Cout, the drawn core's wiring and the route) and %.3f pF between"
+             " the drains" % (cdrain * 1e12, C_D_D * 1e12))
     L.append("*")
     P = []
     P.append(("w1", w1, "M1 total width, um (%.2f x Ipeak/Jpeak: flat class-AB gain)" % W1_FLAT))
-    P.append(("nf1", nf1, "M1 fingers of %g um (= mrep)" % wf1))
+    P.append(("nf1", nf1, "M1 fingers of %g um (nfr x mrep)" % wf1))
     P.append(("w2", w2, "M2 total width, um (Ipeak/Jpeak and %.1f x M1's Ipeak/Jpeak width)" % R_W))
-    P.append(("nf2", nf2, "M2 fingers of %g um (= mrep)" % wf2))
+    P.append(("nf2", nf2, "M2 fingers of %g um (nfr x mrep)" % wf2))
     P.append(("mrep", mrep, "replica ratio 1:M, Iq = M * iref_core"))
-    P.append(("w1r", w1r, "replica M1r = W1/M, one finger of M1"))
-    P.append(("w2r", w2r, "replica M2r = W2/M, one finger of M2"))
+    P.append(("nfr", NF_REP, "replica fingers of each of M1r and M2r"))
+    P.append(("w1r", w1r, "replica M1r = W1/M, nfr fingers of M1"))
+    P.append(("w2r", w2r, "replica M2r = W2/M, nfr fingers of M2"))
     P.append(("w2v", W2V, "chain thick diode (M2 threshold copy)"))
     P.append(("w1v", W1V, "chain thin diode"))
     P.append(("nfc", NFC, "charge chain: NFC copies of the replica chain, on only while fc is high (fast-charge source)"))
     # In run (and in charge) the chain's diodes also carry both g2 nodes' Rb-Rg current, (VDD - vgr)/(Rb + Rg) each,
     # which the charge chain's do not: its diodes are narrower by that share, so both run at one density (vgrf = vgr).
     # At NFC x W2V, NFC x W1V vgrf sat 14 mV under vgr (ss_hot) and g2 came out of the charge 0.7 % low.
-    share = 1 + 2 * R_CHAIN / (res_hpo(*rgeo["rb"]) + res_hpo(*rgeo["rg"]))
+    share = 1 + 2 * R_CHAIN / (rval["rb"] + rval["rg"])
     P.append(("w2vf", round(NFC * W2V / share, 2), "charge chain thick diode, NFC x w2v / %.4f (the run diodes' extra share:"
               " both g2 nodes' Rb-Rg current)" % share))
     P.append(("w1vf", round(NFC * W1V / share, 2), "charge chain thin diode, NFC x w1v / %.4f" % share))
     for k in ("rb", "rg", "rcs", "rbc", "rgc", "rsf"):
-        w, l = rgeo[k]
-        P.append((k + "_w", w, "%s res_high_po width, um" % k))
-        P.append((k + "_l", l, "%s length, um: %.0f ohm" % (k, res_hpo(w, l))))
-    for k in ("rbc", "rgc"):   # the charge chain's: NFC copies side by side, the same length
-        w, l = rgeo[k]
-        P.append((k + "f_w", NFC * w, "%sf (charge chain) res_high_po width, um: NFC x %s_w, length %s_l: %.1f ohm"
-                  % (k, k, k, res_hpo(NFC * w, l))))
-    P.append(("cb_w", cb_s, "Cb MIM side, um: %.3f pF" % (cb_real * 1e12)))
-    P.append(("cc_w", cc_s, "Cc MIM side, um: %.3f pF" % (cc_real * 1e12)))
+        w, n, l = rgeo[k]
+        P.append((k + "_w", w, "%s width, um: %s" % (k, res_model(w))))
+        P.append((k + "_n", n, "%s units in parallel" % k))
+        P.append((k + "_l", l, "%s unit length, um: %.1f ohm in all" % (k, rval[k])))
+    for k in ("rbc", "rgc"):   # the charge chain's: NFC copies side by side
+        w, n, l = rgeo[k]
+        P.append((k + "f_n", NFC * n, "%sf (charge chain) units of %s_l in parallel: %.1f ohm" % (k, k, rval[k] / NFC)))
+    P.append(("cb_n", cb_n, "Cb MIM units a side"))
+    P.append(("cb_w", cb_s, "Cb unit side, um: %.3f pF a side" % (cb_real * 1e12)))
+    P.append(("cc_n", cc_n, "Cc MIM units a side"))
+    P.append(("cc_w", cc_s, "Cc unit side, um: %.3f pF a side" % (cc_real * 1e12)))
     yop = 1 / (1 / (1j * W0 * cc_real) + 1 / (1j * W0 * cin1 + 1 / rcs))
+    # driver's tank: resonates op/on at 2.45 GHz with the drawn core's input (Cc with its wiring in series with
+    # M1's gate and its wiring), the route and the driver's drain
+    cg1 = cin1 + C_G1_VSS + 2 * C_G1_G1 + C_G1_X
+    yopx = 1 / (1 / (1j * W0 * (cc_real + C_G1_OP)) + 1 / (1j * W0 * cg1 + 1 / rcs))
+    copx = np.imag(yopx) / W0 + C_OP_VSS
+    ctank = copx + C_ROUTE_OP + C_DRV_OUT
+    l_drv = 1 / (W0 ** 2 * ctank)
     P.append(("cin1", "%.4e" % cin1, "M1 input capacitance at Iq, tt, F (benches and the driver's tank)"))
     P.append(("cop", "%.4e" % (np.imag(yop) / W0), "capacitance seen at op/on: Cc in series with Cin1 || Rcs, F"))
     P.append(("rop", "%.4e" % (1 / np.real(yop)), "parallel resistance seen at op/on (Rcs through Cc), ohm"))
+    P.append(("l_drv", "%.4e" % l_drv, "driver's tank, H: op/on %.4f pF a side (core input %.4f, route %.3f, driver %.3f)"
+              % (ctank * 1e12, copx * 1e12, C_ROUTE_OP * 1e12, C_DRV_OUT * 1e12)))
     P.append(("lb_p", "%.4e" % lh, "balun primary half, H"))
     P.append(("lb_s", "%.4e" % ls, "balun secondary, H"))
     P.append(("kb_m", KB_M, "primary half to secondary coupling (k %.2f for the whole primary)" % K_EFF))
     P.append(("kb_pp", KB_PP, "primary half to half coupling"))
-    P.append(("cb_p", "%.4e" % cp, "balun primary tuning, dp-dn, F"))
+    P.append(("cb_p", "%.4e" % cp, "balun primary tuning, dp-dn, F (besides the core's own drain to drain)"))
     P.append(("cb_s", "%.4e" % cs, "balun secondary tuning, F"))
+    P.append(("cbp_n", cbp_n, "primary tuning: two MIM halves in series (bottom plates at the midpoint), units each"))
+    P.append(("cbp_w", cbp_s, "primary tuning unit side, um: %.4f pF dp-dn" % (cp_real * 1e12)))
+    P.append(("cbs_n", cbs_n, "secondary tuning MIM units (bottom plate at VSS)"))
+    P.append(("cbs_w", cbs_s, "secondary tuning unit side, um: %.4f pF" % (cs_real * 1e12)))
     for name, val, why in P:
         L.append("* %s: %s" % (name, why))
         L.append(".param %s = %s" % (name, val))

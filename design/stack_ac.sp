@@ -5,7 +5,7 @@
 *   cg2  : g2's own capacitance with the drain held (Cgs2 with x following, Cgd2, Cgb2)
 *   cdd  : drain capacitance with g2 held;  with Cb in place: cout = cdd - k*cgd2
 *   cin1 : M1's gate capacitance with its drain loaded by M2 (Miller included)
-* and checks a res_high_po and a cap_mim_m3_1 against the closed forms the script uses.
+* and checks the core's three res_high_po generator widths and a cap_mim_m3_1 against the closed forms the script uses.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .option gmin=1e-12
@@ -15,8 +15,12 @@ vd  d  0 dc 3.3 ac 0
 xm1 x g1 0 0 sky130_fd_pr__nfet_01v8 w=@W1@ l=0.15 nf=@NF1@ ad=@AD1@ as=@AS1@ pd=@PD1@ ps=@PS1@
 xm2 d g2 x 0 sky130_fd_pr__nfet_g5v0d10v5 w=@W2@ l=0.5 nf=@NF2@ ad=@AD2@ as=@AS2@ pd=@PD2@ ps=@PS2@
 * kit passives against the script's closed forms
-vr r1 0 dc 1.0
-xr r1 0 0 sky130_fd_pr__res_high_po w=@RW@ l=@RL@
+vra ra 0 dc 1.0
+xra ra 0 0 @RMA@ l=@RLA@
+vrb rb 0 dc 1.0
+xrb rb 0 0 @RMB@ l=@RLB@
+vrc rc 0 dc 1.0
+xrc rc 0 0 @RMC@ l=@RLC@
 vc c1 0 dc 0 ac 0
 xc c1 0 sky130_fd_pr__cap_mim_m3_1 w=@CW@ l=@CL@
 .control
@@ -33,10 +37,14 @@ end
 op
 let iq = -i(vd)
 let vx = v(x)
-let rres = 1/(-i(vr))
+let rresa = 1/(-i(vra))
+let rresb = 1/(-i(vrb))
+let rresc = 1/(-i(vrc))
 print iq
 print vx
-print rres
+print rresa
+print rresb
+print rresc
 alter vd ac = 1
 alter vg2 ac = 0
 alter vg1 ac = 0

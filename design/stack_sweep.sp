@@ -10,8 +10,7 @@
 .option gmin=1e-12 abstol=1e-12
 vdd vdd 0 @VDD@
 * replica chain for g2's DC (same devices and resistors as the core; its supply switch is left out)
-xrbc vdd vg2c 0 sky130_fd_pr__res_high_po w=@RBC_W@ l=@RBC_L@
-xrgc vg2c vgr 0 sky130_fd_pr__res_high_po w=@RGC_W@ l=@RGC_L@
+@CHAIN@
 xm2v vgr vgr sv 0 sky130_fd_pr__nfet_g5v0d10v5 w=@W2V@ l=0.5 nf=2 ad=@AD2V@ as=@AS2V@ pd=@PD2V@ ps=@PS2V@
 xm1v sv sv 0 0 sky130_fd_pr__nfet_01v8 w=@W1V@ l=0.15 nf=2 ad=@AD1V@ as=@AS1V@ pd=@PD1V@ ps=@PS1V@
 vg1 g1 0 @VG1PK@

@@ -1,38 +1,149 @@
-Second review of the plan: cases that held
-============================================
+Design review table
+===================
 
-Two cases were raised by a second reading of the plan and the specification, before any
-circuit was simulated. Both held for the plan; each is entered here in short, with what the
-design does about it and the run that shows it. The project's review table (``doc/review.md``)
-carries them as rows R2-1 and R2-2 beside the nine findings of the first review.
+The plan was reviewed three times by readers who had no part in it: once before any circuit (findings
+1 to 9), once more on the plan and specification (R2-1 and R2-2), and once on the first whole circuit
+(R3-1 to R3-8). Each fault they could show is listed below with the case that fails, its severity, what
+the design does about it, and the run or test that covers it. Figures are from the CI run of
+2026-12-21 (``signoff run`` on both configurations, report in ``build/signoff/``) unless a row names
+another run. They are on the extracted sbpa_core with the other blocks as schematics, and "every
+corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits define them.
 
-R2-1  The IREF pin had to be recharged at every wake
-----------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 32 24
 
-*Case.* The plan shunted IREF to VSS in power-down. At wake, only the radio's 10 uA could lift the
-pin, its route and the mirror gates back to about one Vgs: with 1 pF on the pin that takes about 80
-ns by the review's hand estimate, most of the 100 ns wake budget. The benches drove IREF from a
-current source with no capacitance, so they could not show it.
-
-*What the design does.* ``sbpa_bias`` keeps its IREF input diode (a thick nfet) conducting in
-power-down and switches off only the mirrored branches; the pin stays at 0.89-0.97 V (``powerdown``,
-schematic, every corner at 85 C) with no charge to restore. The 10 uA is the radio's reference
-current, returned to its own node on the bench, and is not counted as supply current. Every bench's
-IREF source now has 1 pF on the pin (``tb/iref.spice``).
-
-*Run.* ``powerdown`` prints ``viref_v``, held by the project's row ``iref_pin`` between 0.5 and
-1.5 V at every corner at 85 C; ``wake`` runs with the 1 pF pin (rows ``wake`` and ``startup``).
-
-R2-2  Power-down current with the clock running
------------------------------------------------
-
-*Case.* The radio waits with EN low and CLK running at 64 MHz, since the wake budget counts on a
-clock edge within 15.6 ns of EN. The sequencer's flops are cleared, but their clock pins and the
-clock tree would still toggle: about 100 fF at 1.98 V and 64 MHz is 13 uA against the 5 uA row (the
-review's hand estimate), while a bench with the clock stopped reads only leakage.
-
-*What the design does.* The sequencer's flops are clocked through the kit's latch-based clock gate
-(``sky130_fd_sc_hd__dlclkp_1``) enabled by EN, so with EN low only that cell's clock input toggles.
-
-*Run.* ``powerdown`` runs the whole circuit with CLK at 64 MHz (50 ohm, 200 ps edges), EN low, after
-reset, and averages the VDD and VDIG current over 32 clock periods (row ``powerdown``, 85 C).
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - 1
+     - The output cascode M2 is starved at the drain trough: 250 um of M2 with its gate at its trough
+       passes a few mA, not the 63 mA peak, so P1dB falls to 3-10 dBm.
+     - high
+     - g2's DC comes from a replica (about 2.3 V), and the stack is sized by DC sweeps at the trough
+       condition at ss_cold and ss_hot, 3.0 V: M2 is 1.38 mm and M1 0.50 mm a side.
+     - ``make sizing-check`` (the sweeps, recorded in ``cir/sizing.spice``); rows ``p1db`` and
+       ``core_p1db`` at every corner.
+   * - 2
+     - Thick nfet switches in g2's path cannot pass about 0.6 VDD, so g2 stops near 1.5 V.
+     - high
+     - The Rb switch is a pfet, the fast charge a transmission gate fed from a charge-only copy of the
+       replica chain; the thick nfet only pulls g2 down in power-down.
+     - ``wake`` prints g2 at the release against its final value (own row ``g2_release``, at most
+       2 %) and against its target vg2c, every corner.
+   * - 3
+     - M1's drain-to-gate and gate oxide are overstressed past compression at ff, 3.6 V, and a bench
+       watching v(x) alone passes it.
+     - high
+     - Input-device stress is max(Vds, Vdg) / 1.95 V; the driver's tail current caps M1's gate; Cb
+       keeps k near 0.045.
+     - ``stress`` prints every device's ratio and ``oxide_ratio`` (own row ``oxide``) at every
+       corner; ``compression`` prints ``stress_ratio`` for the mismatch row.
+   * - 4
+     - IREF floats in power-down (10 uA into 10 Mohm).
+     - medium
+     - Replaced by R2-1 and then R3-1: the pin is held by a keeper near its run voltage.
+     - ``powerdown`` prints ``viref_v`` (own row ``iref_pin``, 0.5-1.5 V) at every corner at 85 C.
+   * - 5
+     - Level shifters untested at VDD 3.6 V with VDIG 1.62 V, slow and cold.
+     - medium
+     - The shifter is sized at that case.
+     - Own row ``lvlshift`` at VDD 3.0/3.6 V x VDIG 1.62/1.98 V at every corner; ``make crossings``
+       also runs it slow and cold at 3.6 V.
+   * - 6
+     - The RF onset moves g2's cycle mean after the release, and a 2 % window on an RF node never
+       closes.
+     - medium
+     - tau(Rb-Cb) is 15 ns; settling is judged on one-period running means.
+     - ``wake``: row ``startup`` at every corner.
+   * - 7
+     - The driver's drive was budgeted in dB and does not close at ss_hot.
+     - high
+     - Budgeted in volts and amps; the driver's tail current, mirrored from IREF, sets its saturated
+       swing.
+     - ``compression`` prints the driver's and M1's gate amplitudes at P1dB; row ``p1db`` at ss_hot.
+   * - 8
+     - A gain reference at -20 dBm is not small-signal for a class-AB stage.
+     - medium
+     - Reference at -35 dBm, refused unless the next level agrees within 0.05 dB.
+     - ``compression`` prints both reference gains; ``tests/test_meas.py`` holds an expanding curve
+       and a large-signal reference that must be refused.
+   * - 9
+     - Three compression searches a corner as separate settles cost 10-120 min a corner.
+     - medium
+     - Each search is one stepped-drive transient. Superseded by R3-3.
+     - See R3-3.
+   * - R2-1
+     - The IREF pin, shunted to VSS in power-down, needs about 80 ns to recharge at 10 uA with 1 pF.
+     - medium
+     - The pin is never discharged. First by a conducting input diode, now by the keeper of R3-1.
+     - ``wake`` with 1 pF on the pin and the reference starting at EN: row ``wake`` at every corner.
+   * - R2-2
+     - With CLK running in power-down the sequencer's clock tree draws about 13 uA against 5 uA.
+     - high
+     - The flops are clocked through the kit's latch clock gate (sky130_fd_sc_hd__dlclkp_1) enabled
+       by EN.
+     - ``powerdown`` with CLK at 64 MHz, EN low, after reset: row ``powerdown`` at every corner at
+       85 C.
+   * - R3-1
+     - The power-down figure left out the IREF pin: the conducting input diode kept 10.2 uA flowing,
+       10.9 uA in all at ff_hot 85 C. If the radio gates its reference instead, the pin needs about
+       95 ns to recover.
+     - high
+     - The radio gates its reference and starts it at EN. In power-down a keeper of 0.3-0.9 uA from
+       VDD (three 0.42/20 um thick pfets in series, off in run) feeds the input diode, so the pin
+       rests about 0.2 V under its run voltage and the reference restores it before the bias turns
+       on. A reference left running in sleep would put 10.2 uA into the pin; the datasheet must say
+       so.
+     - ``powerdown`` counts VDD, VDIG and IREF (row ``powerdown``, and ``iref_pin``) at every corner
+       at 85 C; ``wake`` starts the reference at EN's edge (rows ``wake``, ``startup``, ``function``).
+   * - R3-2
+     - Cb as one 65 um MIM is clamped by the kit's generator to 30 um (1.8 pF for 8.6 pF), and the
+       core's resistors had widths the generator does not draw.
+     - high
+     - Cb is five 29.1 um units a side, Cc one 29.5 um unit; every core resistor is a generator width
+       model (res_high_po_0p69, 1p41, 5p73), with parallel units for Rgc and the charge chain and
+       Rb:Rg = Rbc:Rgc = 9.00. The core is drawn and extracted.
+     - ``make sizing-check``; sbpa_core's DRC and LVS in ``signoff/sbpa_core.toml``; every row of
+       ``signoff/sbpa.toml`` on the extracted core.
+   * - R3-3
+     - A clean clone's ``.ci/run`` took 29 min 51 s on 8 cores; the wake bench about 1,500 s a corner.
+     - high
+     - Wake from 21.6 ns before EN to EN + 130 ns, power-down over 8 clocks, quiescent over 2 clocks
+       after the wake settles, 40 points a period on every RF transient, a single stress pass, and the
+       extracted core's fingers merged (43 devices where Magic writes 673). ``.ci/run`` prints its
+       elapsed time.
+     - The CI run's own report and its printed elapsed time (README).
+   * - R3-4
+     - The replica mirror loop had no stability evidence, and the ``stability`` figure is the passive
+       balun's 1/\|S22\| at 10 GHz.
+     - medium
+     - The core's follower output (vbf) and the bias node it drives (vb1) are separate ports joined
+       at the top level, so the loop can be broken without moving its DC point.
+     - ``loop`` (Tian's probe at vbf-vb1), own row ``loop_pm`` (phase margin at least 45 degrees) at
+       every corner; ``stability`` also prints mu's in-band minimum and both frequencies.
+   * - R3-5
+     - Crossings that the five corners skip (ff, 85 C, 3.0 V with low resistors gave 16.0 dB of gain)
+       were not run.
+     - medium
+     - Run once outside CI on each block's shortest benches.
+     - ``make crossings`` and its table, ``doc/crossings.md``.
+   * - R3-6
+     - The baluns' tuning capacitors were ideal.
+     - low
+     - Kit MIM capacitors, the differential ones as two in series with their bottom plates joined at
+       a midpoint held through about 21 kohm.
+     - ``compression`` and ``stability`` at every corner.
+   * - R3-7
+     - ``meas/post.py`` took VDIG = 1.8 V when ``SIGNOFF_VDIG`` was missing.
+     - low
+     - A missing supply variable fails the post.
+     - ``tests/test_meas.py`` with each variable unset.
+   * - R3-8
+     - Docs that the files contradicted (a bench file that does not exist, g2's capacitance, the Rcs
+       time constant, g2 at release, "a bench for every row").
+     - low
+     - The netlist headers that carried them are gone; the README states the current figures.
+     - Reading of the README and the netlists.

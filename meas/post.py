@@ -4,10 +4,12 @@
     python3 meas/post.py stress [FOLDER]
     python3 meas/post.py wake [FOLDER]
     python3 meas/post.py harmonic [FOLDER]
+    python3 meas/post.py core [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR (the run's folder, where the deck wrote wave.txt), else the current
-folder. The drive schedule is read from tb/drive.spice, the file the decks include, so the deck and
-this script share one schedule. Any figure that cannot be judged ends the script with exit code 1.
+folder. The drive schedule is read from tb/drive.spice (the core bench's from tb/core_drive.spice), the
+file the decks include, so the deck and this script share one schedule. Any figure that cannot be judged
+ends the script with exit code 1.
 """
 
 import math
@@ -86,18 +88,66 @@ def emit(figures):
         print(f"{name} = {value:.6g}")
 
 
-def supplies_from_env():
-    return {"vvdd": float(os.environ.get("SIGNOFF_VDD", "3.3")), "vvdig": float(os.environ.get("SIGNOFF_VDIG", "1.8"))}
+def supply_volts(name):
+    """The corner's supply voltage from signoff's environment; a missing or garbled one ends the post."""
+    text = os.environ.get(name)
+    if text is None:
+        raise rf.MeasureError(f"{name} is not set: the supply power needs the corner's voltage")
+    try:
+        volts = float(text)
+    except ValueError:
+        raise rf.MeasureError(f"{name} = {text!r} is not a voltage") from None
+    if not math.isfinite(volts) or volts <= 0:
+        raise rf.MeasureError(f"{name} = {text!r} is not a voltage")
+    return volts
 
 
-# Differential probes of the RF path, as the top netlist names its nodes.
+def supplies_from_env(vdig=True):
+    """Supply sources of the decks and their voltages: vvdd, and vvdig where the deck has the logic supply."""
+    found = {"vvdd": supply_volts("SIGNOFF_VDD")}
+    if vdig:
+        found["vvdig"] = supply_volts("SIGNOFF_VDIG")
+    return found
+
+
+# Differential probes of the RF path, as the top netlist names its nodes, and of the core bench.
 GATE_PROBES = (("drv_amp_v", ("(xdut.op)", "(xdut.on)")), ("m1_gate_amp_v", ("xcore.g1p",)))
+CORE_PROBES = (("drv_amp_v", ("v(op)", "v(on)")), ("m1_gate_amp_v", ("xcore.g1p",)))
+STRESS_MARGIN_DB = 3.0
+CORE_DRIVE = ROOT / "tb" / "core_drive.spice"
+
+
+def past_compression(drive, found, what):
+    """The schedule's top level must reach P1dB's drive + 3 dB."""
+    if drive["levels"][-1] < found["pin1db_dbm"] + STRESS_MARGIN_DB - 1e-6:
+        raise rf.MeasureError(f"the top level {drive['levels'][-1]:.2f} dBm is under P1dB's drive "
+                              f"{found['pin1db_dbm']:.2f} dBm + {STRESS_MARGIN_DB:.0f} dB: {what}")
 
 
 def compression(folder):
+    """P1dB, PAE and gain, and stress_ratio: the output stage's worst stress over the whole stepped
+    run, which must reach P1dB's drive + 3 dB."""
     wave = rf.read_wrdata(folder / "wave.txt")
     drive = schedule()
     found = rf.compression(levels_of(wave, drive, supplies_from_env(), GATE_PROBES))
+    ratios = {name[2:]: float(np.max(values)) for name, values in wave.items() if name.startswith("s_")}
+    if not ratios:
+        raise rf.MeasureError("the deck wrote no s_ stress column")
+    past_compression(drive, found, "no stress past compression")
+    worst, ratio = rf.worst(ratios)
+    print(f"* worst output stage stress: {worst}")
+    emit({"p1db_dbm": found["p1db_dbm"], "pae_pct": found["pae_pct"], "gain_db": found["gain_db"],
+          "gain_next_db": found["gain_next_db"], "pin1db_dbm": found["pin1db_dbm"],
+          "drv_amp_v": found["drv_amp_v"], "m1_gate_amp_v": found["m1_gate_amp_v"], "stress_ratio": ratio})
+
+
+def core(folder):
+    """The output stage alone on its own schedule, which must reach 3 dB past its compression: p1db_dbm,
+    pae_pct, gain_db and the gate amplitudes (the core bench has no logic supply)."""
+    wave = rf.read_wrdata(folder / "wave.txt")
+    drive = schedule(CORE_DRIVE)
+    found = rf.compression(levels_of(wave, drive, supplies_from_env(vdig=False), CORE_PROBES))
+    past_compression(drive, found, "the core's schedule stops short")
     emit({"p1db_dbm": found["p1db_dbm"], "pae_pct": found["pae_pct"], "gain_db": found["gain_db"],
           "gain_next_db": found["gain_next_db"], "pin1db_dbm": found["pin1db_dbm"],
           "drv_amp_v": found["drv_amp_v"], "m1_gate_amp_v": found["m1_gate_amp_v"]})
@@ -117,7 +167,7 @@ def stress(folder):
 def stress_figures(wave, drive, pin_stress):
     """Print the stress figures of one run whose stress phase was driven at pin_stress (dBm)."""
     found = rf.compression(levels_of(wave, drive, supplies_from_env()))
-    if pin_stress < found["pin1db_dbm"] + 3.0 - 1e-6 or pin_stress < 3.0 - 1e-6:
+    if pin_stress < found["pin1db_dbm"] + STRESS_MARGIN_DB - 1e-6 or pin_stress < 3.0 - 1e-6:
         raise rf.MeasureError(f"the stress phase is driven at {pin_stress:.2f} dBm, under P1dB's drive "
                               f"{found['pin1db_dbm']:.2f} dBm + 3 dB or the rated +3 dBm")
     ratios = {name[2:]: float(max(values)) for name, values in wave.items() if name.startswith("s_")}
@@ -178,7 +228,7 @@ def harmonic(folder):
 
 
 def main(argv):
-    benches = {"compression": compression, "stress": stress, "wake": wake, "harmonic": harmonic}
+    benches = {"compression": compression, "stress": stress, "wake": wake, "harmonic": harmonic, "core": core}
     if len(argv) not in (2, 3) or argv[1] not in benches:
         print(__doc__, file=sys.stderr)
         return 2

@@ -8,8 +8,9 @@ Definitions (architecture, section "Benches"):
   * PAE = (Pout - Pin) / Pdc, with Pdc the supplies' power averaged over the same cycles;
   * the small-signal gain is Pout/Pin at the lowest level, which must agree with the next level
     up within 0.05 dB (else it is not small-signal and nothing is reported);
-  * P1dB is the first drive, going up, where the gain is 1 dB under that reference, found by
-    linear interpolation of gain against input power between the two levels around it;
+  * P1dB is the first drive, going up, where the gain is 1 dB under that reference, found on the
+    parabola of gain against input power through the two levels around it and the next level up
+    (the next one down where the top level is the first under it);
   * settling is judged on one-period running means.
 
 Every function raises MeasureError on input it cannot judge, never returns a fallback.
@@ -94,6 +95,25 @@ def pout_dbm(t, v_load, freq, t_start, cycles):
     return dbm(amplitude ** 2 / (2.0 * R_LOAD))
 
 
+def first_crossing(pins, gains, i, target):
+    """The lowest drive between pins[i - 1] and pins[i] where the parabola through three levels, i - 1,
+    i and i + 1 (i - 2, i - 1 and i at the top), meets the target gain. Between levels 3 dB apart a
+    straight line misses a compressing gain curve by up to 0.4 dB; the parabola by a few hundredths."""
+    picked = [i - 1, i, i + 1] if i + 1 < len(pins) else [i - 2, i - 1, i]
+    x = np.array([pins[k] for k in picked], dtype=float)
+    y = np.array([gains[k] for k in picked], dtype=float) - target
+    curve = np.polyfit(x - pins[i - 1], y, 2)
+    span = pins[i] - pins[i - 1]
+    if abs(curve[0]) < 1e-12:
+        roots = [-curve[2] / curve[1]]
+    else:
+        roots = [root.real for root in np.roots(curve) if abs(root.imag) < 1e-9]
+    inside = [root for root in roots if -1e-9 * span <= root <= span * (1 + 1e-9)]
+    if not inside:
+        raise MeasureError(f"no crossing of {target:.3f} dB between {pins[i - 1]:.2f} and {pins[i]:.2f} dBm in")
+    return pins[i - 1] + min(max(min(inside), 0.0), span)
+
+
 def compression(levels):
     """P1dB and the figures around it from stepped-drive levels.
 
@@ -114,10 +134,11 @@ def compression(levels):
     target = reference - 1.0
     for i in range(1, len(levels)):
         if gains[i] <= target:
-            share = (gains[i - 1] - target) / (gains[i - 1] - gains[i])
             break
     else:
         raise MeasureError(f"the gain never falls 1 dB under {reference:.3f} dB up to {pins[-1]:.2f} dBm in")
+    pin1db = first_crossing(pins, gains, i, target)
+    share = (pin1db - pins[i - 1]) / (pins[i] - pins[i - 1])
     below, above = levels[i - 1], levels[i]
 
     def at(key):
@@ -125,7 +146,6 @@ def compression(levels):
 
     if any(level["pdc_w"] <= 0 for level in levels):
         raise MeasureError("a level draws no supply power")
-    pin1db = at("pin_dbm")
     p1db = pin1db + target
     pae = 100.0 * (10 ** (p1db / 10) - 10 ** (pin1db / 10)) * 1e-3 / at("pdc_w")
     result = {"gain_db": reference, "gain_next_db": following, "pin1db_dbm": pin1db, "p1db_dbm": p1db, "pae_pct": pae}

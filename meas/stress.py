@@ -1,12 +1,9 @@
-"""The stress bench's two-pass search: the stress phase is driven at max(Pin,1dB + 3 dB, rated +3 dBm).
+"""The stress bench: tb/stress.sp with its stress phase at the schedule's pin_stress, run again at
+P1dB's drive + 3 dB in the rare case that this is higher.
 
-Run by signoff as a command bench, once for each corner, in $SIGNOFF_DIR:
-  1. tb/stress.sp with the stress phase at the rated +3 dBm; meas/post.py's stress figures need
-     the stress drive to be at least P1dB's drive + 3 dB, which that run's own stepped search gives;
-  2. where it is not, tb/stress.sp again with the stress phase at P1dB's drive + 3 dB.
-The deck is the same text that `signoff sim` would run, with the tool's header (models, corner,
-temperature) and the cells' netlist included in place of its own .lib line. Prints the figures of
-meas/post.py's stress; exits non-zero when a simulation fails or a figure cannot be judged.
+signoff runs it as a command bench, once for each corner, in $SIGNOFF_DIR. The deck is the text that
+`signoff sim` would run, with the tool's header (models, corner, temperature) and the cells' netlist
+in place of its own .lib line. Exits non-zero when a simulation fails or a figure cannot be judged.
 """
 
 import os
@@ -26,7 +23,7 @@ RATED_DBM = 3.0
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|no such vector")
 
 
-def deck_text(pin_stress):
+def deck_text(pin_stress, supplies):
     """tb/stress.sp for this corner: the tool's header and netlist in place of the .lib line, project
     files written in, and the corner's supplies and the stress drive in place of the deck's defaults
     (ngspice evaluates a parameter where it is defined, so each is defined once)."""
@@ -37,20 +34,23 @@ def deck_text(pin_stress):
             if include:
                 yield from written((path.parent / include[1]).resolve())
             elif re.match(r"(?i)\.param\s+vdd\s*=", line):
-                yield f".param vdd={os.environ['SIGNOFF_VDD']} vdig={os.environ['SIGNOFF_VDIG']}"
+                yield f".param vdd={supplies['vvdd']} vdig={supplies['vvdig']}"
             elif re.match(r"(?i)\.param\s+pin_stress\s*=", line):
                 yield f".param pin_stress={pin_stress:.4f}"
             elif not re.match(r"(?i)(\.lib\s|\.end\s*$)", line):
                 yield line
 
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
+    if missing:
+        raise rf.MeasureError(f"{' and '.join(missing)} not set: run the bench through signoff")
     body = list(written(DECK))[1:]
     head = [f"* stress pass at pin_stress = {pin_stress:.3f} dBm",
             f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
     return "\n".join(head + body + [".end"]) + "\n"
 
 
-def simulate(folder, pin_stress):
-    (folder / "stress_run.sp").write_text(deck_text(pin_stress))
+def simulate(folder, pin_stress, supplies):
+    (folder / "stress_run.sp").write_text(deck_text(pin_stress, supplies))
     done = subprocess.run(["ngspice", "-b", "stress_run.sp"], cwd=folder, capture_output=True, text=True)
     (folder / "stress_run.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
@@ -62,13 +62,16 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         drive = post.schedule()
-        wave = simulate(folder, RATED_DBM)
-        found = rf.compression(post.levels_of(wave, drive, post.supplies_from_env()))
-        needed = max(found["pin1db_dbm"] + 3.0, RATED_DBM)
-        if needed > RATED_DBM:
+        supplies = post.supplies_from_env()
+        driven = drive["pin_stress"]
+        wave = simulate(folder, driven, supplies)
+        found = rf.compression(post.levels_of(wave, drive, supplies))
+        needed = max(found["pin1db_dbm"] + post.STRESS_MARGIN_DB, RATED_DBM)
+        if needed > driven:
             print(f"* P1dB's drive is {found['pin1db_dbm']:.2f} dBm: the stress phase runs again at {needed:.2f} dBm")
-            wave = simulate(folder, needed)
-        post.stress_figures(wave, drive, needed)
+            driven = needed
+            wave = simulate(folder, driven, supplies)
+        post.stress_figures(wave, drive, driven)
     except rf.MeasureError as error:
         print(f"stress: {error}", file=sys.stderr)
         return 1

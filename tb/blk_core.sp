@@ -1,7 +1,7 @@
 * tb/blk_core.sp -- block bench of sbpa_core with the output balun into 50 ohm, tt 3.3 V 27 C
 *
 * Block test only: a stand-in driver (differential source, 1.2 kohm each side, its tank inductor from
-* op/on to VDD tuned to the capacitance seen at op/on, Q 15), a 50 uA ideal current into iref_core from
+* op/on to VDD tuned to the capacitance seen at op/on, Q 15), a 200 uA ideal current into iref_core from
 * its own node, and static enables from ideal sources (run state: en_hv high, fc_hv low).
 * 1. op: g2's DC against its replica target vg2c, Iq per side, quiescent core power.
 * 2. one stepped-amplitude transient, 8 levels of 28 cycles at 2.45 GHz (16 settling, 12 measured),
@@ -31,7 +31,7 @@ venb en_hv_b 0 0
 vfc fc_hv 0 0
 vfcb fc_hv_b 0 {vdd_v}
 vir viref 0 {vdd_v}
-iref viref iref_core 50u
+iref viref iref_core 200u
 
 * drive envelope (open-circuit amplitude of each side's source), 8 levels
 venv env 0 pwl(0 0 {t0} 0
@@ -55,7 +55,7 @@ rtn ntn vddd {2*3.14159265*f0*lt/15}
 vmop opd op 0
 vmon ond on 0
 
-xcore op on dp dn iref_core en_hv en_hv_b fc_hv fc_hv_b vdd 0 sbpa_core
+xcore op on dp dn iref_core vb1 vb1 en_hv en_hv_b fc_hv fc_hv_b vdd 0 sbpa_core
 xbal dp dn rfout vdd 0 sbpa_outbal
 rl rfout 0 50
 
@@ -65,7 +65,7 @@ let g2p_dc = v(xcore.g2p)
 let g2n_dc = v(xcore.g2n)
 let g2_target = v(xcore.vg2c)
 let vgr_dc = v(xcore.vgr)
-let vb1_dc = v(xcore.vb1)
+let vb1_dc = v(vb1)
 let x_dc = v(xcore.xp)
 let iq_p = @m.xcore.xm1p.msky130_fd_pr__nfet_01v8[id]
 let iq_n = @m.xcore.xm1n.msky130_fd_pr__nfet_01v8[id]

@@ -1,10 +1,9 @@
 * Logic sources of the whole-circuit decks: 50 ohm and 200 ps edges at VDIG levels.
-* CLK at 64 MHz (period 15.625 ns), rising edges at 15.625 ns * k + 5 ns. RST_N low for the first 20 ns.
-* FCCNT = 2 (the datasheet count).
+* CLK 64 MHz with rising edges at 5 ns + k tclk; RST_N low until 3 ns; FCCNT = 2.
 .param tclk=15.625n
 vclk clk_s 0 pulse(0 {vdig} 5n 0.2n 0.2n {tclk/2-0.2n} {tclk})
 rclk clk_s clk 50
-vrst rst_s 0 pwl(0 0 20n 0 20.2n {vdig})
+vrst rst_s 0 pwl(0 0 3n 0 3.2n {vdig})
 rrst rst_s rst_n 50
 vfc2 fccnt2_s 0 0
 rfc2 fccnt2_s fccnt2 50

@@ -1,7 +1,4 @@
-* sbpa powerdown: the whole circuit after reset with EN low and CLK running at 64 MHz (the radio
-* waits so, ready to launch EN); no RF. Prints idd_ua, the supply current from VDD and VDIG together
-* averaged over 32 clock periods, and viref_v, the highest IREF pin voltage over that window (the pin
-* stays at the input diode's Vgs in power-down, bounded and not floating).
+* sbpa powerdown: the whole circuit after reset, EN low, CLK running, no RF
 .param vdd=3.3 vdig=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/sizing.spice
@@ -15,14 +12,25 @@ vvdd vdd 0 {vdd}
 vvdig vdig 0 {vdig}
 rload rfout 0 50
 rsrc rfin 0 50
-.include iref.spice
 ven en_s 0 0
 ren en_s en 50
 
-* the supply current in uA as a node voltage, to average
-bidd idd 0 v = -1e6 * (i(vvdd) + i(vvdig))
-.save v(idd) v(iref)
-.tran 10p {5n+40*tclk} 0 50p
-.meas tran idd_ua avg v(idd) from={5n+8*tclk} to={5n+40*tclk}
-.meas tran viref_v max v(iref) from={5n+8*tclk} to={5n+40*tclk}
+* reference gated off by the radio in sleep; the pin current is sensed at the pin
+viref_ret iref_ret 0 3.3
+iiref iref_ret iref_s 0
+riref iref_ret iref_s 10meg
+ciref iref_s 0 1p
+vsiref iref_s iref 0
+
+* currents in uA as node voltages, to average
+bivdd ivdd 0 v = -1e6 * i(vvdd)
+bivdig ivdig 0 v = -1e6 * i(vvdig)
+biref iiref 0 v = 1e6 * i(vsiref)
+.save v(ivdd) v(ivdig) v(iiref) v(iref)
+.tran 10p {5n+9*tclk} 0 50p
+.meas tran vdd_ua avg v(ivdd) from={5n+tclk} to={5n+9*tclk}
+.meas tran vdig_ua avg v(ivdig) from={5n+tclk} to={5n+9*tclk}
+.meas tran iref_ua avg v(iiref) from={5n+tclk} to={5n+9*tclk}
+.meas tran idd_ua param='vdd_ua + vdig_ua + iref_ua'
+.meas tran viref_v max v(iref) from={5n+tclk} to={5n+9*tclk}
 .end

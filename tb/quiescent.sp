@@ -1,5 +1,4 @@
-* sbpa quiescent: the whole circuit woken by its sequencer (FCCNT = 2) into run, no RF. Prints
-* pdc_mw, the supply power of VDD and VDIG together averaged over 8 clock periods well after wake.
+* sbpa quiescent: the whole circuit woken by its sequencer into run, no RF
 .param vdd=3.3 vdig=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/sizing.spice
@@ -13,14 +12,20 @@ vvdd vdd 0 {vdd}
 vvdig vdig 0 {vdig}
 rload rfout 0 50
 rsrc rfin 0 50
-.include iref.spice
-.param t_en={5n+2*tclk+1n}
+.param t_en={5n+tclk+1n}
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdig})
 ren en_s en 50
 
-* the supply power in mW as a node voltage, to average
+* reference gated by the radio, started at EN
+viref_ret iref_ret 0 3.3
+iiref iref_ret iref pwl(0 0 {t_en} 0 {t_en+0.2n} 10u)
+riref iref_ret iref 10meg
+ciref iref 0 1p
+
+* supply power in mW as a node voltage, averaged over two clock periods from 93 ns after EN, where a
+* run to 20 periods settles within 0.03 %
 bpdc pdc 0 v = -1e3 * ({vdd} * i(vvdd) + {vdig} * i(vvdig))
 .save v(pdc)
-.tran 10p {5n+20*tclk} 0 50p
-.meas tran pdc_mw avg v(pdc) from={5n+12*tclk} to={5n+20*tclk}
+.tran 10p {5n+9*tclk} 0 50p
+.meas tran pdc_mw avg v(pdc) from={5n+7*tclk} to={5n+9*tclk}
 .end

@@ -1,7 +1,5 @@
-* sbpa stability: S-parameters of the RF path in run state between its 50 ohm ports, 0.1-10 GHz,
-* and the Edwards-Sinsky factor mu = (1 - |S11|^2) / (|S22 - conj(S11) D| + |S12 S21|),
-* D = S11 S22 - S12 S21. Prints mu_min (and mu_prime_min, the input-side factor, as a cross-check),
-* and S11 and S21 at 2.45 GHz in dB.
+* sbpa stability: S-parameters of the RF path in run between its 50 ohm ports, 0.1-10 GHz
+* mu = (1 - |S11|^2) / (|S22 - conj(S11) D| + |S12 S21|), D = S11 S22 - S12 S21 (Edwards-Sinsky).
 .param vdd=3.3 vdig=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/sizing.spice
@@ -27,10 +25,26 @@ let mup = (1 - mag(s_2_2)^2) / (mag(s_1_1 - c22 * d) + mag(s_1_2 * s_2_1))
 let mu_min = vecmin(real(mu))
 let mu_prime_min = vecmin(real(mup))
 print mu_min mu_prime_min
+
+let freq = real(frequency)
+let at_min = real(mu) eq mu_min
+let mu_min_ghz = vecmax(freq * at_min) / 1e9
+print mu_min_ghz
+
 * the input match and the gain at the carrier, for the datasheet
 let s11_db = db(s_1_1)
 let s21_db = db(s_2_1)
 meas sp s11_db_2g45 find s11_db at=2.45e9
 meas sp s21_db_2g45 find s21_db at=2.45e9
+
+* the band 2.4-2.5 GHz on a fine grid of its own
+sp lin 21 2.4g 2.5g
+let d = s_1_1 * s_2_2 - s_1_2 * s_2_1
+let c11 = real(s_1_1) - j(imag(s_1_1))
+let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - c11 * d) + mag(s_1_2 * s_2_1))
+let mu_band_min = vecmin(real(mu))
+let at_band_min = real(mu) eq mu_band_min
+let mu_band_min_ghz = vecmax(real(frequency) * at_band_min) / 1e9
+print mu_band_min mu_band_min_ghz
 .endc
 .end

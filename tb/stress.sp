@@ -1,11 +1,9 @@
-* sbpa stress: its own stepped compression search, then power-down, wake, run and enable falling
-* at pin_stress (tb/drive.spice, +3 dBm). meas/stress.py runs it and, where P1dB's drive + 3 dB
-* exceeds +3 dBm, runs it again with pin_stress there; the post checks the drive it was given.
-* Each stress is written as a ratio to its rating over the whole run:
-*   s_cas*: output cascode gate-drain / 5.0 V;  s_m1*: M1 Vds and Vdg / 1.95 V;
-*   s_dcas*: driver cascode gate-drain / 5.0 V; s_dcs*: driver CS Vds and Vdg / 1.95 V, from its own
-*   source (sp/sn, above the tail); o_*: input devices' |Vgs| / 1.95 V (the project's oxide row).
-* Prints ratio oxide_ratio (and each device's ratio) through the post.
+* sbpa stress: the stepped compression search, then power-down, wake, run and enable falling
+* The stress phase is driven at pin_stress, the schedule's top level; meas/stress.py runs the deck and
+* runs it again at P1dB's drive + 3 dB should that be higher. Each stress is written as a ratio to its
+* rating: s_cas output cascode gate-drain / 5.0 V, s_m1 M1 Vds and Vdg / 1.95 V, s_dcas driver cascode
+* gate-drain / 5.0 V, s_dcs driver CS Vds and Vdg from its own source / 1.95 V, o_ input devices'
+* |Vgs| / 1.95 V.
 .param vdd=3.3 vdig=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/sizing.spice
@@ -19,10 +17,11 @@ xdut rfin rfout vdd vdig 0 iref bias_on fc drv_on sbpa_rf
 vvdd vdd 0 {vdd}
 vvdig vdig 0 {vdig}
 rload rfout 0 50
-* Logic as the sequencer drives it (50 ohm, 200 ps edges): run through the search; at t_a enable
-* falls (all outputs clear at once); 60 ns of power-down with RF on; wake: bias_on and fc rise,
-* after two 64 MHz cycles fc falls as drv_on rises; 60 ns of run; enable falls; 40 ns of ring-down.
-.param t_a={t_first+8*t_level+1n} t_w={t_a+60n} t_r={t_w+31.25n} t_o={t_r+60n} t_end={t_o+40n}
+* logic as the sequencer drives it, 50 ohm and 200 ps edges: run through the search; enable falls
+* at t_a; 30 ns of power-down with RF on; wake with two 64 MHz cycles of charge; 40 ns of run; enable
+* falls; 20 ns of ring-down. At tt every phase's peak falls within 5 ns of its edge or repeats the
+* stepped run's
+.param t_a={t_first+8*t_level+1n} t_w={t_a+30n} t_r={t_w+31.25n} t_o={t_r+40n} t_end={t_o+20n}
 vbias_on bias_on_s 0 pwl(0 {vdig} {t_a} {vdig} {t_a+0.2n} 0 {t_w} 0 {t_w+0.2n} {vdig} {t_o} {vdig} {t_o+0.2n} 0)
 rbias_on bias_on_s bias_on 50
 vfc fc_s 0 pwl(0 0 {t_w} 0 {t_w+0.2n} {vdig} {t_r} {vdig} {t_r+0.2n} 0)
@@ -33,7 +32,7 @@ rdrv_on drv_on_s drv_on 50
 .save v(rfout) i(vvdd) i(vvdig) v(xdut.dp) v(xdut.dn) v(xdut.op) v(xdut.on) v(xdut.inp) v(xdut.inn) v(xdut.vcasd)
 + v(xdut.xcore.g1p) v(xdut.xcore.g1n) v(xdut.xcore.g2p) v(xdut.xcore.g2n) v(xdut.xcore.xp) v(xdut.xcore.xn)
 + v(xdut.xdrv.xp) v(xdut.xdrv.xn) v(xdut.xdrv.sp) v(xdut.xdrv.sn) v(xdut.xdrv.ntail) v(xdut.xdrv.nt)
-.tran 2p {t_end} 0 5.1p
+.tran 2p {t_end} 0 10.2p
 .control
 run
 let s_cas_p = (v(xdut.dp) - v(xdut.xcore.g2p)) / 5.0

@@ -1,9 +1,4 @@
-* sbpa wake: the whole circuit with its sequencer (kit cells), CLK 64 MHz, FCCNT = 2, the rated +3 dBm
-* drive on throughout. Reset, power-down, then EN rises 1 ns after a CLK edge (EN is launched by the
-* radio's TX controller from CLK). The post prints on_ns (EN to output power within 0.5 dB of its
-* final value), pout_dbm (the final output power) and bias_settle_ns (EN to every cascode gate and
-* bias node within 2 % of its final value, on one-period running means), and g2 at the fast charge's
-* release and in run against its target vg2c.
+* sbpa wake: the whole circuit woken by its sequencer at the rated +3 dBm drive
 .param vdd=3.3 vdig=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/sizing.spice
@@ -17,27 +12,35 @@ xdut rfin rfout vdd vdig 0 iref en clk rst_n fccnt2 fccnt1 fccnt0 sbpa
 vvdd vdd 0 {vdd}
 vvdig vdig 0 {vdig}
 rload rfout 0 50
-.include iref.spice
-* the rated drive, +3 dBm available: Vs = sqrt(0.4 * 10^0.3) V
-vrf rfs 0 sin(0 {sqrt(0.4*pwr(10,0.3))} {f0})
-rsrc rfs rfin 50
-* EN rises 1 ns after the CLK edge at 5 ns + 4 periods
-.param t_en={5n+4*tclk+1n}
+
+* EN 1 ns after the second CLK edge, as the radio launches it
+.param t_en={5n+tclk+1n}
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdig})
 ren en_s en 50
 
-* written: the load, EN, the fast-charge release (fc_hv), and every cascode gate and bias node
+* reference gated by the radio, started at EN
+viref_ret iref_ret 0 3.3
+iiref iref_ret iref pwl(0 0 {t_en} 0 {t_en+0.2n} 10u)
+riref iref_ret iref 10meg
+ciref iref 0 1p
+
+* rated drive, on from the start
+vrf rfs 0 sin(0 {sqrt(0.4*pwr(10,0.3))} {f0})
+rsrc rfs rfin 50
+
+* the reset and power-down before EN start from the operating point with RST_N low; the step is
+* the RF benches' 40 points a period throughout
 .save v(rfout) v(en) v(xdut.xrf.fc_hv) v(xdut.xrf.xcore.g2p) v(xdut.xrf.xcore.g2n) v(xdut.xrf.xcore.g1p)
-+ v(xdut.xrf.xcore.g1n) v(xdut.xrf.xcore.vgr) v(xdut.xrf.xcore.vg2c) v(xdut.xrf.xcore.vb1) v(xdut.xrf.iref_core)
-+ v(xdut.xrf.vcm) v(xdut.xrf.vcasd)
-.tran 2p {t_en+340n} 0 5.1p
++ v(xdut.xrf.xcore.g1n) v(xdut.xrf.xcore.vgr) v(xdut.xrf.xcore.vg2c) v(xdut.xrf.vb1) v(xdut.xrf.iref_core)
++ v(xdut.xrf.vcm) v(xdut.xrf.vcasd) v(iref)
+.tran 2p {t_en+130n} 0 10.2p
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata wave.txt v(rfout) v(en) v(xdut.xrf.fc_hv) v(xdut.xrf.xcore.g2p) v(xdut.xrf.xcore.g2n) v(xdut.xrf.xcore.g1p)
-+ v(xdut.xrf.xcore.g1n) v(xdut.xrf.xcore.vgr) v(xdut.xrf.xcore.vg2c) v(xdut.xrf.xcore.vb1) v(xdut.xrf.iref_core)
-+ v(xdut.xrf.vcm) v(xdut.xrf.vcasd)
++ v(xdut.xrf.xcore.g1n) v(xdut.xrf.xcore.vgr) v(xdut.xrf.xcore.vg2c) v(xdut.xrf.vb1) v(xdut.xrf.iref_core)
++ v(xdut.xrf.vcm) v(xdut.xrf.vcasd) v(iref)
 .endc
 .end

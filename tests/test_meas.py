@@ -75,6 +75,30 @@ def test_compression_after_expansion():
     assert found["gain_db"] == pytest.approx(20.0)
 
 
+def test_compression_follows_a_curving_gain():
+    # gain 20 dB, then 0.05 dB/dB^2 less past -10 dBm in: 1 dB down at -10 + sqrt(20) = -5.528 dBm in;
+    # a straight line between -6 and -2 would say -5.667
+    pins = [-35, -30, -10, -6, -2, 2]
+    found = rf.compression(levels_from(pins, lambda p: 20.0 - 0.05 * max(0.0, p + 10) ** 2))
+    assert found["pin1db_dbm"] == pytest.approx(-10 + math.sqrt(20), abs=1e-6)
+    assert found["p1db_dbm"] == pytest.approx(-10 + math.sqrt(20) + 19.0, abs=1e-6)
+    # the probe is interpolated between the levels around the crossing, at the same drive
+    assert found["probe"] == pytest.approx(0.4 + 0.1 * (math.sqrt(20) - 4) / 4, abs=1e-6)
+
+
+def test_compression_at_the_top_level_uses_the_levels_below():
+    # the crossing lies between the last two levels: the parabola goes through the three highest
+    pins = [-35, -30, -14, -12, -10, -6]
+    found = rf.compression(levels_from(pins, lambda p: 20.0 - 0.05 * max(0.0, p + 14) ** 2))
+    assert found["pin1db_dbm"] == pytest.approx(-14 + math.sqrt(20), abs=1e-6)
+
+
+def test_first_crossing_refuses_levels_that_do_not_bracket_the_target():
+    # both levels of the interval are above the target: there is no crossing to report
+    with pytest.raises(rf.MeasureError, match="no crossing"):
+        rf.first_crossing([-35, -30, -10, -6, -2], [20.0, 20.0, 19.9, 19.8, 19.7], 3, 19.0)
+
+
 def test_compression_refuses_a_large_signal_reference():
     pins = [-35, -30, -20, -10]
     with pytest.raises(rf.MeasureError, match="not small-signal"):
@@ -180,19 +204,31 @@ def test_schedule_refuses_a_garbled_param(tmp_path):
         post.schedule(path)
 
 
-def stepped_wave(path, gain_of, supply_amps):
-    """A wave.txt as tb/compression.sp writes it, for the schedule of tb/drive.spice."""
-    drive = post.schedule()
+def stepped_wave(path, gain_of, supply_amps, stress=None, core=False):
+    """A wave.txt as tb/compression.sp (or, with core, tb/core.sp) writes it, for the schedule of
+    tb/drive.spice (with core, tb/core_drive.spice); stress maps s_ column names to their values against time."""
+    drive = post.schedule(post.CORE_DRIVE if core else post.ROOT / "tb" / "drive.spice")
     t = np.arange(0, drive["t_first"] + len(drive["levels"]) * drive["t_level"] + 0.1e-9, 2e-12)
     level = np.clip(((t - drive["t_first"]) // drive["t_level"]).astype(int), 0, len(drive["levels"]) - 1)
     pins = np.array(drive["levels"])[level]
     out = np.sqrt(2 * 50 * 1e-3 * 10 ** ((pins + np.vectorize(gain_of)(pins)) / 10))
     phase = np.sin(2 * np.pi * drive["f0"] * t + 0.4)
-    columns = {"time": t, "v(rfout)": out * phase, "i(vvdd)": -supply_amps(level), "i(vvdig)": 0 * t,
-               "v(xdut.op)": 3.3 + 0.05 * (level + 1) * phase, "v(xdut.on)": 3.3 - 0.05 * (level + 1) * phase,
-               "v(xdut.xcore.g1p)": 0.5 - 0.2 * (level + 1) * phase}
+    if core:
+        columns = {"time": t, "v(rfout)": out * phase, "i(vvdd)": -supply_amps(level),
+                   "v(op)": 3.3 + 0.05 * (level + 1) * phase, "v(on)": 3.3 - 0.05 * (level + 1) * phase,
+                   "v(xcore.g1p)": 0.5 - 0.2 * (level + 1) * phase}
+    else:
+        columns = {"time": t, "v(rfout)": out * phase, "i(vvdd)": -supply_amps(level), "i(vvdig)": 0 * t,
+                   "v(xdut.op)": 3.3 + 0.05 * (level + 1) * phase, "v(xdut.on)": 3.3 - 0.05 * (level + 1) * phase,
+                   "v(xdut.xcore.g1p)": 0.5 - 0.2 * (level + 1) * phase}
+    for name, values_of in (stress or {}).items():
+        columns[name] = values_of(t)
     data = np.column_stack(list(columns.values()))
     np.savetxt(path / "wave.txt", data, fmt="%.9e", header=" ".join(columns), comments=" ")
+
+
+def quiet_stress(t):
+    return 0.5 + 0 * t
 
 
 def printed(text):
@@ -207,7 +243,8 @@ def test_post_compression_end_to_end(tmp_path, capsys, monkeypatch):
     levels = post.schedule()["levels"]
     knee = levels[2]
     assert levels[3] - knee >= 2.5, "this test's known answer needs the 1 dB point between the third and fourth levels"
-    stepped_wave(tmp_path, lambda p: 25 - 0.4 * max(0.0, p - knee), lambda level: 0.05 + 0.005 * level)
+    stepped_wave(tmp_path, lambda p: 25 - 0.4 * max(0.0, p - knee), lambda level: 0.05 + 0.005 * level,
+                 {"s_cas_p": quiet_stress})
     assert post.main(["post.py", "compression", str(tmp_path)]) == 0
     figures = printed(capsys.readouterr().out)
     share = 2.5 / (levels[3] - knee)
@@ -229,3 +266,119 @@ def test_crossing_finds_the_edge_asked_for(rising):
     assert rf.crossing(t, v, 0.5, rising=rising) == pytest.approx(10.5e-9 if rising else 30.5e-9, abs=2e-12)
     with pytest.raises(rf.MeasureError):
         rf.crossing(t, v, 0.5, rising=rising, after=40e-9)
+
+
+def compression_case(tmp_path, monkeypatch, gain_of, stress):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    monkeypatch.setenv("SIGNOFF_VDIG", "1.8")
+    stepped_wave(tmp_path, gain_of, lambda level: 0.05 + 0 * level, stress)
+    return post.main(["post.py", "compression", str(tmp_path)])
+
+
+def early_knee(p):
+    # 1 dB down at -10 dBm in, far more than 3 dB under the top level
+    return 25 - 0.5 * max(0.0, p + 12)
+
+
+@pytest.mark.parametrize("sides", [("s_cas_p", "s_m1dg_n"), ("s_m1dg_n", "s_cas_p")])
+def test_compression_stress_ratio_is_the_worst_of_the_whole_run(tmp_path, capsys, monkeypatch, sides):
+    # one column peaks at 0.93 for one instant, near the end; the other sits at 0.71; written in
+    # either order, the figure is 0.93 (not the mean, not the last value, not the other column)
+    def peak(t):
+        return np.where(np.abs(t - 0.95 * t[-1]) < 1.5e-12, 0.93, 0.4)
+
+    stress = {sides[0]: peak, sides[1]: lambda t: 0.71 + 0 * t}
+    assert compression_case(tmp_path, monkeypatch, early_knee, stress) == 0
+    out = capsys.readouterr().out
+    assert printed(out)["stress_ratio"] == pytest.approx(0.93, abs=1e-6)
+    assert f"worst output stage stress: {sides[0][2:]}" in out
+
+
+def test_compression_refuses_a_run_that_stops_short_of_3_db_past_compression(tmp_path, capsys, monkeypatch):
+    # compression 1 dB down only 1 dB under the top level: the stress would be taken too early
+    top = post.schedule()["levels"][-1]
+    stress = {"s_cas_p": quiet_stress}
+    assert compression_case(tmp_path, monkeypatch, lambda p: 25 - 0.5 * max(0.0, p - (top - 3)), stress) == 1
+    assert "no stress past compression" in capsys.readouterr().err
+
+
+def test_compression_without_stress_columns_fails(tmp_path, capsys, monkeypatch):
+    assert compression_case(tmp_path, monkeypatch, early_knee, {}) == 1
+    assert "no s_ stress column" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("unset", ["SIGNOFF_VDD", "SIGNOFF_VDIG"])
+def test_post_fails_without_a_supply_voltage(tmp_path, capsys, monkeypatch, unset):
+    # no default: a 1.62 V corner must never be measured as 1.8 V
+    monkeypatch.setenv("SIGNOFF_VDD", "3.0")
+    monkeypatch.setenv("SIGNOFF_VDIG", "1.62")
+    stepped_wave(tmp_path, early_knee, lambda level: 0.05 + 0 * level, {"s_cas_p": quiet_stress})
+    monkeypatch.delenv(unset)
+    assert post.main(["post.py", "compression", str(tmp_path)]) == 1
+    assert f"{unset} is not set" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("text", ["", "3,3", "nan", "-3.3"])
+def test_a_garbled_supply_voltage_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_VDD", text)
+    with pytest.raises(rf.MeasureError, match="SIGNOFF_VDD"):
+        post.supply_volts("SIGNOFF_VDD")
+
+
+def test_post_core_end_to_end(tmp_path, capsys, monkeypatch):
+    # the core bench has no logic supply: SIGNOFF_VDIG is not needed, and VDD alone makes Pdc;
+    # gain 12 dB, 1 dB down 2.5 dB above the third level, as in the compression case
+    monkeypatch.setenv("SIGNOFF_VDD", "3.6")
+    monkeypatch.delenv("SIGNOFF_VDIG", raising=False)
+    levels = post.schedule(post.CORE_DRIVE)["levels"]
+    knee = levels[2]
+    stepped_wave(tmp_path, lambda p: 12 - 0.4 * max(0.0, p - knee), lambda level: 0.08 + 0.01 * level, core=True)
+    assert post.main(["post.py", "core", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    share = 2.5 / (levels[3] - knee)
+    assert figures["gain_db"] == pytest.approx(12.0, abs=0.01)
+    assert figures["p1db_dbm"] == pytest.approx(knee + 2.5 + 11.0, abs=0.02)
+    pdc = 3.6 * (0.08 + 0.01 * (2 + share))
+    assert figures["pae_pct"] == pytest.approx(100 * 1e-3 * (10 ** ((knee + 13.5) / 10) - 10 ** ((knee + 2.5) / 10)) / pdc, rel=0.01)
+    assert figures["drv_amp_v"] == pytest.approx(0.1 * (3 + share), rel=0.01)
+    assert figures["m1_gate_amp_v"] == pytest.approx(0.2 * (3 + share), rel=0.01)
+
+
+def test_post_core_fails_without_vdd(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    stepped_wave(tmp_path, early_knee, lambda level: 0.08 + 0 * level, core=True)
+    assert post.main(["post.py", "core", str(tmp_path)]) == 1
+    assert "SIGNOFF_VDD is not set" in capsys.readouterr().err
+
+
+def test_post_core_refuses_a_compression_wave(tmp_path, capsys, monkeypatch):
+    # the RF path's wave names its probes under xdut: the core post must not pick them up
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    stepped_wave(tmp_path, early_knee, lambda level: 0.05 + 0 * level)
+    assert post.main(["post.py", "core", str(tmp_path)]) == 1
+    assert "columns match" in capsys.readouterr().err
+
+
+def test_post_core_fails_on_a_garbled_wave(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    (tmp_path / "wave.txt").write_text((CASES / "wave_garbled.txt").read_text())
+    assert post.main(["post.py", "core", str(tmp_path)]) == 1
+
+
+def test_core_schedule_reaches_past_the_whole_circuits():
+    # the core alone, from its 1 kohm sources, compresses later than the whole circuit: its schedule goes
+    # further, on the same names and timing
+    core, whole = post.schedule(post.CORE_DRIVE), post.schedule()
+    assert core["levels"][:2] == whole["levels"][:2] == [-35, -30]
+    assert core["levels"] == sorted(core["levels"]) and len(core["levels"]) == 8
+    assert core["levels"][-1] >= whole["levels"][-1] + 3
+    assert (core["f0"], core["t_first"], core["t_level"]) == (whole["f0"], whole["t_first"], whole["t_level"])
+
+
+def test_post_core_refuses_a_run_that_stops_short_of_3_db_past_compression(tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    levels = post.schedule(post.CORE_DRIVE)["levels"]
+    knee = levels[-2]
+    stepped_wave(tmp_path, lambda p: 12 - 0.4 * max(0.0, p - knee), lambda level: 0.08 + 0 * level, core=True)
+    assert post.main(["post.py", "core", str(tmp_path)]) == 1
+    assert "the core's schedule stops short" in capsys.readouterr().err

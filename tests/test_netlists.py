@@ -2,7 +2,8 @@
 
 - every MOSFET has its junction areas and perimeters (ngspice takes them as zero otherwise);
 - every plain capacitor outside the lumped models is an estimated wire load, marked so;
-- the generated sizing file says it is generated, and names its generator.
+- the generated sizing file says it is generated, and names its generator;
+- the drawn core holds only devices the kit's generators draw, one instance a unit, as many as the sizing says.
 """
 
 import re
@@ -80,3 +81,96 @@ def test_a_mosfet_without_junctions_is_caught(tmp_path):
     bad.write_text(".subckt bad a b\nxm1 a b 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29\n.ends\n")
     with pytest.raises(AssertionError):
         test_every_mosfet_has_junctions(bad)
+
+
+GENERATOR_RESISTORS = {"0p35": 0.35, "0p69": 0.69, "1p41": 1.41, "2p85": 2.85, "5p73": 5.73}
+
+
+def sizing_params():
+    return {name: float(value) for name, value in
+            re.findall(r"(?m)^\.param\s+(\w+)\s*=\s*(\S+)", (ROOT / "cir" / "sizing.spice").read_text())}
+
+
+def instances(path):
+    """(name, nodes and model, parameters) of every subcircuit call in a netlist."""
+    calls = []
+    for _, line in logical_lines(path):
+        if re.match(r"(?i)x\S*\s", line):
+            words = line.split()
+            params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", line))
+            calls.append((words[0].lower(), [w for w in words[1:] if "=" not in w], params))
+    return calls
+
+
+def value(text, params):
+    text = text.strip("{}")
+    return params[text] if text in params else float(text)
+
+
+@pytest.mark.parametrize("path", [ROOT / "cir" / "sbpa_core.spice", ROOT / "cir" / "lumped.spice"],
+                         ids=lambda path: path.name)
+def test_resistors_and_mim_units_are_the_generators(path):
+    # the drawn core and the baluns' capacitors: Magic draws res_high_po only at five widths, each its own
+    # model, and clamps a MIM side above 30 um
+    params, wrong = sizing_params(), []
+    for name, words, values in instances(path):
+        model = words[-1]
+        if model.startswith("sky130_fd_pr__res_high_po"):
+            suffix = model.rsplit("_", 1)[-1]
+            if suffix not in GENERATOR_RESISTORS or "w" in values:
+                wrong.append(name)
+        elif model == "sky130_fd_pr__cap_mim_m3_1":
+            if max(value(values["w"], params), value(values["l"], params)) > 30.0:
+                wrong.append(name)
+    assert not wrong, f"{path.name}: devices the kit's generators cannot draw: {wrong}"
+
+
+@pytest.mark.parametrize("path", BLOCKS, ids=lambda path: path.name)
+def test_no_multiplier_on_instances(path):
+    multiplied = [name for name, _, values in instances(path) if "m" in values]
+    assert not multiplied, f"{path.name}: m= on {multiplied}; repeat the instance instead"
+
+
+def test_core_has_no_ideal_elements():
+    ideal = [number for number, line in logical_lines(ROOT / "cir" / "sbpa_core.spice")
+             if re.match(r"(?i)[crlvie]\w*\s", line)]
+    assert not ideal, f"sbpa_core: ideal elements on lines {ideal}"
+
+
+def test_core_ports():
+    first = (ROOT / "cir" / "sbpa_core.spice").read_text().split("\n")[0].split()
+    assert first[1:] == ["sbpa_core", "op", "on", "dp", "dn", "iref_core", "vbf", "vb1", "en_hv", "en_hv_b",
+                         "fc_hv", "fc_hv_b", "vdd", "vss"]
+
+
+@pytest.mark.parametrize("prefix, count, length, model", [
+    ("xcbp", "cb_n", "cb_w", "sky130_fd_pr__cap_mim_m3_1"),
+    ("xcbn", "cb_n", "cb_w", "sky130_fd_pr__cap_mim_m3_1"),
+    ("xccp", "cc_n", "cc_w", "sky130_fd_pr__cap_mim_m3_1"),
+    ("xccn", "cc_n", "cc_w", "sky130_fd_pr__cap_mim_m3_1"),
+    ("xrbp", "rb_n", "rb_l", "rb_w"), ("xrbn", "rb_n", "rb_l", "rb_w"),
+    ("xrgp", "rg_n", "rg_l", "rg_w"), ("xrgn", "rg_n", "rg_l", "rg_w"),
+    ("xrcsp", "rcs_n", "rcs_l", "rcs_w"), ("xrcsn", "rcs_n", "rcs_l", "rcs_w"),
+    ("xrbc", "rbc_n", "rbc_l", "rbc_w"), ("xrgc", "rgc_n", "rgc_l", "rgc_w"),
+    ("xrbcf", "rbcf_n", "rbc_l", "rbc_w"), ("xrgcf", "rgcf_n", "rgc_l", "rgc_w"),
+    ("xrsf", "rsf_n", "rsf_l", "rsf_w"),
+])
+def test_core_units_match_the_sizing(prefix, count, length, model):
+    # units are written out one instance each, so their number must follow cir/sizing.spice by hand
+    params = sizing_params()
+    units = [(name, words, values) for name, words, values in instances(ROOT / "cir" / "sbpa_core.spice")
+             if re.fullmatch(prefix + r"\d*", name)]
+    assert len(units) == params[count], f"{prefix}: {len(units)} units, sizing says {params[count]:g}"
+    key = "w" if model.startswith("sky130") else "l"
+    for name, words, values in units:
+        assert values[key].strip("{}") == length, f"{name}: {key} is not {length}"
+        if not model.startswith("sky130"):
+            assert words[-1].endswith(("%.2f" % params[model]).replace(".", "p")), f"{name}: not {model}"
+
+
+def test_balun_units_match_the_sizing():
+    params = sizing_params()
+    calls = {name: values for name, _, values in instances(ROOT / "cir" / "lumped.spice")}
+    assert len([n for n in calls if re.fullmatch(r"xcpa\d*", n)]) == params["cbp_n"]
+    assert len([n for n in calls if re.fullmatch(r"xcpb\d*", n)]) == params["cbp_n"]
+    assert len([n for n in calls if re.fullmatch(r"xcs\d*", n)]) == params["cbs_n"]

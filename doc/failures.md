@@ -67,6 +67,64 @@ circuit has changed since, and the README's table holds the current figures.
   diodes also carry both g2 nodes' Rb-Rg current (about 7 %), so the copy ran at a lower density and g2
   came out of the charge 0.7 % low at ss_hot. Fix: the copy's diodes narrower by 1 + 2 R_chain/(Rb + Rg).
 
+- **Generic resistor closed form off by 1 %.** The sizing's check of the kit's resistor against its closed
+  form failed (2581 against 2555 ohm at 1.41 x 10 um), because each generator width has its own model with
+  a larger end term. Fix: the core's resistors use the width models the generator draws
+  (res_high_po_0p69, _1p41, _5p73), and sizing.py fits a closed form for each width at tt.
+- **Floating balun capacitor midpoint.** The output balun's primary tuning, two MIM capacitors in series
+  across the drains with their bottom plates joined, left a node with no DC path, and the operating point
+  failed (singular matrix at the midpoint). Fix: the midpoint is held at VDD (vcm in the input balun)
+  through about 21 kohm of res_high_po.
+- **Balun tuning follows the MIM corner.** With kit capacitors in place of ideal ones, ss_hot (capacitors
+  high) lost 0.24 dB of P1dB and 0.65 dB of gain, and S11 at the four extreme corners rose to about
+  -16 dB (-26.8 dB at tt). Removing the core's estimated wire loads cost another 0.2 dB. Not retuned: the
+  margin to the rows stays above 2 dB.
+- **Replica of one finger.** One finger each of M1 and M2 as the 1:144 replica gave each side's quiescent
+  current a sigma of about 10 % under mismatch, both sides together (8 samples at tt: -9.5 to +18.8 %,
+  against the project's bound of 15 %). Fix: four fingers of each (1:36) at 200 uA of iref_core, which
+  costs 0.5 mW: -2.9 to +9.0 % (`iq`, schematic, 8 samples at tt).
+
+## Layout and extraction of sbpa_core
+
+- **hvntm.2 between cascode units.** Abutted nfet_g5v0d10v5 units sharing one guard ring left their tip
+  implants 0.54 um apart, because Magic grows HVNTM 0.185 um from each diffusion and cuts it at the p+
+  ring. Fix: a ring for each unit, 0.6 um apart.
+- **nwell.8.** The thick pfets' own n-wells were closer than 2 um at a 2.4 um gap between rings. Fix:
+  3.0 um gaps.
+- **LVS saw res_generic_po.** After `drc style drc(full)` Magic kept the DRC's CIF output style, so the
+  GDS lost the high-poly resistor markers. Fix: the GDS is written before the full-rule DRC.
+- **vb1 shorted to vss.** M1r's gate via stack sat on the guard ring's metal 1. Fix: the stack moved
+  inside the ring.
+- **xp and xn collided on metal 3.** M1's drops rising into the middle channel and M2's falling into it
+  crossed at the same x. Fix: each M2 source drop takes the nearest x clear of M1's drops.
+- **Replica source strap cut short.** Drawn for one finger, M2r's source strap ran only between its one
+  source strip and the xr drop, which would leave the outer strips of a four-finger replica open. Fix:
+  the strap spans the first to the last source strip.
+- **Asymmetric coupling into bias nets.** Adjacent RF tracks and spines gave dn to iref_core 24 fF, g1p
+  to vb1 21 fF and g1n to vg2c 20 fF. Fix: shield tracks and gaps, each side's resistors at its own end
+  of the lower row: 8 fF or less.
+- **Every finger extracted as a transistor.** Magic writes each finger of a generator device as its own
+  transistor (667 in the core), which made a bench of the core alone 7 times slower (120.6 s against
+  16.3 s at tt). Fix: layout/merge.py merges parallel fingers of one orientation into one instance with
+  summed w, nf and junctions and keeps every capacitor; P1dB agrees within 0.04 dB.
+- **Merging both orientations into one instance.** It simulated 0.14 dB less gain than the netlist
+  finger by finger. Fix: one instance for each drain and source orientation (0.07 dB).
+- **Merge fed its own output.** With `extracted` set, `signoff extract` returns the project's netlist,
+  not Magic's. Fix: `make extract` clears that key (`-D merged=`) and writes Magic's netlist elsewhere.
+- **Bench wrong without the kit's init file.** Without the kit's `spinit` (`ngbehavior=hsa`), ngspice
+  picks BSIM4 bins by total W, not W/nf, so 144 fingers of 3.44 um draw 20 % more current at Vgs
+  0.78 V. Own runs load the kit's init file.
+- **Drawn core detuned both tanks.** The output balun and the driver tank had been tuned with only small
+  wire estimates. The extraction adds about 0.43 pF on each drain (202 fF of it between M2's drain and
+  source straps) and 0.14 pF at op/on through Cc, so both tanks moved to 2.16-2.24 GHz and the gain at tt
+  fell from 20.74 to 17.72 dB (compression bench, extracted core). Fix: the extraction's capacitances are
+  named constants in design/sizing.py, which derives cb_p (0.428 to 0.155 pF) and the driver's tank
+  inductance (7.2 to 5.87 nH); the driver's drain resistor went from 800 to 900 ohm. Extracted gain at tt
+  20.38 dB, 17.01 dB at ff_hot.
+- **Core bench never compressed.** It still fed iref_core 50 uA after the replica went to 1:36, which
+  left the stage at a quarter of its quiescent current, and its drive stopped at +8 dBm. Fix: 200 uA and
+  a schedule of its own to +13 dBm; its post refuses a run whose top level is under P1dB's drive + 3 dB.
+
 ## Driver, bias and input balun
 
 - **Driver swing limited only by the supply.** With vcasd fixed at 2.5 V and a high-impedance load the
@@ -107,6 +165,15 @@ circuit has changed since, and the README's table holds the current figures.
   switches steer the mirror currents into a dummy of the driver's bias stack, so the outputs rest at their
   run voltages: 3.5-5.5 ns.
 
+- **IREF pin left out of the power-down figure.** The input diode conducted in power-down, so the radio's
+  reference had to keep sinking 10.2 uA into the pin: 10.9 uA at ff_hot 85 C counting the pin, against
+  5 uA. Fix: the radio gates its reference in sleep and starts it at EN, and a 0.3-0.9 uA keeper from VDD
+  (three 0.42/20 um thick pfets in series, off in run) feeds the input diode in power-down, so the pin
+  rests about 0.2 V under its run voltage and the reference restores it before the bias turns on.
+- **Pin held by a separate diode.** A first keeper disconnected the input diode and held the pin with a
+  small diode of its own: the pin sat 80 mV above its run value at tt and rose another 0.15 V before
+  bias-on, so iref_core overshot at wake. Replaced by the keeper above.
+
 ## Benches
 
 - **Transient stopped at a logic edge.** The whole-circuit wake deck stopped at t = 20 ns ("timestep too
@@ -120,3 +187,21 @@ circuit has changed since, and the README's table holds the current figures.
 - **Deck run twice.** The powerdown and quiescent decks had both netlist .meas lines and a control block
   with `run`: ngspice ran the transient twice and printed two values (0.62 and 0.92 uA at ff_hot 85 C,
   the second run starting from the first's state). Fix: batch decks with no control block.
+- **Wake bench too slow for CI.** It ran 408 ns at a 5.1 ps step with the sequencer at transistor level:
+  over 6 min alone at tt and about 1,500 s a corner in a clean clone's CI. Fix: it starts from the
+  operating point with RST_N low, EN rises 21.6 ns later, the run stops at EN + 130 ns, and every RF
+  transient steps at 10.2 ps (40 points a period; against 5.1 ps the gain moves 0.03 dB at tt). Against a
+  run to EN + 260 ns the figures move by at most 0.04 ns and 0.015 %.
+- **P1dB moved with the drive levels.** A straight line between levels 3 dB apart lies under a compressing
+  gain curve, so P1dB read low by up to 0.43 dB and moved 0.3-0.4 dB when the levels moved. Fix: the
+  1 dB crossing on the parabola through three levels, within 0.06 dB of a 1 dB-step run.
+- **Compression stopped short at ff_hot.** P1dB's drive there is about 4.1 dBm, so the +6 dBm top level
+  was not 3 dB past it. Fix: a +8 dBm top level, which is also the stress bench's drive through
+  power-down and wake, so the stress bench needs a single pass at every corner.
+- **No in-band point for mu.** The 50-points-a-decade sweep has points at 2.399 and 2.512 GHz and none in
+  2.4-2.5 GHz. Fix: a second linear sweep of 21 points over the band.
+- **Quiescent window inside the wake.** Averaging from EN + 62 ns gave 84.3 mW against 85.6 mW settled at
+  tt. Fix: the average runs from EN + 93 to 124 ns.
+- **Block bench without compatibility mode.** `tb/blk_core.sp` run by hand stopped with "incomplete
+  netlist" at the 1384 um M2. Fix: `set ngbehavior=hsa` in the run's `.spiceinit`, as the sizing script
+  already sets.
