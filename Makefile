@@ -89,7 +89,7 @@ crossings: all
 	    cat build/crossings/$$corner/spec/table.md || echo "no table: see build/crossings.$$corner.log"; done; } > doc/crossings.md
 	@cat doc/crossings.md
 
-# The datasheet's curves (schematic, tt): doc/compression_tt.png and doc/wake_tt.png, committed.
+# The datasheet's curves (extracted core, tt): doc/compression_tt.png and doc/wake_tt.png, committed.
 plots: all
-	signoff sim signoff/sbpa.toml compression wake --corner tt --out build/plots
+	signoff sim signoff/sbpa.toml compression wake --corner tt --samples 0 --out build/plots
 	$(PYTHON) doc/plots.py build/plots doc

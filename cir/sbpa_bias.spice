@@ -55,9 +55,10 @@ XMR1 vcm vcm sr1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=
 XRs sr1 vss vss sky130_fd_pr__res_high_po w=2.85 l=10.58
 * pull-down, driver off: W 2 discharges vcm in < 1 ns
 XMDm vcm drv_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* vcasd branch: 36 units (360 uA)
-XMPk pk pgb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=360 l=1 nf=36 ad=52.2 as=55.1 pd=370.4 ps=391
-* series switch on drv_hv_b; W 40 (4 fingers of 10 um): ~0.15 kohm, < 60 mV at 360 uA, so MPk keeps
+* vcasd branch, 30 units (300 uA): the driver's tail, so its saturated swing, keeps M1's drain-gate
+* within rating at +8 dBm in, cold, 3.6 V with high resistors (36 units gave 1.09 there)
+XMPk pk pgb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=300 l=1 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
+* series switch on drv_hv_b; W 40 (4 fingers of 10 um): ~0.15 kohm, < 50 mV at 300 uA, so MPk keeps
 * its Vds at 3.0 V (a W 10 switch dropped ~0.25 V of it and MPk's current fell with VDD)
 XMPSk vcasd drv_hv_b pk vdd sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 * steering device, driver off (bias on): as MXm, for pk and vcasd (a ~0.18 V overshoot of vcasd,

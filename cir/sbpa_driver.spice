@@ -12,7 +12,7 @@
 * harmonic no longer appears as common mode at op/on (with sources at VSS it put ~13 % second
 * harmonic on M1's gates, phased to flatten M1's conduction peak).
 *
-* Bias: vcasd is fed with a current Ik (360 uA, switched, from sbpa_bias) into a stack of two diodes
+* Bias: vcasd is fed with a current Ik (300 uA, switched, from sbpa_bias) into a stack of two diodes
 * here: MR2 (a CG finger, thick) over MTr (a tail replica, thin); MTr's gate nt is the tail's gate,
 * so Itail = (W(MT)/W(MTr)) * Ik; vcasd = Vgs(MR2) + Vgs(MTr) puts x (CS drain) about one Vgs(MTr)
 * above VSS. vcm (from sbpa_bias, through the input balun's centre tap) is a 1:16 CS replica diode
@@ -40,18 +40,17 @@ XM1n xn inn sn vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.65 p
 * M1 needs at the slow corners and the saturated swing it gets at the fast ones)
 XRep sp ntail vss sky130_fd_pr__res_high_po w=40 l=0.5
 XRen sn ntail vss sky130_fd_pr__res_high_po w=40 l=0.5
-* tail: 62 fingers of 5 um, L 0.15, 62:3 of MTr: Itail = 20.7 x Ik = 7.5-8.8 mA (ss 3.0 V to ff 3.6 V)
-* at ~24 uA/um (Vdsat ~0.13 V under the ~0.3 V it is given); L 0.15 keeps its gate (~0.4 pF) quick to
-* charge. Itail sets the saturated swing: M1's gate reaches ~0.85 V at ff_hot 3 dB past P1dB, while
-* at ss_hot the pair is within ~0.3 dB of linear at the whole path's 1 dB point
+* tail: 62 fingers of 5 um, L 0.15, 62:3 of MTr: Itail = 20.7 x Ik, about 6.2 mA at tt,
+* at ~20 uA/um (Vdsat ~0.13 V under the ~0.3 V it is given); L 0.15 keeps its gate (~0.4 pF) quick to
+* charge. Itail sets the saturated swing, which caps M1's gate at any drive
 XMT ntail nt vss vss sky130_fd_pr__nfet_01v8 w=310 l=0.15 nf=62 ad=44.95 as=46.4 pd=328 ps=338.6
-* tail replica: 3 fingers of 5 um, L 0.15, at Ik = 360 uA, gate at nt; its drain hangs 0.45 V below
-* nt on Rm, so its Vds (~0.38 V) matches the tail's (~0.3 V): at L 0.15 drain-induced barrier
+* tail replica: 3 fingers of 5 um, L 0.15, at Ik, gate at nt; its drain hangs one Rm drop below
+* nt, so its Vds matches the tail's: at L 0.15 drain-induced barrier
 * lowering would otherwise make the tail carry ~30 % less than its finger ratio
 XMTr nq nt vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.15 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
-* CG replica diode: 3 fingers of 4 um, L 0.5, at 360 uA (30 uA/um, the CG's density at the quiescent
-* point): x sits about at nt, ~0.45 V above the tail node
-* Rm ~1.25 kohm (kit poly, w 1 l 3.4): 0.45 V at 360 uA
+* CG replica diode: 3 fingers of 4 um, L 0.5, at Ik (the CG's density at the quiescent point): x sits
+* about at nt, one Rm drop above the tail node
+* Rm ~1.25 kohm (kit poly, w 1 l 3.4): 0.38 V at 300 uA
 XRm nt nq vss sky130_fd_pr__res_high_po w=1 l=3.4
 XMR2 vcasd vcasd nt vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * CG: W 120 um (30 fingers of 4 um), L 0.5 (kit minimum for 5 V devices): keeps the CS drain x

@@ -128,7 +128,11 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
      - Crossings that the five corners skip (ff, 85 C, 3.0 V with low resistors gave 16.0 dB of gain)
        were not run.
      - medium
-     - Run once outside CI on each block's shortest benches.
+     - Run once outside CI on each block's shortest benches (compression, stress, stability, loop,
+       iq, lvlshift, powerdown). The first run missed the stress row at ff and ss, -40 C, 3.6 V with
+       high resistors and capacitors (1.09 and 1.02 at +8 dBm); the driver's tail current was lowered
+       (``doc/failures.md``) and every row was then met at the four crossings, the least gain 15.3 dB at
+       ff, 85 C, 3.0 V.
      - ``make crossings`` and its table, ``doc/crossings.md``.
    * - R3-6
      - The baluns' tuning capacitors were ideal.

@@ -1,4 +1,4 @@
-"""Draws the datasheet's curves from bench runs (schematic) into small PNGs.
+"""Draws the datasheet's curves from bench runs (extracted sbpa_core, other blocks schematic) into small PNGs.
 
     python3 doc/plots.py RUNS_FOLDER [OUT_FOLDER]
 
@@ -23,7 +23,7 @@ sys.path.insert(0, str(ROOT / "meas"))
 import post  # noqa: E402
 import rf  # noqa: E402
 
-RUN = "signoff sim signoff/sbpa.toml {bench} --corner tt (schematic)"
+RUN = "signoff sim signoff/sbpa.toml {bench} --corner tt (extracted core)"
 
 
 def compression(folder, out):

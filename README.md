@@ -9,9 +9,10 @@ cascode gate to a replica's copy of its DC level while the PA wakes, and a small
 orders the wake from EN: bias and fast charge for FCCNT clock cycles, then release and driver on.
 
 The circuit is hand-written SPICE on the kit's devices; the baluns and inductors are lumped models with
-a Q of 15, outside the drawn core. This is the first whole circuit: every block in transistors, the
-sequencer synthesised to sky130_fd_sc_hd cells and simulated at transistor level in the whole circuit,
-and a bench for every row of the specification. Nothing is drawn yet.
+a Q of 15, outside the drawn core. The output stage, sbpa_core, is drawn in Magic from the kit's
+generators and its extracted netlist runs in every whole-circuit row. The driver, the bias block, the
+level shifters and the sequencer (synthesised to sky130_fd_sc_hd cells and simulated at transistor
+level) are schematics.
 
 ## Block diagram
 
@@ -35,67 +36,88 @@ and a bench for every row of the specification. Nothing is drawn yet.
 
 ## Results
 
-Every figure below is **schematic** (transistors with junction areas and estimated wire loads; lumped
-baluns and inductors), from one run of `signoff run signoff/sbpa.toml` on this machine on 2026-12-21
-(report in `build/signoff/sbpa/`; the per-corner values are its `spec/values.csv`). No figure is
-extracted or from the model yet: neither exists.
+Every figure below is from the CI run of 2026-12-21: `.ci/run` on a clean clone of this commit's
+design with an empty HOME, on this machine (8 cores), which ran `signoff run` on `signoff/sbpa.toml`
+and `signoff/sbpa_core.toml` (reports in `build/signoff/sbpa/` and `build/signoff/sbpa_core/`, per-corner
+values in their `spec/values.csv`). They are **extracted** for sbpa_core (Magic's extraction with its
+parallel fingers merged, `make extract`) and **schematic** for the other blocks, with lumped baluns and
+inductors. No figure is from the model yet: it does not exist.
 
 | row (limit) | tt 3.3 V 27 C | ss_hot 3.0 V 85 C | ss_cold 3.0 V -40 C | ff_cold 3.6 V -40 C | ff_hot 3.6 V 85 C |
 |---|---|---|---|---|---|
-| P1dB, dBm (>= 15) | 20.0 | 17.6 | 19.6 | 20.0 | 20.2 |
-| PAE at P1dB, % (>= 20) | 37.9 | 29.9 | 40.4 | 35.3 | 34.6 |
-| small-signal gain, dB (>= 14) | 20.6 | 20.2 | 22.9 | 20.8 | 17.1 |
-| stress ratio, 3 dB past compression, power-down and wake (<= 1.0) | 0.87 | 0.79 | 0.83 | 0.88 | 0.91 |
-| oxide ratio, input devices' \|Vgs\| / 1.95 V (<= 1.0, own row) | 0.82 | 0.85 | 0.89 | 0.75 | 0.74 |
-| EN to output within 0.5 dB, ns (<= 100) | 51.8 | 53.1 | 51.8 | 52.7 | 53.9 |
-| self-bias start-up, every bias node within 2 %, ns (<= 100) | 58.7 | 63.5 | 62.4 | 55.1 | 55.5 |
-| g2 at the fast charge's release, off its final value, % (<= 2, own row) | 0.08 | 0.16 | 0.00 | 0.16 | 0.32 |
-| whole circuit woken by its sequencer, +3 dBm in: Pout, dBm (>= 15) | 21.1 | 19.6 | 21.1 | 21.8 | 19.7 |
-| power-down current at 85 C, CLK running, uA (<= 5) | 0.48 | 0.41 | 0.41 | 0.64 | 0.64 |
-| quiescent power, mW (<= 120, tt only) | 85.5 | | | | |
-| stability, least mu 0.1-10 GHz (>= 1.0) | 1.029 | 1.029 | 1.029 | 1.028 | 1.028 |
-| IREF pin in power-down at 85 C, V (0.5-1.5, own row) | 0.93 | 0.97 | 0.97 | 0.89 | 0.89 |
+| P1dB, dBm (>= 15) | 20.34 | 18.32 | 20.11 | 20.57 | 20.63 |
+| PAE at P1dB, % (>= 20) | 40.9 | 33.1 | 43.4 | 39.5 | 38.3 |
+| small-signal gain, dB (>= 14) | 20.38 | 19.16 | 22.08 | 20.87 | 17.01 |
+| stress ratio, 3 dB past compression, power-down and wake (<= 1.0) | 0.89 | 0.83 | 0.85 | 0.88 | 0.92 |
+| oxide ratio, input devices' \|Vgs\| / 1.95 V (<= 1.0, own row) | 0.85 | 0.87 | 0.91 | 0.79 | 0.75 |
+| EN to output within 0.5 dB, ns (<= 100) | 53.5 | 59.6 | 52.6 | 52.2 | 58.0 |
+| self-bias start-up, every bias node within 2 %, ns (<= 100) | 62.5 | 71.6 | 65.8 | 56.4 | 59.0 |
+| g2 at the fast charge's release, off its final value, % (<= 2, own row) | 0.23 | 0.02 | 0.21 | 0.32 | 0.33 |
+| whole circuit woken by its sequencer, +3 dBm in: Pout, dBm (>= 15) | 20.99 | 19.42 | 21.15 | 21.67 | 19.76 |
+| power-down current at 85 C, VDD + VDIG + IREF, CLK running, uA (<= 5) | 1.19 | 0.98 | 0.98 | 1.53 | 1.53 |
+| IREF pin in power-down at 85 C, V (0.5-1.5, own row) | 0.71 | 0.73 | 0.73 | 0.69 | 0.69 |
+| quiescent power, mW (<= 120, tt only) | 86.0 | | | | |
+| stability, least mu 0.1-10 GHz (>= 1.0) | 1.027 | 1.019 | 1.019 | 1.040 | 1.040 |
+| replica loop phase margin, degrees (>= 45, own row) | 73.0 | 75.3 | 70.1 | 69.6 | 76.5 |
 | level shifter worst delay over VDD 3.0/3.6 x VDIG 1.62/1.98, ns (<= 4, own row) | 2.50 | 3.00 | 2.57 | 2.06 | 2.40 |
-| second harmonic at +3 dBm, 8 mismatch samples, dBc (<= -35, stretch) | -62.2 worst | | | | |
+| sbpa_core alone, P1dB, dBm (>= 15, `signoff/sbpa_core.toml`) | 21.06 | 19.72 | 20.72 | 21.68 | 21.47 |
+
+Under mismatch, 8 fixed-seed samples at tt (own rows, extracted core): P1dB 20.11-20.49 dBm (>= 15),
+stress 0.88-0.93 (<= 1.0), each side's quiescent current within 1.5-6.0 % of 36 times the replica's
+(<= 15 %), and the second harmonic at +3 dBm -48.1 to -46.5 dBc (stretch row, <= -35). The drawn
+core passes DRC with no error in Magic's full rules and KLayout's deck and matches its schematic in
+LVS; its area is 0.120 mm^2 (450 x 266 um). Both planted faults are caught: a doubled reference mirror
+in sbpa_bias by the quiescent row, a missing via on the cascodes' drains by LVS.
 
 Not measured yet, and listed in `signoff/pending`: the model's P1dB against the transistors and the
 two-tone IM3 (no model yet), the sequencer's self-checking bench and reset test, and its OpenROAD flow.
-Curves (schematic, tt, `make plots`): [compression](doc/compression_tt.png), [wake](doc/wake_tt.png).
+The crossings of the specification's ranges that the five corners skip are in `doc/crossings.md`
+(`make crossings`, outside CI): every row is met there. Curves (extracted core, tt, `make plots`):
+[compression](doc/compression_tt.png), [wake](doc/wake_tt.png), and the [layout](doc/sbpa_core_layout.png).
 
-Bench run times at tt, one core each, `signoff sim signoff/sbpa.toml BENCH --corner tt -j 1` on this
-machine: compression 4.7 s, stress 9.8 s (one pass; 16 s where a second pass runs), wake 36 s,
-powerdown 12 s, quiescent 7.2 s, stability 0.6 s, harmonic 13.7 s (8 mismatch samples), lvlshift 1.9 s
-(4 supply pairs). The whole `signoff run` took 40-56 s on 8 cores (its runs of 2026-12-21; 42 s in
-the last `.ci/run` on a clean clone, which took 54 s in all).
+Run times, from that CI run: `.ci/run` took 3 min 32 s in all (wall clock, as it prints). The sbpa
+run's spec group took 107 s on 8 cores; each bench at one corner took, under that load, about 16 s
+(compression), 25-30 s (stress), 53-55 s (wake), 10-11 s (power-down and quiescent), 10 s a sample
+(harmonic) and 1 s or less (stability, loop, iq, each level-shifter case). The sbpa_core run took
+12 s for DRC, 9 s for LVS, 8 s for the extraction, 16 s for its bench at five corners and 13 s for
+its fault. A clean clone of the first circuit took 29 min 51 s on a fresh 8-core machine where this
+machine had taken under a minute, so these times may not carry over to another machine.
 
 ## Where the circuit departs from the plan
-
-Figures in this section are schematic, from the wake and compression benches at the five corners.
 
 - The driver's two common-source devices share a tail current source mirrored from IREF: the tail
   sets the driver's saturated swing (and so caps M1's gate) from the reference, and keeps the pair's
   second harmonic out of the common mode at the output stage's gates.
-- IREF's input diode stays conducting in power-down (the pin is not shunted to VSS): the pin holds one
-  Vgs, so nothing has to be recharged at wake (second review, `doc/design_review.rst`).
+- The radio must gate its reference off in sleep and start it with EN. In power-down a keeper of a few
+  hundred nA from VDD feeds the IREF input diode, so the pin rests a little under its run voltage and
+  nothing has to be recharged at wake. A reference left running in sleep would add its 10 uA to the
+  power-down current.
 - The fast charge ties each cascode gate to a charge-only copy of the replica chain, powered while fc
-  is high, so the cascode gates are delivered within 0.3 % by the release without run current.
-- The driver's bias settles in 3.5-5.5 ns from the release (budget 5 ns): vcm at ss_hot and ss_cold is
-  over the budget by up to 0.5 ns counted from the release, within it counted from driver-on.
-- The output stage's gain still droops 0.5-0.7 dB at mid drive before compression (M1's drain node
-  swings against its gate; `doc/failures.md`), and its stress at ff_hot (0.91) is over the 0.9 design
-  target, inside the 1.0 limit.
+  is high, so the cascode gates are delivered within 0.4 % by the release without run current.
+- The replica is four fingers of each of M1 and M2 (1:36 at 200 uA), not one finger at 1:144: one
+  finger left each side's quiescent current with a sigma of about 10 % under mismatch.
+- The follower output of the replica loop (vbf) and the node it biases (vb1) are separate ports of
+  sbpa_core, joined in the top level, so the loop bench can break the loop without moving its DC point.
+- The output balun and the driver tank are tuned for the drawn core's wiring capacitance (named in
+  `design/sizing.py` from the extraction), so the schematic of sbpa_core alone, which carries no wire
+  loads, is detuned and is not what the rows judge.
+- At ff_cold the gain droops 0.5-0.65 dB at mid drive before compression (M1's drain node swings
+  against its gate, `doc/failures.md`), seen on the extracted core's mismatch samples there.
 
 ## Using it
 
-Two commands, from the repository's root, on a machine with the kit under `$PDK_ROOT`, ngspice, Yosys
-and `signoff`:
+Two commands, from the repository's root, on a machine with the kit under `$PDK_ROOT`, ngspice, Yosys,
+Magic, Netgen, KLayout and `signoff`:
 
     make sim BENCH=wake CORNER=tt      # the main bench: the whole circuit woken by its sequencer
     make test                          # the tests, then signoff run on each configuration in signoff/
 
 `make plots` redraws the curves in `doc/` (it needs matplotlib: `python3 -m pip install matplotlib`).
-`make` alone builds the sequencer's netlist from its RTL (`build/rtl/sbpa_seq.spice`) and checks that the
-committed `cir/sizing.spice` equals a fresh run of `design/sizing.py`. `.ci/run` installs what CI needs
+`make` alone builds the sequencer's netlist from its RTL (`build/rtl/sbpa_seq.spice`), checks that the
+committed `cir/sizing.spice` equals a fresh run of `design/sizing.py`, draws sbpa_core
+(`build/layout/sbpa_core.gds`) and writes its extracted netlist with merged fingers
+(`build/layout/sbpa_core.merged.spice`). `make crossings` runs the crossings outside CI and rewrites
+`doc/crossings.md`; `make layout-png` redraws the layout's picture. `.ci/run` installs what CI needs
 and runs `make test`.
 
 The project needs `signoff`, the sign-off tool installed on this machine: it runs the benches at the
@@ -109,10 +131,12 @@ signed off. SIGNOFF OPEN means that everything that failed is on the list of ope
 | folder | what |
 |---|---|
 | `cir/` | one block a file: `sbpa_core`, `sbpa_driver`, `sbpa_bias`, `sbpa_lvlshift`; `lumped.spice` (baluns, inductors); `sbpa.spice` (top: `sbpa_rf`, `sbpa`); `sizing.spice` (generated by `design/sizing.py`) |
-| `design/` | `sizing.py`: DC sweeps of the output stack at the drain-trough condition and the load-line equations |
+| `design/` | `sizing.py`: DC sweeps of the output stack at the drain-trough condition, the load-line equations, the tuning of the balun and the driver tank |
+| `layout/` | `sbpa_core.tcl` (Magic, the kit's generators), `merge.py` (merges the extraction's parallel fingers), `picture.py` |
 | `rtl/` | `sbpa_seq.sv`, the wake sequencer; `synth.ys`/`synth.tcl` (Yosys) and `to_spice.py` |
-| `tb/` | plain ngspice decks, one a bench; `blk_core.sp`, the output stage's own block bench |
-| `meas/` | FFT, P1dB, PAE, settling and stress figures (`rf.py`), the benches' post (`post.py`), the stress bench's two-pass search (`stress.py`) |
-| `tests/` | tests of the measurement code and the netlists; inputs in `tests/cases/` |
-| `signoff/` | `sbpa.toml` (configuration), `sbpa.limits.toml` (locked), `pending` |
-| `doc/` | `review.md` (the design review's findings and their runs), `design_review.rst` (second review), `failures.md` (design failures: cause and fix), plots and `plots.py` |
+| `tb/` | plain ngspice decks, one a bench; `core.sp`, the drawn core's bench; `blk_core.sp`, the output stage's block bench |
+| `meas/` | FFT, P1dB, PAE, settling and stress figures (`rf.py`), the benches' post (`post.py`), the stress bench's run (`stress.py`) |
+| `tests/` | tests of the measurement code and the netlists; inputs in `tests/cases/`; planted faults in `tests/faults/` |
+| `signoff/` | `sbpa.toml` and `sbpa_core.toml` (configurations), their locked limits, `pending` |
+| `corners/` | `crossings.toml`, the crossings' corners for `make crossings` |
+| `doc/` | `design_review.rst` (the review table), `failures.md` (design failures: cause and fix), `crossings.md`, plots and `plots.py` |

@@ -174,6 +174,14 @@ circuit has changed since, and the README's table holds the current figures.
   small diode of its own: the pin sat 80 mV above its run value at tt and rose another 0.15 V before
   bias-on, so iref_core overshot at wake. Replaced by the keeper above.
 
+- **M1 overstressed at the crossings.** At ff and ss, -40 C, 3.6 V with high resistors and capacitors
+  (`make crossings`), M1's drain-to-gate reached 1.09 and 1.02 of its rating at the stress bench's
+  +8 dBm, 8 dB past compression, though 0.93 and 0.91 at +4 dBm. Cause: the driver's saturated swing,
+  its tail current times the poly drain resistor, rises with the resistor corner, and the drain
+  resistor had just gone from 800 to 900 ohm. The resistor back at 800 ohm gave 1.04 and left ff_hot's
+  compression search short. Fix: the driver's bias current Ik from 360 to 300 uA (the tail from about
+  7.5 to 6.2 mA at tt), 0.98 and 0.91 there, at a cost of 0.6 dB of gain (16.4 dB at ff_hot).
+
 ## Benches
 
 - **Transient stopped at a logic edge.** The whole-circuit wake deck stopped at t = 20 ns ("timestep too
