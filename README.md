@@ -36,8 +36,8 @@ level) are schematics.
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-21: `.ci/run` on a clean clone of this commit's
-design with an empty HOME, on this machine (8 cores), which ran `signoff run` on `signoff/sbpa.toml`
+Every figure below is from the CI run of 2026-12-21: `.ci/run` on a clean clone of commit cb79c0c
+(later commits change only documents) with an empty HOME, on this machine (8 cores), which ran `signoff run` on `signoff/sbpa.toml`
 and `signoff/sbpa_core.toml` (reports in `build/signoff/sbpa/` and `build/signoff/sbpa_core/`, per-corner
 values in their `spec/values.csv`). They are **extracted** for sbpa_core (Magic's extraction with its
 parallel fingers merged, `make extract`) and **schematic** for the other blocks, with lumped baluns and
@@ -45,28 +45,28 @@ inductors. No figure is from the model yet: it does not exist.
 
 | row (limit) | tt 3.3 V 27 C | ss_hot 3.0 V 85 C | ss_cold 3.0 V -40 C | ff_cold 3.6 V -40 C | ff_hot 3.6 V 85 C |
 |---|---|---|---|---|---|
-| P1dB, dBm (>= 15) | 20.34 | 18.32 | 20.11 | 20.57 | 20.63 |
-| PAE at P1dB, % (>= 20) | 40.9 | 33.1 | 43.4 | 39.5 | 38.3 |
-| small-signal gain, dB (>= 14) | 20.38 | 19.16 | 22.08 | 20.87 | 17.01 |
-| stress ratio, 3 dB past compression, power-down and wake (<= 1.0) | 0.89 | 0.83 | 0.85 | 0.88 | 0.92 |
-| oxide ratio, input devices' \|Vgs\| / 1.95 V (<= 1.0, own row) | 0.85 | 0.87 | 0.91 | 0.79 | 0.75 |
-| EN to output within 0.5 dB, ns (<= 100) | 53.5 | 59.6 | 52.6 | 52.2 | 58.0 |
-| self-bias start-up, every bias node within 2 %, ns (<= 100) | 62.5 | 71.6 | 65.8 | 56.4 | 59.0 |
-| g2 at the fast charge's release, off its final value, % (<= 2, own row) | 0.23 | 0.02 | 0.21 | 0.32 | 0.33 |
-| whole circuit woken by its sequencer, +3 dBm in: Pout, dBm (>= 15) | 20.99 | 19.42 | 21.15 | 21.67 | 19.76 |
+| P1dB, dBm (>= 15) | 19.86 | 17.75 | 19.78 | 19.38 | 19.89 |
+| PAE at P1dB, % (>= 20) | 39.2 | 31.4 | 42.6 | 34.4 | 35.4 |
+| small-signal gain, dB (>= 14) | 19.81 | 18.63 | 21.58 | 20.23 | 16.37 |
+| stress ratio, +8 dBm in (3 dB or more past compression), power-down and wake (<= 1.0) | 0.81 | 0.75 | 0.76 | 0.81 | 0.86 |
+| oxide ratio, input devices' \|Vgs\| / 1.95 V (<= 1.0, own row) | 0.78 | 0.80 | 0.83 | 0.72 | 0.70 |
+| EN to output within 0.5 dB, ns (<= 100) | 55.5 | 62.4 | 53.9 | 53.9 | 59.2 |
+| self-bias start-up, every bias node within 2 %, ns (<= 100) | 61.9 | 71.2 | 65.3 | 55.5 | 58.4 |
+| g2 at the fast charge's release, off its final value, % (<= 2, own row) | 0.22 | 0.01 | 0.16 | 0.34 | 0.33 |
+| whole circuit woken by its sequencer, +3 dBm in: Pout, dBm (>= 15) | 20.63 | 19.01 | 20.92 | 21.07 | 18.97 |
 | power-down current at 85 C, VDD + VDIG + IREF, CLK running, uA (<= 5) | 1.19 | 0.98 | 0.98 | 1.53 | 1.53 |
 | IREF pin in power-down at 85 C, V (0.5-1.5, own row) | 0.71 | 0.73 | 0.73 | 0.69 | 0.69 |
-| quiescent power, mW (<= 120, tt only) | 86.0 | | | | |
+| quiescent power, mW (<= 120, tt only) | 80.6 | | | | |
 | stability, least mu 0.1-10 GHz (>= 1.0) | 1.027 | 1.019 | 1.019 | 1.040 | 1.040 |
 | replica loop phase margin, degrees (>= 45, own row) | 73.0 | 75.3 | 70.1 | 69.6 | 76.5 |
 | level shifter worst delay over VDD 3.0/3.6 x VDIG 1.62/1.98, ns (<= 4, own row) | 2.50 | 3.00 | 2.57 | 2.06 | 2.40 |
 | sbpa_core alone, P1dB, dBm (>= 15, `signoff/sbpa_core.toml`) | 21.06 | 19.72 | 20.72 | 21.68 | 21.47 |
 
-Under mismatch, 8 fixed-seed samples at tt (own rows, extracted core): P1dB 20.11-20.49 dBm (>= 15),
-stress 0.88-0.93 (<= 1.0), each side's quiescent current within 1.5-6.0 % of 36 times the replica's
-(<= 15 %), and the second harmonic at +3 dBm -48.1 to -46.5 dBc (stretch row, <= -35). The drawn
-core passes DRC with no error in Magic's full rules and KLayout's deck and matches its schematic in
-LVS; its area is 0.120 mm^2 (450 x 266 um). Both planted faults are caught: a doubled reference mirror
+Under mismatch, 8 fixed-seed samples at tt (own rows, extracted core): P1dB 19.80-20.11 dBm (>= 15),
+stress 0.80-0.85 over the compression bench's run to +8 dBm (<= 1.0), each side's quiescent current
+within 1.5-6.0 % of 36 times the replica's (<= 15 %), and the second harmonic at +3 dBm -47.8 to
+-45.9 dBc (stretch row, <= -35). The drawn core passes DRC with no error in Magic's full rules and
+KLayout's deck and matches its schematic in LVS; its area is 0.120 mm^2 (450 x 266 um). Both planted faults are caught: a doubled reference mirror
 in sbpa_bias by the quiescent row, a missing via on the cascodes' drains by LVS.
 
 Not measured yet, and listed in `signoff/pending`: the model's P1dB against the transistors and the
@@ -75,11 +75,11 @@ The crossings of the specification's ranges that the five corners skip are in `d
 (`make crossings`, outside CI): every row is met there. Curves (extracted core, tt, `make plots`):
 [compression](doc/compression_tt.png), [wake](doc/wake_tt.png), and the [layout](doc/sbpa_core_layout.png).
 
-Run times, from that CI run: `.ci/run` took 3 min 32 s in all (wall clock, as it prints). The sbpa
-run's spec group took 107 s on 8 cores; each bench at one corner took, under that load, about 16 s
-(compression), 25-30 s (stress), 53-55 s (wake), 10-11 s (power-down and quiescent), 10 s a sample
+Run times, from that CI run: `.ci/run` took 3 min 38 s in all (wall clock, as it prints). The sbpa
+run's spec group took 110 s on 8 cores; each bench at one corner took, under that load, about 15 s
+(compression), 23-24 s (stress), 57-58 s (wake), 10-13 s (power-down and quiescent), 9 s a sample
 (harmonic) and 1 s or less (stability, loop, iq, each level-shifter case). The sbpa_core run took
-12 s for DRC, 9 s for LVS, 8 s for the extraction, 16 s for its bench at five corners and 13 s for
+16 s for DRC, 9 s for LVS, 9 s for the extraction, 18 s for its bench at five corners and 14 s for
 its fault. A clean clone of the first circuit took 29 min 51 s on a fresh 8-core machine where this
 machine had taken under a minute, so these times may not carry over to another machine.
 
@@ -101,8 +101,9 @@ machine had taken under a minute, so these times may not carry over to another m
 - The output balun and the driver tank are tuned for the drawn core's wiring capacitance (named in
   `design/sizing.py` from the extraction), so the schematic of sbpa_core alone, which carries no wire
   loads, is detuned and is not what the rows judge.
-- At ff_cold the gain droops 0.5-0.65 dB at mid drive before compression (M1's drain node swings
-  against its gate, `doc/failures.md`), seen on the extracted core's mismatch samples there.
+- At ff_cold the gain droops 0.6-0.7 dB at mid drive before compression (20.23 dB at -35 dBm, 19.49 dB
+  at -2 dBm in the CI run's compression bench), because M1's drain node swings against its gate
+  (`doc/failures.md`); P1dB there is the lowest of the fast corners.
 
 ## Using it
 
