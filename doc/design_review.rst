@@ -56,7 +56,8 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
      - The RF onset moves g2's cycle mean after the release, and a 2 % window on an RF node never
        closes.
      - medium
-     - tau(Rb-Cb) is 15 ns; settling is judged on one-period running means.
+     - tau(Rb-Cb) is 15 ns on the schematic's capacitance (about 16 ns with the drawn g2 wiring);
+       settling is judged on one-period running means.
      - ``wake``: row ``startup`` at every corner.
    * - 7
      - The driver's drive was budgeted in dB and does not close at ss_hot.

@@ -49,7 +49,6 @@ iprobe 0 vbf dc 0 ac 0
 .control
 op
 let vb1_v = v(vb1)
-let iref_core_ua = 1e6*i(vprobe)
 print vb1_v
 
 alter vprobe ac = 1

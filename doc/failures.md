@@ -1,9 +1,11 @@
 # sbpa design failures: cause and fix
 
-One short note per failure met while designing. Every figure here is schematic, from the run of the
-bench that showed the failure at the time (`signoff sim signoff/sbpa.toml BENCH --corner CORNER`, or the
-block benches `tb/blk_core.sp` and an earlier driver block bench where a note says block test); the
-circuit has changed since, and the README's table holds the current figures.
+One short note per failure met while designing. Every figure here is from the run of the bench that
+showed the failure at the time (`signoff sim signoff/sbpa.toml BENCH --corner CORNER`, `make crossings`,
+or the block benches `tb/blk_core.sp` and an earlier driver block bench where a note says block test).
+It is schematic unless the note concerns the drawn core or says extracted, in which case sbpa_core is
+extracted and the other blocks are schematics. The circuit has changed since, and the README's table
+holds the current figures.
 
 ## Level shifter and sequencer
 
