@@ -93,10 +93,10 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
        10.9 uA in all at ff_hot 85 C. If the radio gates its reference instead, the pin needs about
        95 ns to recover.
      - high
-     - The radio gates its reference and starts it at EN. In power-down a keeper of 0.3-0.9 uA from
-       VDD (three 0.42/20 um thick pfets in series, off in run) feeds the input diode, so the pin
-       rests about 0.2 V under its run voltage and the reference restores it before the bias turns
-       on. A reference left running in sleep would put 10.2 uA into the pin; the datasheet must say
+     - The radio gates its reference and starts it at EN. In power-down a keeper of a few hundred nA
+       from VDD (three 0.42/20 um thick pfets in series, off in run) feeds the input diode, so the pin
+       rests a little under its run voltage (0.69-0.73 V at 85 C in the CI run) and the reference
+       restores it before the bias turns on. A reference left running in sleep would put 10.2 uA into the pin; the datasheet must say
        so.
      - ``powerdown`` counts VDD, VDIG and IREF (row ``powerdown``, and ``iref_pin``) at every corner
        at 85 C; ``wake`` starts the reference at EN's edge (rows ``wake``, ``startup``, ``function``).

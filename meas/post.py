@@ -114,6 +114,7 @@ def supplies_from_env(vdig=True):
 GATE_PROBES = (("drv_amp_v", ("(xdut.op)", "(xdut.on)")), ("m1_gate_amp_v", ("xcore.g1p",)))
 CORE_PROBES = (("drv_amp_v", ("v(op)", "v(on)")), ("m1_gate_amp_v", ("xcore.g1p",)))
 STRESS_MARGIN_DB = 3.0
+RATED_DBM = 3.0
 CORE_DRIVE = ROOT / "tb" / "core_drive.spice"
 
 
@@ -124,21 +125,30 @@ def past_compression(drive, found, what):
                               f"{found['pin1db_dbm']:.2f} dBm + {STRESS_MARGIN_DB:.0f} dB: {what}")
 
 
+def compression_figures(found):
+    keys = ("p1db_dbm", "pae_pct", "gain_db", "gain_next_db", "pin1db_dbm", "drv_amp_v", "m1_gate_amp_v")
+    return {key: found[key] for key in keys}
+
+
+def peaks(wave, prefix):
+    """The peak of each column whose name starts with prefix, by the rest of its name; none is an error."""
+    found = {name[len(prefix):]: float(np.max(values)) for name, values in wave.items() if name.startswith(prefix)}
+    if not found:
+        raise rf.MeasureError(f"the deck wrote no {prefix} stress column")
+    return found
+
+
 def compression(folder):
     """P1dB, PAE and gain, and stress_ratio: the output stage's worst stress over the whole stepped
     run, which must reach P1dB's drive + 3 dB."""
     wave = rf.read_wrdata(folder / "wave.txt")
     drive = schedule()
     found = rf.compression(levels_of(wave, drive, supplies_from_env(), GATE_PROBES))
-    ratios = {name[2:]: float(np.max(values)) for name, values in wave.items() if name.startswith("s_")}
-    if not ratios:
-        raise rf.MeasureError("the deck wrote no s_ stress column")
+    ratios = peaks(wave, "s_")
     past_compression(drive, found, "no stress past compression")
     worst, ratio = rf.worst(ratios)
     print(f"* worst output stage stress: {worst}")
-    emit({"p1db_dbm": found["p1db_dbm"], "pae_pct": found["pae_pct"], "gain_db": found["gain_db"],
-          "gain_next_db": found["gain_next_db"], "pin1db_dbm": found["pin1db_dbm"],
-          "drv_amp_v": found["drv_amp_v"], "m1_gate_amp_v": found["m1_gate_amp_v"], "stress_ratio": ratio})
+    emit(compression_figures(found) | {"stress_ratio": ratio})
 
 
 def core(folder):
@@ -148,9 +158,7 @@ def core(folder):
     drive = schedule(CORE_DRIVE)
     found = rf.compression(levels_of(wave, drive, supplies_from_env(vdig=False), CORE_PROBES))
     past_compression(drive, found, "the core's schedule stops short")
-    emit({"p1db_dbm": found["p1db_dbm"], "pae_pct": found["pae_pct"], "gain_db": found["gain_db"],
-          "gain_next_db": found["gain_next_db"], "pin1db_dbm": found["pin1db_dbm"],
-          "drv_amp_v": found["drv_amp_v"], "m1_gate_amp_v": found["m1_gate_amp_v"]})
+    emit(compression_figures(found))
 
 
 def stress(folder):
@@ -167,13 +175,10 @@ def stress(folder):
 def stress_figures(wave, drive, pin_stress):
     """Print the stress figures of one run whose stress phase was driven at pin_stress (dBm)."""
     found = rf.compression(levels_of(wave, drive, supplies_from_env()))
-    if pin_stress < found["pin1db_dbm"] + STRESS_MARGIN_DB - 1e-6 or pin_stress < 3.0 - 1e-6:
+    if pin_stress < found["pin1db_dbm"] + STRESS_MARGIN_DB - 1e-6 or pin_stress < RATED_DBM - 1e-6:
         raise rf.MeasureError(f"the stress phase is driven at {pin_stress:.2f} dBm, under P1dB's drive "
                               f"{found['pin1db_dbm']:.2f} dBm + 3 dB or the rated +3 dBm")
-    ratios = {name[2:]: float(max(values)) for name, values in wave.items() if name.startswith("s_")}
-    oxide = {name[2:]: float(max(values)) for name, values in wave.items() if name.startswith("o_")}
-    if not ratios or not oxide:
-        raise rf.MeasureError("the deck wrote no s_ (drain) or no o_ (oxide) stress column")
+    ratios, oxide = peaks(wave, "s_"), peaks(wave, "o_")
     worst, ratio = rf.worst(ratios)
     print(f"* worst drain stress: {worst}; worst oxide stress: {rf.worst(oxide)[0]}")
     figures = {"ratio": ratio, "oxide_ratio": rf.worst(oxide)[1], "pin1db_dbm": found["pin1db_dbm"], "pin_stress_dbm": pin_stress}

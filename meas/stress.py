@@ -19,7 +19,6 @@ import rf  # noqa: E402
 
 ROOT = HERE.parent
 DECK = ROOT / "tb" / "stress.sp"
-RATED_DBM = 3.0
 FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|no such vector")
 
 
@@ -66,7 +65,7 @@ def main():
         driven = drive["pin_stress"]
         wave = simulate(folder, driven, supplies)
         found = rf.compression(post.levels_of(wave, drive, supplies))
-        needed = max(found["pin1db_dbm"] + post.STRESS_MARGIN_DB, RATED_DBM)
+        needed = max(found["pin1db_dbm"] + post.STRESS_MARGIN_DB, post.RATED_DBM)
         if needed > driven:
             print(f"* P1dB's drive is {found['pin1db_dbm']:.2f} dBm: the stress phase runs again at {needed:.2f} dBm")
             driven = needed

@@ -1,8 +1,9 @@
 * sbpa_core alone: stepped drive through the driver's tank impedance, lumped output balun into 50 ohm
 * Each side is driven by a source of rdrv in series, at VDD through the driver's tank inductor; the levels of
-* tb/core_drive.spice are the differential source's available power, Vs^2 / (4 rdrv) with Vs each side's amplitude.
+* tb/core_drive.spice are the differential source's available power, Vs^2 / (4 rdrv) with Vs each side's amplitude,
+* so the envelope's r_avail is rdrv / 2.
 .param vdd=3.3
-.param rdrv=1k
+.param rdrv=1k r_avail={rdrv/2}
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/sizing.spice
 .include ../cir/lumped.spice
@@ -32,14 +33,7 @@ vfcb fcb_s 0 {vdd}
 rfcb fcb_s fc_hv_b 50
 
 * the driver's side: source, tank to its own supply, drain capacitance
-.param vs0={sqrt(4e-3*rdrv*pwr(10,pin0/10))} vs1={sqrt(4e-3*rdrv*pwr(10,pin1/10))} vs2={sqrt(4e-3*rdrv*pwr(10,pin2/10))}
-.param vs3={sqrt(4e-3*rdrv*pwr(10,pin3/10))} vs4={sqrt(4e-3*rdrv*pwr(10,pin4/10))} vs5={sqrt(4e-3*rdrv*pwr(10,pin5/10))}
-.param vs6={sqrt(4e-3*rdrv*pwr(10,pin6/10))} vs7={sqrt(4e-3*rdrv*pwr(10,pin7/10))}
-.param tl1={t_first+t_level} tl2={t_first+2*t_level} tl3={t_first+3*t_level} tl4={t_first+4*t_level}
-.param tl5={t_first+5*t_level} tl6={t_first+6*t_level} tl7={t_first+7*t_level} tl8={t_first+8*t_level}
-venv env 0 pwl(0 {vs0} {tl1} {vs0} {tl1+10p} {vs1} {tl2} {vs1} {tl2+10p} {vs2} {tl3} {vs2} {tl3+10p} {vs3}
-+ {tl4} {vs3} {tl4+10p} {vs4} {tl5} {vs4} {tl5+10p} {vs5} {tl6} {vs5} {tl6+10p} {vs6} {tl7} {vs6}
-+ {tl7+10p} {vs7} {tl8} {vs7})
+.include envelope.spice
 bsp sp 0 v = {vdd} + v(env)*sin(2*3.141592653589793*f0*time)
 bsn sn 0 v = {vdd} - v(env)*sin(2*3.141592653589793*f0*time)
 rsp sp op {rdrv}

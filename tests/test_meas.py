@@ -382,3 +382,12 @@ def test_post_core_refuses_a_run_that_stops_short_of_3_db_past_compression(tmp_p
     stepped_wave(tmp_path, lambda p: 12 - 0.4 * max(0.0, p - knee), lambda level: 0.08 + 0 * level, core=True)
     assert post.main(["post.py", "core", str(tmp_path)]) == 1
     assert "the core's schedule stops short" in capsys.readouterr().err
+
+
+def test_peaks_takes_each_columns_maximum_and_refuses_none():
+    wave = {"time": np.array([0.0, 1.0, 2.0]), "s_a": np.array([0.2, 0.9, 0.1]), "s_b": np.array([0.5, 0.3, 0.7]),
+            "o_a": np.array([0.4, 0.4, 0.4])}
+    assert post.peaks(wave, "s_") == {"a": 0.9, "b": 0.7}
+    assert post.peaks(wave, "o_") == {"a": 0.4}
+    with pytest.raises(rf.MeasureError):
+        post.peaks(wave, "x_")
