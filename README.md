@@ -36,7 +36,7 @@ level) are schematics.
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-21: `.ci/run` on a clean clone of commit 018c25f
+Every figure below is from the CI run of 2026-12-21: `.ci/run` on a clean clone of commit 08150a1
 (later commits change only documents) with an empty HOME, on this machine (8 cores), which ran `signoff run` on `signoff/sbpa.toml`
 and `signoff/sbpa_core.toml` (reports in `build/signoff/sbpa/` and `build/signoff/sbpa_core/`, per-corner
 values in their `spec/values.csv`). They are **extracted** for sbpa_core (Magic's extraction with its
@@ -75,11 +75,11 @@ The crossings of the specification's ranges that the five corners skip are in `d
 (`make crossings`, outside CI): every row is met there. Curves (extracted core, tt, `make plots`):
 [compression](doc/compression_tt.png), [wake](doc/wake_tt.png), and the [layout](doc/sbpa_core_layout.png).
 
-Run times, from that CI run: `.ci/run` took 3 min 32 s in all (wall clock, as it prints). The sbpa
-run's spec group took 107 s on 8 cores; each bench at one corner took, under that load, about 14 s
-(compression), 23-28 s (stress), 54-56 s (wake), 10-12 s (power-down and quiescent), 8-9 s a sample
+Run times, from that CI run: `.ci/run` took 3 min 30 s in all (wall clock, as it prints). The sbpa
+run's spec group took 105 s on 8 cores; each bench at one corner took, under that load, about 14-16 s
+(compression), 24-25 s (stress), 52-54 s (wake), 10-12 s (power-down and quiescent), 10 s a sample
 (harmonic) and 1 s or less (stability, loop, iq, each level-shifter case). The sbpa_core run took
-13 s for DRC, 9 s for LVS, 8 s for the extraction, 16 s for its bench at five corners and 13 s for
+13 s for DRC, 9 s for LVS, 9 s for the extraction, 17 s for its bench at five corners and 14 s for
 its fault. A clean clone of the first circuit took 29 min 51 s on a fresh 8-core machine where this
 machine had taken under a minute, so these times may not carry over to another machine.
 
