@@ -1,9 +1,3 @@
-# sbpa: build everything from source, run the tests and the sign-off.
-#   make            the sequencer's netlist from its RTL, and the sizing check
-#   make test       the measurement tests, then `signoff run` on each configuration in signoff/
-#   make sim BENCH=wake CORNER=tt    one bench at one corner (signoff sim)
-#   make sizing     regenerate cir/sizing.spice from the DC sweeps (commit the result)
-
 SHELL := /bin/bash
 PYTHON ?= python3
 export TMPDIR := /tmp
@@ -11,7 +5,8 @@ LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C
 BENCH ?= wake
 CORNER ?= tt
 
-.PHONY: all rtl sizing sizing-check layout extract layout-png test pytest signoff sim plots crossings clean
+.PHONY: all rtl sizing sizing-check layout extract layout-png test pytest signoff sim plots crossings \
+	model-defaults model-record logic flow clean
 
 all: rtl sizing-check extract
 
@@ -93,3 +88,19 @@ crossings: all
 plots: all
 	signoff sim signoff/sbpa.toml compression wake --corner tt --samples 0 --out build/plots
 	$(PYTHON) doc/plots.py build/plots doc
+
+# the model's typical defaults (model/sbpa_model_tt.svh, committed) from the model bench at tt
+model-defaults: all
+	signoff sim signoff/sbpa.toml model --corner tt --out build/model/tt
+	$(PYTHON) meas/model.py defaults build/model/tt/spec/model/tt
+
+# the whole path's AM-AM and AM-PM at tt against the model, outside CI: doc/model_sweep.md and doc/model_tt.png
+model-record: all
+	signoff sim signoff/sbpa.toml model --corner tt --out build/model/tt
+	$(PYTHON) meas/model.py record build/model/tt/spec/model/tt build/model/record
+
+logic: rtl
+	sh tb/logic.sh
+
+flow:
+	sh flow/run.sh

@@ -70,11 +70,14 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
      - medium
      - Reference at -35 dBm, refused unless the next level agrees within 0.05 dB.
      - ``compression`` prints both reference gains; ``tests/test_meas.py`` holds an expanding curve
-       and a large-signal reference that must be refused.
+       and a large-signal reference that must be refused. The ``model`` bench's own whole-path search
+       uses the same reference, and its model P1dB is read against its own -35 dBm gain (row
+       ``model_p1db`` at every corner).
    * - 9
      - Three compression searches a corner as separate settles cost 10-120 min a corner.
      - medium
-     - Each search is one stepped-drive transient. Superseded by R3-3.
+     - Each search is one stepped-drive transient, the model's block runs included. Superseded by
+       R3-3.
      - See R3-3.
    * - R2-1
      - The IREF pin, shunted to VSS in power-down, needs about 80 ns to recharge at 10 uA with 1 pF.
@@ -87,7 +90,8 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
      - The flops are clocked through the kit's latch clock gate (sky130_fd_sc_hd__dlclkp_1) enabled
        by EN.
      - ``powerdown`` with CLK at 64 MHz, EN low, after reset: row ``powerdown`` at every corner at
-       85 C.
+       85 C. The ``flow`` bench times EN at the clock gate's input at the slow and fast corners
+       (rows ``flow_setup`` and ``flow_hold``).
    * - R3-1
      - The power-down figure left out the IREF pin: the conducting input diode kept 10.2 uA flowing,
        10.9 uA in all at ff_hot 85 C. If the radio gates its reference instead, the pin needs about
@@ -114,7 +118,8 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
      - high
      - Wake from 21.6 ns before EN to EN + 130 ns, power-down over 8 clocks, quiescent over 2 clocks
        after the wake settles, 40 points a period on every RF transient, a single stress pass, and the
-       extracted core's fingers merged (43 devices where Magic writes 673). ``.ci/run`` prints its
+       extracted core's fingers merged (43 devices where Magic writes 673). The model bench is seven
+       stepped transients a corner, the sequencer's flow a 44-cell block. ``.ci/run`` prints its
        elapsed time.
      - The CI run's own report and its printed elapsed time (README).
    * - R3-4
@@ -150,5 +155,7 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
      - Docs that the files contradicted (a bench file that does not exist, g2's capacitance, the Rcs
        time constant, g2 at release, "a bench for every row").
      - low
-     - The netlist headers that carried them are gone; the README states the current figures.
-     - Reading of the README and the netlists.
+     - The netlist headers that carried them are gone. The datasheet's design section states the
+       current figures (g2 carries about 9.6 pF, Rcs(Cc + Cin) is 7.2 ns, g2 is within 0.34 % at the
+       release), and names a bench for each row, the model and logic rows included.
+     - Reading of the datasheet and the netlists.

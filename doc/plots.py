@@ -1,12 +1,8 @@
-"""Draws the datasheet's curves from bench runs (extracted sbpa_core, other blocks schematic) into small PNGs.
+"""Datasheet curves at tt from a run of the compression and wake benches.
 
     python3 doc/plots.py RUNS_FOLDER [OUT_FOLDER]
 
-RUNS_FOLDER is the --out folder of
-    signoff sim signoff/sbpa.toml compression wake --corner tt --out RUNS_FOLDER
-and holds spec/compression/tt/wave.txt and spec/wake/tt/wave.txt. Writes compression_tt.png and
-wake_tt.png (default: doc/). Each plot's title names the run that made it; the files are generated,
-and committed with this generator. `make plots` runs both steps.
+RUNS_FOLDER is the --out folder of `signoff sim signoff/sbpa.toml compression wake --corner tt`.
 """
 
 import sys
@@ -33,16 +29,23 @@ def compression(folder, out):
     found = rf.compression(levels)
     pin = np.array([level["pin_dbm"] for level in levels])
     pout = np.array([level["pout_dbm"] for level in levels])
-    figure, left = plt.subplots(figsize=(5.6, 3.6), dpi=100)
-    left.plot(pin, pout, "o-", color="tab:blue", label="Pout")
-    left.axhline(found["p1db_dbm"], color="tab:blue", lw=0.6, ls=":")
-    left.set_xlabel("available input power (dBm)")
-    left.set_ylabel("output power into 50 ohm (dBm)", color="tab:blue")
-    right = left.twinx()
-    right.plot(pin, pout - pin, "s--", color="tab:red", label="gain")
+    pdc = np.array([level["pdc_w"] for level in levels])
+    pae = 100 * (10 ** (pout / 10) - 10 ** (pin / 10)) * 1e-3 / pdc
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.6, 5.0), dpi=100, sharex=True,
+                                         gridspec_kw={"height_ratios": [3, 2]})
+    top.plot(pin, pout, "o-", color="tab:blue")
+    top.axhline(found["p1db_dbm"], color="tab:blue", lw=0.6, ls=":")
+    top.axvline(found["pin1db_dbm"], color="grey", lw=0.6, ls=":")
+    top.set_ylabel("Pout into 50 ohm (dBm)", color="tab:blue")
+    right = top.twinx()
+    right.plot(pin, pout - pin, "s--", color="tab:red")
     right.set_ylabel("transducer gain (dB)", color="tab:red")
-    left.set_title(f"P1dB {found['p1db_dbm']:.1f} dBm, gain {found['gain_db']:.1f} dB, tt 3.3 V 27 C\n"
-                   + RUN.format(bench="compression"), fontsize=8)
+    top.set_title(f"P1dB {found['p1db_dbm']:.1f} dBm, gain {found['gain_db']:.1f} dB, "
+                  f"PAE at P1dB {found['pae_pct']:.1f} %, tt 3.3 V 27 C\n" + RUN.format(bench="compression"), fontsize=8)
+    bottom.plot(pin, pae, "^-", color="tab:green")
+    bottom.axvline(found["pin1db_dbm"], color="grey", lw=0.6, ls=":")
+    bottom.set_ylabel("PAE (%)", color="tab:green")
+    bottom.set_xlabel("available input power (dBm)")
     figure.tight_layout()
     figure.savefig(out / "compression_tt.png")
     plt.close(figure)

@@ -6,10 +6,7 @@
     python3 meas/post.py harmonic [FOLDER]
     python3 meas/post.py core [FOLDER]
 
-FOLDER defaults to $SIGNOFF_DIR (the run's folder, where the deck wrote wave.txt), else the current
-folder. The drive schedule is read from tb/drive.spice (the core bench's from tb/core_drive.spice), the
-file the decks include, so the deck and this script share one schedule. Any figure that cannot be judged
-ends the script with exit code 1.
+FOLDER defaults to $SIGNOFF_DIR, else the current folder.
 """
 
 import math
@@ -110,7 +107,7 @@ def supplies_from_env(vdig=True):
     return found
 
 
-# Differential probes of the RF path, as the top netlist names its nodes, and of the core bench.
+# gate probes
 GATE_PROBES = (("drv_amp_v", ("(xdut.op)", "(xdut.on)")), ("m1_gate_amp_v", ("xcore.g1p",)))
 CORE_PROBES = (("drv_amp_v", ("v(op)", "v(on)")), ("m1_gate_amp_v", ("xcore.g1p",)))
 STRESS_MARGIN_DB = 3.0
@@ -139,8 +136,7 @@ def peaks(wave, prefix):
 
 
 def compression(folder):
-    """P1dB, PAE and gain, and stress_ratio: the output stage's worst stress over the whole stepped
-    run, which must reach P1dB's drive + 3 dB."""
+    """P1dB, PAE, gain and the output stage's worst stress over the stepped run."""
     wave = rf.read_wrdata(folder / "wave.txt")
     drive = schedule()
     found = rf.compression(levels_of(wave, drive, supplies_from_env(), GATE_PROBES))
@@ -152,8 +148,7 @@ def compression(folder):
 
 
 def core(folder):
-    """The output stage alone on its own schedule, which must reach 3 dB past its compression: p1db_dbm,
-    pae_pct, gain_db and the gate amplitudes (the core bench has no logic supply)."""
+    """The output stage alone on its own schedule (no logic supply)."""
     wave = rf.read_wrdata(folder / "wave.txt")
     drive = schedule(CORE_DRIVE)
     found = rf.compression(levels_of(wave, drive, supplies_from_env(vdig=False), CORE_PROBES))
@@ -162,12 +157,7 @@ def core(folder):
 
 
 def stress(folder):
-    """The stepped search gives P1dB's drive; the stress phase must be driven at least 3 dB past it.
-
-    The deck writes each stress as a ratio to its rating already: columns s_* (a drain against its
-    rating: cascode gate-drain / 5.0 V, input device Vds or Vdg / 1.95 V) and o_* (an input device's
-    |Vgs| / 1.95 V). The worst over the whole run, every phase, is the figure.
-    """
+    """Worst drain (s_*) and oxide (o_*) ratios over the whole run, driven 3 dB or more past P1dB."""
     drive = schedule()
     stress_figures(rf.read_wrdata(folder / "wave.txt"), drive, drive["pin_stress"])
 
@@ -188,9 +178,7 @@ def stress_figures(wave, drive, pin_stress):
 
 
 def wake(folder):
-    """on_ns, pout_dbm and bias_settle_ns; and g2 (each side) at the fast charge's release against its
-    final value, and its final value against its target, the replica's copy vg2c (design review
-    finding 2), both in % on one-period running means."""
+    """On time, output power, bias settling, and g2 at release and against vg2c, on running means."""
     wave = rf.read_wrdata(folder / "wave.txt")
     drive = schedule()
     t, en, fc = wave["time"], column(wave, "(en)"), column(wave, "fc_hv")

@@ -1,20 +1,4 @@
-"""Figures of the sbpa benches from ngspice waveforms.
-
-Definitions (architecture, section "Benches"):
-  * the source is 50 ohm with open-circuit amplitude Vs, so the available input power is
-    Pin = Vs^2 / (8 * 50 ohm);
-  * Pout is the fundamental at the 50 ohm load, from a discrete Fourier sum over an integer
-    number of settled cycles;
-  * PAE = (Pout - Pin) / Pdc, with Pdc the supplies' power averaged over the same cycles;
-  * the small-signal gain is Pout/Pin at the lowest level, which must agree with the next level
-    up within 0.05 dB (else it is not small-signal and nothing is reported);
-  * P1dB is the first drive, going up, where the gain is 1 dB under that reference, found on the
-    parabola of gain against input power through the two levels around it and the next level up
-    (the next one down where the top level is the first under it);
-  * settling is judged on one-period running means.
-
-Every function raises MeasureError on input it cannot judge, never returns a fallback.
-"""
+"""RF figures from ngspice waveforms. Input that cannot be judged raises MeasureError."""
 
 import math
 
@@ -96,9 +80,8 @@ def pout_dbm(t, v_load, freq, t_start, cycles):
 
 
 def first_crossing(pins, gains, i, target):
-    """The lowest drive between pins[i - 1] and pins[i] where the parabola through three levels, i - 1,
-    i and i + 1 (i - 2, i - 1 and i at the top), meets the target gain. Between levels 3 dB apart a
-    straight line misses a compressing gain curve by up to 0.4 dB; the parabola by a few hundredths."""
+    """The lowest drive between pins[i - 1] and pins[i] where the parabola through three levels meets
+    the target gain. A straight line between levels 3 dB apart misses by up to 0.4 dB."""
     picked = [i - 1, i, i + 1] if i + 1 < len(pins) else [i - 2, i - 1, i]
     x = np.array([pins[k] for k in picked], dtype=float)
     y = np.array([gains[k] for k in picked], dtype=float) - target
@@ -115,13 +98,7 @@ def first_crossing(pins, gains, i, target):
 
 
 def compression(levels):
-    """P1dB and the figures around it from stepped-drive levels.
-
-    levels: a list of dicts with pin_dbm, pout_dbm, pdc_w (and any other per-level figures, which
-    are interpolated at the P1dB drive too), in the order driven, the lowest first.
-    Returns a dict: gain_db (the reference), gain_next_db, p1db_dbm, pin1db_dbm, pae_pct and the
-    other keys interpolated at the P1dB drive.
-    """
+    """P1dB, the reference gain and the other per-level figures at P1dB's drive, lowest level first."""
     if len(levels) < 3:
         raise MeasureError(f"{len(levels)} levels: a compression search needs a reference, its linearity check and one more")
     pins = [level["pin_dbm"] for level in levels]
@@ -180,11 +157,8 @@ def running_mean(t, v, period, step=None):
 
 
 def settle_time(t, v, period, t_event, tolerance, final=None, relative=True, t_final=None):
-    """Time from t_event until v's one-period running mean last leaves the band around its final value.
-
-    final: the final value; by default the mean of the last `t_final` seconds (default: 4 periods).
-    tolerance: a share of |final| when relative, else volts. The band is never narrower than 1 uV.
-    """
+    """Time from t_event until v's one-period running mean last leaves the band around its final value
+    (by default the mean of the last 4 periods)."""
     grid, means = running_mean(t, v, period)
     if final is None:
         span = t_final or 4 * period
@@ -218,11 +192,7 @@ def power_envelope(t, v_load, freq, t_from=None):
 
 
 def on_time(t, v_load, freq, t_event, within_db=0.5, final_cycles=8):
-    """Time from t_event until the output power is within `within_db` of its final value for good.
-
-    The power is taken period by period from t_event on; the final value is the power over the
-    last `final_cycles` whole periods. Returns (on time in s, final power in dBm).
-    """
+    """Time from t_event until the output power stays within `within_db` of its final value, and that value."""
     ends, powers = power_envelope(t, v_load, freq, t_from=t_event)
     if len(powers) < final_cycles + 1:
         raise MeasureError("the run is too short after the event for a final power")

@@ -1,10 +1,4 @@
-"""The stress bench: tb/stress.sp with its stress phase at the schedule's pin_stress, run again at
-P1dB's drive + 3 dB in the rare case that this is higher.
-
-signoff runs it as a command bench, once for each corner, in $SIGNOFF_DIR. The deck is the text that
-`signoff sim` would run, with the tool's header (models, corner, temperature) and the cells' netlist
-in place of its own .lib line. Exits non-zero when a simulation fails or a figure cannot be judged.
-"""
+"""The stress bench: tb/stress.sp at pin_stress, run again at P1dB's drive + 3 dB when that is higher."""
 
 import os
 import re
@@ -23,9 +17,10 @@ FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\
 
 
 def deck_text(pin_stress, supplies):
-    """tb/stress.sp for this corner: the tool's header and netlist in place of the .lib line, project
-    files written in, and the corner's supplies and the stress drive in place of the deck's defaults
-    (ngspice evaluates a parameter where it is defined, so each is defined once)."""
+    """tb/stress.sp for this corner, with the tool's header and netlist in place of its .lib line.
+
+    The supplies and the drive replace the deck's own .param lines rather than follow them, because
+    ngspice evaluates a parameter where it is defined."""
 
     def written(path):
         for line in path.read_text().split("\n"):

@@ -1,16 +1,3 @@
-// sbpa_seq -- wake sequencer of the sbpa power amplifier (logic supply vdig, 1.8 V).
-//
-// Modes (outputs bias_on, fc, drv_on):
-//   power-down  EN low or RST_N low: 0 0 0, cleared at once without a clock (asynchronous clear)
-//   charge      first CLK edge after EN rises, for FCCNT cycles: 1 1 0
-//   run         1 0 1; fc falls and drv_on rises on the same edge
-// FCCNT = 0 skips charge: the first edge gives 1 0 1. Datasheet count: FCCNT = 2 at 64 MHz,
-// so the charge lasts 2 x 15.6 ns.
-//
-// EN is synchronous to CLK and rises just after a CLK rising edge; the first charge edge is the
-// next CLK rising edge. Every flop is clocked through a latch-based clock gate enabled by EN, so
-// with EN low no flop's clock pin toggles while CLK runs (power-down current).
-
 module sbpa_seq (
   input  logic       clk,
   input  logic       rst_n,
@@ -21,12 +8,12 @@ module sbpa_seq (
   output logic       drv_on
 );
 
-  logic       gclk;   // gated clock: pulses only while EN is high
-  logic       clr_n;  // asynchronous clear, active low
-  logic [2:0] cnt;    // charge cycles left after the current one
+  logic       gclk;
+  logic       clr_n;
+  logic [2:0] cnt;  // charge cycles left after this one
 
-  // always_comb (not assign): it runs at time zero after the flops' process has started, so a
-  // clear held from power-up reaches them as an edge in simulation too
+  // This is always_comb rather than assign because it runs at time zero after the flops'
+  // process has started, so a clear held from power-up reaches them as an edge in simulation.
   always_comb clr_n = rst_n & en;
 
   sbpa_seq_ckgate u_ckgate (.clk(clk), .en(en), .gclk(gclk));
@@ -37,18 +24,17 @@ module sbpa_seq (
       fc      <= 1'b0;
       drv_on  <= 1'b0;
       cnt     <= 3'd0;
-    end else if (!bias_on) begin
-      // first edge after EN: bias on; charge for FCCNT cycles, or straight to run
+    end else if (!bias_on || (!fc && !drv_on)) begin
+      // first edge after en
+      // bias_on alone is taken as a start too: a reset released inside the flops' recovery
+      // window can set bias_on at an edge that fc's flop misses, and that state had no way out.
       bias_on <= 1'b1;
-      if (fccnt == 3'd0) begin
-        drv_on <= 1'b1;
-      end else begin
-        fc  <= 1'b1;
-        cnt <= fccnt - 3'd1;
-      end
+      fc      <= fccnt != 3'd0;
+      drv_on  <= fccnt == 3'd0;
+      cnt     <= fccnt - 3'd1;
     end else if (fc) begin
       if (cnt == 3'd0) begin
-        // release the fast-charge switches and turn the driver on, on the same edge
+        // release and driver on, same edge
         fc     <= 1'b0;
         drv_on <= 1'b1;
       end else begin
@@ -59,9 +45,8 @@ module sbpa_seq (
 
 endmodule
 
-// Latch-based clock gate: the enable is taken while CLK is low and held while it is high, so
-// an EN change just after a rising edge gives no short pulse. Synthesis uses the kit cell
-// sky130_fd_sc_hd__dlclkp_1 (same function); simulation uses the behavioural form.
+// The enable is latched while clk is low, so an en change just after a rising edge gives no
+// short pulse. Synthesis maps it to sky130_fd_sc_hd__dlclkp_1.
 module sbpa_seq_ckgate (
   input  logic clk,
   input  logic en,

@@ -1,14 +1,4 @@
-* tb/blk_core.sp -- block bench of sbpa_core with the output balun into 50 ohm, tt 3.3 V 27 C
-*
-* Block test only: a stand-in driver (differential source, 1.2 kohm each side, its tank inductor from
-* op/on to VDD tuned to the capacitance seen at op/on, Q 15), a 200 uA ideal current into iref_core from
-* its own node, and static enables from ideal sources (run state: en_hv high, fc_hv low).
-* 1. op: g2's DC against its replica target vg2c, Iq per side, quiescent core power.
-* 2. one stepped-amplitude transient, 8 levels of 28 cycles at 2.45 GHz (16 settling, 12 measured),
-*    step 5 ps. Per level (whole measured cycles): Pout at 50 ohm from the fundamental (Fourier integrals),
-*    Pdc of VDD, the RF power into op/on, M1's gate amplitude, and the peak stresses
-*    max(Vd - Vg2)/5.0, max(Vds1, Vdg1)/1.95, max|Vgs1|/1.95 over both sides.
-* Prints "name = number" lines; level i is suffixed _i.
+* sbpa_core block bench, stand-in driver, output balun into 50 ohm, tt
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .include ../cir/sizing.spice
@@ -17,13 +7,14 @@
 .param vdd_v = 3.3
 .param f0 = 2.45e9
 .param tc = {1/f0}
-* tank of the stand-in driver: resonates cop (Cc in series with M1's input) and 0.15 pF of driver drain
+* stand-in driver's tank, cop and 0.15 pF of drain
 .param lt = {1/((2*3.14159265*f0)**2*(cop+0.15e-12))}
 .param ncyc = 28
 .param tlev = {ncyc*tc}
 .param t0 = {4*tc}
 .param tr = 50p
 
+* supplies and run-state enables
 vdd vdd 0 {vdd_v}
 vddd vddd 0 {vdd_v}
 ven en_hv 0 {vdd_v}
@@ -33,7 +24,7 @@ vfcb fc_hv_b 0 {vdd_v}
 vir viref 0 {vdd_v}
 iref viref iref_core 200u
 
-* drive envelope (open-circuit amplitude of each side's source), 8 levels
+* drive envelope, 8 levels of 28 cycles
 venv env 0 pwl(0 0 {t0} 0
 + {t0+0*tlev+tr} 0.1 {t0+1*tlev} 0.1
 + {t0+1*tlev+tr} 0.8 {t0+2*tlev} 0.8
@@ -51,7 +42,7 @@ ltp opd ntp {lt}
 rtp ntp vddd {2*3.14159265*f0*lt/15}
 ltn ond ntn {lt}
 rtn ntn vddd {2*3.14159265*f0*lt/15}
-* current sensors into the core's inputs
+* current sensors
 vmop opd op 0
 vmon ond on 0
 
@@ -84,6 +75,7 @@ let sx1 = max(max(v(xcore.xp), v(xcore.xp)-v(xcore.g1p)), max(v(xcore.xn), v(xco
 let sgs1 = max(abs(v(xcore.g1p)), abs(v(xcore.g1n)))
 let g2m = v(xcore.g2p)
 let tc = 1/2.45e9
+* last 12 cycles of each level
 let lv = 0
 while lv < 8
   let ta = 4*tc + lv*28*tc + 16*tc

@@ -14,14 +14,14 @@ vvdig vdig 0 {vdig}
 .include run_state.spice
 rload rfout 0 50
 
-* 40 points a period: against 5.1 ps at tt the gain moves 0.03 dB and P1dB 0.002 dB
+* 40 points a period
 .save v(rfout) i(vvdd) i(vvdig) v(xdut.op) v(xdut.on) v(xdut.dp) v(xdut.dn)
 + v(xdut.xcore.g1p) v(xdut.xcore.g1n) v(xdut.xcore.g2p) v(xdut.xcore.g2n) v(xdut.xcore.xp) v(xdut.xcore.xn)
 .tran 2p {t_first+8*t_level+0.1n} 0 10.2p
 .control
 run
 
-* output stage stress against its ratings
+* output stage stress
 let s_cas_p = (v(xdut.dp) - v(xdut.xcore.g2p)) / 5.0
 let s_cas_n = (v(xdut.dn) - v(xdut.xcore.g2n)) / 5.0
 let s_m1ds_p = v(xdut.xcore.xp) / 1.95

@@ -1,6 +1,4 @@
-* sbpa harmonic: RF path in run at the rated +3 dBm drive; the post takes the fundamental and the
-* second harmonic at the 50 ohm load over the last 16 periods and prints h2_dbc. The row runs it on
-* fixed-seed mismatch samples, which unbalance the two sides.
+* sbpa harmonic: the RF path in run at +3 dBm
 .param vdd=3.3 vdig=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/sizing.spice
@@ -14,6 +12,7 @@ vvdig vdig 0 {vdig}
 rload rfout 0 50
 .include iref.spice
 .include run_state.spice
+* rated drive
 vrf rfs 0 sin(0 {sqrt(0.4*pwr(10,0.3))} {f0})
 rsrc rfs rfin 50
 

@@ -1,13 +1,11 @@
-* sbpa quiescent current of each output side against the replica, no RF
-* The RF path's blocks in run, wired as sbpa_rf, with 0 V sense sources in each side's drain feed (from the output
-* balun) and in iref_core. A side's error is its drain current against mrep times the replica's current; the drain
-* feed also carries Rb's ~60 uA (+0.9 %). Currents are averaged over the last 20 ns of a 200 ns transient.
+* sbpa iq: each output side's quiescent current against the replica's
 .param vdd=3.3 vdig=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/sizing.spice
 .include ../cir/lumped.spice
 .include ../cir/sbpa.spice
 
+* sbpa_rf opened for the sense sources
 xls_bias bias_on en_hv en_hv_b vdig vdd 0 sbpa_lvlshift
 xls_fc fc fc_hv fc_hv_b vdig vdd 0 sbpa_lvlshift
 xls_drv drv_on drv_hv drv_hv_b vdig vdd 0 sbpa_lvlshift
@@ -20,6 +18,7 @@ xcore op on dpc dnc iref_core vb1 vb1 en_hv en_hv_b fc_hv fc_hv_b vdd 0 sbpa_cor
 xoutbal dp dn rfout vdd 0 sbpa_outbal
 
 * sense sources
+* Each drain feed also carries Rb's 60 uA, which reads as +0.9 % on that side.
 vsp dp dpc 0
 vsn dn dnc 0
 vsref iref_bias iref_core 0

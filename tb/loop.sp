@@ -1,13 +1,11 @@
-* sbpa replica loop: loop gain of the replica mirror by Tian's probe at the follower's output
-* The RF path's blocks in run, wired as sbpa_rf but with the core's vbf and vb1 apart. The probe (vprobe in series
-* from vbf to vb1, iprobe into vbf) carries no DC, so the operating point is the joined one. Two .ac runs, voltage
-* then current injected: Tv = -v(vbf)/v(vb1), Ti = (1 - i(vprobe))/i(vprobe), T = (Tv Ti - 1)/(Tv + Ti + 2).
+* sbpa loop: the replica mirror's loop gain by Tian's probe at the follower's output
 .param vdd=3.3 vdig=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/sizing.spice
 .include ../cir/lumped.spice
 .include ../cir/sbpa.spice
 
+* sbpa_rf with vbf and vb1 apart
 xls_bias bias_on en_hv en_hv_b vdig vdd 0 sbpa_lvlshift
 xls_fc fc fc_hv fc_hv_b vdig vdd 0 sbpa_lvlshift
 xls_drv drv_on drv_hv drv_hv_b vdig vdd 0 sbpa_lvlshift
@@ -43,6 +41,7 @@ vvdig vdig 0 {vdig}
 rsrc rfin 0 50
 rload rfout 0 50
 
+* probe, no dc, so the operating point is the joined one
 vprobe vbf vb1 dc 0 ac 0
 iprobe 0 vbf dc 0 ac 0
 
@@ -51,6 +50,7 @@ op
 let vb1_v = v(vb1)
 print vb1_v
 
+* voltage, then current injected
 alter vprobe ac = 1
 ac dec 50 1k 100g
 let tv = -v(vbf)/v(vb1)
@@ -59,13 +59,14 @@ alter iprobe ac = 1
 ac dec 50 1k 100g
 let ti = (1 - i(vprobe))/i(vprobe)
 let tv = ac1.tv
+* t = (tv ti - 1)/(tv + ti + 2)
 let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
 let dc_gain_db = tdb[0]
 print dc_gain_db
 
-* first and last 0 dB crossings; the phase margin is the smaller one's
+* first and last crossings, the smaller margin
 let fr = real(frequency)
 meas ac f_first when tdb=0 cross=1
 meas ac f_last when tdb=0 cross=last

@@ -15,14 +15,14 @@ rsrc rfin 0 50
 ven en_s 0 0
 ren en_s en 50
 
-* reference gated off by the radio in sleep; the pin current is sensed at the pin
+* reference gated off in sleep, sensed at the pin
 viref_ret iref_ret 0 3.3
 iiref iref_ret iref_s 0
 riref iref_ret iref_s 10meg
 ciref iref_s 0 1p
 vsiref iref_s iref 0
 
-* currents in uA as node voltages, to average
+* currents in uA, to average
 bivdd ivdd 0 v = -1e6 * i(vvdd)
 bivdig ivdig 0 v = -1e6 * i(vvdig)
 biref iiref 0 v = 1e6 * i(vsiref)

@@ -16,14 +16,13 @@ rsrc rfin 0 50
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdig})
 ren en_s en 50
 
-* reference gated by the radio, started at EN
+* reference started at en
 viref_ret iref_ret 0 3.3
 iiref iref_ret iref pwl(0 0 {t_en} 0 {t_en+0.2n} 10u)
 riref iref_ret iref 10meg
 ciref iref 0 1p
 
-* supply power in mW as a node voltage, averaged over two clock periods from 93 ns after EN, where a
-* run to 20 periods settles within 0.03 %
+* supply power in mW, two clocks from 93 ns after en
 bpdc pdc 0 v = -1e3 * ({vdd} * i(vvdd) + {vdig} * i(vvdig))
 .save v(pdc)
 .tran 10p {5n+9*tclk} 0 50p

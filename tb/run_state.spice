@@ -1,5 +1,4 @@
-* Logic inputs of the RF path held static in run, as the sequencer leaves them: bias on, fast charge
-* released, driver on; 50 ohm sources at VDIG levels.
+* run state: bias on, fast charge released, driver on
 vbias_on bias_on_s 0 {vdig}
 rbias_on bias_on_s bias_on 50
 vfc fc_s 0 0

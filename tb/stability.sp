@@ -1,5 +1,4 @@
-* sbpa stability: S-parameters of the RF path in run between its 50 ohm ports, 0.1-10 GHz
-* mu = (1 - |S11|^2) / (|S22 - conj(S11) D| + |S12 S21|), D = S11 S22 - S12 S21 (Edwards-Sinsky).
+* sbpa stability: S-parameters of the RF path in run, 0.1-10 GHz
 .param vdd=3.3 vdig=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/sizing.spice
@@ -17,6 +16,7 @@ vp2 rfout 0 dc 0 ac 1 portnum 2 z0 50
 .sp dec 50 0.1g 10g
 .control
 run
+* edwards-sinsky mu
 let d = s_1_1 * s_2_2 - s_1_2 * s_2_1
 let c11 = real(s_1_1) - j(imag(s_1_1))
 let c22 = real(s_2_2) - j(imag(s_2_2))
@@ -31,13 +31,13 @@ let at_min = real(mu) eq mu_min
 let mu_min_ghz = vecmax(freq * at_min) / 1e9
 print mu_min_ghz
 
-* the input match and the gain at the carrier, for the datasheet
+* match and gain at the carrier
 let s11_db = db(s_1_1)
 let s21_db = db(s_2_1)
 meas sp s11_db_2g45 find s11_db at=2.45e9
 meas sp s21_db_2g45 find s21_db at=2.45e9
 
-* the band 2.4-2.5 GHz on a fine grid of its own
+* band, 2.4-2.5 GHz
 sp lin 21 2.4g 2.5g
 let d = s_1_1 * s_2_2 - s_1_2 * s_2_1
 let c11 = real(s_1_1) - j(imag(s_1_1))

@@ -1,9 +1,4 @@
-* sbpa stress: the stepped compression search, then power-down, wake, run and enable falling
-* The stress phase is driven at pin_stress, the schedule's top level; meas/stress.py runs the deck and
-* runs it again at P1dB's drive + 3 dB should that be higher. Each stress is written as a ratio to its
-* rating: s_cas output cascode gate-drain / 5.0 V, s_m1 M1 Vds and Vdg / 1.95 V, s_dcas driver cascode
-* gate-drain / 5.0 V, s_dcs driver CS Vds and Vdg from its own source / 1.95 V, o_ input devices'
-* |Vgs| / 1.95 V.
+* sbpa stress: stepped compression, then power-down, wake, run and enable falling
 .param vdd=3.3 vdig=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/sizing.spice
@@ -17,10 +12,8 @@ xdut rfin rfout vdd vdig 0 iref bias_on fc drv_on sbpa_rf
 vvdd vdd 0 {vdd}
 vvdig vdig 0 {vdig}
 rload rfout 0 50
-* logic as the sequencer drives it, 50 ohm and 200 ps edges: run through the search; enable falls
-* at t_a; 30 ns of power-down with RF on; wake with two 64 MHz cycles of charge; 40 ns of run; enable
-* falls; 20 ns of ring-down. At tt every phase's peak falls within 5 ns of its edge or repeats the
-* stepped run's
+* logic as the sequencer drives it
+* search in run, 30 ns of power-down with rf on, wake with two cycles of charge, 40 ns of run, 20 ns of ring-down
 .param t_a={t_first+8*t_level+1n} t_w={t_a+30n} t_r={t_w+31.25n} t_o={t_r+40n} t_end={t_o+20n}
 vbias_on bias_on_s 0 pwl(0 {vdig} {t_a} {vdig} {t_a+0.2n} 0 {t_w} 0 {t_w+0.2n} {vdig} {t_o} {vdig} {t_o+0.2n} 0)
 rbias_on bias_on_s bias_on 50
@@ -35,6 +28,7 @@ rdrv_on drv_on_s drv_on 50
 .tran 2p {t_end} 0 10.2p
 .control
 run
+* stress ratios
 let s_cas_p = (v(xdut.dp) - v(xdut.xcore.g2p)) / 5.0
 let s_cas_n = (v(xdut.dn) - v(xdut.xcore.g2n)) / 5.0
 let s_m1ds_p = v(xdut.xcore.xp) / 1.95
@@ -47,10 +41,11 @@ let s_dcsds_p = (v(xdut.xdrv.xp) - v(xdut.xdrv.sp)) / 1.95
 let s_dcsds_n = (v(xdut.xdrv.xn) - v(xdut.xdrv.sn)) / 1.95
 let s_dcsdg_p = (v(xdut.xdrv.xp) - v(xdut.inp)) / 1.95
 let s_dcsdg_n = (v(xdut.xdrv.xn) - v(xdut.inn)) / 1.95
-* the driver's thin tail device too
+* driver tail
 let s_dtail = v(xdut.xdrv.ntail) / 1.95
 let s_dtaildg = (v(xdut.xdrv.ntail) - v(xdut.xdrv.nt)) / 1.95
 let o_dtail = abs(v(xdut.xdrv.nt)) / 1.95
+* oxide ratios
 let o_m1_p = abs(v(xdut.xcore.g1p)) / 1.95
 let o_m1_n = abs(v(xdut.xcore.g1n)) / 1.95
 let o_dcs_p = abs(v(xdut.inp) - v(xdut.xdrv.sp)) / 1.95

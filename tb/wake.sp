@@ -13,23 +13,22 @@ vvdd vdd 0 {vdd}
 vvdig vdig 0 {vdig}
 rload rfout 0 50
 
-* EN 1 ns after the second CLK edge, as the radio launches it
+* en 1 ns after the second clk edge
 .param t_en={5n+tclk+1n}
 ven en_s 0 pwl(0 0 {t_en} 0 {t_en+0.2n} {vdig})
 ren en_s en 50
 
-* reference gated by the radio, started at EN
+* reference started at en
 viref_ret iref_ret 0 3.3
 iiref iref_ret iref pwl(0 0 {t_en} 0 {t_en+0.2n} 10u)
 riref iref_ret iref 10meg
 ciref iref 0 1p
 
-* rated drive, on from the start
+* rated drive from the start
 vrf rfs 0 sin(0 {sqrt(0.4*pwr(10,0.3))} {f0})
 rsrc rfs rfin 50
 
-* the reset and power-down before EN start from the operating point with RST_N low; the step is
-* the RF benches' 40 points a period throughout
+* 40 points a period
 .save v(rfout) v(en) v(xdut.xrf.fc_hv) v(xdut.xrf.xcore.g2p) v(xdut.xrf.xcore.g2n) v(xdut.xrf.xcore.g1p)
 + v(xdut.xrf.xcore.g1n) v(xdut.xrf.xcore.vgr) v(xdut.xrf.xcore.vg2c) v(xdut.xrf.vb1) v(xdut.xrf.iref_core)
 + v(xdut.xrf.vcm) v(xdut.xrf.vcasd) v(iref)

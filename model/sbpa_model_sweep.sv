@@ -1,0 +1,60 @@
+`timescale 1ns / 1ps
+
+// The model in run, settled, driven through the amplitudes listed in +drive=FILE (one a line); each
+// line of +out=FILE gives a_in, a_out, idd and the output phase. +vdd and +temp set the supply and
+// temperature.
+module sbpa_model_sweep;
+
+  real a_in = 0.0;
+  real vdd = 3.3;
+  real temp = 27.0;
+  logic en = 1'b0;
+  logic bias_on = 1'b0;
+  logic fc = 1'b0;
+  logic drv_on = 1'b0;
+  real a_out, idd, wake_ns;
+  logic ready;
+
+  sbpa_model dut (.*);
+
+  string drive_name, out_name;
+  integer drive_file, out_file, count;
+  real value;
+
+  initial begin
+    if (!$value$plusargs("drive=%s", drive_name) || !$value$plusargs("out=%s", out_name)) begin
+      $display("error: +drive=FILE and +out=FILE are needed");
+      $finish;
+    end
+    if ($value$plusargs("vdd=%f", value)) vdd = value;
+    if ($value$plusargs("temp=%f", value)) temp = value;
+    drive_file = $fopen(drive_name, "r");
+    out_file = $fopen(out_name, "w");
+    if (drive_file == 0 || out_file == 0) begin
+      $display("error: cannot open %s or %s", drive_name, out_name);
+      $finish;
+    end
+
+    // wake, then wait well past the driver's turn-on
+    #1 en = 1'b1;
+    bias_on = 1'b1;
+    #10 drv_on = 1'b1;
+    #500;
+    if (!ready) begin
+      $display("error: the model is not ready 500 ns after drv_on");
+      $finish;
+    end
+
+    count = 0;
+    while ($fscanf(drive_file, "%f\n", value) == 1) begin
+      a_in = value;
+      #1 $fwrite(out_file, "%.9e %.9e %.9e %.9e\n", a_in, a_out, idd, dut.phase_deg);
+      count = count + 1;
+    end
+    $fclose(drive_file);
+    $fclose(out_file);
+    $display("points = %0d", count);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,332 @@
+`timescale 1ns/10fs
+
+module logic_tb;
+
+  localparam real PERIOD = 15.625;
+  localparam real WAKE_LIMIT_NS = 100.0;
+  localparam real SETTLE_DB = 0.5;
+  localparam real TOLERANCE = 0.001;
+
+  logic       clk = 1'b0;
+  logic       clk_run = 1'b1;
+  logic       rst_n = 1'b0;
+  logic       en = 1'b0;
+  logic [2:0] fccnt = 3'd2;
+  wire        bias_on, fc, drv_on;
+
+  real  a_in;
+  real  a_out, idd, wake_ns;
+  wire  ready;
+
+  int    failures = 0;
+  string case_name = "power-up reset";
+  bit    edge_checks = 1'b1;
+
+  sbpa_seq dut (
+    .clk(clk), .rst_n(rst_n), .en(en), .fccnt(fccnt),
+    .bias_on(bias_on), .fc(fc), .drv_on(drv_on)
+  );
+
+  sbpa_model model (
+    .a_in(a_in), .en(en), .bias_on(bias_on), .fc(fc), .drv_on(drv_on),
+    .vdd(3.3), .temp(27.0),
+    .a_out(a_out), .idd(idd), .ready(ready), .wake_ns(wake_ns)
+  );
+
+  // 64 MHz clock, held low while stopped
+  always #(PERIOD / 2.0) clk = clk_run ? ~clk : 1'b0;
+
+  task automatic check(input string name, input bit pass, input string detail);
+    if (!pass) begin
+      failures++;
+      $display("FAIL %s (%s) at %.3f ns: %s", name, case_name, $realtime, detail);
+    end
+  endtask
+
+  function automatic bit same_time(input real a, input real b);
+    return a - b < TOLERANCE && b - a < TOLERANCE;
+  endfunction
+
+  // reference sequence
+  wire  clear_n = rst_n & en;
+  int   edges = 0;
+  logic [2:0] ref_count = 3'd0;
+  real  t_edge = -1.0;
+
+  always @(posedge clear_n) edges = 0;
+
+  always @(posedge clk) begin
+    t_edge = $realtime;
+    if (clear_n === 1'b1) begin
+      edges++;
+      if (edges == 1) ref_count = fccnt;
+    end
+  end
+
+  function automatic logic [2:0] expected_state(input int k, input logic [2:0] count);
+    if (k == 0) return 3'b000;
+    if (count != 3'd0 && k <= count) return 3'b110;
+    return 3'b101;
+  endfunction
+
+  always @(posedge clk) begin
+    #0.6;
+    if (edge_checks) check("state", {bias_on, fc, drv_on} === expected_state(clear_n === 1'b1 ? edges : 0, ref_count),
+          $sformatf("edge %0d after release, bias_on fc drv_on %b%b%b, expected %b", edges,
+                    bias_on, fc, drv_on, expected_state(clear_n === 1'b1 ? edges : 0, ref_count)));
+  end
+
+  // output events
+  real t_bias_rise = -1.0, t_fc_rise = -1.0, t_fc_fall = -1.0, t_drv_rise = -1.0;
+
+  always @(posedge bias_on) t_bias_rise = $realtime;
+  always @(posedge fc)      t_fc_rise = $realtime;
+  always @(posedge drv_on)  t_drv_rise = $realtime;
+
+  // cleared at once, no clock needed
+  always @(negedge clear_n) begin
+    #TOLERANCE;
+    check("clear_at_once", {bias_on, fc, drv_on} === 3'b000,
+          $sformatf("rst_n %b en %b, bias_on fc drv_on %b%b%b", rst_n, en, bias_on, fc, drv_on));
+  end
+
+  // order
+  always @(bias_on or fc or drv_on) begin : order
+    real t_change;
+    t_change = $realtime;
+    #TOLERANCE;
+    check("fc_drv_exclusive", !(fc === 1'b1 && drv_on === 1'b1), "fc and drv_on both high");
+    check("bias_first", bias_on === 1'b1 || (fc === 1'b0 && drv_on === 1'b0),
+          $sformatf("bias_on %b with fc %b drv_on %b", bias_on, fc, drv_on));
+    if (clear_n === 1'b1 && edge_checks)
+      check("on_clock_edge", same_time(t_change, t_edge),
+            $sformatf("outputs changed %.3f ns after the last CLK edge", t_change - t_edge));
+  end
+
+  always @(negedge fc) begin : release_edge
+    real t_fall;
+    t_fall = $realtime;
+    t_fc_fall = t_fall;
+    #TOLERANCE;
+    if (clear_n === 1'b1 && edge_checks)
+      check("release_with_driver", drv_on === 1'b1 && same_time(t_drv_rise, t_fall),
+            $sformatf("fc fell with drv_on %b, drv_on last rose at %.3f ns", drv_on, t_drv_rise));
+  end
+
+  always @(posedge drv_on) begin : driver_edge
+    real t_rise;
+    t_rise = $realtime;
+    #TOLERANCE;
+    check("driver_with_release",
+          same_time(t_fc_fall, t_rise) || (ref_count == 3'd0 && same_time(t_bias_rise, t_rise)),
+          $sformatf("drv_on rose, fc last fell at %.3f ns, bias_on last rose at %.3f ns",
+                    t_fc_fall, t_bias_rise));
+  end
+
+  // sequence timing from the release of the clear
+  task automatic check_sequence(input real t_release, input int count);
+    real t_first, t_run;
+    int  cycles;
+
+    @(posedge clk);
+    t_first = $realtime;
+    t_run = t_first + count * PERIOD;
+    #((count + 2) * PERIOD);
+
+    check("bias_on_at_first_edge", same_time(t_bias_rise, t_first),
+          $sformatf("bias_on rose at %.3f ns, first CLK edge after release at %.3f ns",
+                    t_bias_rise, t_first));
+    if (count == 0) begin
+      check("no_charge_at_zero", t_fc_rise < t_release, "fc rose with FCCNT 0");
+    end else begin
+      check("fc_at_first_edge", same_time(t_fc_rise, t_first),
+            $sformatf("fc rose at %.3f ns, first CLK edge at %.3f ns", t_fc_rise, t_first));
+      cycles = $rtoi((t_fc_fall - t_fc_rise) / PERIOD + 0.5);
+      check("charge_length", t_fc_fall > t_fc_rise && same_time(t_fc_fall - t_fc_rise, count * PERIOD),
+            $sformatf("charge lasted %0d cycles (%.3f ns), FCCNT %0d", cycles,
+                      t_fc_fall - t_fc_rise, count));
+    end
+    check("run_after_charge", same_time(t_drv_rise, t_run),
+          $sformatf("drv_on rose at %.3f ns, expected %.3f ns", t_drv_rise, t_run));
+  endtask
+
+  // model output power after EN
+  real t_ready = -1.0;
+  always @(posedge ready) t_ready = $realtime;
+
+  task automatic check_wake(input real t_en);
+    real a_final, a_low, a_high, delta_db;
+    int  steps;
+
+    #(WAKE_LIMIT_NS - ($realtime - t_en));
+    check("ready_in_time", ready === 1'b1 && t_ready >= t_en && t_ready - t_en <= WAKE_LIMIT_NS,
+          $sformatf("ready %b, last rose %.3f ns after EN", ready, t_ready - t_en));
+    check("model_wake_ns", wake_ns <= WAKE_LIMIT_NS && same_time(wake_ns, t_ready - t_en),
+          $sformatf("model wake_ns %.3f, ready rose %.3f ns after EN", wake_ns, t_ready - t_en));
+
+    a_low = a_out;
+    a_high = a_out;
+    for (steps = 0; steps < 400; steps++) begin
+      #0.5;
+      if (a_out < a_low) a_low = a_out;
+      if (a_out > a_high) a_high = a_out;
+    end
+    a_final = a_out;
+
+    if (a_final <= 0.0 || a_low <= 0.0) begin
+      check("output_settled", 1'b0, $sformatf("a_out %.4g V at EN + 100 ns, final %.4g V", a_low, a_final));
+    end else begin
+      delta_db = 20.0 * $log10(a_high / a_final);
+      if (20.0 * $log10(a_final / a_low) > delta_db) delta_db = 20.0 * $log10(a_final / a_low);
+      check("output_settled", delta_db <= SETTLE_DB,
+            $sformatf("a_out strays %.3f dB from its final %.4g V after EN + 100 ns", delta_db, a_final));
+      $display("wake (%s): ready %.2f ns after EN, a_out %.3f V (%.2f dBm), within %.3f dB from EN + 100 ns",
+               case_name, t_ready - t_en, a_final, 10.0 * $log10(a_final * a_final / 100.0 / 1.0e-3), delta_db);
+    end
+  endtask
+
+  task automatic raise_en(input real offset, output real t_en);
+    @(posedge clk);
+    #offset;
+    en = 1'b1;
+    t_en = $realtime;
+  endtask
+
+  task automatic drop_en_after(input int cycles, input real offset);
+    repeat (cycles) @(posedge clk);
+    #offset;
+    en = 1'b0;
+  endtask
+
+  real offsets[12] = '{0.25, 1.0, 2.5, 4.0, 5.5, 7.0, 7.9, 9.5, 11.0, 12.5, 14.0, 15.5};
+  int  counts[4] = '{0, 1, 2, 7};
+
+  initial begin : stimulus
+    real t_en, t_release;
+
+    a_in = $sqrt(2.0 * 50.0 * 2.0e-3);
+
+    // reset with the clock running
+    repeat (3) @(posedge clk);
+    #3.0;
+    check("reset_outputs", {bias_on, fc, drv_on} === 3'b000, "outputs not 0 in reset");
+    rst_n = 1'b1;
+    repeat (3) @(posedge clk);
+
+    // EN at every phase of CLK, datasheet count
+    fccnt = 3'd2;
+    foreach (offsets[i]) begin
+      case_name = $sformatf("FCCNT 2, EN %.2f ns after CLK", offsets[i]);
+      raise_en(offsets[i], t_en);
+      fork
+        check_sequence(t_en, 2);
+        check_wake(t_en);
+      join
+      drop_en_after(1, 3.0);
+      repeat (3) @(posedge clk);
+    end
+
+    // every count
+    foreach (counts[i]) begin
+      case_name = $sformatf("FCCNT %0d", counts[i]);
+      fccnt = counts[i];
+      raise_en(1.0, t_en);
+      check_sequence(t_en, counts[i]);
+      drop_en_after(1, 1.0);
+      repeat (3) @(posedge clk);
+    end
+
+    // EN dropped in charge
+    case_name = "EN dropped in charge";
+    fccnt = 3'd7;
+    raise_en(1.0, t_en);
+    drop_en_after(3, 5.0);
+    repeat (4) @(posedge clk);
+
+    // EN dropped in run, raised again one cycle later
+    case_name = "EN raised one cycle after falling";
+    fccnt = 3'd2;
+    raise_en(1.0, t_en);
+    check_sequence(t_en, 2);
+    drop_en_after(1, 1.0);
+    #PERIOD;
+    en = 1'b1;
+    t_en = $realtime;
+    fork
+      check_sequence(t_en, 2);
+      check_wake(t_en);
+    join
+    drop_en_after(1, 1.0);
+    repeat (3) @(posedge clk);
+
+    // EN dropped with the clock stopped
+    case_name = "EN dropped with CLK stopped";
+    raise_en(1.0, t_en);
+    check_sequence(t_en, 2);
+    @(negedge clk);
+    clk_run = 1'b0;
+    #40.0;
+    en = 1'b0;
+    #50.0;
+    check("cleared_without_clock", {bias_on, fc, drv_on} === 3'b000, "outputs not 0 with CLK stopped");
+    clk_run = 1'b1;
+    repeat (3) @(posedge clk);
+
+    // RST_N asserted in charge, released with EN high
+    case_name = "RST_N asserted in charge";
+    fccnt = 3'd7;
+    raise_en(1.0, t_en);
+    repeat (2) @(posedge clk);
+    #3.0;
+    rst_n = 1'b0;
+    repeat (2) @(posedge clk);
+    #1.0;
+    rst_n = 1'b1;
+    t_release = $realtime;
+    check_sequence(t_release, 7);
+    drop_en_after(1, 1.0);
+    repeat (3) @(posedge clk);
+
+    // A reset released inside the flops' recovery window can set bias_on at an edge that fc's flop
+    // misses. That flop is forced low over the first edge to give the same state.
+    case_name = "fc's flop misses the first edge";
+    fccnt = 3'd2;
+    edge_checks = 1'b0;
+    raise_en(1.0, t_en);
+    @(posedge clk);
+    #0.2;
+    force dut.fc = 1'b0;
+    #0.2;
+    release dut.fc;
+    check("missed_edge_state", {bias_on, fc, drv_on} === 3'b100,
+          $sformatf("bias_on fc drv_on %b%b%b after the missed edge", bias_on, fc, drv_on));
+    @(posedge clk);
+    #0.6;
+    check("missed_edge_recharge", {bias_on, fc, drv_on} === 3'b110,
+          $sformatf("bias_on fc drv_on %b%b%b one edge later, expected a new charge", bias_on, fc, drv_on));
+    repeat (2) @(posedge clk);
+    #0.6;
+    check("missed_edge_run", {bias_on, fc, drv_on} === 3'b101,
+          $sformatf("bias_on fc drv_on %b%b%b after the new charge, expected run", bias_on, fc, drv_on));
+    check("missed_edge_ready", ready === 1'b0 || t_ready > t_en,
+          "ready before the driver turned on");
+    #(WAKE_LIMIT_NS - ($realtime - t_en));
+    check("missed_edge_wake", ready === 1'b1 && t_ready - t_en <= WAKE_LIMIT_NS,
+          $sformatf("ready %b, last rose %.3f ns after EN", ready, t_ready - t_en));
+    drop_en_after(1, 1.0);
+    repeat (3) @(posedge clk);
+    edge_checks = 1'b1;
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+  initial begin
+    #20us;
+    $display("FAIL timeout: the stimulus did not finish");
+    failures++;
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

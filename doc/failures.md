@@ -18,6 +18,18 @@ holds the current figures.
   after the flops' process has started.
 - **Two clear edges refused by synthesis.** `negedge rst_n or negedge en` in the flops' list is not
   synthesisable ("multiple edge sensitive events"). Fix: one combined asynchronous clear, rst_n & en.
+- **No way out of bias_on alone.** RST_N is asynchronous, and a release inside the flops' recovery
+  window (0.35 ns at the slow corner) can set bias_on at a gated edge that fc's flop misses. The
+  state bias_on = 1, fc = 0, drv_on = 0 matched no branch, so the amplifier stayed biased with its
+  driver off until EN fell. Found by reading the RTL while its testbench was written, and shown by
+  the bench's case that forces fc's flop low over the first edge. Fix: the first-edge branch also
+  takes that state and starts a new charge, with fc and drv_on both set from FCCNT.
+- **Flow slacks read as 0.000.** OpenSTA's `worst_slack` command returns seconds, so the script
+  printed zero. Fix: the figures are read from `report_worst_slack -digits 3`, which prints ns.
+- **Slow corner at the wrong temperature.** The flow's slow corner was first `ss_100C_1v60`. At
+  1.60 V the cells are slower cold, and `ss_n40C_1v60` is 0.15 ns slower on the worst setup path.
+  Fix: the slow corner is `ss_n40C_1v60`. `ff_n40C_1v95` stays the fast corner, the worse one for
+  hold (0.170 against 0.186 ns at 100 C).
 - **Low-power isolation cell picked by synthesis.** abc mapped a buffer to
   sky130_fd_sc_hd__lpflow_isobufsrc_1, which needs a supply the sequencer does not have. Fix:
   `-dont_use *lpflow* -dont_use *probe*` in dfflibmap and abc.
@@ -215,3 +227,23 @@ holds the current figures.
 - **Block bench without compatibility mode.** `tb/blk_core.sp` run by hand stopped with "incomplete
   netlist" at the 1384 um M2. Fix: `set ngbehavior=hsa` in the run's `.spiceinit`, as the sizing script
   already sets.
+
+## Model
+
+- **Model P1dB off by up to 0.87 dB at ff_cold.** The driver block holds the core's drains at VDD,
+  so the core's input admittance lacks the change its output swing makes, and the driver block's
+  interface voltage was 0.06-0.28 dB off the whole path's, with a sign that changed by corner. Fix:
+  both block decks sense the core's input current, and the driver block's interface voltage is
+  carried over to the path by the two admittances (`interface_in_path` in `meas/model.py`), from
+  block runs only.
+- **A plain Rapp law missed ff_hot by -0.56 dB.** It met ff_cold only by cancelling errors. The
+  stage's gain droops (ff_cold, -0.4 dB) or expands (ff_hot, +0.2 dB) at mid drive, which Rapp's law
+  cannot show. Fix: a signed gain step ahead of Rapp's knee in each block's law.
+- **IM3 6 dB too good.** The first figures used AM-AM only, while the driver's phase moves 8 degrees
+  before P1dB. Fix: a Saleh phase law for each block, fitted by a grid over its beta rather than by
+  the biased linearised fit.
+- **Temperature not mapped.** The first model held every parameter at the corner's temperature
+  whatever its temp input was. Fix: each block also runs 30 C inside the range, which gives
+  first-order temperature terms of its gain and saturated amplitude. The tt fit mapped to 85 C and
+  -40 C then gave P1dB within 0.2 dB of the transistors there (`signoff sim signoff/sbpa.toml
+  compression --corner tt --at temp=85`, then `temp=-40`).
