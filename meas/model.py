@@ -30,7 +30,6 @@ HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import post  # noqa: E402
 import rf  # noqa: E402
-from stress import FAILED  # noqa: E402
 
 ROOT = HERE.parent
 TB = ROOT / "tb"
@@ -210,35 +209,6 @@ def im3_dbc(envelope_out, phase_deg=None):
 
 # simulations
 
-def corner_deck(deck, supplies, title, schedule=None, temp=None):
-    """A deck of tb/ for this corner: the tool's header and netlist in place of its .lib line, its
-    includes written in (tb/drive.spice replaced by schedule when one is given), and the corner's supplies
-    in place of the deck's own. A temperature given here follows the header's, and ngspice takes the
-    last .temp line."""
-
-    def written(path):
-        for line in path.read_text().split("\n"):
-            include = re.match(r"(?i)\.include\s+(\S+)", line)
-            if include:
-                target = (path.parent / include[1]).resolve()
-                if schedule is not None and target == (TB / "drive.spice").resolve():
-                    target = schedule
-                yield from written(target)
-            elif re.match(r"(?i)\.param\s+vdd\s*=", line):
-                yield f".param vdd={supplies['vvdd']} vdig={supplies['vvdig']}"
-            elif not re.match(r"(?i)(\.lib\s|\.end\s*$)", line):
-                yield line
-
-    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
-    if missing:
-        raise rf.MeasureError(f"{' and '.join(missing)} not set: run the bench through signoff")
-    body = list(written(deck))[1:]
-    head = [f"* {title}", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
-    if temp is not None:
-        head.append(f".temp {temp}")
-    return "\n".join(head + body + [".end"]) + "\n"
-
-
 def simulate(folder, name, text):
     """Run one deck in its own folder under folder; its wave.txt as columns."""
     where = folder / name
@@ -248,7 +218,7 @@ def simulate(folder, name, text):
     (where / f"{name}.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where, capture_output=True, text=True)
     (where / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
+    if done.returncode != 0 or post.FAILED.search(done.stdout + done.stderr):
         raise rf.MeasureError(f"ngspice failed on {name}; see {where / (name + '.log')}")
     return rf.read_wrdata(where / "wave.txt")
 
@@ -458,7 +428,7 @@ def model_figures(folder, parameter_file, vdd, temp):
 
 def transistor_p1db(folder, supplies):
     """The whole path's own compression search: tb/compression.sp at this corner, P1dB by meas/rf.py."""
-    wave = simulate(folder, "compression", corner_deck(TB / "compression.sp", supplies, "sbpa model: the whole path's compression search"))
+    wave = simulate(folder, "compression", post.corner_deck(TB / "compression.sp", supplies, "sbpa model: the whole path's compression search"))
     levels = post.levels_of(wave, post.schedule(), supplies)
     return rf.compression(levels), levels
 
@@ -472,20 +442,20 @@ def bench(folder):
         raise rf.MeasureError("SIGNOFF_TEMP is not a temperature: the parameters need the corner's") from None
 
     driver_drive, stage_drive = post.schedule(DRIVER_DRIVE), post.schedule(STAGE_DRIVE)
-    driver_wave = simulate(folder, "driver", corner_deck(TB / "model_driver.sp", supplies, "sbpa model: the driver block"))
+    driver_wave = simulate(folder, "driver", post.corner_deck(TB / "model_driver.sp", supplies, "sbpa model: the driver block"))
     driver, driver_figures = driver_block(driver_wave, driver_drive)
-    stage_wave = simulate(folder, "stage", corner_deck(TB / "model_stage.sp", supplies, "sbpa model: the output stage block"))
+    stage_wave = simulate(folder, "stage", post.corner_deck(TB / "model_stage.sp", supplies, "sbpa model: the output stage block"))
     stage = stage_block(stage_wave, stage_drive)
     # the second run stays inside 3.0-3.6 V
     shift = VDD_SHIFT if vdd < 3.45 else -VDD_SHIFT
     moved = supplies | {"vvdd": round(vdd + shift, 6)}
-    shifted = {"driver": driver_block(simulate(folder, "driver_vdd", corner_deck(TB / "model_driver.sp", moved, f"sbpa model: the driver block at {moved['vvdd']} V")), driver_drive)[0],
-               "stage": stage_block(simulate(folder, "stage_vdd", corner_deck(TB / "model_stage.sp", moved, f"sbpa model: the output stage block at {moved['vvdd']} V")), stage_drive)}
+    shifted = {"driver": driver_block(simulate(folder, "driver_vdd", post.corner_deck(TB / "model_driver.sp", moved, f"sbpa model: the driver block at {moved['vvdd']} V")), driver_drive)[0],
+               "stage": stage_block(simulate(folder, "stage_vdd", post.corner_deck(TB / "model_stage.sp", moved, f"sbpa model: the output stage block at {moved['vvdd']} V")), stage_drive)}
     # the third stays inside -40 to 85 C
     temp_shift = -TEMP_SHIFT if temp > 22.5 else TEMP_SHIFT
     warmed = round(temp + temp_shift, 3)
-    heated = {"driver": driver_block(simulate(folder, "driver_temp", corner_deck(TB / "model_driver.sp", supplies, f"sbpa model: the driver block at {warmed} C", temp=warmed)), driver_drive)[0],
-              "stage": stage_block(simulate(folder, "stage_temp", corner_deck(TB / "model_stage.sp", supplies, f"sbpa model: the output stage block at {warmed} C", temp=warmed)), stage_drive)}
+    heated = {"driver": driver_block(simulate(folder, "driver_temp", post.corner_deck(TB / "model_driver.sp", supplies, f"sbpa model: the driver block at {warmed} C", temp=warmed)), driver_drive)[0],
+              "stage": stage_block(simulate(folder, "stage_temp", post.corner_deck(TB / "model_stage.sp", supplies, f"sbpa model: the output stage block at {warmed} C", temp=warmed)), stage_drive)}
 
     parameters, fits = fit_parameters(driver, stage, shifted, shift, heated, temp_shift, driver_figures, vdd, temp)
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -546,7 +516,7 @@ def record(run, folder):
         pins = " ".join(f"pin{i}={pin}" for i, pin in enumerate(levels))
         schedule.write_text(f"* record schedule {k}\n.param f0=2.45g t_first=0 t_level=24.4898n\n.param {pins}\n.param pin_stress={levels[-1]}\n")
         drive = post.schedule(schedule)
-        wave = simulate(folder, f"record_{k}", corner_deck(TB / "compression.sp", supplies, f"sbpa model record {k}", schedule))
+        wave = simulate(folder, f"record_{k}", post.corner_deck(TB / "compression.sp", supplies, f"sbpa model record {k}", schedule))
         t, out = wave["time"], post.column(wave, "rfout")
         source = np.sin(2 * np.pi * drive["f0"] * t)
         reference = None

@@ -22,6 +22,41 @@ import rf  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 SETTLED_CYCLES = 16  # cycles measured at the end of each drive level (>= 12, whole periods)
+FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix|no such vector")
+
+
+def corner_deck(deck, supplies, title, schedule=None, temp=None, params=None):
+    """A deck of tb/ as a command bench runs it: the tool's header and netlist in place of its .lib
+    line, its includes written in (tb/drive.spice replaced by schedule when one is given), and the
+    corner's supplies and params replacing the deck's own .param lines, because ngspice evaluates a
+    parameter where it is defined. A temperature given here follows the header's, and ngspice takes the
+    last .temp line."""
+    replaced = dict(params or {})
+
+    def written(path):
+        for line in path.read_text().split("\n"):
+            include = re.match(r"(?i)\.include\s+(\S+)", line)
+            named = re.match(r"(?i)\.param\s+(\w+)\s*=", line)
+            if include:
+                target = (path.parent / include[1]).resolve()
+                if schedule is not None and target == (ROOT / "tb" / "drive.spice").resolve():
+                    target = Path(schedule)
+                yield from written(target)
+            elif named and named[1].lower() == "vdd":
+                yield f".param vdd={supplies['vvdd']} vdig={supplies['vvdig']}"
+            elif named and named[1] in replaced:
+                yield f".param {named[1]}={replaced[named[1]]}"
+            elif not re.match(r"(?i)(\.lib\s|\.end\s*$)", line):
+                yield line
+
+    missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if name not in os.environ]
+    if missing:
+        raise rf.MeasureError(f"{' and '.join(missing)} not set: run the bench through signoff")
+    body = list(written(Path(deck)))[1:]
+    head = [f"* {title}", f'.include "{os.environ["SIGNOFF_HEADER"]}"', f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
+    if temp is not None:
+        head.append(f".temp {temp}")
+    return "\n".join(head + body + [".end"]) + "\n"
 
 
 def schedule(path=ROOT / "tb" / "drive.spice"):

@@ -1,8 +1,6 @@
 `timescale 1ns / 1ps
 
-// The model in run, settled, driven through the amplitudes listed in +drive=FILE (one a line); each
-// line of +out=FILE gives a_in, a_out, idd and the output phase. +vdd and +temp set the supply and
-// temperature.
+// settled model over the amplitudes of +drive=FILE, one line of +out=FILE each
 module sbpa_model_sweep;
 
   real a_in = 0.0;

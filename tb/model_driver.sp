@@ -1,7 +1,4 @@
 * sbpa model: the driver as a block, drv_on rising in its first level, then a stepped drive
-* The input balun, sbpa_bias, the level shifters, sbpa_driver and its tank are wired as in sbpa_rf. The
-* drawn core loads op/on with its drains held at VDD by their own source, so the driver sees the core's
-* input without its output swing.
 .param vdd=3.3 vdig=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/sizing.spice

@@ -1,9 +1,6 @@
 * sbpa model: the output stage as a block, a stepped drive injected at op/on
-* The driver is in place with its input terminated and no drive, so op/on see the driver's own output
-* (its load resistor, drain capacitance and cascodes), the tank and the wire loads as in sbpa_rf. A
-* differential current at op/on stands in for the signal current of the driver's cascodes. Its levels
-* are the available power of that current with the driver's 900 ohm differential load across it,
-* I^2 r_avail / 8, so the envelope's open-circuit amplitude over r_avail is the current's amplitude.
+* A level is the injected current's available power with the driver's 900 ohm load across it,
+* I^2 r_avail / 8, so the envelope over r_avail is the current's amplitude.
 .param vdd=3.3 vdig=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/sizing.spice

@@ -91,8 +91,8 @@ not be met.
 
 ## Electrical characteristics
 
-Every figure in this section is from the CI run of 2026-12-21 on commit 08150a1 (`signoff run` on both
-configurations of the project) unless it names another run. Figures marked **extracted** are on
+Every figure in this section is from the CI run of 2026-12-21 on commit 5a20609 (`.ci/run` on a clean
+clone, which ran `signoff run` on both configurations of the project) unless it names another run. Figures marked **extracted** are on
 sbpa_core's extracted netlist with the other blocks as schematics and lumped baluns and inductors.
 Minimum and maximum are taken over the five corners below, and typical is tt.
 
@@ -151,7 +151,7 @@ over 5.0 V and the input device's larger of Vds and Vdg over 1.95 V.
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
 | quiescent power | run, no RF, tt 3.3 V only | | 80.6 | | <= 120 | mW | extracted |
-| power-down current, VDD + VDIG + IREF | 85 C, EN low, CLK running, reference off | 0.98 | 1.19 | 1.53 | <= 5 | uA | extracted |
+| power-down current, VDD + VDIG + IREF | 85 C, EN low, CLK running, reference off | 0.98 | 1.19 | 1.52 | <= 5 | uA | extracted |
 | IREF pin voltage in power-down | 85 C, reference off | 0.69 | 0.71 | 0.73 | 0.5-1.5 | V | extracted |
 
 ### Mismatch
@@ -171,15 +171,16 @@ at 3.0 V, and passives against transistors at both ends) were run outside CI on 
 
 ### Model and logic
 
-| parameter | conditions | value | limit | unit | source |
-|---|---|---|---|---|---|
-| model P1dB minus transistors | each corner | **gap: CI run** | within +-0.5 | dB | model |
-| two-tone IM3 at 6 dB back-off | each corner | **gap: CI run** | <= -30 | dBc | model |
-| sequencer bench failures | Icarus, around the model | **gap: CI run** | 0 | | RTL |
-| unknown outputs after reset | Icarus | **gap: CI run** | 0 | | RTL |
-| worst setup slack | routed, slow and fast, 5 % derate | **gap: CI run** | >= 0 | ns | flow |
-| worst hold slack | routed, slow and fast, 5 % derate | **gap: CI run** | >= 0 | ns | flow |
-| routing violations | routed | **gap: CI run** | 0 | | flow |
+| parameter | conditions | min | typ | max | limit | unit | source |
+|---|---|---|---|---|---|---|---|
+| model P1dB minus transistors | same corner, signed | -0.41 | -0.14 | +0.02 | within +-0.5 | dB | model against extracted |
+| model P1dB | | 17.55 | 19.71 | 19.91 | >= 15 (own row) | dBm | model |
+| two-tone IM3 at 6 dB back-off | total input power 6 dB under the input P1dB | -38.6 | -35.5 | -31.3 | <= -30 (stretch) | dBc | model |
+| sequencer testbench failures | Icarus, RTL around the model | | 0 | | 0 | | RTL |
+| unknown outputs after reset | Icarus, RTL and netlist | | 0 | | 0 | | RTL, netlist |
+| worst setup slack | routed, slow and fast, 5 % derate | | 2.363 | | >= 0 | ns | routed |
+| worst hold slack | routed, slow and fast, 5 % derate | | 0.235 | | >= 0 | ns | routed |
+| routing DRC and antenna violations | routed | | 0 | | 0 | | routed |
 
 ## Curves
 
@@ -319,20 +320,99 @@ which carries no wire loads, is therefore detuned, and only the extracted core i
 
 ## Model
 
-A real-number SystemVerilog model maps input amplitude, enable, supply and temperature to the compressed
-output amplitude, the supply current and the wake delay. It is two saturating stages, the driver and the
-output stage, with a supply current that rises with the output amplitude and a driver turn-on after
-drv_on. Its parameters come from block simulations that CI makes at the same corner, and it is compared
-with the transistors on the output power at 1 dB compression, where it must agree within 0.5 dB. The
-two-tone IM3 at 6 dB back-off is taken from the model.
+`model/sbpa_model.sv` is a real-number SystemVerilog model of the amplifier. Its inputs are the input
+amplitude a_in (the peak voltage of the available wave into 50 ohm, Pin = a_in^2 / 100 ohm), EN with the
+sequencer's three outputs, VDD and temperature. Its outputs are the output amplitude a_out across the
+50 ohm load, the supply current from VDD, a ready flag (a_out within 0.5 dB of its final value) and the
+wake delay from EN to ready. It is two memoryless stages in cascade, the driver from a_in to the
+differential amplitude a_if at op/on, and the output stage from a_if to a_out:
 
-**Gap for the CI run:** the model's agreement with the transistors at each corner and its IM3.
+    a_if  = s(t) F(a_in; g_drv, A_drv, p_drv, d_drv, c_drv)
+    a_out = F(a_if; g_st, A_st, p_st, d_st, c_st)
+    F(x)  = y / (1 + (|y| / A)^(2p))^(1 / 2p),   y = g x (1 - d x^2 / (x^2 + c^2))
 
-## Sequencer timing and area
+F is Rapp's law (gain g, saturated amplitude A, knee p) applied to a gain that steps by the share d
+around the amplitude c, because the stage's gain droops before compression at ff_cold and expands at
+ff_hot. Each stage also has Saleh's phase law, phi = alpha x^2 / (1 + beta x^2), which only the two-tone
+figure uses. The driver's envelope s(t) is 0 until drv_on and then rises as 1 - exp(-(t - t_on - t_d) /
+tau), so the wake delay is the clock wait and the FCCNT periods of the sequencer plus the driver's
+measured turn-on. The supply current is the bias and core current while bias_on, plus the driver's
+after drv_on, plus a linear and a square term in a_out. Power-down leakage is not modelled (0 A). Each
+stage's g and A move with VDD and temperature by first-order coefficients, and the other parameters hold
+at the corner where they were fitted.
 
-The sequencer is synthesised by Yosys to sky130_fd_sc_hd cells and simulated at transistor level in the
-whole circuit. It is placed and routed by the PDK's stock OpenROAD flow (sky130hd) and timed at the slow
-and fast corners with a 5 % derate on a 64 MHz clock. EN and FCCNT are constrained as launched by the
-radio's controller just after a CLK rising edge.
+The parameters come from block simulations that the `model` bench makes at each corner, with sbpa_core
+extracted. The driver block is the input balun, the bias block, the driver and its tank, loaded by the
+drawn core with its drains held at VDD. The stage block is the drawn core with its output balun into 50
+ohm, fed by a current injected at op/on beside the quiet driver, so it sees the driver's own output
+impedance. The core's input admittance changes with its output swing, which the driver block lacks, so
+the driver block's interface voltage is carried over by the two blocks' measured admittances. Both blocks
+also run 0.3 V and 30 C inside the corner's ranges for the coefficients. The bench then sweeps the model
+in Icarus in 0.05 dB steps, finds its P1dB against its -35 dBm gain, and runs the whole path's own
+compression search on transistors, which the fit never sees.
 
-**Gap for the CI run:** cell count, area, worst setup and hold slack, and routing violations.
+| corner | model P1dB, dBm | transistors' P1dB, dBm | difference, dB | IM3, dBc |
+|---|---|---|---|---|
+| tt | 19.71 | 19.86 | -0.14 | -35.5 |
+| ss_hot | 17.55 | 17.75 | -0.20 | -31.3 |
+| ss_cold | 19.71 | 19.78 | -0.07 | -34.3 |
+| ff_cold | 18.97 | 19.38 | -0.41 | -38.6 |
+| ff_hot | 19.91 | 19.90 | +0.02 | -37.5 |
+
+These are from the CI run of commit 5a20609 (model against extracted, each corner's own fit). The model's
+small-signal gain agrees with the transistors' within 0.02 dB at every corner. ff_cold is the hardest
+corner, because the gain lies 0.7-1.0 dB down over a wide range of drive there, so a small gain error
+moves the 1 dB point far. With AM-AM alone the IM3 figures are 3-11 dB lower, so IM3 is an estimate
+that rests on the fitted AM-PM.
+
+The VDD and temperature terms were checked at tt against the transistors away from the fit point
+(`signoff sim signoff/sbpa.toml compression --corner tt --at temp=85`, then `temp=-40`, extracted).
+The tt model gives 18.96 dBm at 85 C against 19.10 dBm and 20.43 dBm at -40 C against 20.24 dBm. At
+3.0 V it gives 18.94 dBm against 18.96 dBm (`--at vdd=3.0`, run while the model was built).
+
+The model's default parameters are the typical corner's (`model/sbpa_model_tt.svh`, written by `make
+model-defaults`). The sequencer's testbench uses them, and there the model is ready 36.1-51.4 ns after EN
+at FCCNT = 2 and 64 MHz, depending on EN's phase against CLK (CI run). For EN 1 ns after a clock edge it
+gives 50.6 ns against the transistors' 55.5 ns at tt. The model's turn-on is fitted on the driver block
+at its lowest drive and leaves out what settles after the driver, so its wake reads about 5 ns short.
+
+`make model-record` runs the whole path's AM-AM and AM-PM at tt in 24 levels against the model. Its
+record is Model against the transistors at tt (`doc/model_sweep.md`, with `doc/model_tt.png`). AM-AM
+agrees within about 0.1 dB. AM-PM peaks at about 9 degrees near 0 dBm in and then falls back, which
+Saleh's law cannot follow, so the model's phase is about 4 degrees low near -1 dBm.
+
+## Sequencer
+
+The sequencer (`rtl/sbpa_seq.sv`) holds bias_on, fc and drv_on in three flops and counts the charge
+in a 3-bit counter. Every flop is clocked through the latch clock gate enabled by EN and cleared by
+RST_N and EN together. A state with bias_on alone, which a reset released inside the flops' recovery
+window could leave, starts a new charge at the next edge.
+
+The self-checking testbench (`tb/logic_tb.sv`) runs the RTL around the model in Icarus. It raises EN at
+twelve phases of CLK, runs FCCNT = 0, 1, 2 and 7, drops EN in charge, in run and with CLK stopped,
+raises EN again one period after it falls, asserts RST_N in charge, and forces fc's flop to miss the
+first edge. At every CLK edge it compares the outputs with a reference count, and it checks that
+everything clears at once, that bias_on comes first, that fc and drv_on are never high together and
+change on the same edge, and that the model is ready within 100 ns and stays within 0.5 dB of its final
+output. The reset test (`tb/logic_reset_tb.sv`) runs the RTL and the synthesised netlist on the
+sky130_fd_sc_hd Verilog models and counts outputs that are x or z after reset, with EN low and high.
+Both report 0 in the CI run.
+
+`flow/run.sh` takes the sequencer through the stock OpenROAD flow on sky130hd and times the routed
+block with OpenSTA at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate, on the flow's extracted
+parasitics. The SDC (`flow/sbpa_seq.sdc`) sets CLK at 64 MHz (15.625 ns) with 0.1 ns of uncertainty.
+EN and FCCNT arrive 0.5 to 2.0 ns after a CLK rising edge. Each output drives 30 fF and must leave 4 ns
+of the period for its level shifter. RST_N's release is bounded to 3.0 ns rather than timed against CLK,
+because it is asynchronous.
+
+| figure | value | corner |
+|---|---|---|
+| logic cells | 45 (6 flops, 1 clock gate, 27 gates and inverters, 11 clock and repair buffers), and 30 taps | |
+| cell area | 522 um^2, 22 % of a 49 x 49 um core on a 60 x 60 um die | |
+| worst setup slack | 2.363 ns, RST_N's release bound | slow |
+| worst setup slack on CLK | 8.563 ns, fc to its output port | slow |
+| EN's recovery at the flops' clear | 13.54 ns | slow and fast |
+| worst hold slack | 0.235 ns, the counter's own loop | fast |
+| routing DRC and antenna violations | 0 | |
+
+These are from the CI run of commit 5a20609, where the flow took 72 s.
