@@ -36,7 +36,7 @@ level) are schematics.
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-21: `.ci/run` on a clean clone of commit 5a20609
+Every figure below is from the CI run of 2026-12-21: `.ci/run` on a clean clone of commit 604cfc7
 (later commits change only documents) with an empty HOME, on this machine (8 cores), which ran `signoff
 run` on `signoff/sbpa.toml` and `signoff/sbpa_core.toml` (reports in `build/signoff/sbpa/` and
 `build/signoff/sbpa_core/`, per-corner values in their `spec/values.csv`). Both ended in **SIGNOFF
@@ -92,13 +92,14 @@ the transistors is in `doc/model_sweep.md` (`make model-record`, outside CI). Th
 its curves: [compression](doc/compression_tt.png), [wake](doc/wake_tt.png),
 [model](doc/model_tt.png) and the [layout](doc/sbpa_core_layout.png).
 
-Run times, from that CI run: `.ci/run` took 8 min 51 s in all (wall clock, as it prints). The sbpa
-run's spec group took 182 s on 8 cores and its four faults 265 s. Each bench at one corner took, under
-that load, about 14-15 s (compression), 23-26 s (stress), 53-59 s (wake), 10-12 s (power-down and
-quiescent), 96-105 s (model, seven stepped transients and the model in Icarus), 72 s (flow), 2 s
+Run times, from that CI run: `.ci/run` took 8 min 47 s in all (wall clock, as it prints). The sbpa
+run's spec group took 164 s on 8 cores and its three faults 274 s. Each bench at one corner took, under
+that load, about 14-16 s (compression), 23-25 s (stress), 48-53 s (wake), 9-11 s (power-down and
+quiescent), 83-89 s (model, seven stepped transients and the model in Icarus), 61 s (flow), 2 s
 (logic), 10 s a sample (harmonic) and 1 s or less (stability, loop, iq, each level-shifter case). The
 sbpa_core run took 12 s for DRC, 9 s for LVS, 8 s for the extraction, 16 s for its bench at five
-corners and 13 s for its fault. A clean clone of the first circuit took 29 min 51 s on a fresh 8-core
+corners and 13 s for its fault. The same figures came out of the clean-clone run of commit 5a20609,
+which took 8 min 51 s. A clean clone of the first circuit took 29 min 51 s on a fresh 8-core
 machine where this machine had taken under a minute, so these times may not carry over to another
 machine.
 

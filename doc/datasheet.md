@@ -91,7 +91,7 @@ not be met.
 
 ## Electrical characteristics
 
-Every figure in this section is from the CI run of 2026-12-21 on commit 5a20609 (`.ci/run` on a clean
+Every figure in this section is from the CI run of 2026-12-21 on commit 604cfc7 (`.ci/run` on a clean
 clone, which ran `signoff run` on both configurations of the project) unless it names another run. Figures marked **extracted** are on
 sbpa_core's extracted netlist with the other blocks as schematics and lumped baluns and inductors.
 Minimum and maximum are taken over the five corners below, and typical is tt.
@@ -359,7 +359,7 @@ compression search on transistors, which the fit never sees.
 | ff_cold | 18.97 | 19.38 | -0.41 | -38.6 |
 | ff_hot | 19.91 | 19.90 | +0.02 | -37.5 |
 
-These are from the CI run of commit 5a20609 (model against extracted, each corner's own fit). The model's
+These are from the CI run of commit 604cfc7 (model against extracted, each corner's own fit). The model's
 small-signal gain agrees with the transistors' within 0.02 dB at every corner. ff_cold is the hardest
 corner, because the gain lies 0.7-1.0 dB down over a wide range of drive there, so a small gain error
 moves the 1 dB point far. With AM-AM alone the IM3 figures are 3-11 dB lower, so IM3 is an estimate
@@ -415,4 +415,4 @@ because it is asynchronous.
 | worst hold slack | 0.235 ns, the counter's own loop | fast |
 | routing DRC and antenna violations | 0 | |
 
-These are from the CI run of commit 5a20609, where the flow took 72 s.
+These are from the CI run of commit 604cfc7, where the flow took 61 s.
