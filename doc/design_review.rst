@@ -5,8 +5,8 @@ The plan was reviewed three times by readers who had no part in it: once before 
 1 to 9), once more on the plan and specification (R2-1 and R2-2), and once on the first whole circuit
 (R3-1 to R3-8). Each fault they could show is listed below with the case that fails, its severity, what
 the design does about it, and the run or test that covers it. Figures are from the CI run of
-2026-12-21 (``signoff run`` on both configurations, report in ``build/signoff/``) unless a row names
-another run. They are on the extracted sbpa_core with the other blocks as schematics, and "every
+2026-12-21 on a clean clone of commit 604cfc7 (``signoff run`` on both configurations, report in
+``build/signoff/``) unless a row names another run. They are on the extracted sbpa_core with the other blocks as schematics, and "every
 corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits define them.
 
 .. list-table::
