@@ -4,9 +4,11 @@ export TMPDIR := /tmp
 LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 BENCH ?= wake
 CORNER ?= tt
+# independent targets (the tests, the sizing check, the builds) run side by side; signoff runs its own jobs
+MAKEFLAGS += --jobs=4 --output-sync=target
 
 .PHONY: all rtl sizing sizing-check layout extract layout-png test pytest signoff sim plots crossings \
-	model-defaults model-record logic flow clean
+	model-defaults model-record logic flow notrap buses clean
 
 all: rtl sizing-check extract
 
@@ -50,14 +52,22 @@ layout-png: build/layout/sbpa_core.gds
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
-	@set -e; for config in signoff/*.toml; do \
+# every configuration at once, each into its own log, printed in order; any failure fails the target
+signoff: rtl extract
+	@mkdir -p build/signoff-logs; pids=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config; \
-	done
-	@echo "== signoff/pending (figures not yet met and parts not yet built):"; cat signoff/pending
+	  log=build/signoff-logs/$$(basename $$config .toml).log; \
+	  signoff run $$config > $$log 2>&1 & pids="$$pids $$!:$$config"; \
+	done; status=0; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; config=$${entry#*:}; \
+	  echo "== signoff run $$config"; cat build/signoff-logs/$$(basename $$config .toml).log; \
+	done; \
+	echo "== signoff/pending (figures not yet met and parts not yet built):"; cat signoff/pending; \
+	exit $$status
 
-test: pytest signoff
+test: pytest sizing-check signoff
 
 sim: all
 	signoff sim signoff/sbpa.toml $(BENCH) --corner $(CORNER)
@@ -89,10 +99,11 @@ plots: all
 	signoff sim signoff/sbpa.toml compression wake --corner tt --samples 0 --out build/plots
 	$(PYTHON) doc/plots.py build/plots doc
 
-# the model's typical defaults (model/sbpa_model_tt.svh, committed) from the model bench at tt
+# the model's typical defaults (model/sbpa_model_tt.svh, committed) from the model bench at tt, with the VDD and
+# temperature terms fitted on four more block runs
 model-defaults: all
 	signoff sim signoff/sbpa.toml model --corner tt --out build/model/tt
-	$(PYTHON) meas/model.py defaults build/model/tt/spec/model/tt
+	$(PYTHON) meas/model.py defaults build/model/tt/spec/model/tt build/model/slopes
 
 # the whole path's AM-AM and AM-PM at tt against the model, outside CI: doc/model_sweep.md and doc/model_tt.png
 model-record: all
@@ -104,3 +115,36 @@ logic: rtl
 
 flow:
 	sh flow/run.sh
+
+# The circuit without its second-harmonic traps and their damper, the balun retuned without them, outside CI:
+# compression and the harmonics (8 mismatch samples) at every corner, written with the trapped circuit's figures
+# into doc/harmonics.md. The copy in build/notrap holds the tracked sources and the built netlists.
+NOTRAP_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+
+notrap: all
+	rm -rf build/notrap build/harmonics
+	mkdir -p build/notrap/build build/harmonics
+	git ls-files -z | xargs -0 cp --parents -t build/notrap
+	cp -r build/rtl build/layout build/notrap/build/
+	sed -i '/^xtrap /d' build/notrap/cir/sbpa.spice
+	cd build/notrap && $(PYTHON) design/sizing.py --no-trap --out cir/sizing.spice --workdir build/sizing
+	@for corner in $(NOTRAP_CORNERS); do \
+	  (cd build/notrap && signoff sim signoff/sbpa.toml compression harmonic --corner $$corner --samples 8 -j 1 \
+	    --out ../harmonics/notrap/$$corner > ../harmonics/notrap.$$corner.log 2>&1) & \
+	  signoff sim signoff/sbpa.toml compression harmonic --corner $$corner --samples 8 -j 1 \
+	    --out build/harmonics/trap/$$corner > build/harmonics/trap.$$corner.log 2>&1 & \
+	done; wait
+	$(PYTHON) meas/record.py harmonics build/harmonics doc/harmonics.md $(NOTRAP_CORNERS)
+
+# The drawn core's drain and supply bus currents at each corner's P1dB drive (from its compression run), outside
+# CI, against the widths that the layout draws: doc/buses.md.
+buses: all
+	rm -rf build/buses
+	@for corner in $(NOTRAP_CORNERS); do \
+	  ( signoff sim signoff/sbpa.toml compression --corner $$corner --samples 0 -j 1 --out build/buses/compression/$$corner \
+	      > build/buses.$$corner.log 2>&1 && \
+	    pin=$$($(PYTHON) meas/record.py figure build/buses/compression/$$corner/spec/compression/$$corner/post.log pin1db_dbm) && \
+	    signoff sim signoff/sbpa.toml buses --corner $$corner --samples 0 -j 1 --at pin=$$pin \
+	      --out build/buses/buses/$$corner >> build/buses.$$corner.log 2>&1 ) & \
+	done; wait
+	$(PYTHON) meas/record.py buses build/buses doc/buses.md $(NOTRAP_CORNERS)

@@ -51,3 +51,27 @@ xcs rfout vss sky130_fd_pr__cap_mim_m3_1 w={cbs_w} l={cbs_w}
 * midpoint to vdd, dc path only
 xrpm npm vdd vss sky130_fd_pr__res_high_po_0p35 l=20
 .ends sbpa_outbal
+
+.subckt sbpa_trap dp dn vss
+* traps, 1.5 nH with q 15 at 4.9 GHz, series resonant at 4.9 GHz with a mim
+ltp dp mp {trap_l}
+rtp mp np {2*3.14159265*4.9e9*trap_l/15}
+xctp np vss sky130_fd_pr__cap_mim_m3_1 w={trap_w} l={trap_w}
+ltn dn mn {trap_l}
+rtn mn nn {2*3.14159265*4.9e9*trap_l/15}
+xctn nn vss sky130_fd_pr__cap_mim_m3_1 w={trap_w} l={trap_w}
+* common-mode damper, quiet midpoint for the differential signal
+xcdp dp ndm sky130_fd_pr__cap_mim_m3_1 w={damp_w} l={damp_w}
+xcdn dn ndm sky130_fd_pr__cap_mim_m3_1 w={damp_w} l={damp_w}
+* 20 ohm, damp_n units
+xrdm1 ndm vss vss sky130_fd_pr__res_high_po_5p73 l={damp_l}
+xrdm2 ndm vss vss sky130_fd_pr__res_high_po_5p73 l={damp_l}
+xrdm3 ndm vss vss sky130_fd_pr__res_high_po_5p73 l={damp_l}
+xrdm4 ndm vss vss sky130_fd_pr__res_high_po_5p73 l={damp_l}
+xrdm5 ndm vss vss sky130_fd_pr__res_high_po_5p73 l={damp_l}
+xrdm6 ndm vss vss sky130_fd_pr__res_high_po_5p73 l={damp_l}
+xrdm7 ndm vss vss sky130_fd_pr__res_high_po_5p73 l={damp_l}
+xrdm8 ndm vss vss sky130_fd_pr__res_high_po_5p73 l={damp_l}
+xrdm9 ndm vss vss sky130_fd_pr__res_high_po_5p73 l={damp_l}
+xrdm10 ndm vss vss sky130_fd_pr__res_high_po_5p73 l={damp_l}
+.ends sbpa_trap

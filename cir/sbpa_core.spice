@@ -1,13 +1,64 @@
-.subckt sbpa_core op on dp dn iref_core vbf vb1 en_hv en_hv_b fc_hv fc_hv_b vdd vss
+.subckt sbpa_core op on dp dn iref_core vbf vb1 en_hv en_hv_b fc_hv fc_hv_b sl1_hv sl1_hv_b sl2_hv sl2_hv_b
++ sl3_hv sl3_hv_b vdd vss
 
 * side p
-* cc, 2.5 x m1's input capacitance
-xccp op g1p sky130_fd_pr__cap_mim_m3_1 w={cc_w} l={cc_w}
-* rcs, m1's gate bias from vb1, 7.2 ns with cc + cin
-xrcsp g1p vb1 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l}
-* m1, 1.25 x ipeak/jpeak for flat class-ab gain
-xm1p xp g1p vss vss sky130_fd_pr__nfet_01v8 w={w1} l=0.15 nf={nf1} ad={w1*0.145} as={(nf1/2+1)*(w1/nf1)*0.29}
-+ pd={nf1*(w1/nf1+0.29)} ps={(nf1+2)*(w1/nf1+0.29)}
+* slice 0, on in run
+* cc share, 2.5 x the slice's cin
+xccp0 op cp0 sky130_fd_pr__cap_mim_m3_1 w={cc_w0} l={cc_w0}
+* gate switch, nfet with its gate fed through rgs
+* The switch gate floats at 2.45 GHz and follows the channel, so its Vgs holds over the gate's swing. With
+* the gate tied to the control line, the switch pinched off near the gate's peaks at ss_hot and compressed the stage.
+xsnp0 cp0 gsp0 g1p0 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_0} l=0.5 nf={nsw_0} ad={adsw_0} as={assw_0} pd={pdsw_0} ps={pssw_0}
+xrgsp0 gsp0 en_hv vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
+* rcs, opened at vb1 when off
+xrcsp0 g1p0 rp0 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l0}
+xrsp0 rp0 en_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate pull-down, off
+xpdp0 g1p0 en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* m1 slice, whole replica units
+xm1p0 xp g1p0 vss vss sky130_fd_pr__nfet_01v8 w={w1_0} l=0.15 nf={nf1_0} ad={ad1_0} as={as1_0}
++ pd={pd1_0} ps={ps1_0}
+* slice 1, on at pwr >= 1
+xccp1 op cp1 sky130_fd_pr__cap_mim_m3_1 w={cc_w1} l={cc_w1}
+xsnp1 cp1 gsp1 g1p1 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_1} l=0.5 nf={nsw_1} ad={adsw_1} as={assw_1} pd={pdsw_1} ps={pssw_1}
+xrgsp1 gsp1 sl1_hv vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
+xrcsp1 g1p1 rp1 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l1}
+xrsp1 rp1 sl1_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdp1 g1p1 sl1_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1p1 xp g1p1 vss vss sky130_fd_pr__nfet_01v8 w={w1_1} l=0.15 nf={nf1_1} ad={ad1_1} as={as1_1}
++ pd={pd1_1} ps={ps1_1}
+* off branch, about the slice's cin on cc, held at vb1
+* It keeps the capacitance at op/on the same at every setting, so the driver's tank stays tuned.
+xdnp1 cp1 gdp1 dp1 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_1} l=0.5 nf={nsw_1} ad={adsw_1} as={assw_1} pd={pdsw_1} ps={pssw_1}
+xrgdp1 gdp1 sl1_hv_b vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
+xcdp1 dp1 vss sky130_fd_pr__cap_mim_m3_1 w={cd_w1} l={cd_w1}
+xrdp1 dp1 vb1 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l1}
+* slice 2, on at pwr >= 2
+xccp2 op cp2 sky130_fd_pr__cap_mim_m3_1 w={cc_w2} l={cc_w2}
+xsnp2 cp2 gsp2 g1p2 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_2} l=0.5 nf={nsw_2} ad={adsw_2} as={assw_2} pd={pdsw_2} ps={pssw_2}
+xrgsp2 gsp2 sl2_hv vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
+xrcsp2 g1p2 rp2 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l2}
+xrsp2 rp2 sl2_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdp2 g1p2 sl2_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1p2 xp g1p2 vss vss sky130_fd_pr__nfet_01v8 w={w1_2} l=0.15 nf={nf1_2} ad={ad1_2} as={as1_2}
++ pd={pd1_2} ps={ps1_2}
+xdnp2 cp2 gdp2 dp2 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_2} l=0.5 nf={nsw_2} ad={adsw_2} as={assw_2} pd={pdsw_2} ps={pssw_2}
+xrgdp2 gdp2 sl2_hv_b vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
+xcdp2 dp2 vss sky130_fd_pr__cap_mim_m3_1 w={cd_w2} l={cd_w2}
+xrdp2 dp2 vb1 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l2}
+* slice 3, on at pwr >= 3
+xccp3 op cp3 sky130_fd_pr__cap_mim_m3_1 w={cc_w3} l={cc_w3}
+xsnp3 cp3 gsp3 g1p3 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_3} l=0.5 nf={nsw_3} ad={adsw_3} as={assw_3} pd={pdsw_3} ps={pssw_3}
+xrgsp3 gsp3 sl3_hv vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
+xrcsp3 g1p3 rp3 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l3}
+xrsp3 rp3 sl3_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdp3 g1p3 sl3_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1p3 xp g1p3 vss vss sky130_fd_pr__nfet_01v8 w={w1_3} l=0.15 nf={nf1_3} ad={ad1_3} as={as1_3}
++ pd={pd1_3} ps={ps1_3}
+xdnp3 cp3 gdp3 dp3 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_3} l=0.5 nf={nsw_3} ad={adsw_3} as={assw_3} pd={pdsw_3} ps={pssw_3}
+xrgdp3 gdp3 sl3_hv_b vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
+xcdp3 dp3 vss sky130_fd_pr__cap_mim_m3_1 w={cd_w3} l={cd_w3}
+xrdp3 dp3 vb1 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l3}
 * m2, ipeak with g2 at its trough, slow corners 3.0 V
 xm2p dp g2p xp vss sky130_fd_pr__nfet_g5v0d10v5 w={w2} l=0.5 nf={nf2} ad={w2*0.145} as={(nf2/2+1)*(w2/nf2)*0.29}
 + pd={nf2*(w2/nf2+0.29)} ps={(nf2+2)*(w2/nf2+0.29)}
@@ -29,10 +80,54 @@ xsfnp g2p fc_hv vg2f vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=
 xsfpp g2p fc_hv_b vg2f vdd sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
 
 * side n
-xccn on g1n sky130_fd_pr__cap_mim_m3_1 w={cc_w} l={cc_w}
-xrcsn g1n vb1 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l}
-xm1n xn g1n vss vss sky130_fd_pr__nfet_01v8 w={w1} l=0.15 nf={nf1} ad={w1*0.145} as={(nf1/2+1)*(w1/nf1)*0.29}
-+ pd={nf1*(w1/nf1+0.29)} ps={(nf1+2)*(w1/nf1+0.29)}
+* slice 0
+xccn0 on cn0 sky130_fd_pr__cap_mim_m3_1 w={cc_w0} l={cc_w0}
+xsnn0 cn0 gsn0 g1n0 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_0} l=0.5 nf={nsw_0} ad={adsw_0} as={assw_0} pd={pdsw_0} ps={pssw_0}
+xrgsn0 gsn0 en_hv vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
+xrcsn0 g1n0 rn0 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l0}
+xrsn0 rn0 en_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdn0 g1n0 en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1n0 xn g1n0 vss vss sky130_fd_pr__nfet_01v8 w={w1_0} l=0.15 nf={nf1_0} ad={ad1_0} as={as1_0}
++ pd={pd1_0} ps={ps1_0}
+* slice 1
+xccn1 on cn1 sky130_fd_pr__cap_mim_m3_1 w={cc_w1} l={cc_w1}
+xsnn1 cn1 gsn1 g1n1 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_1} l=0.5 nf={nsw_1} ad={adsw_1} as={assw_1} pd={pdsw_1} ps={pssw_1}
+xrgsn1 gsn1 sl1_hv vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
+xrcsn1 g1n1 rn1 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l1}
+xrsn1 rn1 sl1_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdn1 g1n1 sl1_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1n1 xn g1n1 vss vss sky130_fd_pr__nfet_01v8 w={w1_1} l=0.15 nf={nf1_1} ad={ad1_1} as={as1_1}
++ pd={pd1_1} ps={ps1_1}
+xdnn1 cn1 gdn1 dn1 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_1} l=0.5 nf={nsw_1} ad={adsw_1} as={assw_1} pd={pdsw_1} ps={pssw_1}
+xrgdn1 gdn1 sl1_hv_b vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
+xcdn1 dn1 vss sky130_fd_pr__cap_mim_m3_1 w={cd_w1} l={cd_w1}
+xrdn1 dn1 vb1 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l1}
+* slice 2
+xccn2 on cn2 sky130_fd_pr__cap_mim_m3_1 w={cc_w2} l={cc_w2}
+xsnn2 cn2 gsn2 g1n2 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_2} l=0.5 nf={nsw_2} ad={adsw_2} as={assw_2} pd={pdsw_2} ps={pssw_2}
+xrgsn2 gsn2 sl2_hv vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
+xrcsn2 g1n2 rn2 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l2}
+xrsn2 rn2 sl2_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdn2 g1n2 sl2_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1n2 xn g1n2 vss vss sky130_fd_pr__nfet_01v8 w={w1_2} l=0.15 nf={nf1_2} ad={ad1_2} as={as1_2}
++ pd={pd1_2} ps={ps1_2}
+xdnn2 cn2 gdn2 dn2 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_2} l=0.5 nf={nsw_2} ad={adsw_2} as={assw_2} pd={pdsw_2} ps={pssw_2}
+xrgdn2 gdn2 sl2_hv_b vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
+xcdn2 dn2 vss sky130_fd_pr__cap_mim_m3_1 w={cd_w2} l={cd_w2}
+xrdn2 dn2 vb1 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l2}
+* slice 3
+xccn3 on cn3 sky130_fd_pr__cap_mim_m3_1 w={cc_w3} l={cc_w3}
+xsnn3 cn3 gsn3 g1n3 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_3} l=0.5 nf={nsw_3} ad={adsw_3} as={assw_3} pd={pdsw_3} ps={pssw_3}
+xrgsn3 gsn3 sl3_hv vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
+xrcsn3 g1n3 rn3 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l3}
+xrsn3 rn3 sl3_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdn3 g1n3 sl3_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm1n3 xn g1n3 vss vss sky130_fd_pr__nfet_01v8 w={w1_3} l=0.15 nf={nf1_3} ad={ad1_3} as={as1_3}
++ pd={pd1_3} ps={ps1_3}
+xdnn3 cn3 gdn3 dn3 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_3} l=0.5 nf={nsw_3} ad={adsw_3} as={assw_3} pd={pdsw_3} ps={pssw_3}
+xrgdn3 gdn3 sl3_hv_b vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
+xcdn3 dn3 vss sky130_fd_pr__cap_mim_m3_1 w={cd_w3} l={cd_w3}
+xrdn3 dn3 vb1 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l3}
 xm2n dn g2n xn vss sky130_fd_pr__nfet_g5v0d10v5 w={w2} l=0.5 nf={nf2} ad={w2*0.145} as={(nf2/2+1)*(w2/nf2)*0.29}
 + pd={nf2*(w2/nf2+0.29)} ps={(nf2+2)*(w2/nf2+0.29)}
 xrbn dn nbn vss sky130_fd_pr__res_high_po_1p41 l={rb_l}

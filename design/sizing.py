@@ -17,7 +17,7 @@ drain at its trough, VDD - V1. g2's trough depends on V1 (g2 = g2DC - k V1), so 
 point. The worst (largest Vknee, smallest Jpeak) of the two slow corners sizes the stage.
 
 Writes cir/sizing.spice (global .param lines). Deterministic: same bytes each run.
-Usage: python3 design/sizing.py [--out PATH] [--workdir DIR]
+Usage: python3 design/sizing.py [--out PATH] [--workdir DIR] [--no-trap]
 """
 import argparse
 import math
@@ -54,22 +54,36 @@ FREQ = 2.45e9
 W0 = 2 * math.pi * FREQ
 Q_L = 15.0             # inductor Q of the lumped models
 CC_OVER_CIN = 2.5      # interstage Cc against M1's input capacitance: gate gets Cc/(Cc+Cin) = 0.71 of the drive
+# output-power step: M1 of each side in four slices of whole replica units (NF_REP fingers); slice 0 is on at every
+# setting and slice k joins at PWR >= k. The counts come from the step bench at +3 dBm over the five corners.
+SLICE_NF = (36, 16, 32, 60)
+SW_PER_FINGER = 4.0    # um of each gate switch (series nfet, off-branch nfet) per M1 finger. Their gates float at RF, so
+                       # their channel capacitance hardly loads the gate, and the width goes to a low on-resistance
+RGSW = 20.0e3          # each gate switch's gate feed, ohm: far above the switch's Cgs reactance at 2.45 GHz
+SW_FINGER = 4.0        # gate switch finger width, um
+CD_OVER_CIN = 1.44     # off branch's capacitor against the slice's share of Cin, for M1's gate wiring and the switches:
+                       # the driver's op/on gain at 2.45 GHz within 0.5 dB from full to the lowest setting at the five
+                       # corners (AC runs of the whole path, extracted core); 1.2 left 1.0 dB at ss_hot
 RCS_MAX = 3.0e3        # CS gate-bias resistor (<= 3.3 kohm), checked against R (Cc + Cin1) <= 8 ns
 TAU_CS_MAX = 8e-9
 A_DIV = 0.10           # Rg/(Rb+Rg): g2 moves 0.1 V per volt of VDD
 TAU_RB = 15e-9         # (Rb || Rg)(Cb + Cg2) <= 20 ns (finding 6), with margin
 C_G2_EST = 0.15e-12    # switches (Sfc, Sb, pull-down) and wire on g2, estimate
 # drawn core: wiring capacitance of its RF nets, per side, from Magic's extraction of sbpa_core (capacitance
-# only, parallel fingers merged; the mean of the two sides). The balun and the driver's tank absorb it.
-C_D_VSS = 108e-15      # drain to VSS
+# only, parallel fingers merged; the mean of the two sides; the gates summed over the four slices). The balun
+# and the driver's tank absorb it.
+C_D_VSS = 102e-15      # drain to VSS
 C_D_X = 202e-15        # drain to x: M2's drain and source straps run side by side over its fingers
-C_D_G2 = 82e-15        # drain to g2
-C_D_D = 57e-15         # drain to drain
-C_G1_VSS = 154e-15     # M1's gate to VSS
-C_G1_OP = 77e-15       # M1's gate to op, in parallel with Cc
-C_G1_G1 = 29e-15       # gate to gate
-C_G1_X = 21e-15        # M1's gate to x
-C_OP_VSS = 4e-15       # op to VSS, less the gate
+C_D_G2 = 88e-15        # drain to g2, both sides' g2
+C_D_D = 53e-15         # drain to drain
+C_G1_VSS = 267e-15     # M1's gates to VSS, the devices' own poly and li included
+C_G1_OP = 13e-15       # M1's gates to op, in parallel with Cc
+C_G1_G1 = 27e-15       # each gate to its twin on the other side
+C_G1_X = 31e-15        # M1's gates to x
+C_OP_VSS = 22e-15      # op to VSS, less the gate
+C_OP_SWITCH = 0.226e-12  # the slices' gate switches and off branches seen at op, per side: with it the tank is the
+                         # 4.2 nH whose gain at 2.45 GHz is highest at the weakest corner in AC runs of the whole
+                         # path with the extracted core (15.5 dB at ff_hot, 15.8 dB at ss_hot)
 # outside the core: the top level's route estimates, and the driver's own drain capacitance per side (the
 # admittance at op/on at tt, schematic, less the tank and the core's input: 0.598 pF, of which the core 0.502)
 C_ROUTE_D = 40e-15
@@ -89,6 +103,15 @@ K_EFF = 0.80           # coupling of the whole (differential) primary to the sec
 KB_PP = 0.64           # between the primary halves (a centre-tapped winding)
 KB_M = round(K_EFF * math.sqrt((1 + KB_PP) / 2), 4)   # half to secondary, so that the whole primary sees K_EFF
 RLOAD = 50.0
+# second-harmonic trap from each drain to VSS: a small lumped L (Q 15 at 2f0) and a kit MIM in series, resonant at
+# 2f0. L is kept small so that the MIM's spread leaves the trap well under the drain's own impedance at 2f0
+TRAP_L = 1.5e-9
+TRAP_Q = 15.0
+# common-mode damper across the drains: a MIM from each drain to a midpoint, a resistor from there to VSS. The traps,
+# inductive above 2f0, resonate with the drains' common-mode capacitance near 4f0; undamped, that H4 lifted the drain's
+# peak by about 0.7 V at ff_cold and +8 dBm. The midpoint is quiet for the differential signal, so only its C counts there
+DAMP_C = 0.5e-12
+DAMP_R = 20.0
 
 # kit closed forms at tt. res_high_po is drawn by Magic's generators only at five widths, each with its own
 # model (sky130_fd_pr__res_high_po_WpWW, R = rend + rsheet l, fitted at two lengths); cap_mim_m3_1 at
@@ -96,7 +119,7 @@ RLOAD = 50.0
 # only a message on stderr)
 RES_GEN = {0.35: (963.3, 994.94), 0.69: (525.70, 470.976), 1.41: (277.89, 230.307),
            2.85: (143.2, 113.90), 5.73: (72.76, 56.642)}
-RES_WIDTH = {"rb": 1.41, "rg": 1.41, "rcs": 1.41, "rsf": 0.69, "rbc": 5.73, "rgc": 5.73}
+RES_WIDTH = {"rb": 1.41, "rg": 1.41, "rcs": 1.41, "rsf": 0.69, "rbc": 5.73, "rgc": 5.73, "rgsw": 0.35}
 # Rb with Rg, and Rbc with Rgc, share a width, so each divider's ratio tracks over process
 L_UNIT_MIN = 2.0       # shortest resistor unit, um; a lower value takes parallel units of this length or more
 CA_MIM = 2.0e-15
@@ -262,11 +285,11 @@ def load_line(vknee):
     return KV * min(VDD_MIN - vknee, BVDSS - VDD_MIN)
 
 
-def balun(cout, rdiff, cdiff):
+def balun(cout, rdiff, cdiff, ytrap=0.0):
     """Centre-tapped transformer, primary halves lh (dp-ct, ct-dn), secondary ls (out-gnd). Q_L per winding:
     the whole primary, 2 lh (1 + kpp), carries R = w 2 lh (1 + kpp)/Q_L, split between its halves.
-    Shunt cp across dp-dn and cs across the 50 ohm load tune it; each drain carries cout to ground, and the
-    drains cdiff between them besides cp.
+    Shunt cp across dp-dn and cs across the 50 ohm load tune it; each drain carries cout and its trap's
+    admittance ytrap to ground, and the drains cdiff between them besides cp.
     For each (lh, ls) on a grid, cs is found so that Re(Yin) = 1/rdiff and cp cancels Im(Yin);
     the pair with the highest efficiency P(50 ohm)/P(in) is kept."""
     def solve(lh, ls, cs, cp):
@@ -278,7 +301,7 @@ def balun(cout, rdiff, cdiff):
         Yb = np.linalg.inv(Zb)
         A = np.array([[1, 0, 0], [0, -1, 0], [0, 0, 1]], dtype=float)   # branch V from node V (dp, dn, out)
         Y = A.T @ Yb @ A
-        Y = Y + np.diag([1j * W0 * cout, 1j * W0 * cout, 1j * W0 * cs + 1 / RLOAD])
+        Y = Y + np.diag([1j * W0 * cout + ytrap, 1j * W0 * cout + ytrap, 1j * W0 * cs + 1 / RLOAD])
         yc = 1j * W0 * (cp + cdiff)
         Y = Y + np.array([[yc, -yc, 0], [-yc, yc, 0], [0, 0, 0]])
         v = np.linalg.solve(Y, np.array([1.0, -1.0, 0.0]))
@@ -319,6 +342,8 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--out", default=os.path.join(ROOT, "cir", "sizing.spice"))
     ap.add_argument("--workdir", default=os.path.join(ROOT, "build", "sizing"))
+    ap.add_argument("--no-trap", action="store_true",
+                    help="tune the output balun without the second-harmonic traps and their damper (make notrap)")
     args = ap.parse_args()
     os.makedirs(args.workdir, exist_ok=True)
 
@@ -388,13 +413,23 @@ def main():
     rg = rpar / (1 - A_DIV)
     rb = rg * (1 - A_DIV) / A_DIV
     rbc, rgc = chain_values()
-    resistors = {"rb": rb, "rg": rg, "rcs": rcs, "rbc": rbc, "rgc": rgc, "rsf": 16e3}
+    resistors = {"rb": rb, "rg": rg, "rcs": rcs, "rbc": rbc, "rgc": rgc, "rsf": 16e3, "rgsw": RGSW}
     rgeo = {k: (RES_WIDTH[k],) + res_geom(v, RES_WIDTH[k]) for k, v in resistors.items()}
     rval = {k: res_value(*g) for k, g in rgeo.items()}
 
     # each drain's wiring to x and g2 counts as to ground: both are held by M2's source and by Cb
     cdrain = cout + C_D_VSS + C_D_X + C_D_G2 + C_ROUTE_D
-    eff, lh, ls, cs, cp = balun(cdrain, 2 * ropt, C_D_D)
+    w2f = 2 * W0
+    trap_w = round(math.sqrt(1 / (w2f ** 2 * TRAP_L) / CA_MIM) - 0.15, 1)
+    trap_c = mim_c(trap_w, trap_w)
+    ytrap = 1 / (w2f * TRAP_L / TRAP_Q + 1j * W0 * TRAP_L + 1 / (1j * W0 * trap_c))
+    damp_w = mim_array(DAMP_C)[1]
+    damp_c = mim_c(damp_w, damp_w)
+    damp_n, damp_l = res_geom(DAMP_R, 5.73)
+    if args.no_trap:
+        eff, lh, ls, cs, cp = balun(cdrain, 2 * ropt, C_D_D)
+    else:
+        eff, lh, ls, cs, cp = balun(cdrain + damp_c, 2 * ropt, C_D_D, ytrap)
     cbp_n, cbp_s = mim_array(2 * cp)
     cp_real = cbp_n * mim_c(cbp_s, cbp_s) / 2
     cbs_n, cbs_s = mim_array(cs)
@@ -403,6 +438,8 @@ def main():
     # ---- write
     L = []
     L.append("* generated by design/sizing.py, do not edit (make sizing)")
+    if args.no_trap:
+        L.append("* balun tuned without the traps and their damper (--no-trap)")
     L.append("* stack sweeps (design/stack_sweep.sp), 3.0 V, M1 gate at %.2f V, g2 at its trough g2DC - k*V1, k = %.3f."
              % (VG1PK, K_G2))
     L.append("* Vknee: drain voltage where the stack current is 90 % of its value at Vd = VDD; Jpeak at Vd = VDD - V1.")
@@ -428,6 +465,9 @@ def main():
              (Q_L, K_EFF, KB_PP, eff, 2 * ropt))
     L.append("*   tuned with %.3f pF a drain to ground (Cout, the drawn core's wiring and the route) and %.3f pF between"
              " the drains" % (cdrain * 1e12, C_D_D * 1e12))
+    L.append("*   and each drain's trap, %.2f nH with %.3f pF (notch %.3f GHz), %.3f pF at f0, and the damper's %.3f pF"
+             % (TRAP_L * 1e9, trap_c * 1e12, 1 / (2 * math.pi * math.sqrt(TRAP_L * trap_c)) / 1e9,
+                np.imag(ytrap) / W0 * 1e12, damp_c * 1e12))
     P = []
     P.append(("w1", w1, "m1 width, um, %.2f x ipeak/jpeak for flat class-ab gain" % W1_FLAT))
     P.append(("nf1", nf1, "m1 fingers of %g um, nfr x mrep" % wf1))
@@ -446,7 +486,7 @@ def main():
     share = 1 + 2 * R_CHAIN / (rval["rb"] + rval["rg"])
     P.append(("w2vf", round(NFC * W2V / share, 2), "charge chain thick diode, nfc x w2v / %.4f for the rb-rg share" % share))
     P.append(("w1vf", round(NFC * W1V / share, 2), "charge chain thin diode, nfc x w1v / %.4f" % share))
-    for k in ("rb", "rg", "rcs", "rbc", "rgc", "rsf"):
+    for k in ("rb", "rg", "rcs", "rbc", "rgc", "rsf", "rgsw"):
         w, n, l = rgeo[k]
         P.append((k + "_w", w, "%s width, um, %s" % (k, res_model(w))))
         P.append((k + "_n", n, "%s units in parallel" % k))
@@ -458,19 +498,44 @@ def main():
     P.append(("cb_w", cb_s, "cb unit side, um, %.3f pF a side" % (cb_real * 1e12)))
     P.append(("cc_n", cc_n, "cc units a side"))
     P.append(("cc_w", cc_s, "cc unit side, um, %.3f pF a side" % (cc_real * 1e12)))
+    if sum(SLICE_NF) != nf1 or any(n % NF_REP for n in SLICE_NF):
+        die("slices %s do not split M1's %d fingers in replica units" % (SLICE_NF, nf1))
+    for k, nf in enumerate(SLICE_NF):
+        share = nf / nf1
+        w = round(wf1 * nf, 2)
+        jn = junction(w, nf)
+        P.append(("nf1_%d" % k, nf, "slice %d, m1 fingers, %.3f of m1" % (k, share)))
+        P.append(("w1_%d" % k, w, "slice %d, m1 width, um" % k))
+        for name, value in zip(("ad", "as", "pd", "ps"), jn):
+            P.append(("%s1_%d" % (name, k), value, "slice %d, m1 %s" % (k, name)))
+        side = mim_array(cc_real * share)[1]
+        P.append(("cc_w%d" % k, side, "slice %d, cc side, um, %.3f pF" % (k, mim_c(side, side) * 1e12)))
+        side = mim_array(CD_OVER_CIN * cin1 * share)[1]
+        P.append(("cd_w%d" % k, side, "slice %d, off branch capacitor side, um, %.3f pF" % (k, mim_c(side, side) * 1e12)))
+        n, l = res_geom(rcs / share, RES_WIDTH["rcs"])
+        if n != 1:
+            die("slice %d's rcs needs %d units" % (k, n))
+        P.append(("rcs_l%d" % k, l, "slice %d, rcs length, um, %.0f ohm" % (k, res_value(RES_WIDTH["rcs"], n, l))))
+        nsw = max(1, round(nf * SW_PER_FINGER / SW_FINGER))
+        wsw = round(nsw * SW_FINGER, 2)
+        jn = junction(wsw, nsw)
+        P.append(("wsw_%d" % k, wsw, "slice %d, gate switch width, um" % k))
+        P.append(("nsw_%d" % k, nsw, "slice %d, gate switch fingers" % k))
+        for name, value in zip(("ad", "as", "pd", "ps"), jn):
+            P.append(("%ssw_%d" % (name, k), value, "slice %d, gate switch %s" % (k, name)))
     yop = 1 / (1 / (1j * W0 * cc_real) + 1 / (1j * W0 * cin1 + 1 / rcs))
     # driver's tank: resonates op/on at 2.45 GHz with the drawn core's input (Cc with its wiring in series with
     # M1's gate and its wiring), the route and the driver's drain
     cg1 = cin1 + C_G1_VSS + 2 * C_G1_G1 + C_G1_X
     yopx = 1 / (1 / (1j * W0 * (cc_real + C_G1_OP)) + 1 / (1j * W0 * cg1 + 1 / rcs))
     copx = np.imag(yopx) / W0 + C_OP_VSS
-    ctank = copx + C_ROUTE_OP + C_DRV_OUT
+    ctank = copx + C_ROUTE_OP + C_DRV_OUT + C_OP_SWITCH
     l_drv = 1 / (W0 ** 2 * ctank)
     P.append(("cin1", "%.4e" % cin1, "m1 input capacitance at iq, tt, F"))
     P.append(("cop", "%.4e" % (np.imag(yop) / W0), "capacitance at op/on, cc in series with cin1 || rcs, F"))
     P.append(("rop", "%.4e" % (1 / np.real(yop)), "parallel resistance at op/on, ohm"))
-    P.append(("l_drv", "%.4e" % l_drv, "driver tank, H, for %.4f pF a side (core input %.4f, route %.3f, driver %.3f)"
-              % (ctank * 1e12, copx * 1e12, C_ROUTE_OP * 1e12, C_DRV_OUT * 1e12)))
+    P.append(("l_drv", "%.4e" % l_drv, "driver tank, H, for %.4f pF a side (core input %.4f, switches %.3f, route %.3f, driver %.3f)"
+              % (ctank * 1e12, copx * 1e12, C_OP_SWITCH * 1e12, C_ROUTE_OP * 1e12, C_DRV_OUT * 1e12)))
     P.append(("lb_p", "%.4e" % lh, "balun primary half, H"))
     P.append(("lb_s", "%.4e" % ls, "balun secondary, H"))
     P.append(("kb_m", KB_M, "primary half to secondary, k %.2f for the whole primary" % K_EFF))
@@ -479,6 +544,11 @@ def main():
     P.append(("cb_s", "%.4e" % cs, "secondary tuning, F"))
     P.append(("cbp_n", cbp_n, "primary tuning units in each of two halves in series"))
     P.append(("cbp_w", cbp_s, "primary tuning unit side, um, %.4f pF dp-dn" % (cp_real * 1e12)))
+    P.append(("trap_l", "%.4e" % TRAP_L, "trap inductor, H"))
+    P.append(("trap_w", trap_w, "trap mim side, um, %.4f pF" % (trap_c * 1e12)))
+    P.append(("damp_w", damp_w, "damper mim side, um, %.4f pF a drain" % (damp_c * 1e12)))
+    P.append(("damp_n", damp_n, "damper resistor units in parallel"))
+    P.append(("damp_l", damp_l, "damper resistor unit length, um, %.1f ohm in all" % res_value(5.73, damp_n, damp_l)))
     P.append(("cbs_n", cbs_n, "secondary tuning units"))
     P.append(("cbs_w", cbs_s, "secondary tuning unit side, um, %.4f pF" % (cs_real * 1e12)))
     for name, val, why in P:

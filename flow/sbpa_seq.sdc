@@ -10,8 +10,8 @@ set_timing_derate -late 1.05
 
 # inputs from the radio's controller, launched just after a CLK rising edge
 set_input_transition 0.2 [all_inputs]
-set_input_delay -clock clk -max 2.0 [get_ports {en fccnt[*]}]
-set_input_delay -clock clk -min 0.5 [get_ports {en fccnt[*]}]
+set_input_delay -clock clk -max 2.0 [get_ports {en fccnt[*] pwr[*]}]
+set_input_delay -clock clk -min 0.5 [get_ports {en fccnt[*] pwr[*]}]
 
 # EN rises only after an edge at which the clock gate was closed, so its release of the clear
 # has no removal check against that edge

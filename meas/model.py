@@ -2,15 +2,17 @@
 model's P1dB in Icarus against the whole path's own transistor compression search.
 
     python3 meas/model.py                      the command bench (signoff runs it in $SIGNOFF_DIR, once a corner)
-    python3 meas/model.py defaults RUN         copy a tt run's parameters into model/sbpa_model_tt.svh
+    python3 meas/model.py defaults RUN FOLDER  a tt run's parameters, with VDD and temperature terms fitted on
+                                               four more block runs, into model/sbpa_model_tt.svh
     python3 meas/model.py record RUN FOLDER    the whole path's AM-AM and AM-PM at tt against the model
                                                of RUN (a tt run's folder), simulated in FOLDER
 
 The driver is simulated as a block loaded by the drawn core with its drains held at VDD (tb/model_driver.sp).
 The output stage is simulated as a block fed at op/on by a current in parallel with the quiet driver, so it
-sees the driver's own output (tb/model_stage.sp). Both blocks run three times: at the corner, 0.3 V inside
-its supply range and 30 C inside its temperature range, for the model's first-order VDD and temperature
-terms. The core's input admittance moves with its output swing, which the driver block lacks, so the driver block's
+sees the driver's own output (tb/model_stage.sp). Both blocks run once at the corner. The model's
+first-order VDD and temperature terms come from the typical defaults, where `defaults` fits them on both
+blocks run again 0.3 V inside the supply range and 30 C inside the temperature range; at the corner they
+multiply zero, so they leave every figure of the bench as it is. The core's input admittance moves with its output swing, which the driver block lacks, so the driver block's
 interface voltage is carried over to the path by the two blocks' admittances (interface_in_path). The
 whole path's compression deck (tb/compression.sp) runs on its own and is never used in the fit. Exits
 non-zero when a simulation fails or a figure cannot be computed.
@@ -345,17 +347,15 @@ MACROS = {
 PARAMETER_FILE = "sbpa_model_params.svh"
 
 
-def fit_parameters(driver, stage, shifted, shift, heated, temp_shift, driver_figures, vdd, temp):
-    """The model's parameters from the two blocks' levels; the first-order change of each block's gain
-    and saturated amplitude with VDD from their second runs (shifted, a driver and a stage block),
-    shift volts away, and with temperature from their third (heated), temp_shift kelvin away."""
+SLOPES = ("gain_drv_per_volt", "sat_drv_per_volt", "gain_stage_per_volt", "sat_stage_per_volt",
+          "gain_drv_per_kelvin", "sat_drv_per_kelvin", "gain_stage_per_kelvin", "sat_stage_per_kelvin")
+
+
+def fit_parameters(driver, stage, driver_figures, vdd, temp, slopes):
+    """The model's parameters from the two blocks' levels, with the VDD and temperature terms given."""
     voltage = interface_in_path(driver, stage)
     drive_law = fit_law(driver["a_in"], np.abs(voltage))
     stage_law = fit_law(stage["a_if"], stage["a_out"])
-    shifted_drive_law = fit_law(shifted["driver"]["a_in"], np.abs(interface_in_path(shifted["driver"], shifted["stage"])))
-    shifted_law = fit_law(shifted["stage"]["a_if"], shifted["stage"]["a_out"])
-    heated_drive_law = fit_law(heated["driver"]["a_in"], np.abs(interface_in_path(heated["driver"], heated["stage"])))
-    heated_law = fit_law(heated["stage"]["a_if"], heated["stage"]["a_out"])
     drive_phase = fit_phase(driver["a_in"], relative_phase(np.degrees(np.angle(voltage))))
     stage_phase = fit_phase(stage["a_if"], relative_phase(stage["phase_deg"]))
     linear, square = fit_current(stage["a_out"], stage["idd"])
@@ -368,19 +368,43 @@ def fit_parameters(driver, stage, shifted, shift, heated, temp_shift, driver_fig
     parameters |= {"idd_bias": driver_figures["idd_bias"], "idd_drv": driver_figures["idd_drv"],
                    "idd_linear": linear, "idd_square": square,
                    "delay_drv": driver_figures["delay_drv"], "tau_drv": driver_figures["tau_drv"],
-                   "vdd_fit": vdd, "temp_fit": temp,
-                   "gain_drv_per_volt": (shifted_drive_law["gain"] / drive_law["gain"] - 1) / shift,
-                   "sat_drv_per_volt": (shifted_drive_law["sat"] / drive_law["sat"] - 1) / shift,
-                   "gain_stage_per_volt": (shifted_law["gain"] / stage_law["gain"] - 1) / shift,
-                   "sat_stage_per_volt": (shifted_law["sat"] / stage_law["sat"] - 1) / shift,
-                   "gain_drv_per_kelvin": (heated_drive_law["gain"] / drive_law["gain"] - 1) / temp_shift,
-                   "sat_drv_per_kelvin": (heated_drive_law["sat"] / drive_law["sat"] - 1) / temp_shift,
-                   "gain_stage_per_kelvin": (heated_law["gain"] / stage_law["gain"] - 1) / temp_shift,
-                   "sat_stage_per_kelvin": (heated_law["sat"] / stage_law["sat"] - 1) / temp_shift}
+                   "vdd_fit": vdd, "temp_fit": temp}
+    parameters |= {name: slopes[name] for name in SLOPES}
     moved = 20 * np.log10(np.abs(voltage / np.asarray(driver["v_if"])))
     fits = {"fit_drv_worst_db": drive_law["worst_db"], "fit_stage_worst_db": stage_law["worst_db"],
             "swing_correction_db": float(moved[0]), "swing_correction_top_db": float(moved[-1])}
     return parameters, fits
+
+
+def fit_slopes(driver, stage, shifted, shift, heated, temp_shift):
+    """The first-order change of each block's gain and saturated amplitude with VDD from a second pair of
+    block runs shift volts away, and with temperature from a third pair temp_shift kelvin away."""
+    laws = {}
+    for name, pair in (("nominal", {"driver": driver, "stage": stage}), ("shifted", shifted), ("heated", heated)):
+        laws[name] = (fit_law(pair["driver"]["a_in"], np.abs(interface_in_path(pair["driver"], pair["stage"]))),
+                      fit_law(pair["stage"]["a_if"], pair["stage"]["a_out"]))
+    found = {}
+    for moved, step, unit in (("shifted", shift, "volt"), ("heated", temp_shift, "kelvin")):
+        for index, block in ((0, "drv"), (1, "stage")):
+            for key in ("gain", "sat"):
+                found[f"{key}_{block}_per_{unit}"] = (laws[moved][index][key] / laws["nominal"][index][key] - 1) / step
+    return found
+
+
+def default_slopes(path=None):
+    """The VDD and temperature terms of the committed typical defaults."""
+    path = path or DEFAULTS
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise rf.MeasureError(f"cannot read the model's defaults: {error}") from None
+    found = {}
+    for name in SLOPES:
+        match = re.search(rf"`define {MACROS[name]}\s+(\S+)", text)
+        if not match:
+            raise rf.MeasureError(f"{path} has no {MACROS[name]}")
+        found[name] = float(match[1])
+    return found
 
 
 def parameter_text(parameters, first_line):
@@ -446,18 +470,7 @@ def bench(folder):
     driver, driver_figures = driver_block(driver_wave, driver_drive)
     stage_wave = simulate(folder, "stage", post.corner_deck(TB / "model_stage.sp", supplies, "sbpa model: the output stage block"))
     stage = stage_block(stage_wave, stage_drive)
-    # the second run stays inside 3.0-3.6 V
-    shift = VDD_SHIFT if vdd < 3.45 else -VDD_SHIFT
-    moved = supplies | {"vvdd": round(vdd + shift, 6)}
-    shifted = {"driver": driver_block(simulate(folder, "driver_vdd", post.corner_deck(TB / "model_driver.sp", moved, f"sbpa model: the driver block at {moved['vvdd']} V")), driver_drive)[0],
-               "stage": stage_block(simulate(folder, "stage_vdd", post.corner_deck(TB / "model_stage.sp", moved, f"sbpa model: the output stage block at {moved['vvdd']} V")), stage_drive)}
-    # the third stays inside -40 to 85 C
-    temp_shift = -TEMP_SHIFT if temp > 22.5 else TEMP_SHIFT
-    warmed = round(temp + temp_shift, 3)
-    heated = {"driver": driver_block(simulate(folder, "driver_temp", post.corner_deck(TB / "model_driver.sp", supplies, f"sbpa model: the driver block at {warmed} C", temp=warmed)), driver_drive)[0],
-              "stage": stage_block(simulate(folder, "stage_temp", post.corner_deck(TB / "model_stage.sp", supplies, f"sbpa model: the output stage block at {warmed} C", temp=warmed)), stage_drive)}
-
-    parameters, fits = fit_parameters(driver, stage, shifted, shift, heated, temp_shift, driver_figures, vdd, temp)
+    parameters, fits = fit_parameters(driver, stage, driver_figures, vdd, temp, default_slopes())
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     parameter_file = folder / PARAMETER_FILE
     parameter_file.write_text(parameter_text(parameters, f"// Fitted by meas/model.py at {corner}, {vdd} V, {temp} C."))
@@ -479,17 +492,50 @@ DEFAULTS = MODEL / "sbpa_model_tt.svh"
 RECORD_LEVELS = ((-35, -30, -20, -15, -10, -7, -5, -4), (-35, -30, -3, -2, -1, 0, 1, 2), (-35, -30, 3, 4, 5, 6, 8, 10))
 
 
-def defaults(run):
-    """Copy a tt run's fitted parameters into the model's defaults."""
-    found = Path(run) / PARAMETER_FILE
+def block_json(value):
+    """A block record read back from blocks.json: complex values stored as [real, imag] pairs."""
+    if isinstance(value, list) and value and all(isinstance(item, list) and len(item) == 2 for item in value):
+        return np.array([complex(*item) for item in value])
+    if isinstance(value, list):
+        return np.array(value, dtype=float)
+    return value
+
+
+def defaults(run, folder):
+    """A tt run's fitted parameters into the model's defaults, with the VDD and temperature terms fitted on
+    both blocks run again in folder, 0.3 V and 30 C inside the ranges."""
+    run, folder = Path(run).resolve(), Path(folder).resolve()
+    found = run / PARAMETER_FILE
     try:
         lines = found.read_text().split("\n")
-    except OSError as error:
-        raise rf.MeasureError(f"no parameters in {run}: {error}") from None
+        blocks = json.loads((run / "blocks.json").read_text())
+    except (OSError, ValueError) as error:
+        raise rf.MeasureError(f"no parameters or blocks in {run}: {error}") from None
     if "at tt," not in lines[0]:
         raise rf.MeasureError(f"{found} was not fitted at tt: {lines[0]}")
-    first = f"// Generated by `python3 meas/model.py defaults {run}` from the model bench's tt run; do not edit."
-    DEFAULTS.write_text("\n".join([first] + lines[1:]))
+    os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"] = str(run / "header.spice"), str(run / "cells.spice")
+    supplies = header_params(run / "header.spice")
+    vdd = supplies["vvdd"]
+    temp = float(re.search(r"SBPA_TEMP_FIT\s+(\S+)", found.read_text())[1])
+    driver = {key: block_json(value) for key, value in blocks["driver"].items()}
+    stage = {key: block_json(value) for key, value in blocks["stage"].items()}
+    driver_drive, stage_drive = post.schedule(DRIVER_DRIVE), post.schedule(STAGE_DRIVE)
+    shift = VDD_SHIFT if vdd < 3.45 else -VDD_SHIFT
+    moved = supplies | {"vvdd": round(vdd + shift, 6)}
+    shifted = {"driver": driver_block(simulate(folder, "driver_vdd", post.corner_deck(TB / "model_driver.sp", moved, f"sbpa model: the driver block at {moved['vvdd']} V")), driver_drive)[0],
+               "stage": stage_block(simulate(folder, "stage_vdd", post.corner_deck(TB / "model_stage.sp", moved, f"sbpa model: the output stage block at {moved['vvdd']} V")), stage_drive)}
+    temp_shift = -TEMP_SHIFT if temp > 22.5 else TEMP_SHIFT
+    warmed = round(temp + temp_shift, 3)
+    heated = {"driver": driver_block(simulate(folder, "driver_temp", post.corner_deck(TB / "model_driver.sp", supplies, f"sbpa model: the driver block at {warmed} C", temp=warmed)), driver_drive)[0],
+              "stage": stage_block(simulate(folder, "stage_temp", post.corner_deck(TB / "model_stage.sp", supplies, f"sbpa model: the output stage block at {warmed} C", temp=warmed)), stage_drive)}
+    slopes = fit_slopes(driver, stage, shifted, shift, heated, temp_shift)
+    text = [f"// Generated by `make model-defaults` (meas/model.py defaults) from the model bench's tt run and four"
+            f" block runs at {moved['vvdd']} V and {warmed} C; do not edit."]
+    for line in lines[1:]:
+        match = re.match(r"`define (\w+) ", line)
+        name = next((key for key, macro in MACROS.items() if match and macro == match[1]), None)
+        text.append(f"`define {MACROS[name]} {slopes[name]:.6g}" if name in slopes else line)
+    DEFAULTS.write_text("\n".join(text))
 
 
 def header_params(header):
@@ -514,7 +560,8 @@ def record(run, folder):
     for k, levels in enumerate(RECORD_LEVELS):
         schedule = folder / f"record_drive_{k}.spice"
         pins = " ".join(f"pin{i}={pin}" for i, pin in enumerate(levels))
-        schedule.write_text(f"* record schedule {k}\n.param f0=2.45g t_first=0 t_level=24.4898n\n.param {pins}\n.param pin_stress={levels[-1]}\n")
+        schedule.write_text(f"* record schedule {k}\n.param f0=2.45g t_first=0 t_level=24.4898n\n.param {pins}\n"
+                            f".param pin_stress={levels[-1]} n_levels={len(levels)}\n")
         drive = post.schedule(schedule)
         wave = simulate(folder, f"record_{k}", post.corner_deck(TB / "compression.sp", supplies, f"sbpa model record {k}", schedule))
         t, out = wave["time"], post.column(wave, "rfout")
@@ -584,8 +631,9 @@ def main(argv):
     try:
         if len(argv) == 1:
             bench(folder)
-        elif len(argv) == 3 and argv[1] == "defaults":
-            defaults(argv[2])
+        elif len(argv) == 4 and argv[1] == "defaults":
+            Path(argv[3]).mkdir(parents=True, exist_ok=True)
+            defaults(argv[2], argv[3])
         elif len(argv) == 4 and argv[1] == "record":
             Path(argv[3]).mkdir(parents=True, exist_ok=True)
             record(argv[2], argv[3])

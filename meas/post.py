@@ -5,6 +5,7 @@
     python3 meas/post.py wake [FOLDER]
     python3 meas/post.py harmonic [FOLDER]
     python3 meas/post.py core [FOLDER]
+    python3 meas/post.py step [FOLDER]
 
 FOLDER defaults to $SIGNOFF_DIR, else the current folder.
 """
@@ -60,7 +61,8 @@ def corner_deck(deck, supplies, title, schedule=None, temp=None, params=None):
 
 
 def schedule(path=ROOT / "tb" / "drive.spice"):
-    """The .param values of the drive schedule as floats (SPICE suffixes n, p, g, m, u, k read)."""
+    """The .param values of the drive schedule as floats (SPICE suffixes n, p, g, m, u, k read); the levels
+    are pin0 up to n_levels of them."""
     scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
     found = {}
     pairs = [pair for line in re.findall(r"(?im)^\.param\s+(.*)$", Path(path).read_text())
@@ -70,7 +72,8 @@ def schedule(path=ROOT / "tb" / "drive.spice"):
         if not match:
             raise rf.MeasureError(f"{path}: .param {name} = {value} is not a number")
         found[name.lower()] = float(match[1]) * scale.get(match[2] or "", 1.0)
-    levels = [found[f"pin{i}"] for i in range(8) if f"pin{i}" in found]
+    count = int(found.get("n_levels", 8))
+    levels = [found[f"pin{i}"] for i in range(count) if f"pin{i}" in found]
     for key in ("f0", "t_first", "t_level"):
         if key not in found:
             raise rf.MeasureError(f"{path} has no .param {key}")
@@ -143,11 +146,15 @@ def supplies_from_env(vdig=True):
 
 
 # gate probes
-GATE_PROBES = (("drv_amp_v", ("(xdut.op)", "(xdut.on)")), ("m1_gate_amp_v", ("xcore.g1p",)))
-CORE_PROBES = (("drv_amp_v", ("v(op)", "v(on)")), ("m1_gate_amp_v", ("xcore.g1p",)))
+GATE_PROBES = (("drv_amp_v", ("v(op)", "v(on)")), ("m1_gate_amp_v", ("xcore.g1p0",)))
+# the core deck's own name for the gate, so a wave of the whole path is refused
+CORE_PROBES = (("drv_amp_v", ("v(op)", "v(on)")), ("m1_gate_amp_v", ("v(xcore.g1p0)",)))
 STRESS_MARGIN_DB = 3.0
 RATED_DBM = 3.0
 CORE_DRIVE = ROOT / "tb" / "core_drive.spice"
+STEP_DRIVE = ROOT / "tb" / "step_drive.spice"
+STEP_LOW = ROOT / "tb" / "step_low.spice"
+SETTINGS = (3, 2, 1, 0)   # pwr, full first
 
 
 def past_compression(drive, found, what):
@@ -244,19 +251,105 @@ def wake(folder):
 
 
 def harmonic(folder):
+    """Second and third harmonics into the 50 ohm load at the rated drive, in dBm and against the fundamental."""
     wave = rf.read_wrdata(folder / "wave.txt")
     drive = schedule()
     t, out = wave["time"], column(wave, "rfout")
     start = t[-1] - SETTLED_CYCLES / drive["f0"]
-    first = abs(rf.harmonic(t, out, drive["f0"], start, SETTLED_CYCLES, 1, points_per_cycle=128))
-    second = abs(rf.harmonic(t, out, drive["f0"], start, SETTLED_CYCLES, 2, points_per_cycle=128))
-    if first <= 0 or second <= 0:
-        raise rf.MeasureError("no fundamental or no second harmonic")
-    emit({"h2_dbc": 20 * math.log10(second / first), "pout_dbm": rf.dbm(first ** 2 / (2 * rf.R_LOAD))})
+    first, second, third = (abs(rf.harmonic(t, out, drive["f0"], start, SETTLED_CYCLES, order, points_per_cycle=128))
+                            for order in (1, 2, 3))
+    if min(first, second, third) <= 0:
+        raise rf.MeasureError("no fundamental, second or third harmonic")
+    watts = {name: amplitude ** 2 / (2 * rf.R_LOAD) for name, amplitude in (("pout", first), ("h2", second), ("h3", third))}
+    emit({"pout_dbm": rf.dbm(watts["pout"]), "h2_dbm": rf.dbm(watts["h2"]), "h2_dbc": 20 * math.log10(second / first),
+          "h3_dbm": rf.dbm(watts["h3"]), "h3_dbc": 20 * math.log10(third / first)})
+
+
+def at_level(levels, pin, key):
+    """A figure at the level driven at exactly pin dBm; the schedule must hold that level."""
+    hits = [level[key] for level in levels if abs(level["pin_dbm"] - pin) < 1e-6]
+    if len(hits) != 1:
+        raise rf.MeasureError(f"the schedule has no level at {pin:.2f} dBm")
+    return hits[0]
+
+
+def pae_pct(level):
+    return 100.0 * (10 ** (level["pout_dbm"] / 10) - 10 ** (level["pin_dbm"] / 10)) * 1e-3 / level["pdc_w"]
+
+
+def backed_off_pae(levels, pout):
+    """Full power's PAE at output power pout from its drive sweep, interpolated in dBm against log PAE
+    between the two levels around pout, the small-signal levels left out."""
+    driven = levels[2:]
+    outs = [level["pout_dbm"] for level in driven]
+    if any(b <= a for a, b in zip(outs, outs[1:])):
+        raise rf.MeasureError("full power's output does not rise with its drive")
+    if not outs[0] <= pout <= outs[-1]:
+        raise rf.MeasureError(f"{pout:.2f} dBm lies outside full power's sweep {outs[0]:.2f}..{outs[-1]:.2f} dBm")
+    i = max(1, int(np.searchsorted(outs, pout)))
+    below, above = driven[i - 1], driven[i]
+    share = (pout - below["pout_dbm"]) / (above["pout_dbm"] - below["pout_dbm"])
+    low, high = pae_pct(below), pae_pct(above)
+    if low <= 0 or high <= 0:
+        raise rf.MeasureError("a level of full power's sweep has no positive PAE")
+    return math.exp(math.log(low) + share * (math.log(high) - math.log(low)))
+
+
+def step_figures(waves, drives, supplies):
+    """Each output-power setting at the rated drive against full power at the same corner, from one
+    compression run a setting (waves and drives by setting, full power first): the step, PAE against full
+    power backed off in drive to the same output, the driver's amplitude and small-signal gain, and the
+    stress and oxide ratios of both stages up to each run's top level."""
+    probes = (("drv_amp_v", ("v(op)", "v(on)")),)
+    paths = {setting: levels_of(waves[setting], drives[setting], supplies, probes) for setting in SETTINGS}
+    full = paths[SETTINGS[0]]
+    found = rf.compression(full)
+    figures = {"pin1db_dbm": found["pin1db_dbm"], "p1db_dbm": found["p1db_dbm"]}
+    full_out = at_level(full, RATED_DBM, "pout_dbm")
+    full_amp = at_level(full, RATED_DBM, "drv_amp_v")
+    gains, deviations, stresses, oxides = {}, {}, {}, {}
+    for setting in SETTINGS:
+        levels, name = paths[setting], f"pwr{setting}"
+        past_compression(drives[setting], found, f"pwr = {setting} is not driven 3 dB past full power's compression")
+        rated = next((level for level in levels if abs(level["pin_dbm"] - RATED_DBM) < 1e-6), None)
+        if rated is None:
+            raise rf.MeasureError(f"the pwr = {setting} schedule has no level at {RATED_DBM:.2f} dBm")
+        figures[f"pout_dbm_{name}"] = rated["pout_dbm"]
+        figures[f"pae_pct_{name}"] = pae_pct(rated)
+        figures[f"pdc_mw_{name}"] = 1e3 * rated["pdc_w"]
+        ratios = {f"{prefix}{name}": value for prefix in ("s_", "d_") for name, value in peaks(waves[setting], prefix).items()}
+        stresses[name] = figures[f"stress_ratio_{name}"] = rf.worst(ratios)[1]
+        oxides[name] = figures[f"oxide_ratio_{name}"] = rf.worst(peaks(waves[setting], "o_"))[1]
+        print(f"* {name}: worst stress {rf.worst(ratios)[0]}, worst oxide {rf.worst(peaks(waves[setting], 'o_'))[0]}")
+        if setting == SETTINGS[0]:
+            continue
+        figures[f"step_db_{name}"] = rated["pout_dbm"] - full_out
+        backed = figures[f"pae_backoff_pct_{name}"] = backed_off_pae(full, rated["pout_dbm"])
+        gains[name] = figures[f"pae_gain_pts_{name}"] = pae_pct(rated) - backed
+        if abs(levels[0]["pin_dbm"] - full[0]["pin_dbm"]) > 1e-6:
+            raise rf.MeasureError(f"the pwr = {setting} schedule starts at another level than full power's")
+        amp = figures[f"drv_amp_db_{name}"] = 20 * math.log10(rated["drv_amp_v"] / full_amp)
+        small = figures[f"drv_gain_db_{name}"] = 20 * math.log10(levels[0]["drv_amp_v"] / full[0]["drv_amp_v"])
+        deviations[name] = max(abs(amp), abs(small))
+    figures["pae_gain_pts"] = -rf.worst({name: -value for name, value in gains.items()})[1]
+    figures["drv_dev_db"] = rf.worst(deviations)[1]
+    figures["stress_ratio"] = rf.worst(stresses)[1]
+    figures["oxide_ratio"] = rf.worst(oxides)[1]
+    emit(figures)
+
+
+def step(folder):
+    """The step bench's four runs, one a setting, each in its folder pwrN under folder."""
+    waves, drives = {}, {}
+    for setting in SETTINGS:
+        waves[setting] = rf.read_wrdata(folder / f"pwr{setting}" / "wave.txt")
+        drives[setting] = schedule(STEP_DRIVE if setting == SETTINGS[0] else STEP_LOW)
+    step_figures(waves, drives, supplies_from_env())
 
 
 def main(argv):
-    benches = {"compression": compression, "stress": stress, "wake": wake, "harmonic": harmonic, "core": core}
+    benches = {"compression": compression, "stress": stress, "wake": wake, "harmonic": harmonic, "core": core,
+               "step": step}
     if len(argv) not in (2, 3) or argv[1] not in benches:
         print(__doc__, file=sys.stderr)
         return 2

@@ -3,14 +3,19 @@ module sbpa_seq (
   input  logic       rst_n,
   input  logic       en,
   input  logic [2:0] fccnt,
+  input  logic [1:0] pwr,
   output logic       bias_on,
   output logic       fc,
-  output logic       drv_on
+  output logic       drv_on,
+  output logic       sl1,
+  output logic       sl2,
+  output logic       sl3
 );
 
   logic       gclk;
   logic       clr_n;
   logic [2:0] cnt;  // charge cycles left after this one
+  logic [1:0] pwr_held;
 
   // This is always_comb rather than assign because it runs at time zero after the flops'
   // process has started, so a clear held from power-up reaches them as an edge in simulation.
@@ -20,18 +25,20 @@ module sbpa_seq (
 
   always_ff @(posedge gclk or negedge clr_n) begin
     if (!clr_n) begin
-      bias_on <= 1'b0;
-      fc      <= 1'b0;
-      drv_on  <= 1'b0;
-      cnt     <= 3'd0;
+      bias_on  <= 1'b0;
+      fc       <= 1'b0;
+      drv_on   <= 1'b0;
+      cnt      <= 3'd0;
+      pwr_held <= 2'd0;
     end else if (!bias_on || (!fc && !drv_on)) begin
       // first edge after en
       // bias_on alone is taken as a start too: a reset released inside the flops' recovery
       // window can set bias_on at an edge that fc's flop misses, and that state had no way out.
-      bias_on <= 1'b1;
-      fc      <= fccnt != 3'd0;
-      drv_on  <= fccnt == 3'd0;
-      cnt     <= fccnt - 3'd1;
+      bias_on  <= 1'b1;
+      fc       <= fccnt != 3'd0;
+      drv_on   <= fccnt == 3'd0;
+      cnt      <= fccnt - 3'd1;
+      pwr_held <= pwr;
     end else if (fc) begin
       if (cnt == 3'd0) begin
         // release and driver on, same edge
@@ -42,6 +49,13 @@ module sbpa_seq (
       end
     end
   end
+
+  // slice controls
+  // These are gated with bias_on so that a pwr_held flop which takes an edge that bias_on's flop
+  // misses (a reset released inside the recovery window) cannot turn a slice on in power-down.
+  assign sl1 = bias_on & (pwr_held != 2'd0);
+  assign sl2 = bias_on & pwr_held[1];
+  assign sl3 = bias_on & (pwr_held == 2'd3);
 
 endmodule
 

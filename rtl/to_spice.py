@@ -4,7 +4,7 @@
 Reads the yosys JSON netlist (rtl/synth.tcl) and the kit's cell netlists for each cell's port
 order, and writes one subcircuit:
 
-    .subckt sbpa_seq clk rst_n en fccnt2 fccnt1 fccnt0 bias_on fc drv_on vdig vss
+    .subckt sbpa_seq clk rst_n en fccnt2 fccnt1 fccnt0 pwr1 pwr0 bias_on fc drv_on sl1 sl2 sl3 vdig vss
 
 Power pins: VPWR and VPB on vdig, VGND and VNB on vss. The kit cells' own netlists are not
 copied in; the decks (and sign-off) include them. The output is deterministic: nets and
@@ -18,8 +18,8 @@ import re
 import sys
 
 TOP = "sbpa_seq"
-PORTS = ["clk", "rst_n", "en", "fccnt2", "fccnt1", "fccnt0", "bias_on", "fc", "drv_on",
-         "vdig", "vss"]
+PORTS = ["clk", "rst_n", "en", "fccnt2", "fccnt1", "fccnt0", "pwr1", "pwr0",
+         "bias_on", "fc", "drv_on", "sl1", "sl2", "sl3", "vdig", "vss"]
 POWER = {"VPWR": "vdig", "VPB": "vdig", "VGND": "vss", "VNB": "vss"}
 
 
@@ -39,7 +39,8 @@ def cell_pin_orders(spice_path):
 def bit_names(module):
     """A SPICE net name for each bit: a port or readable net name where there is one."""
     names = {}
-    # ports first (bus bits flattened: fccnt[2] -> fccnt2), then public nets, then the rest
+    # ports first (bus bits flattened: fccnt[2] -> fccnt2, pwr[1] -> pwr1), then public nets,
+    # then the rest
     for pname, port in module["ports"].items():
         bits = port["bits"]
         for i, b in enumerate(bits):

@@ -8,7 +8,10 @@
 .include ../cir/sbpa.spice
 .include core_drive.spice
 
-xcore op on dp dn iref_core vb1 vb1 en_hv en_hv_b fc_hv fc_hv_b vdd 0 sbpa_core
+* every slice on
+xcore op on dp dn iref_core vb1 vb1 en_hv en_hv_b fc_hv fc_hv_b en_hv en_hv_b en_hv en_hv_b en_hv en_hv_b vdd 0
++ sbpa_core
+xtrap dp dn 0 sbpa_trap
 xbal dp dn rfout vdd 0 sbpa_outbal
 * estimate: route to the balun, as tuned
 cwdp dp 0 40f
@@ -43,13 +46,13 @@ xlon vtank on sbpa_ind l={l_drv}
 cdp op 0 96f
 cdn on 0 96f
 
-.save v(rfout) i(vvdd) v(op) v(on) v(xcore.g1p)
-.tran 2p {t_first+8*t_level+0.1n} 0 10.2p
+.save v(rfout) i(vvdd) v(op) v(on) v(xcore.g1p0)
+.tran 2p {t_first+8*t_level+0.1n} 0 13.6p
 .control
 run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata wave.txt v(rfout) i(vvdd) v(op) v(on) v(xcore.g1p)
+wrdata wave.txt v(rfout) i(vvdd) v(op) v(on) v(xcore.g1p0)
 .endc
 .end

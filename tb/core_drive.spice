@@ -1,4 +1,4 @@
-* core bench schedule, 9 dB past its compression at +0.5 to +3.5 dBm
+* core bench schedule, past its compression by 3 dB or more at every corner (P1dB's drive +4 to +11 dBm)
 .param f0=2.45g t_first=0 t_level=24.4898n
-.param pin0=-35 pin1=-30 pin2=-4 pin3=0 pin4=3 pin5=6 pin6=9 pin7=13
-.param pin_stress=13
+.param pin0=-35 pin1=-30 pin2=-2 pin3=3 pin4=7 pin5=10 pin6=13 pin7=16
+.param pin_stress=16 n_levels=8

@@ -12,3 +12,8 @@ vfc1 fccnt1_s 0 {vdig}
 rfc1 fccnt1_s fccnt1 50
 vfc0 fccnt0_s 0 0
 rfc0 fccnt0_s fccnt0 50
+* pwr from the deck's setting
+vpw1 pwr1_s 0 {setting >= 2 ? vdig : 0}
+rpw1 pwr1_s pwr1 50
+vpw0 pwr0_s 0 {setting == 1 || setting == 3 ? vdig : 0}
+rpw0 pwr0_s pwr0 50

@@ -8,14 +8,16 @@ module logic_reset_tb;
   logic       rst_n = 1'b0;
   logic       en = 1'b0;
   logic [2:0] fccnt = 3'd2;
+  logic [1:0] pwr = 2'd3;
   wire        bias_on, fc, drv_on;
+  wire        sl1, sl2, sl3;
 
   int    unknown_outputs = 0;
   string phase;
 
   sbpa_seq dut (
-    .clk(clk), .rst_n(rst_n), .en(en), .fccnt(fccnt),
-    .bias_on(bias_on), .fc(fc), .drv_on(drv_on)
+    .clk(clk), .rst_n(rst_n), .en(en), .fccnt(fccnt), .pwr(pwr),
+    .bias_on(bias_on), .fc(fc), .drv_on(drv_on), .sl1(sl1), .sl2(sl2), .sl3(sl3)
   );
 
   always #(PERIOD / 2.0) clk = ~clk;
@@ -27,6 +29,9 @@ module logic_reset_tb;
       if ($isunknown(bias_on)) report_unknown("bias_on", bias_on);
       if ($isunknown(fc))      report_unknown("fc", fc);
       if ($isunknown(drv_on))  report_unknown("drv_on", drv_on);
+      if ($isunknown(sl1))     report_unknown("sl1", sl1);
+      if ($isunknown(sl2))     report_unknown("sl2", sl2);
+      if ($isunknown(sl3))     report_unknown("sl3", sl3);
     end
   endtask
 

@@ -12,7 +12,9 @@ module logic_tb;
   logic       rst_n = 1'b0;
   logic       en = 1'b0;
   logic [2:0] fccnt = 3'd2;
+  logic [1:0] pwr = 2'd3;
   wire        bias_on, fc, drv_on;
+  wire        sl1, sl2, sl3;
 
   real  a_in;
   real  a_out, idd, wake_ns;
@@ -23,8 +25,8 @@ module logic_tb;
   bit    edge_checks = 1'b1;
 
   sbpa_seq dut (
-    .clk(clk), .rst_n(rst_n), .en(en), .fccnt(fccnt),
-    .bias_on(bias_on), .fc(fc), .drv_on(drv_on)
+    .clk(clk), .rst_n(rst_n), .en(en), .fccnt(fccnt), .pwr(pwr),
+    .bias_on(bias_on), .fc(fc), .drv_on(drv_on), .sl1(sl1), .sl2(sl2), .sl3(sl3)
   );
 
   sbpa_model model (
@@ -51,6 +53,7 @@ module logic_tb;
   wire  clear_n = rst_n & en;
   int   edges = 0;
   logic [2:0] ref_count = 3'd0;
+  logic [1:0] ref_pwr = 2'd0;
   real  t_edge = -1.0;
 
   always @(posedge clear_n) edges = 0;
@@ -59,7 +62,10 @@ module logic_tb;
     t_edge = $realtime;
     if (clear_n === 1'b1) begin
       edges++;
-      if (edges == 1) ref_count = fccnt;
+      if (edges == 1) begin
+        ref_count = fccnt;
+        ref_pwr = pwr;
+      end
     end
   end
 
@@ -69,11 +75,23 @@ module logic_tb;
     return 3'b101;
   endfunction
 
+  // sl1 sl2 sl3 for a held setting
+  function automatic logic [2:0] slices(input logic [1:0] setting);
+    return {setting >= 2'd1, setting >= 2'd2, setting == 2'd3};
+  endfunction
+
+  function automatic logic [2:0] expected_slices(input int k, input logic [1:0] setting);
+    return k == 0 ? 3'b000 : slices(setting);
+  endfunction
+
   always @(posedge clk) begin
     #0.6;
     if (edge_checks) check("state", {bias_on, fc, drv_on} === expected_state(clear_n === 1'b1 ? edges : 0, ref_count),
           $sformatf("edge %0d after release, bias_on fc drv_on %b%b%b, expected %b", edges,
                     bias_on, fc, drv_on, expected_state(clear_n === 1'b1 ? edges : 0, ref_count)));
+    if (edge_checks) check("slices", {sl1, sl2, sl3} === expected_slices(clear_n === 1'b1 ? edges : 0, ref_pwr),
+          $sformatf("edge %0d after release, sl1 sl2 sl3 %b%b%b, expected %b (PWR %0d at the first edge)",
+                    edges, sl1, sl2, sl3, expected_slices(clear_n === 1'b1 ? edges : 0, ref_pwr), ref_pwr));
   end
 
   // output events
@@ -86,18 +104,21 @@ module logic_tb;
   // cleared at once, no clock needed
   always @(negedge clear_n) begin
     #TOLERANCE;
-    check("clear_at_once", {bias_on, fc, drv_on} === 3'b000,
-          $sformatf("rst_n %b en %b, bias_on fc drv_on %b%b%b", rst_n, en, bias_on, fc, drv_on));
+    check("clear_at_once", {bias_on, fc, drv_on, sl1, sl2, sl3} === 6'b000000,
+          $sformatf("rst_n %b en %b, bias_on fc drv_on %b%b%b, sl1 sl2 sl3 %b%b%b", rst_n, en,
+                    bias_on, fc, drv_on, sl1, sl2, sl3));
   end
 
   // order
-  always @(bias_on or fc or drv_on) begin : order
+  always @(bias_on or fc or drv_on or sl1 or sl2 or sl3) begin : order
     real t_change;
     t_change = $realtime;
     #TOLERANCE;
     check("fc_drv_exclusive", !(fc === 1'b1 && drv_on === 1'b1), "fc and drv_on both high");
     check("bias_first", bias_on === 1'b1 || (fc === 1'b0 && drv_on === 1'b0),
           $sformatf("bias_on %b with fc %b drv_on %b", bias_on, fc, drv_on));
+    check("slices_with_bias", bias_on === 1'b1 || {sl1, sl2, sl3} === 3'b000,
+          $sformatf("bias_on %b with sl1 sl2 sl3 %b%b%b", bias_on, sl1, sl2, sl3));
     if (clear_n === 1'b1 && edge_checks)
       check("on_clock_edge", same_time(t_change, t_edge),
             $sformatf("outputs changed %.3f ns after the last CLK edge", t_change - t_edge));
@@ -192,6 +213,11 @@ module logic_tb;
     t_en = $realtime;
   endtask
 
+  task automatic check_slices(input string name, input logic [1:0] setting);
+    check(name, {sl1, sl2, sl3} === slices(setting),
+          $sformatf("sl1 sl2 sl3 %b%b%b, expected %b for PWR %0d", sl1, sl2, sl3, slices(setting), setting));
+  endtask
+
   task automatic drop_en_after(input int cycles, input real offset);
     repeat (cycles) @(posedge clk);
     #offset;
@@ -200,6 +226,7 @@ module logic_tb;
 
   real offsets[12] = '{0.25, 1.0, 2.5, 4.0, 5.5, 7.0, 7.9, 9.5, 11.0, 12.5, 14.0, 15.5};
   int  counts[4] = '{0, 1, 2, 7};
+  int  setting_counts[3] = '{0, 2, 7};
 
   initial begin : stimulus
     real t_en, t_release;
@@ -209,7 +236,7 @@ module logic_tb;
     // reset with the clock running
     repeat (3) @(posedge clk);
     #3.0;
-    check("reset_outputs", {bias_on, fc, drv_on} === 3'b000, "outputs not 0 in reset");
+    check("reset_outputs", {bias_on, fc, drv_on, sl1, sl2, sl3} === 6'b000000, "outputs not 0 in reset");
     rst_n = 1'b1;
     repeat (3) @(posedge clk);
 
@@ -268,7 +295,8 @@ module logic_tb;
     #40.0;
     en = 1'b0;
     #50.0;
-    check("cleared_without_clock", {bias_on, fc, drv_on} === 3'b000, "outputs not 0 with CLK stopped");
+    check("cleared_without_clock", {bias_on, fc, drv_on, sl1, sl2, sl3} === 6'b000000,
+          "outputs not 0 with CLK stopped");
     clk_run = 1'b1;
     repeat (3) @(posedge clk);
 
@@ -287,10 +315,80 @@ module logic_tb;
     drop_en_after(1, 1.0);
     repeat (3) @(posedge clk);
 
+    // every setting at three counts
+    foreach (setting_counts[j]) begin
+      for (int setting = 0; setting < 4; setting++) begin
+        case_name = $sformatf("PWR %0d, FCCNT %0d", setting, setting_counts[j]);
+        pwr = setting;
+        fccnt = setting_counts[j];
+        raise_en(1.0, t_en);
+        check_sequence(t_en, setting_counts[j]);
+        check_slices("slices_in_run", setting);
+        drop_en_after(1, 1.0);
+        #1.0;
+        check("slices_cleared", {sl1, sl2, sl3} === 3'b000, "slice controls not 0 after EN fell");
+        repeat (3) @(posedge clk);
+      end
+    end
+
+    // PWR changed in charge and in run, then taken at the next wake
+    case_name = "PWR changed in charge and in run";
+    pwr = 2'd1;
+    fccnt = 3'd7;
+    raise_en(1.0, t_en);
+    fork
+      check_sequence(t_en, 7);
+      begin
+        repeat (3) @(posedge clk);
+        #2.0;
+        pwr = 2'd2;
+        #1.0;
+        check_slices("slices_held_in_charge", 2'd1);
+      end
+    join
+    #2.0;
+    pwr = 2'd3;
+    repeat (3) @(posedge clk);
+    #1.0;
+    check_slices("slices_held_in_run", 2'd1);
+    drop_en_after(1, 1.0);
+    case_name = "PWR taken at the next wake";
+    #PERIOD;
+    en = 1'b1;
+    t_en = $realtime;
+    check_sequence(t_en, 7);
+    check_slices("slices_new_wake", 2'd3);
+    drop_en_after(1, 1.0);
+    repeat (3) @(posedge clk);
+
+    // RST_N asserted in run, PWR changed under reset
+    case_name = "RST_N asserted in run";
+    pwr = 2'd3;
+    fccnt = 3'd2;
+    raise_en(1.0, t_en);
+    check_sequence(t_en, 2);
+    check_slices("slices_before_reset", 2'd3);
+    @(posedge clk);
+    #3.0;
+    rst_n = 1'b0;
+    #1.0;
+    check("slices_in_reset", {sl1, sl2, sl3} === 3'b000, "slice controls not 0 with RST_N low");
+    pwr = 2'd1;
+    repeat (2) @(posedge clk);
+    #1.0;
+    check("slices_in_reset", {sl1, sl2, sl3} === 3'b000, "slice controls not 0 with RST_N low");
+    rst_n = 1'b1;
+    t_release = $realtime;
+    check_sequence(t_release, 2);
+    check_slices("slices_after_reset", 2'd1);
+    drop_en_after(1, 1.0);
+    repeat (3) @(posedge clk);
+
     // A reset released inside the flops' recovery window can set bias_on at an edge that fc's flop
     // misses. That flop is forced low over the first edge to give the same state.
     case_name = "fc's flop misses the first edge";
     fccnt = 3'd2;
+    pwr = 2'd2;
     edge_checks = 1'b0;
     raise_en(1.0, t_en);
     @(posedge clk);
@@ -300,6 +398,7 @@ module logic_tb;
     release dut.fc;
     check("missed_edge_state", {bias_on, fc, drv_on} === 3'b100,
           $sformatf("bias_on fc drv_on %b%b%b after the missed edge", bias_on, fc, drv_on));
+    check_slices("missed_edge_slices", 2'd2);
     @(posedge clk);
     #0.6;
     check("missed_edge_recharge", {bias_on, fc, drv_on} === 3'b110,
@@ -308,12 +407,39 @@ module logic_tb;
     #0.6;
     check("missed_edge_run", {bias_on, fc, drv_on} === 3'b101,
           $sformatf("bias_on fc drv_on %b%b%b after the new charge, expected run", bias_on, fc, drv_on));
+    check_slices("missed_edge_run_slices", 2'd2);
     check("missed_edge_ready", ready === 1'b0 || t_ready > t_en,
           "ready before the driver turned on");
     #(WAKE_LIMIT_NS - ($realtime - t_en));
     check("missed_edge_wake", ready === 1'b1 && t_ready - t_en <= WAKE_LIMIT_NS,
           $sformatf("ready %b, last rose %.3f ns after EN", ready, t_ready - t_en));
     drop_en_after(1, 1.0);
+    repeat (3) @(posedge clk);
+
+    // The same release can let the held setting take the first edge while bias_on, fc and drv_on
+    // miss it. Their flops are forced low over that edge, and the slices must stay off until the
+    // start at the next edge.
+    case_name = "state flops miss the first edge";
+    pwr = 2'd3;
+    raise_en(1.0, t_en);
+    @(posedge clk);
+    #0.2;
+    force dut.bias_on = 1'b0;
+    force dut.fc = 1'b0;
+    force dut.drv_on = 1'b0;
+    #0.2;
+    release dut.bias_on;
+    release dut.fc;
+    release dut.drv_on;
+    check("missed_start_state", {bias_on, fc, drv_on, sl1, sl2, sl3} === 6'b000000,
+          $sformatf("bias_on fc drv_on %b%b%b, sl1 sl2 sl3 %b%b%b after the missed edge",
+                    bias_on, fc, drv_on, sl1, sl2, sl3));
+    @(posedge clk);
+    #0.6;
+    check("missed_start_charge", {bias_on, fc, drv_on} === 3'b110,
+          $sformatf("bias_on fc drv_on %b%b%b one edge later, expected the charge", bias_on, fc, drv_on));
+    check_slices("missed_start_slices", 2'd3);
+    drop_en_after(3, 1.0);
     repeat (3) @(posedge clk);
     edge_checks = 1'b1;
 

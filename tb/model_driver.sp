@@ -8,36 +8,14 @@
 .include stepped.spice
 .include iref.spice
 
-xls_bias bias_on en_hv en_hv_b vdig vdd 0 sbpa_lvlshift
-xls_fc fc fc_hv fc_hv_b vdig vdd 0 sbpa_lvlshift
-xls_drv drv_on drv_hv drv_hv_b vdig vdd 0 sbpa_lvlshift
-xinbal rfin inp inn vcm 0 sbpa_inbal
-xbias iref vcm vcasd iref_core en_hv en_hv_b drv_hv drv_hv_b vdd 0 sbpa_bias
-xdrv inp inn op on vcasd vdd 0 sbpa_driver
-xlop vdd op sbpa_ind l={l_drv}
-xlon vdd on sbpa_ind l={l_drv}
-xcore opc onc drains drains iref_core vb1 vb1 en_hv en_hv_b fc_hv fc_hv_b vdd 0 sbpa_core
+* the core's drains held at vdd, its input current sensed; slices with bias_on, as at pwr = 3
+xdut rfin rfout vdd vdig 0 iref bias_on fc drv_on bias_on bias_on bias_on op on opc onc dp dn drains drains vb1 vb1
++ iref_core iref_core vdd 0 sbpa_rf
 vdrain drains 0 {vdd}
-* the core's input current
 vcop op opc 0
 vcon on onc 0
 vvdd vdd 0 {vdd}
 vvdig vdig 0 {vdig}
-
-* wire loads as in sbpa_rf
-cwop op 0 20f
-cwon on 0 20f
-cwinp inp 0 15f
-cwinn inn 0 15f
-cwvcm vcm 0 30f
-cwvcasd vcasd 0 30f
-cwiref iref_core 0 30f
-cwen en_hv 0 30f
-cwenb en_hv_b 0 30f
-cwfc fc_hv 0 30f
-cwfcb fc_hv_b 0 30f
-cwdrv drv_hv 0 30f
-cwdrvb drv_hv_b 0 30f
 
 * bias on and fast charge released from the start, drv_on rises at t_on
 vbias_on bias_on_s 0 {vdig}
@@ -48,7 +26,7 @@ vdrv_on drv_on_s 0 pwl(0 0 {t_on} 0 {t_on+0.2n} {vdig})
 rdrv_on drv_on_s drv_on 50
 
 .save v(op) v(on) i(vcop) i(vcon) i(vvdd) i(vdrain) i(vvdig)
-.tran 2p {t_first+8*t_level+0.1n} 0 10.2p
+.tran 2p {t_first+8*t_level+0.1n} 0 13.6p
 .control
 run
 set wr_singlescale

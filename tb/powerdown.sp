@@ -1,5 +1,7 @@
 * sbpa powerdown: the whole circuit after reset, EN low, CLK running, no RF
 .param vdd=3.3 vdig=1.8
+* output-power setting, pwr = 3 full
+.param setting=3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/sizing.spice
 .include ../cir/lumped.spice
@@ -7,7 +9,7 @@
 .include ../build/rtl/sbpa_seq.spice
 .include logic.spice
 
-xdut rfin rfout vdd vdig 0 iref en clk rst_n fccnt2 fccnt1 fccnt0 sbpa
+xdut rfin rfout vdd vdig 0 iref en clk rst_n fccnt2 fccnt1 fccnt0 pwr1 pwr0 sbpa
 vvdd vdd 0 {vdd}
 vvdig vdig 0 {vdig}
 rload rfout 0 50

@@ -1,11 +1,14 @@
 * sbpa stability: S-parameters of the RF path in run, 0.1-10 GHz
 .param vdd=3.3 vdig=1.8
+* output-power setting, pwr = 3 full
+.param setting=3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/sizing.spice
 .include ../cir/lumped.spice
 .include ../cir/sbpa.spice
 
-xdut rfin rfout vdd vdig 0 iref bias_on fc drv_on sbpa_rf
+xdut rfin rfout vdd vdig 0 iref bias_on fc drv_on sl1 sl2 sl3 op on op on dp dn dp dn vb1 vb1 iref_core iref_core
++ vdd 0 sbpa_rf
 vvdd vdd 0 {vdd}
 vvdig vdig 0 {vdig}
 .include iref.spice

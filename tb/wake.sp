@@ -1,5 +1,7 @@
 * sbpa wake: the whole circuit woken by its sequencer at the rated +3 dBm drive
 .param vdd=3.3 vdig=1.8
+* output-power setting, pwr = 3 full
+.param setting=3
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cir/sizing.spice
 .include ../cir/lumped.spice
@@ -8,7 +10,7 @@
 .include drive.spice
 .include logic.spice
 
-xdut rfin rfout vdd vdig 0 iref en clk rst_n fccnt2 fccnt1 fccnt0 sbpa
+xdut rfin rfout vdd vdig 0 iref en clk rst_n fccnt2 fccnt1 fccnt0 pwr1 pwr0 sbpa
 vvdd vdd 0 {vdd}
 vvdig vdig 0 {vdig}
 rload rfout 0 50
@@ -29,8 +31,8 @@ vrf rfs 0 sin(0 {sqrt(0.4*pwr(10,0.3))} {f0})
 rsrc rfs rfin 50
 
 * 40 points a period
-.save v(rfout) v(en) v(xdut.xrf.fc_hv) v(xdut.xrf.xcore.g2p) v(xdut.xrf.xcore.g2n) v(xdut.xrf.xcore.g1p)
-+ v(xdut.xrf.xcore.g1n) v(xdut.xrf.xcore.vgr) v(xdut.xrf.xcore.vg2c) v(xdut.xrf.vb1) v(xdut.xrf.iref_core)
+.save v(rfout) v(en) v(xdut.xrf.fc_hv) v(xdut.xrf.xcore.g2p) v(xdut.xrf.xcore.g2n) v(xdut.xrf.xcore.g1p0)
++ v(xdut.xrf.xcore.g1n0) v(xdut.xrf.xcore.vgr) v(xdut.xrf.xcore.vg2c) v(xdut.vb1) v(xdut.iref_core)
 + v(xdut.xrf.vcm) v(xdut.xrf.vcasd) v(iref)
 .tran 2p {t_en+130n} 0 10.2p
 .control
@@ -38,8 +40,8 @@ run
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata wave.txt v(rfout) v(en) v(xdut.xrf.fc_hv) v(xdut.xrf.xcore.g2p) v(xdut.xrf.xcore.g2n) v(xdut.xrf.xcore.g1p)
-+ v(xdut.xrf.xcore.g1n) v(xdut.xrf.xcore.vgr) v(xdut.xrf.xcore.vg2c) v(xdut.xrf.vb1) v(xdut.xrf.iref_core)
+wrdata wave.txt v(rfout) v(en) v(xdut.xrf.fc_hv) v(xdut.xrf.xcore.g2p) v(xdut.xrf.xcore.g2n) v(xdut.xrf.xcore.g1p0)
++ v(xdut.xrf.xcore.g1n0) v(xdut.xrf.xcore.vgr) v(xdut.xrf.xcore.vg2c) v(xdut.vb1) v(xdut.iref_core)
 + v(xdut.xrf.vcm) v(xdut.xrf.vcasd) v(iref)
 .endc
 .end

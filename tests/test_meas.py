@@ -216,11 +216,11 @@ def stepped_wave(path, gain_of, supply_amps, stress=None, core=False):
     if core:
         columns = {"time": t, "v(rfout)": out * phase, "i(vvdd)": -supply_amps(level),
                    "v(op)": 3.3 + 0.05 * (level + 1) * phase, "v(on)": 3.3 - 0.05 * (level + 1) * phase,
-                   "v(xcore.g1p)": 0.5 - 0.2 * (level + 1) * phase}
+                   "v(xcore.g1p0)": 0.5 - 0.2 * (level + 1) * phase}
     else:
         columns = {"time": t, "v(rfout)": out * phase, "i(vvdd)": -supply_amps(level), "i(vvdig)": 0 * t,
-                   "v(xdut.op)": 3.3 + 0.05 * (level + 1) * phase, "v(xdut.on)": 3.3 - 0.05 * (level + 1) * phase,
-                   "v(xdut.xcore.g1p)": 0.5 - 0.2 * (level + 1) * phase}
+                   "v(op)": 3.3 + 0.05 * (level + 1) * phase, "v(on)": 3.3 - 0.05 * (level + 1) * phase,
+                   "v(xdut.xcore.g1p0)": 0.5 - 0.2 * (level + 1) * phase}
     for name, values_of in (stress or {}).items():
         columns[name] = values_of(t)
     data = np.column_stack(list(columns.values()))

@@ -138,19 +138,17 @@ def test_core_has_no_ideal_elements():
 
 
 def test_core_ports():
-    first = (ROOT / "cir" / "sbpa_core.spice").read_text().split("\n")[0].split()
-    assert first[1:] == ["sbpa_core", "op", "on", "dp", "dn", "iref_core", "vbf", "vb1", "en_hv", "en_hv_b",
-                         "fc_hv", "fc_hv_b", "vdd", "vss"]
+    header = [words for number, words in logical_lines(ROOT / "cir" / "sbpa_core.spice")][0].split()
+    assert header[1:] == ["sbpa_core", "op", "on", "dp", "dn", "iref_core", "vbf", "vb1", "en_hv", "en_hv_b",
+                          "fc_hv", "fc_hv_b", "sl1_hv", "sl1_hv_b", "sl2_hv", "sl2_hv_b", "sl3_hv", "sl3_hv_b",
+                          "vdd", "vss"]
 
 
 @pytest.mark.parametrize("prefix, count, length, model", [
     ("xcbp", "cb_n", "cb_w", "sky130_fd_pr__cap_mim_m3_1"),
     ("xcbn", "cb_n", "cb_w", "sky130_fd_pr__cap_mim_m3_1"),
-    ("xccp", "cc_n", "cc_w", "sky130_fd_pr__cap_mim_m3_1"),
-    ("xccn", "cc_n", "cc_w", "sky130_fd_pr__cap_mim_m3_1"),
     ("xrbp", "rb_n", "rb_l", "rb_w"), ("xrbn", "rb_n", "rb_l", "rb_w"),
     ("xrgp", "rg_n", "rg_l", "rg_w"), ("xrgn", "rg_n", "rg_l", "rg_w"),
-    ("xrcsp", "rcs_n", "rcs_l", "rcs_w"), ("xrcsn", "rcs_n", "rcs_l", "rcs_w"),
     ("xrbc", "rbc_n", "rbc_l", "rbc_w"), ("xrgc", "rgc_n", "rgc_l", "rgc_w"),
     ("xrbcf", "rbcf_n", "rbc_l", "rbc_w"), ("xrgcf", "rgcf_n", "rgc_l", "rgc_w"),
     ("xrsf", "rsf_n", "rsf_l", "rsf_w"),
@@ -166,6 +164,34 @@ def test_core_units_match_the_sizing(prefix, count, length, model):
         assert values[key].strip("{}") == length, f"{name}: {key} is not {length}"
         if not model.startswith("sky130"):
             assert words[-1].endswith(("%.2f" % params[model]).replace(".", "p")), f"{name}: not {model}"
+
+
+@pytest.mark.parametrize("side", ["p", "n"])
+def test_core_slices_follow_the_sizing(side):
+    # each slice's devices take that slice's sizes; slice 0 has no off branch
+    calls = {name: (words, values) for name, words, values in instances(ROOT / "cir" / "sbpa_core.spice")}
+    for k in range(4):
+        assert calls[f"xm1{side}{k}"][1]["w"] == f"{{w1_{k}}}" and calls[f"xm1{side}{k}"][1]["nf"] == f"{{nf1_{k}}}"
+        assert calls[f"xcc{side}{k}"][1]["w"] == f"{{cc_w{k}}}"
+        assert calls[f"xrcs{side}{k}"][1]["l"] == f"{{rcs_l{k}}}"
+        assert calls[f"xsn{side}{k}"][1]["w"] == f"{{wsw_{k}}}"
+        assert (f"xcd{side}{k}" in calls) == (k > 0) and (f"xrd{side}{k}" in calls) == (k > 0)
+        if k > 0:
+            assert calls[f"xcd{side}{k}"][1]["w"] == f"{{cd_w{k}}}"
+            assert calls[f"xrd{side}{k}"][1]["l"] == f"{{rcs_l{k}}}"
+            assert calls[f"xdn{side}{k}"][1]["w"] == f"{{wsw_{k}}}"
+
+
+def test_slices_split_m1_in_replica_units():
+    params = sizing_params()
+    fingers = [params[f"nf1_{k}"] for k in range(4)]
+    assert sum(fingers) == params["nf1"]
+    assert all(count % params["nfr"] == 0 for count in fingers)
+
+
+def test_damper_units_match_the_sizing():
+    calls = [name for name, _, _ in instances(ROOT / "cir" / "lumped.spice") if re.fullmatch(r"xrdm\d+", name)]
+    assert len(calls) == sizing_params()["damp_n"]
 
 
 def test_balun_units_match_the_sizing():

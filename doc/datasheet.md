@@ -40,10 +40,11 @@ and the sequencer (synthesised to sky130_fd_sc_hd cells) are schematics.
 |---|---|
 | sbpa_inbal | input transformer balun, 50 ohm single-ended to the driver gates, centre tap carrying the driver's gate bias vcm (lumped) |
 | sbpa_driver | differential cascode driver on a tail current source, 50 ohm input termination, drain resistor |
-| sbpa_core | output stage of both sides, interstage capacitors Cc, gate-bias resistors, Rb-Cb networks and their switches, replica chain, charge chain, replica mirror (drawn) |
+| sbpa_core | output stage of both sides with M1 in four switched slices, their interstage capacitors Cc, gate switches and gate-bias resistors, Rb-Cb networks and their switches, replica chain, charge chain, replica mirror (drawn) |
+| sbpa_trap | second-harmonic trap from each drain to VSS and their common-mode damper (lumped inductors, MIM capacitors) |
 | sbpa_outbal | output transformer balun, drains to 50 ohm, centre tap fed from VDD (lumped) |
 | sbpa_bias | IREF input and keeper, the core's reference current, the driver's vcm and vcasd, switched |
-| sbpa_lvlshift | one bit from VDIG to VDD, true and complement, three instances |
+| sbpa_lvlshift | one bit from VDIG to VDD, true and complement, six instances (bias_on, fc, drv_on, sl1-sl3) |
 | sbpa_seq | wake sequencer, clock gated by EN |
 
 ## Pins
@@ -60,6 +61,7 @@ and the sequencer (synthesised to sky130_fd_sc_hd cells) are schematics.
 | clk | input | vdig | sequencer clock, 64 MHz |
 | rst_n | input | vdig | asynchronous clear, active low |
 | fccnt2, fccnt1, fccnt0 | input | vdig | fast-charge count FCCNT[2:0], held static |
+| pwr1, pwr0 | input | vdig | output-power setting PWR[1:0]: 3 full power, 2, 1 and 0 about 3, 6 and 9 dB under it; sampled at the wake |
 
 ## Modes and the wake sequence
 
@@ -75,6 +77,11 @@ The fast-charge switches open and the driver turns on at the same edge, FCCNT pe
 datasheet count is FCCNT = 2 at 64 MHz, so the charge lasts 31.25 ns and the release falls at most 46.9
 ns after EN. Every wake figure below is at this count. With FCCNT = 0 the charge is skipped, the first
 edge goes straight to run and g2 settles through Rb-Cb alone. The wake figures do not cover that case.
+
+PWR is sampled at the first CLK rising edge after EN, the edge that starts the charge, and held until
+power-down. A change of PWR while EN is high takes effect at the next wake. Each side's M1 is split into
+four slices: slice 0 is on whenever bias_on is high, and slice k (k = 1, 2, 3) while bias_on is high and
+the held PWR is k or more. An off slice has its gate held at VSS and its bias resistor opened.
 
 EN low, or RST_N low, clears the sequencer at once without a clock, so the amplifier turns off even if
 the clock has already stopped. Every flop is clocked through a latch clock gate

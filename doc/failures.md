@@ -39,6 +39,12 @@ holds the current figures.
 - **Whole-sequencer transient stopped with the clock held.** With CLK still, ngspice stopped at
   EN's edge with "timestep too small". Fix: a maximum time step on every whole-circuit transient
   (50 ps, 5 ps where RF runs).
+- **Slice on with bias off.** The held output-power setting shares the sequencer's asynchronous clear,
+  so a reset released inside the recovery window can let pwr_held take the first edge while bias_on,
+  fc and drv_on miss it. Decoded from pwr_held alone, the slice controls would then turn on for a
+  cycle with the amplifier unbiased. Found while the RTL was written, and shown by the testbench case
+  that forces the three state flops low over the first edge (2 failures with the ungated decode).
+  Fix: sl1, sl2 and sl3 are gated with bias_on.
 
 ## Output stage (sbpa_core), its sizing and the output balun
 
@@ -97,6 +103,52 @@ holds the current figures.
   current a sigma of about 10 % under mismatch, both sides together (8 samples at tt: -9.5 to +18.8 %,
   against the project's bound of 15 %). Fix: four fingers of each (1:36) at 200 uA of iref_core, which
   costs 0.5 mW: -2.9 to +9.0 % (`iq`, schematic, 8 samples at tt).
+
+## Output-power step and second-harmonic trap
+
+These notes come from `signoff sim` runs of the compression and step benches on sbpa_core's schematic with
+its wiring estimated from the earlier drawn core, unless a note says extracted.
+
+- **Transmission-gate gate switches.** Each slice's gate switch was first a thick nfet and pfet in
+  parallel, their gates on the level shifter's outputs. Gain fell 4 dB at ss_hot against the design
+  without slices, and P1dB there fell to 13.6 dBm at a gate amplitude of 0.33 V. Cause: near the gate's
+  peaks (1.0-1.6 V) the nfet, with VDD on its gate and body effect, pinches off, and the pfet is not on
+  yet, so the switch clips the current peaks of a class-AB stage. Fix: an nfet alone whose gate is fed
+  through 20 kohm, so it floats at 2.45 GHz and follows the channel (P1dB 16.5 dBm at ss_hot), 4 um
+  of switch a finger of M1.
+- **Driver loaded by the switches.** The switches' series resistance loads op/on with about
+  1 kohm differential, as low as the 900 ohm drain resistor. Gain at 2.45 GHz fell 5 dB at tt. Fix:
+  Rd raised to 2.4 kohm and the tank retuned for the switches' capacitance (4.4 nH), so gain sits
+  within 1 dB of the design without slices at tt. Rd much higher left a sharp tank whose tuning
+  moves with the MIM corners (gain 15.4 to 23.3 dB over the corners at 4.6 kohm).
+- **Trap lifted the drain's peak.** With the traps alone, the cascode's gate-drain stress at ff_cold
+  and +8 dBm rose from 0.86 to 1.01 at the same output power. Cause: above 2f0 each trap is inductive
+  and resonates with the drains' common-mode capacitance near 4f0 (common-mode impedance 141 ohm there
+  against 34 ohm without traps), and the drain carried 0.72 V of H4. Fix: a common-mode damper, a
+  0.5 pF MIM from each drain to a midpoint and 20 ohm from there to VSS. The midpoint is quiet for the
+  differential signal, so only the MIMs enter the balun's tuning (efficiency 0.794 against 0.808).
+  Stress then 0.90 at ff_cold. A trap inductor of 1.0 or 2.2 nH instead left the stress at 1.00 and
+  0.96.
+- **Step spread over the corners.** The step at each setting depends on how far full power is
+  compressed at +3 dBm: 2.5 dB at ss_cold (gain 21.8 dB), under 1 dB at ff_hot (gain 16.2 dB), while
+  the lower settings stay nearly linear at every corner. Four sets of slices were run at the five
+  corners and recorded below; none fits the 2 dB window of every setting. The third attempt stepped
+  the driver's tail with the setting (30, 27, 24 and 21 of its 30 units): the spread stayed (2.4 to
+  2.6 dB), because a lower tail moves every corner alike, and the driver's amplitude then changed
+  by 2.1-2.6 dB against full power, outside its own row. The tail stays fixed.
+
+  | slices (fingers of 144) | tail | -3 dB setting | -6 dB setting | -9 dB setting |
+  |---|---|---|---|---|
+  | 52, 20, 28, 44, transmission gates | fixed | -1.96 (tt only) | -4.24 (tt only) | -6.68 (tt only) |
+  | 36, 16, 28, 64 | fixed | -4.40 to -2.01 | -7.73 to -4.93 | -10.55 to -7.68 |
+  | 36, 16, 28, 64 | stepped | -5.02 to -2.61 | -9.15 to -6.59 | -12.99 to -10.55 |
+  | 36, 16, 32, 60 | fixed | -4.01 to -1.74 | -7.72 to -4.92 | -10.54 to -7.68 |
+
+- **Lower settings no more efficient than full power backed off.** At +3 dBm a lower setting draws
+  less DC than full power driven to the same output, but it still takes the rated 2 mW of drive, which
+  is 10-15 % of its output at the lowest setting, and its few slices conduct over more than half a
+  cycle when overdriven. The PAE difference was -1.2 to +0.3 points over the attempts above; stepping
+  the driver's tail raised it by 0.2-0.3 points only.
 
 ## Layout and extraction of sbpa_core
 
@@ -198,6 +250,17 @@ holds the current figures.
 
 ## Benches
 
+- **Setting named after a function.** The decks' output-power setting was first `.param pwr`; the stepped
+  envelope's `pwr(10, pin/10)` then read the parameter and the levels were wrong (gain 6.3 dB at
+  tt). Fix: the parameter is `setting`.
+- **Start-up file replaced.** The step bench's own runs first wrote a `.spiceinit` into their folders to
+  set one thread; ngspice reads only the first `.spiceinit` it finds, so signoff's start-up file was
+  skipped and the kit's models failed to load. Fix: the runs keep signoff's start-up file, which
+  already sets one thread.
+- **Stress columns merged by name.** The step post read the output stage's `s_` and the driver's `d_`
+  columns into one dictionary by the rest of their names, so `d_cas_p` replaced `s_cas_p`. Found by
+  its test with a known worst column. Fix: the names keep their prefixes.
+
 - **Transient stopped at a logic edge.** The whole-circuit wake deck stopped at t = 20 ns ("timestep too
   small", a different node each try) with a 5 ps maximum step: 20 ns is exactly 4000 steps, and the
   step cut to land on the reset source's breakpoint was ~1e-23 s. Fix: a 5.1 ps maximum step on every RF
@@ -214,6 +277,18 @@ holds the current figures.
   operating point with RST_N low, EN rises 21.6 ns later, the run stops at EN + 130 ns, and every RF
   transient steps at 10.2 ps (40 points a period; against 5.1 ps the gain moves 0.03 dB at tt). Against a
   run to EN + 260 ns the figures move by at most 0.04 ns and 0.015 %.
+- **Compression stopped short at ff_hot again.** With the slices, P1dB's drive at ff_hot is 5.1-5.8 dBm,
+  so +8 dBm was not 3 dB past it (the compression and step benches refused the run). Fix: the top
+  level and the absolute maximum input are +9 dBm.
+- **CI too long with the slices.** The sliced core, the three more level shifters and the traps made
+  each whole-path transient about twice as costly (the extracted compression deck 49 s alone at tt
+  against 25 s with the schematic), and a clean run took 14 min 46 s against the 8 min 47 s before.
+  Fix: the stepped RF transients step at 13.6 ps (30 points a period; against 10.2 ps the gain moves
+  0.035 dB and P1dB 0.008 dB at tt, extracted), the harmonic bench stops at 40 ns (its output within
+  0.01 dB of a 60 ns run), the model bench leaves its VDD and temperature block runs to `make
+  model-defaults`, the lowest setting's wake runs at its slowest corner only, and the two
+  configurations, the tests and the sizing check run side by side. The wake deck gains nothing from a
+  coarser step (2 min 32 s against 2 min 38 s alone), because its sequencer's cells set its cost.
 - **P1dB moved with the drive levels.** A straight line between levels 3 dB apart lies under a compressing
   gain curve, so P1dB read low by up to 0.43 dB and moved 0.3-0.4 dB when the levels moved. Fix: the
   1 dB crossing on the parabola through three levels, within 0.06 dB of a 1 dB-step run.
