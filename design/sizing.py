@@ -55,8 +55,9 @@ W0 = 2 * math.pi * FREQ
 Q_L = 15.0             # inductor Q of the lumped models
 CC_OVER_CIN = 2.5      # interstage Cc against M1's input capacitance: gate gets Cc/(Cc+Cin) = 0.71 of the drive
 # output-power step: M1 of each side in four slices of whole replica units (NF_REP fingers); slice 0 is on at every
-# setting and slice k joins at PWR >= k. The counts come from the step bench at +3 dBm over the five corners.
-SLICE_NF = (36, 16, 32, 60)
+# setting and slice k joins at PWR >= k. The counts come from the step bench at +3 dBm over the five corners
+# (doc/failures.md).
+SLICE_NF = (40, 20, 32, 52)
 SW_PER_FINGER = 4.0    # um of each gate switch (series nfet, off-branch nfet) per M1 finger. Their gates float at RF, so
                        # their channel capacitance hardly loads the gate, and the width goes to a low on-resistance
 RGSW = 20.0e3          # each gate switch's gate feed, ohm: far above the switch's Cgs reactance at 2.45 GHz

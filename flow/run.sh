@@ -6,6 +6,8 @@ work=${SIGNOFF_DIR:-$root/build/flow}
 mkdir -p "$work"
 work=$(cd "$work" && pwd)
 export TMPDIR=/tmp
+# The flow's own make takes its jobs from its config; a parent make's flags (jobs, output sync) break its order.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 rm -rf "$work/results" "$work/logs" "$work/reports" "$work/objects"
 
 # place and route

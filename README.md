@@ -6,10 +6,12 @@ power amplifier on SKY130 (sky130A) that delivers at least 15 dBm at 1 dB compre
 thick-oxide cascodes are self-biased: each cascode gate follows its own drain through an Rb-Cb network,
 which shares the drain swing between the cascode and the input device. A fast-charge switch ties each
 cascode gate to a replica's copy of its DC level while the PA wakes, and a small synthesised sequencer
-orders the wake from EN: bias and fast charge for FCCNT clock cycles, then release and driver on.
+orders the wake from EN: bias and fast charge for FCCNT clock cycles, then release and driver on. An
+output-power step PWR[1:0] turns off slices of each side's input device (full power, and about 3, 6 and
+9 dB under it), and a series L-C trap at 4.90 GHz from each drain holds down the second harmonic.
 
-The circuit is hand-written SPICE on the kit's devices; the baluns and inductors are lumped models with
-a Q of 15, outside the drawn core. The output stage, sbpa_core, is drawn in Magic from the kit's
+The circuit is hand-written SPICE on the kit's devices; the baluns and inductors (the traps' too) are
+lumped models with a Q of 15, outside the drawn core. The output stage, sbpa_core, is drawn in Magic from the kit's
 generators and its extracted netlist runs in every whole-circuit row. The driver, the bias block, the
 level shifters and the sequencer (synthesised to sky130_fd_sc_hd cells and simulated at transistor
 level) are schematics.
@@ -19,19 +21,20 @@ level) are schematics.
 ```
             VDD (3.0-3.6 V)                          VDD -- centre tap
   RFIN -+  +------------+  inp +------------+  op  +----------------------+ dp +-------------+
- 50 ohm +--| sbpa_inbal |------| sbpa_driver|--Cc--| sbpa_core            |----| sbpa_outbal |-- RFOUT
- source    | L-model Q15|------| class A,   |--Cc--| 2x CS + cascode (AB) |----| L-model Q15 |   50 ohm
-           +-----+------+  inn | tail, L    |  on  | Rb-Cb, FC switches   | dn +-------------+
-                 | vcm         | loads      |      | replica mirror       |
-           +-----+-------------+-+----------+      +--+------+--------+---+
- IREF -----| sbpa_bias (IREF in, |  vcasd     en_hv(_b)| fc_hv(_b)|  iref_core
- 10 uA in  | driver bias, core   |----------------------+------+--------+
-           | reference, switched)|         +------------+------+---+
-           +----------+----------+         | sbpa_lvlshift x3      |  1.8 V -> VDD
-                      | drv_hv(_b)         | (bias_on, fc, drv_on) |
-                      +--------------------+-----------+-----------+
-  CLK 64 MHz, RST_N, EN, FCCNT[2:0] --> sbpa_seq (SystemVerilog -> sky130_fd_sc_hd cells, VDIG 1.8 V,
-                                        clock gated by EN)
+ 50 ohm +--| sbpa_inbal |------| sbpa_driver|--Cc--| sbpa_core            |-+--| sbpa_outbal |-- RFOUT
+ source    | L-model Q15|------| class A,   |--Cc--| 2x CS + cascode (AB) |-+--| L-model Q15 |   50 ohm
+           +-----+------+  inn | tail, L    |  on  | M1 in four slices    | dn +-------------+
+                 | vcm         | loads      |      | Rb-Cb, FC switches   |  |
+           +-----+-------------+-+----------+      | replica mirror       | sbpa_trap: L-C at 4.90 GHz
+ IREF -----| sbpa_bias (IREF in, |  vcasd          +--+------+------+-----+ from each drain, damper
+ 10 uA in  | driver bias, core   |---------------------+------+------+ iref_core
+           | reference, switched)|           en_hv(_b) fc_hv(_b) sl1-3_hv(_b)
+           +----------+----------+         +------------+------+------------+
+                      | drv_hv(_b)         | sbpa_lvlshift x6, 1.8 V -> VDD  |
+                      +--------------------+ (bias_on, fc, drv_on, sl1-sl3)  |
+                                           +---------------+-----------------+
+  CLK 64 MHz, RST_N, EN, FCCNT[2:0], PWR[1:0] --> sbpa_seq (SystemVerilog -> sky130_fd_sc_hd cells,
+                                                  VDIG 1.8 V, clock gated by EN)
 ```
 
 ## Results
@@ -109,7 +112,10 @@ The datasheet's design section gives the reasons. In short, the driver's pair sh
 source mirrored from IREF, the radio must gate its reference off in sleep (a keeper holds the pin), the
 fast charge is fed by a charge-only copy of the replica chain, the replica is four fingers at 1:36, the
 replica loop's vbf and vb1 are separate ports of sbpa_core, and the balun and tank are tuned for the
-drawn core's wiring, so the schematic of sbpa_core alone is detuned.
+drawn core's wiring, so the schematic of sbpa_core alone is detuned. For the output-power step, each
+slice's gate switch is an nfet whose gate is fed through 20 kohm rather than a transmission gate, the
+driver's drain resistor is 2.4 kohm and its tail 340 uA, and the traps carry a common-mode damper; the
+step itself misses its window at some corners (`signoff/pending`).
 
 ## Using it
 
@@ -126,8 +132,11 @@ committed `cir/sizing.spice` equals a fresh run of `design/sizing.py`, draws sbp
 (`build/layout/sbpa_core.merged.spice`). `make crossings` runs the crossings outside CI and rewrites
 `doc/crossings.md`; `make layout-png` redraws the layout's picture. `make model-defaults` refits the
 model's typical defaults, `make model-record` rewrites `doc/model_sweep.md`, and `make logic` and
-`make flow` run the sequencer's testbench and its flow alone. `.ci/run` installs what CI needs and runs
-`make test`.
+`make flow` run the sequencer's testbench and its flow alone. `make notrap` runs the circuit without
+its traps (the balun retuned without them) and with them at every corner and rewrites
+`doc/harmonics.md`; `make buses` runs the drawn core's bus currents at each corner's P1dB drive and
+rewrites `doc/buses.md`. `.ci/run` installs what CI needs and runs `make test`, which runs the tests,
+the sizing check and both configurations side by side.
 
 The project needs `signoff`, the sign-off tool installed on this machine: it runs the benches at the
 corners of the locked limits (`signoff/sbpa.limits.toml`, a copy of the locked file, never edited) and
@@ -139,15 +148,15 @@ signed off. SIGNOFF OPEN means that everything that failed is on the list of ope
 
 | folder | what |
 |---|---|
-| `cir/` | one block a file: `sbpa_core`, `sbpa_driver`, `sbpa_bias`, `sbpa_lvlshift`; `lumped.spice` (baluns, inductors); `sbpa.spice` (top: `sbpa_rf`, `sbpa`); `sizing.spice` (generated by `design/sizing.py`) |
-| `design/` | `sizing.py`: DC sweeps of the output stack at the drain-trough condition, the load-line equations, the tuning of the balun and the driver tank |
+| `cir/` | one block a file: `sbpa_core`, `sbpa_driver`, `sbpa_bias`, `sbpa_lvlshift`; `lumped.spice` (baluns, inductors, the traps with their damper); `sbpa.spice` (top: `sbpa_rf`, `sbpa`); `sizing.spice` (generated by `design/sizing.py`) |
+| `design/` | `sizing.py`: DC sweeps of the output stack at the drain-trough condition, the load-line equations, the slices, the traps, the tuning of the balun and the driver tank |
 | `layout/` | `sbpa_core.tcl` (Magic, the kit's generators), `merge.py` (merges the extraction's parallel fingers), `picture.py` |
 | `rtl/` | `sbpa_seq.sv`, the wake sequencer; `synth.ys`/`synth.tcl` (Yosys) and `to_spice.py` |
-| `tb/` | plain ngspice decks, one a bench; `core.sp`, the drawn core's bench; `model_driver.sp` and `model_stage.sp`, the model's block benches; `blk_core.sp`, the output stage's block bench; `logic_tb.sv` and `logic_reset_tb.sv`, the sequencer's testbench and reset test, run by `logic.sh` |
-| `meas/` | FFT, P1dB, PAE, settling and stress figures (`rf.py`), the benches' post (`post.py`), the stress bench's run (`stress.py`), the model bench (`model.py`: block fits, the model in Icarus, the whole path's search) |
+| `tb/` | plain ngspice decks, one a bench; `core.sp`, the drawn core's bench; `model_driver.sp` and `model_stage.sp`, the model's block benches; `step_drive.spice` and `step_low.spice`, the step bench's schedules; `buses.sp`, the core's bus currents; `logic_tb.sv` and `logic_reset_tb.sv`, the sequencer's testbench and reset test, run by `logic.sh` |
+| `meas/` | FFT, P1dB, PAE, settling and stress figures (`rf.py`), the benches' post (`post.py`), the stress bench's run (`stress.py`), the step bench's runs (`step.py`), the model bench (`model.py`: block fits, the model in Icarus, the whole path's search), the records made outside CI (`record.py`) |
 | `tests/` | tests of the measurement code and the netlists; inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `signoff/` | `sbpa.toml` and `sbpa_core.toml` (configurations), their locked limits, `pending` |
 | `corners/` | `crossings.toml`, the crossings' corners for `make crossings` |
 | `model/` | `sbpa_model.sv`, the real-number model; `sbpa_model_tt.svh`, its typical defaults (generated by `make model-defaults`); `sbpa_model_sweep.sv`, the drive sweep the model bench runs in Icarus |
 | `flow/` | `run.sh`, the sequencer through the stock OpenROAD flow and its timing; `config.mk`; `sbpa_seq.sdc` |
-| `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md` (design failures: cause and fix), `crossings.md`, `model_sweep.md`, plots and `plots.py` |
+| `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md` (design failures: cause and fix), `crossings.md`, `model_sweep.md`, `harmonics.md`, `buses.md`, plots and `plots.py` |

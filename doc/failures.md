@@ -131,23 +131,34 @@ its wiring estimated from the earlier drawn core, unless a note says extracted.
   0.96.
 - **Step spread over the corners.** The step at each setting depends on how far full power is
   compressed at +3 dBm: 2.5 dB at ss_cold (gain 21.8 dB), under 1 dB at ff_hot (gain 16.2 dB), while
-  the lower settings stay nearly linear at every corner. Four sets of slices were run at the five
-  corners and recorded below; none fits the 2 dB window of every setting. The third attempt stepped
-  the driver's tail with the setting (30, 27, 24 and 21 of its 30 units): the spread stayed (2.4 to
-  2.6 dB), because a lower tail moves every corner alike, and the driver's amplitude then changed
-  by 2.1-2.6 dB against full power, outside its own row. The tail stays fixed.
+  the lower settings stay nearly linear at every corner. The third attempt stepped the driver's tail
+  with the setting (30, 27, 24 and 21 of its 30 units): the spread stayed (2.4 to 2.6 dB), because a
+  lower tail moves every corner alike, and the driver's amplitude then changed by 2.1-2.6 dB against
+  full power, outside its own row, so the tail stays fixed. What narrowed the spread was the off
+  branches' capacitance: with the extracted core's gate wiring, Cd at 1.2 times the slice's Cin left
+  the lower settings' tank detuned one way at ss and the other at ff (the driver's gain +1.0 dB at
+  ss_hot and -0.9 dB at ff_cold at the lowest setting), which widened the step's spread; at 1.44 times
+  the driver stays within 0.55 dB. Slices are whole replica units of 4 fingers, and no set then fits
+  the -6 and -9 dB windows at every corner: the -9 dB setting's spread (1.96 dB) fills its window, and
+  a finger count between two units would be needed for both.
 
-  | slices (fingers of 144) | tail | -3 dB setting | -6 dB setting | -9 dB setting |
+  | slices (fingers of 144), core | tail | -3 dB setting | -6 dB setting | -9 dB setting |
   |---|---|---|---|---|
-  | 52, 20, 28, 44, transmission gates | fixed | -1.96 (tt only) | -4.24 (tt only) | -6.68 (tt only) |
-  | 36, 16, 28, 64 | fixed | -4.40 to -2.01 | -7.73 to -4.93 | -10.55 to -7.68 |
-  | 36, 16, 28, 64 | stepped | -5.02 to -2.61 | -9.15 to -6.59 | -12.99 to -10.55 |
-  | 36, 16, 32, 60 | fixed | -4.01 to -1.74 | -7.72 to -4.92 | -10.54 to -7.68 |
+  | 52, 20, 28, 44, transmission gates, estimated wiring | fixed | -1.96 (tt only) | -4.24 (tt only) | -6.68 (tt only) |
+  | 36, 16, 28, 64, estimated wiring | fixed | -4.40 to -2.01 | -7.73 to -4.93 | -10.55 to -7.68 |
+  | 36, 16, 28, 64, estimated wiring | stepped | -5.02 to -2.61 | -9.15 to -6.59 | -12.99 to -10.55 |
+  | 36, 16, 32, 60, estimated wiring | fixed | -4.01 to -1.74 | -7.72 to -4.92 | -10.54 to -7.68 |
+  | 36, 16, 32, 60, extracted, Cd 1.2 Cin | fixed | -4.13 to -2.46 | -8.02 to -5.65 | -10.82 to -8.13 |
+  | 36, 16, 32, 60, extracted, Cd 1.44 Cin | fixed | -4.24 to -2.83 | -8.03 to -6.20 | -10.83 to -8.75 |
+  | 40, 20, 32, 52, extracted, Cd 1.44 Cin | fixed | -3.37 to -2.13 | -6.62 to -4.96 | -9.64 to -7.68 |
+
+  The last set is the design's. A set of 38, 20, 34, 52 fingers, between replica units, could not be
+  drawn by the layout script.
 
 - **Lower settings no more efficient than full power backed off.** At +3 dBm a lower setting draws
   less DC than full power driven to the same output, but it still takes the rated 2 mW of drive, which
   is 10-15 % of its output at the lowest setting, and its few slices conduct over more than half a
-  cycle when overdriven. The PAE difference was -1.2 to +0.3 points over the attempts above; stepping
+  cycle when overdriven. The PAE difference was -1.6 to +0.3 points over the attempts above; stepping
   the driver's tail raised it by 0.2-0.3 points only.
 
 ## Layout and extraction of sbpa_core
