@@ -5,9 +5,10 @@ The plan was reviewed four times by readers who had no part in it: once before a
 1 to 9), once more on the plan and specification (R2-1 and R2-2), once on the first whole circuit
 (R3-1 to R3-8), and once on the plan for the output-power step and the second-harmonic trap (R4-1 to
 R4-5). Each fault they could show is listed below with the case that fails, its severity, what
-the design does about it, and the run or test that covers it. Figures are from the CI run of
-2026-12-21 on a clean clone of commit 604cfc7 (``signoff run`` on both configurations, report in
-``build/signoff/``) unless a row names another run. They are on the extracted sbpa_core with the other blocks as schematics, and "every
+the design does about it, and the run or test that covers it. The figures of R4-1 to R4-5 are from the
+CI run of 2026-12-22 on a clean clone of commit a7191a2 (``signoff run`` on both configurations, report
+in ``build/signoff/``); the earlier rows keep those of the CI run of 2026-12-21 on commit 604cfc7, the
+design they were written for, unless a row names another run. They are on the extracted sbpa_core with the other blocks as schematics, and "every
 corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits define them.
 
 .. list-table::
@@ -166,23 +167,24 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
        1.68-2.00 GHz and the gate swing falls a further 6-12 dB.
      - high
      - Each slice's Cc reaches its gate through a series nfet switch; an off slice opens it, holds its
-       gate at VSS behind it, and ends its Cc in an off branch (an nfet to a MIM of 1.2 times the
+       gate at VSS behind it, and ends its Cc in an off branch (an nfet to a MIM of 1.44 times the
        slice's Cin, held at vb1), so op/on see about the same capacitance at every setting. The
        switch's gate is fed through 20 kohm so it follows the channel (``doc/failures.md``).
      - Own rows ``step_driver`` (the driver's amplitude at +3 dBm and its small-signal gain at each
-       lower setting against full, largest deviation @DRV@ dB, at most 1 dB) and ``s11`` (@S11@ dB at
+       lower setting against full, largest deviation 0.55 dB, at most 1 dB) and ``s11`` (-15.7 or lower dB at
        2.45 GHz over the four settings, at most -10 dB) at every corner.
    * - R4-2
      - Full power is about 2 dB compressed at +3 dBm at tt and barely at ff_hot, so fixed slice
        fractions give a step whose corner spread (1.5-2 dB) fills the 2 dB window.
      - high
-     - Slice fractions from step runs at the five corners; four sets and a driver tail stepped with
-       the setting were tried (``doc/failures.md``). The spread came out 2.3-2.9 dB: full power's
-       compression at +3 dBm follows the gain (16-21 dB over the corners) while the lower settings
-       stay nearly linear, and a stepped tail moves every corner alike. The window is not widened;
-       the step rows stay open with their best figures.
-     - Own rows ``step_m3``, ``step_m6``, ``step_m9`` at every corner (open in ``signoff/pending``:
-       @STEP@).
+     - Slice fractions from step runs at the five corners; seven sets and a driver tail stepped with
+       the setting were tried (``doc/failures.md``). Full power's compression at +3 dBm follows the gain
+       (16-21 dB over the corners) while the lower settings stay nearly linear, and a stepped tail moves
+       every corner alike. Off branches sized for the drawn gate wiring narrowed the spread to 1.2, 1.7
+       and 2.0 dB for the -3, -6 and -9 dB settings. The window is not widened; two step rows stay open
+       with their best figures.
+     - Own rows ``step_m3`` (-2.13 to -3.37 dB, met), ``step_m6`` (-4.96 to -6.62 dB) and ``step_m9``
+       (-7.68 to -9.64 dB) at every corner; the last two open in ``signoff/pending``.
    * - R4-3
      - A trap large enough to be absorbed by the balun resonates with the drain's common-mode
        inductance at the MIM's low corner and raises H2 by 8-13 dB; without a trap H2 is about
@@ -190,20 +192,21 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
      - high
      - A 1.5 nH trap (Q 15 at 4.9 GHz) with a 0.70 pF MIM from each drain to VSS, and the output
        balun retuned with it (efficiency 0.794 against 0.847). Above 2f0 the traps resonated with the
-       drains near 4f0 and lifted the drain's peak (cascode stress 1.01 at ff_cold, +8 dBm); a
-       common-mode damper (0.5 pF from each drain to a midpoint, 20 ohm to VSS) took it to 0.90.
-     - Own row ``h2`` (@H2@ dBm under 8 mismatch samples at every corner, at most -30 dBm);
-       ``h2_unbalanced`` (printed, @H2U@ dBm with one primary half 5 % longer); ``make notrap``
+       drains near 4f0 and lifted the drain's peak (cascode stress 1.01 at ff_cold, +8 dBm, schematic
+       with estimated wiring); a common-mode damper (0.5 pF from each drain to a midpoint, 20 ohm to
+       VSS) took it to 0.90.
+     - Own row ``h2`` (-45.4 or lower dBm under 8 mismatch samples at every corner, at most -30 dBm);
+       ``h2_unbalanced`` (printed, -44.8 dBm with one primary half 5 % longer); ``make notrap``
        (``doc/harmonics.md``); ``compression`` and ``stability`` at every corner.
    * - R4-4
      - Stress 3 dB past compression at every setting needs drives the schedule does not reach, and
        fifteen more stress runs with their wake segments push CI past its budget.
      - medium
      - The absolute maximum input is +9 dBm, at least 3 dB past full power's compression at every
-       corner (its drive is at most @PIN@ dBm). One compression run a setting and corner carries the
+       corner (its drive is at most +5.3 dBm, at ff_hot). One compression run a setting and corner carries the
        +3 dBm level, PAE, the step and the stress of both stages up to +9 dBm; the loop runs every
        setting in one deck.
-     - Own rows ``step_stress`` (@STRESS@) and ``step_oxide`` (@OXIDE@), each at most 1.0 at every
+     - Own rows ``step_stress`` (0.93 at most) and ``step_oxide`` (0.91 at most), each at most 1.0 at every
        corner; the CI run's printed time in the README.
    * - R4-5
      - An off slice's Rcs from vb1 to its grounded gate draws about 171 uA a side at PWR = 0 against
@@ -211,6 +214,6 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
      - medium
      - Each slice's Rcs reaches vb1 through its own small nfet switch, open when the slice is off,
        so an off slice draws nothing from vb1.
-     - Own rows ``iq_setting`` (each side's Iq within @IQ@ % of the replica's times the slices on,
-       every setting and corner, at most 15 %) and ``loop_pm`` (@PM@ degrees at the worst setting and
+     - Own rows ``iq_setting`` (each side's Iq within 10.1 % of the replica's times the slices on,
+       every setting and corner, at most 15 %) and ``loop_pm`` (56.3 or more degrees at the worst setting and
        corner, at least 45).

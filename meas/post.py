@@ -13,6 +13,7 @@ FOLDER defaults to $SIGNOFF_DIR, else the current folder.
 import math
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -58,6 +59,21 @@ def corner_deck(deck, supplies, title, schedule=None, temp=None, params=None):
     if temp is not None:
         head.append(f".temp {temp}")
     return "\n".join(head + body + [".end"]) + "\n"
+
+
+def simulate(folder, name, text):
+    """Run one deck in its own folder under folder; its wave.txt as columns. Outside signoff, the folder gets
+    the start-up file that signoff's runs would have."""
+    where = Path(folder) / name
+    where.mkdir(parents=True, exist_ok=True)
+    if "SPICE_USERINIT_DIR" not in os.environ:
+        (where / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\nset norefvalue\n")
+    (where / f"{name}.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=where, capture_output=True, text=True)
+    (where / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
+        raise rf.MeasureError(f"ngspice failed on {name}; see {where / (name + '.log')}")
+    return rf.read_wrdata(where / "wave.txt")
 
 
 def schedule(path=ROOT / "tb" / "drive.spice"):

@@ -91,7 +91,7 @@ def buses(runs, out, corners):
         if len(logs) != 1:
             raise RecordError(f"{len(logs)} buses runs at {corner} under {runs}")
         found = figures(logs[0])
-        pin = re.search(r"pin=([-0-9.]+)", logs[0].parent.name)
+        pin = re.search(r"pin[=_]([-0-9.]+)", logs[0].parent.name)
         for bus, (metal, width) in BUS_SEGMENTS.items():
             average, rms = abs(found[f"{bus}_avg_ma"]), found[f"{bus}_rms_ma"]
             limit_average, limit_rms = METAL_LIMITS[metal]

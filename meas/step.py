@@ -1,7 +1,6 @@
 """The step bench: tb/compression.sp once at each output-power setting, then the step's figures."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,16 +13,10 @@ DECK = post.ROOT / "tb" / "compression.sp"
 
 
 def simulate(folder, setting, supplies):
-    run = folder / f"pwr{setting}"
-    run.mkdir(exist_ok=True)
     drive = post.STEP_DRIVE if setting == post.SETTINGS[0] else post.STEP_LOW
     deck = post.corner_deck(DECK, supplies, f"compression at pwr = {setting}", schedule=drive,
                             params={"setting": str(setting)})
-    (run / "run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=run, capture_output=True, text=True)
-    (run / "run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or post.FAILED.search(done.stdout + done.stderr):
-        raise rf.MeasureError(f"ngspice failed at pwr = {setting}; see {run / 'run.log'}")
+    post.simulate(folder, f"pwr{setting}", deck)
 
 
 def main():

@@ -1,7 +1,6 @@
 """The stress bench: tb/stress.sp at pin_stress, run again at P1dB's drive + 3 dB when that is higher."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -17,12 +16,7 @@ DECK = ROOT / "tb" / "stress.sp"
 def simulate(folder, pin_stress, supplies):
     deck = post.corner_deck(DECK, supplies, f"stress pass at pin_stress = {pin_stress:.3f} dBm",
                             params={"pin_stress": f"{pin_stress:.4f}"})
-    (folder / "stress_run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "stress_run.sp"], cwd=folder, capture_output=True, text=True)
-    (folder / "stress_run.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or post.FAILED.search(done.stdout + done.stderr):
-        raise rf.MeasureError(f"ngspice failed at pin_stress = {pin_stress:.2f} dBm; see {folder / 'stress_run.log'}")
-    return rf.read_wrdata(folder / "wave.txt")
+    return post.simulate(folder, "stress_run", deck)
 
 
 def main():

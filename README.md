@@ -39,72 +39,99 @@ level) are schematics.
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-21: `.ci/run` on a clean clone of commit 604cfc7
-(later commits change only documents) with an empty HOME, on this machine (8 cores), which ran `signoff
-run` on `signoff/sbpa.toml` and `signoff/sbpa_core.toml` (reports in `build/signoff/sbpa/` and
-`build/signoff/sbpa_core/`, per-corner values in their `spec/values.csv`). Both ended in **SIGNOFF
-PASS**, and `signoff/pending` lists nothing. The circuit's figures are **extracted** for sbpa_core
-(Magic's extraction with its parallel fingers merged, `make extract`) and **schematic** for the other
-blocks, with lumped baluns and inductors. The model's figures are **model**, each from its own fit at
-that corner, against the extracted circuit.
+Every figure below is from the CI run of 2026-12-22: `.ci/run` on a clean clone of commit a7191a2 (later
+commits change only documents and records made outside CI) with an empty HOME, on this machine (8
+cores), which ran `signoff run` on `signoff/sbpa.toml` and `signoff/sbpa_core.toml` (reports in
+`build/signoff/sbpa/` and `build/signoff/sbpa_core/`, per-corner values in their `spec/values.csv`).
+`signoff/sbpa_core.toml` ended in **SIGNOFF PASS**. `signoff/sbpa.toml` ended in **SIGNOFF OPEN**: every
+row of the specification is met, and open are three of the output-power step's own rows, the -6 and
+-9 dB steps and the step's PAE, each listed in `signoff/pending` with its best figure after the recorded
+attempts of `doc/failures.md`. The clone had no `shared/` beside it, so its lock check read not
+applicable; the circuit's figures are **extracted** for sbpa_core (Magic's extraction with its parallel
+fingers merged, `make extract`) and **schematic** for the other blocks, with lumped baluns, inductors
+and traps. The model's figures are **model**, each from its own fit at that corner, against the
+extracted circuit. Full power (PWR = 3) unless a row names a setting.
 
 | row (limit) | tt 3.3 V 27 C | ss_hot 3.0 V 85 C | ss_cold 3.0 V -40 C | ff_cold 3.6 V -40 C | ff_hot 3.6 V 85 C |
 |---|---|---|---|---|---|
-| P1dB, dBm (>= 15) | 19.86 | 17.75 | 19.78 | 19.38 | 19.89 |
-| PAE at P1dB, % (>= 20) | 39.2 | 31.4 | 42.6 | 34.4 | 35.4 |
-| small-signal gain, dB (>= 14) | 19.81 | 18.63 | 21.58 | 20.23 | 16.37 |
-| stress ratio, +8 dBm in (3 dB or more past compression), power-down and wake (<= 1.0) | 0.81 | 0.75 | 0.76 | 0.81 | 0.86 |
-| oxide ratio, input devices' \|Vgs\| / 1.95 V (<= 1.0, own row) | 0.78 | 0.80 | 0.83 | 0.72 | 0.70 |
-| EN to output within 0.5 dB, ns (<= 100) | 55.5 | 62.4 | 53.9 | 53.9 | 59.2 |
-| self-bias start-up, every bias node within 2 %, ns (<= 100) | 61.9 | 71.2 | 65.1 | 55.5 | 58.4 |
-| g2 at the fast charge's release, off its final value, % (<= 2, own row) | 0.22 | 0.01 | 0.17 | 0.34 | 0.33 |
-| whole circuit woken by its sequencer, +3 dBm in: Pout, dBm (>= 15) | 20.63 | 19.01 | 20.92 | 21.07 | 18.97 |
-| power-down current at 85 C, VDD + VDIG + IREF, CLK running, uA (<= 5) | 1.19 | 0.98 | 0.98 | 1.52 | 1.52 |
+| P1dB, dBm (>= 15) | 20.05 | 16.44 | 19.68 | 20.93 | 20.43 |
+| PAE at P1dB, % (>= 20) | 39.2 | 24.6 | 39.6 | 39.9 | 36.5 |
+| small-signal gain, dB (>= 14) | 19.27 | 15.90 | 19.60 | 20.66 | 16.13 |
+| stress ratio, +9 dBm in (3 dB or more past compression), power-down and wake (<= 1.0) | 0.85 | 0.70 | 0.72 | 0.93 | 0.93 |
+| oxide ratio, input devices' \|Vgs\| / 1.95 V (<= 1.0, own row) | 0.87 | 0.78 | 0.85 | 0.88 | 0.81 |
+| EN to output within 0.5 dB, ns (<= 100) | 59.2 | 84.1 | 60.4 | 53.5 | 63.7 |
+| EN to output within 0.5 dB at PWR = 0, ns (<= 100, own row, slowest corner) | | 73.9 | | | |
+| self-bias start-up, every bias node within 2 %, ns (<= 100) | 65.6 | 84.1 | 72.1 | 51.1 | 59.5 |
+| g2 at the fast charge's release, off its final value, % (<= 2, own row) | 0.34 | 0.20 | 0.26 | 0.47 | 0.49 |
+| whole circuit woken by its sequencer, +3 dBm in: Pout, dBm (>= 15) | 20.55 | 17.33 | 20.37 | 21.64 | 19.11 |
+| power-down current at 85 C, VDD + VDIG + IREF, CLK running, uA (<= 5) | 1.19 | 0.98 | 0.98 | 1.53 | 1.53 |
 | IREF pin in power-down at 85 C, V (0.5-1.5, own row) | 0.71 | 0.73 | 0.73 | 0.69 | 0.69 |
-| quiescent power, mW (<= 120, tt only) | 80.6 | | | | |
-| stability, least mu 0.1-10 GHz (>= 1.0) | 1.027 | 1.019 | 1.019 | 1.040 | 1.040 |
-| replica loop phase margin, degrees (>= 45, own row) | 73.0 | 75.3 | 70.1 | 69.6 | 76.5 |
+| quiescent power, mW (<= 120, tt only) | 82.3 | | | | |
+| stability, least mu 0.1-10 GHz (>= 1.0) | 1.048 | 1.048 | 1.048 | 1.048 | 1.048 |
+| replica loop phase margin, worst setting, degrees (>= 45, own row) | 59.2 | 61.1 | 56.5 | 56.3 | 62.7 |
+| each side's Iq against the slices on x the replica's, worst setting, % (<= 15, own row) | 8.7 | 8.8 | 8.7 | 8.0 | 10.1 |
+| each side's Iq at full power, mA (6.09-8.23, own row) | 7.42 | 7.31 | 7.17 | 7.44 | 7.71 |
+| S11 at 2.45 GHz, every setting, dB (<= -10, own row) | -26.8 | -15.7 | -16.5 | -16.7 | -17.4 |
+| step at PWR = 2, +3 dBm, against full, dB (-4 to -2, own row) | -2.13 | -3.37 | -2.31 | -2.26 | -3.13 |
+| step at PWR = 1, dB (-7 to -5, own row, open) | **-4.96** | -6.62 | -5.30 | -5.34 | -6.28 |
+| step at PWR = 0, dB (-10 to -8, own row, open) | **-7.68** | -9.64 | -8.15 | -8.14 | -9.15 |
+| PAE at a lower setting minus full power backed off to the same Pout, worst setting, points (>= 0, own row, open) | **-0.45** | **-1.36** | **-0.69** | **-0.29** | **-0.69** |
+| driver's amplitude and gain at a lower setting against full, worst, dB (<= 1, own row) | 0.55 | 0.22 | 0.09 | 0.34 | 0.10 |
+| stress ratio at every setting to +9 dBm, both stages (<= 1.0, own row) | 0.85 | 0.70 | 0.72 | 0.93 | 0.93 |
+| oxide ratio at every setting to +9 dBm (<= 1.0, own row) | 0.91 | 0.79 | 0.86 | 0.89 | 0.83 |
+| second harmonic at +3 dBm, 8 mismatch samples, dBm (<= -30, own row) | -64.2 to -53.5 | -62.9 to -49.6 | -58.7 to -45.4 | -69.3 to -52.7 | -63.8 to -56.2 |
 | level shifter worst delay over VDD 3.0/3.6 x VDIG 1.62/1.98, ns (<= 4, own row) | 2.50 | 3.00 | 2.57 | 2.06 | 2.40 |
-| model P1dB minus transistors, dB (within +-0.5) | -0.14 | -0.20 | -0.07 | -0.41 | +0.02 |
-| model P1dB, dBm (>= 15, own row) | 19.71 | 17.55 | 19.71 | 18.97 | 19.91 |
-| two-tone IM3 at 6 dB back-off, model, dBc (<= -30, stretch) | -35.5 | -31.3 | -34.3 | -38.6 | -37.5 |
-| sbpa_core alone, P1dB, dBm (>= 15, `signoff/sbpa_core.toml`) | 21.06 | 19.72 | 20.72 | 21.68 | 21.47 |
+| model P1dB minus transistors, dB (within +-0.5) | -0.08 | -0.30 | -0.22 | -0.42 | -0.20 |
+| model P1dB, dBm (>= 15, own row; >= 17 at tt, own row) | 19.96 | 16.13 | 19.46 | 20.51 | 20.23 |
+| two-tone IM3 at 6 dB back-off, model, dBc (<= -30, stretch) | -40.4 | -34.2 | -37.0 | -41.1 | -44.0 |
+| sbpa_core alone, P1dB, dBm (>= 15, `signoff/sbpa_core.toml`) | 20.80 | 18.89 | 20.35 | 21.52 | 21.19 |
 
 The sequencer's self-checking testbench around the model had 0 failures and its reset test 0 unknown
-outputs (RTL and netlist, Icarus). Routed by the stock OpenROAD flow on sky130hd, the sequencer is 45
-logic cells (522 um^2 with its taps) with 0 routing and antenna violations, and its worst slacks at
-the slow and fast corners with a 5 % derate are 2.363 ns for setup and 0.235 ns for hold. Under
-mismatch, 8 fixed-seed samples at tt (own rows, extracted core): P1dB 19.80-20.11 dBm (>= 15), stress
-0.80-0.85 over the compression bench's run to +8 dBm (<= 1.0), each side's quiescent current within
-1.5-6.0 % of 36 times the replica's (<= 15 %), and the second harmonic at +3 dBm -47.8 to -45.9 dBc
-(stretch row, <= -35). The drawn core passes DRC with no error in Magic's full rules and KLayout's deck
-and matches its schematic in LVS. Its area is 0.120 mm^2 (450 x 266 um). All four planted faults are
-caught:
+outputs (RTL and netlist, Icarus); it covers every PWR value with FCCNT 0, 2 and 7, PWR changing in
+charge and in run, and EN falling and rising again. Routed by the stock OpenROAD flow on sky130hd, the
+sequencer's worst slacks at the slow and fast corners with a 5 % derate are 2.150 ns for setup and
+0.222 ns for hold, with 0 routing and antenna violations. Under mismatch, 8 fixed-seed samples at tt
+(own rows, extracted core): P1dB 19.76-20.15 dBm (>= 15), stress 0.82-0.88 over the compression bench's
+run to +9 dBm (<= 1.0), each side's quiescent current within 0.7-10.9 % of 36 times the replica's
+(<= 15 %), and the second harmonic at +3 dBm -84.7 to -73.7 dBc (stretch row, <= -35). With one primary
+half of the output balun 5 % longer (5 % of its inductance in series with dp's feed), the second
+harmonic at tt is -44.8 dBm (printed row, <= -30). The drawn core passes DRC with no error in Magic's
+full rules and KLayout's deck and matches its schematic in LVS. Its area is 0.155 mm^2 (430 x 361 um),
+and its two sides extract within 0.6 % of each other on every RF net (dp/dn 0.17 %). All five planted
+faults are caught:
 
 | fault | caught by |
 |---|---|
-| sbpa_bias's core reference mirror with twice its fingers | quiescent, 128.0 mW at tt |
+| sbpa_bias's core reference mirror with twice its fingers | each side's Iq at full power (own row `iq_bias`) |
 | a missing via on the cascodes' drains in the layout | LVS |
-| the driver's tail with half its fingers | the model's P1dB, 13.0-14.4 dBm over the corners |
-| the charge counter loaded with FCCNT, not FCCNT - 1 | the sequencer's testbench, 58 failures |
+| the driver's tail with half its fingers | the model's P1dB at tt (own row `model_p1db_typ`) |
+| the charge counter loaded with FCCNT, not FCCNT - 1 | the sequencer's testbench |
+| slice controls 1 and 3 swapped at their level shifters | each side's Iq against the slices on (own row `iq_setting`) |
 
-The crossings of the specification's ranges that the five corners skip are in `doc/crossings.md`
-(`make crossings`, outside CI): every row is met there. The model's full AM-AM and AM-PM at tt against
-the transistors is in `doc/model_sweep.md` (`make model-record`, outside CI). The datasheet,
-`doc/datasheet.md`, holds the figures as minimum, typical and maximum with the design's reasoning and
-its curves: [compression](doc/compression_tt.png), [wake](doc/wake_tt.png),
-[model](doc/model_tt.png) and the [layout](doc/sbpa_core_layout.png).
+Outside CI, `make notrap` ran the circuit without its traps (the balun retuned without them) beside
+the circuit with them, compression and 8 mismatch samples of the harmonics at every corner
+(`doc/harmonics.md`, extracted core). Without the traps the second harmonic is -56 to -39 dBm, so
+mismatch alone keeps it under -30 dBm here; the traps take about 10 dB more off it, cost up to 0.43 dB
+of P1dB (ss_hot) and 1.6-4.3 points of PAE at P1dB, and raise the third harmonic at ss_cold from -9.2 to
+-4.6 dBm to -3.1 to +0.6 dBm. `make buses` ran the drawn core's bus currents at each corner's P1dB drive
+(`doc/buses.md`, extracted core): the drain buses carry at most 37.5 mA average and 71 mA RMS on 8 um
+of met4 (69 % and 60 % of the limits, ff_cold), and the vss bus 77.8 mA average on 12 um of met4, 95 %
+of its limit at 90 C (ff_cold). The crossings of the
+specification's ranges in `doc/crossings.md` and the model's record in `doc/model_sweep.md` were made on
+the design before the output-power step and were not run again. The datasheet, `doc/datasheet.md`,
+holds the figures as minimum, typical and maximum with the design's reasoning and its curves.
 
-Run times, from that CI run: `.ci/run` took 8 min 47 s in all (wall clock, as it prints). The sbpa
-run's spec group took 164 s on 8 cores and its three faults 274 s. Each bench at one corner took, under
-that load, about 14-16 s (compression), 23-25 s (stress), 48-53 s (wake), 9-11 s (power-down and
-quiescent), 83-89 s (model, seven stepped transients and the model in Icarus), 61 s (flow), 2 s
-(logic), 10 s a sample (harmonic) and 1 s or less (stability, loop, iq, each level-shifter case). The
-sbpa_core run took 12 s for DRC, 9 s for LVS, 8 s for the extraction, 16 s for its bench at five
-corners and 13 s for its fault. The same figures came out of the clean-clone run of commit 5a20609,
-which took 8 min 51 s. A clean clone of the first circuit took 29 min 51 s on a fresh 8-core
-machine where this machine had taken under a minute, so these times may not carry over to another
-machine.
+Run times, from that CI run: `.ci/run` took 10 min 4 s in all (wall clock, as it prints), against
+8 min 47 s for the design before the output-power step. The sbpa run's spec group took 461 s on 8
+cores and its four faults 103 s; the sbpa_core run, side by side with it, took 36 s for DRC, 16 s for
+LVS, 14 s for the extraction, 42 s for its bench at five corners and 41 s for its fault. Each bench at
+one corner took, under that load, 134-148 s (wake), 87-100 s (model), 78-87 s (step, four compression
+runs), 52-66 s (stress), 30-47 s (compression), 25-30 s (power-down), 24 s (quiescent), 78 s (flow),
+5 s (logic), 6-11 s a sample (harmonic) and 3 s or less (stability, loop, iq, each level-shifter case).
+The sliced core, the three more level shifters and the traps made each whole-path transient about twice
+as costly; the savings that were made are in `doc/failures.md` ("CI too long with the slices"). A clean
+clone of the first circuit took 29 min 51 s on a fresh 8-core machine where this machine had taken
+under a minute, so these times may not carry over to another machine.
 
 ## Where the circuit departs from the plan
 

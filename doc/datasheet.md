@@ -98,8 +98,10 @@ not be met.
 
 ## Electrical characteristics
 
-Every figure in this section is from the CI run of 2026-12-21 on commit 604cfc7 (`.ci/run` on a clean
-clone, which ran `signoff run` on both configurations of the project) unless it names another run. Figures marked **extracted** are on
+Every figure in this section is from the CI run of 2026-12-22 on commit a7191a2 (`.ci/run` on a clean
+clone, which ran `signoff run` on both configurations of the project) unless it names another run. The
+figures are at full power (PWR = 3) unless they name a setting; the tables of the lower settings are not
+written yet, and the README's results table holds their rows. Figures marked **extracted** are on
 sbpa_core's extracted netlist with the other blocks as schematics and lumped baluns and inductors.
 Minimum and maximum are taken over the five corners below, and typical is tt.
 
@@ -119,26 +121,36 @@ and checked linear against -30 dBm within 0.05 dB. The rated drive is +3 dBm.
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| output power at 1 dB compression | 2.45 GHz | 17.75 | 19.86 | 19.89 | >= 15 | dBm | extracted |
-| PAE at P1dB | | 31.4 | 39.2 | 42.6 | >= 20 | % | extracted |
-| small-signal gain | -35 dBm in | 16.37 | 19.81 | 21.58 | >= 14 | dB | extracted |
-| output power, woken by the sequencer | +3 dBm in | 18.97 | 20.63 | 21.07 | >= 15 | dBm | extracted |
-| least mu, 0.1-10 GHz | run state | 1.019 | 1.027 | 1.040 | >= 1.0 | | extracted |
-| sbpa_core alone, P1dB | through the driver's tank impedance | 19.72 | 21.06 | 21.68 | >= 15 | dBm | extracted |
+| output power at 1 dB compression | 2.45 GHz | 16.44 | 20.05 | 20.93 | >= 15 | dBm | extracted |
+| PAE at P1dB | | 24.6 | 39.2 | 39.9 | >= 20 | % | extracted |
+| small-signal gain | -35 dBm in | 15.90 | 19.27 | 20.66 | >= 14 | dB | extracted |
+| output power, woken by the sequencer | +3 dBm in | 17.33 | 20.55 | 21.64 | >= 15 | dBm | extracted |
+| least mu, 0.1-10 GHz | run state | 1.048 | 1.048 | 1.048 | >= 1.0 | | extracted |
+| S11 at 2.45 GHz | every setting | -26.8 | -26.8 | -15.7 | <= -10 | dB | extracted |
+| second harmonic into 50 ohm | +3 dBm in, 8 mismatch samples at each corner | -69.3 | -64.2 to -53.5 | -45.4 | <= -30 | dBm | extracted |
+| sbpa_core alone, P1dB | through the driver's tank impedance | 18.89 | 20.80 | 21.52 | >= 15 | dBm | extracted |
 
-At tt the least mu falls at 10 GHz, where the passive output balun sets it. In the band it is 1.20, and
-at 2.45 GHz S11 is -26.8 dB and S21 19.7 dB (extracted, `signoff sim signoff/sbpa.toml stability
---corner tt` on the circuit of commit 08150a1). At ff_cold the gain droops 0.6-0.7 dB at mid drive
-before compression (20.23 dB at -35 dBm and 19.49 dB at -2 dBm in the CI run's compression bench),
-because M1's drain swings against its gate and the short device's drain-induced barrier lowering turns
-that into gain loss.
+The harmonics with and without the traps come from `make notrap` (Harmonics with and without the
+second-harmonic trap, extracted, 8 mismatch samples a corner). Without the traps the second harmonic is
+-56 to -39 dBm; the traps take about 10 dB more off it, cost up to 0.43 dB of P1dB and 1.6-4.3 points
+of PAE at P1dB, and raise the third harmonic at ss_cold to as much as +0.6 dBm (-19.9 dBc). With one
+primary half of the output balun 5 % longer, the second harmonic at tt is -44.8 dBm.
+
+The least mu falls at the low end of the sweep, 0.1 GHz, where the passive baluns set it. The hot
+corners have the least gain and ss_hot the least P1dB, because the gate switches' on-resistance and the
+driver's transconductance both fall hot.
 
 ### Stress
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| peak stress over rating | +8 dBm in, 3 dB or more past compression, power-down, wake, EN falling | 0.75 | 0.81 | 0.86 | <= 1.0 | | extracted |
-| input-device gate oxide, \|Vgs\| / 1.95 V | same run | 0.70 | 0.78 | 0.83 | <= 1.0 | | extracted |
+| peak stress over rating | +9 dBm in, 3 dB or more past compression, power-down, wake, EN falling | 0.70 | 0.85 | 0.93 | <= 1.0 | | extracted |
+| input-device gate oxide, \|Vgs\| / 1.95 V | same run | 0.78 | 0.87 | 0.88 | <= 1.0 | | extracted |
+| peak stress over rating, both stages | every setting, to +9 dBm | 0.70 | 0.85 | 0.93 | <= 1.0 | | extracted |
+| gate oxide, input devices of both stages | every setting, to +9 dBm | 0.79 | 0.91 | 0.91 | <= 1.0 | | extracted |
+
+The absolute maximum input is +9 dBm, at least 3 dB past full power's compression at every corner (its
+drive is at most +5.3 dBm, at ff_hot).
 
 The stress ratio is the worst over time, both sides and both stages of the cascode's gate-drain voltage
 over 5.0 V and the input device's larger of Vds and Vdg over 1.95 V.
@@ -147,18 +159,24 @@ over 5.0 V and the input device's larger of Vds and Vdg over 1.95 V.
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| EN to output within 0.5 dB of final | FCCNT = 2 at 64 MHz, +3 dBm, IREF starting at EN | 53.9 | 55.5 | 62.4 | <= 100 | ns | extracted |
-| self-bias start-up, every bias node within 2 % | same run | 55.5 | 61.9 | 71.2 | <= 100 | ns | extracted |
-| g2 at release, off its final value | same run, one-period running mean | 0.01 | 0.22 | 0.34 | <= 2 | % | extracted |
-| replica loop phase margin | run state | 69.6 | 73.0 | 76.5 | >= 45 | degrees | extracted |
+| EN to output within 0.5 dB of final | FCCNT = 2 at 64 MHz, +3 dBm, IREF starting at EN | 53.5 | 59.2 | 84.1 | <= 100 | ns | extracted |
+| same, at PWR = 0 | ss_hot only | | | 73.9 | <= 100 | ns | extracted |
+| self-bias start-up, every bias node within 2 % | same run | 51.1 | 65.6 | 84.1 | <= 100 | ns | extracted |
+| g2 at release, off its final value | same run, one-period running mean | 0.20 | 0.34 | 0.49 | <= 2 | % | extracted |
+| replica loop phase margin | run state, every setting | 56.3 | 59.2 | 62.7 | >= 45 | degrees | extracted |
+| each side's Iq at full power | run state, no RF | 7.17 | 7.42 | 7.71 | 6.09-8.23 | mA | extracted |
+| each side's Iq against the slices on x the replica's | every setting | | 8.7 | 10.1 | <= 15 | % | extracted |
+
+At ss_hot the wake ends when slice 0's gate settles (84 ns): its Rcs, 144/40 times the whole Rcs,
+charges the slice's Cc, its switch and its gate wiring, and RF moves the gate's mean after the release.
 | level shifter delay, worst 50 % | VDD 3.0/3.6 V, VDIG 1.62/1.98 V, 2 pF load | 2.06 | 2.50 | 3.00 | <= 4 | ns | schematic |
 
 ### Supply
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| quiescent power | run, no RF, tt 3.3 V only | | 80.6 | | <= 120 | mW | extracted |
-| power-down current, VDD + VDIG + IREF | 85 C, EN low, CLK running, reference off | 0.98 | 1.19 | 1.52 | <= 5 | uA | extracted |
+| quiescent power | run, no RF, tt 3.3 V only | | 82.3 | | <= 120 | mW | extracted |
+| power-down current, VDD + VDIG + IREF | 85 C, EN low, CLK running, reference off | 0.98 | 1.19 | 1.53 | <= 5 | uA | extracted |
 | IREF pin voltage in power-down | 85 C, reference off | 0.69 | 0.71 | 0.73 | 0.5-1.5 | V | extracted |
 
 ### Mismatch
@@ -167,26 +185,27 @@ Eight fixed-seed mismatch samples at tt in the same CI run (extracted) gave the 
 
 | parameter | range over 8 samples | limit | unit |
 |---|---|---|---|
-| output power at 1 dB compression | 19.80 to 20.11 | >= 15 | dBm |
-| stress ratio, compression bench to +8 dBm | 0.80 to 0.85 | <= 1.0 | |
-| each side's quiescent current against 36 x the replica's | 1.5 to 6.0 | <= 15 | % |
-| second harmonic at +3 dBm | -47.8 to -45.9 | <= -35 | dBc |
+| output power at 1 dB compression | 19.76 to 20.15 | >= 15 | dBm |
+| stress ratio, compression bench to +9 dBm | 0.82 to 0.88 | <= 1.0 | |
+| each side's quiescent current against 36 x the replica's | 0.7 to 10.9 | <= 15 | % |
+| second harmonic at +3 dBm | -84.7 to -73.7 | <= -35 | dBc |
 
 The crossings of the specified ranges that the five corners skip (slow and cold at 3.6 V, fast and hot
-at 3.0 V, and passives against transistors at both ends) were run outside CI on the extracted core
-(`make crossings`), and every row is met there (Crossings of the specification's ranges).
+at 3.0 V, and passives against transistors at both ends) were run outside CI on the extracted core of
+the design before the output-power step (`make crossings`, Crossings of the specification's ranges),
+and were not run again on this one.
 
 ### Model and logic
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| model P1dB minus transistors | same corner, signed | -0.41 | -0.14 | +0.02 | within +-0.5 | dB | model against extracted |
-| model P1dB | | 17.55 | 19.71 | 19.91 | >= 15 (own row) | dBm | model |
-| two-tone IM3 at 6 dB back-off | total input power 6 dB under the input P1dB | -38.6 | -35.5 | -31.3 | <= -30 (stretch) | dBc | model |
+| model P1dB minus transistors | same corner, signed | -0.42 | -0.08 | -0.08 | within +-0.5 | dB | model against extracted |
+| model P1dB | | 16.13 | 19.96 | 20.51 | >= 15, >= 17 at tt (own rows) | dBm | model |
+| two-tone IM3 at 6 dB back-off | total input power 6 dB under the input P1dB | -44.0 | -40.4 | -34.2 | <= -30 (stretch) | dBc | model |
 | sequencer testbench failures | Icarus, RTL around the model | | 0 | | 0 | | RTL |
 | unknown outputs after reset | Icarus, RTL and netlist | | 0 | | 0 | | RTL, netlist |
-| worst setup slack | routed, slow and fast, 5 % derate | | 2.363 | | >= 0 | ns | routed |
-| worst hold slack | routed, slow and fast, 5 % derate | | 0.235 | | >= 0 | ns | routed |
+| worst setup slack | routed, slow and fast, 5 % derate | | 2.150 | | >= 0 | ns | routed |
+| worst hold slack | routed, slow and fast, 5 % derate | | 0.222 | | >= 0 | ns | routed |
 | routing DRC and antenna violations | routed | | 0 | | 0 | | routed |
 
 ## Curves
@@ -198,7 +217,7 @@ tt`, with sbpa_core extracted and the other blocks as schematics. Each plot's ti
 
 ![Wake at tt, FCCNT = 2 at 64 MHz, +3 dBm in: output power and the bias nodes' one-period means from EN (extracted)](wake_tt.png)
 
-![sbpa_core as drawn, 450 x 266 um](sbpa_core_layout.png)
+![sbpa_core as drawn, 430 x 361 um](sbpa_core_layout.png)
 
 ## Design
 
@@ -216,16 +235,48 @@ peak current is 71.6 mA and the quiescent current 0.2 I1, 7.2 mA a side.
 
 | device | size | reason |
 |---|---|---|
-| M1, nfet_01v8 | 495 um, L 0.15, 144 fingers | 1.25 x Ipeak/Jpeak, so the lower density at Iq keeps the class-AB gain flat |
+| M1, nfet_01v8 | 495 um, L 0.15, 144 fingers in slices of 40, 20, 32 and 52 | 1.25 x Ipeak/Jpeak, so the lower density at Iq keeps the class-AB gain flat; slices in whole replica units |
 | M2, nfet_g5v0d10v5 | 1384 um, L 0.5, 144 fingers | carries Ipeak with its gate at the trough, 3.5 x M1 |
-| Cc | 1.76 pF | 2.5 x M1's input capacitance, so M1's gate gets 0.71 of the driver's swing |
-| Rcs | 2.93 kohm | M1's gate bias from vb1, Rcs (Cc + Cin) = 7.2 ns, well inside the charge |
+| Cc | 1.76 pF, one MIM a slice | 2.5 x M1's input capacitance |
+| Rcs | 2.93 kohm over the slices, 144/n times that for a slice of n fingers | M1's gate bias from vb1, Rcs (Cc + Cin) = 7.2 ns, well inside the charge |
+| gate switch, nfet_g5v0d10v5 | 4 um a finger of M1, L 0.5, gate fed through 20 kohm | series between a slice's Cc and its gate; its gate floats at 2.45 GHz |
+| off branch | the same nfet and a MIM of 1.44 x the slice's Cin, held at vb1 by a resistor like Rcs | keeps op/on's capacitance when the slice is off |
 | Cb | 8.56 pF, five 29.1 um MIM units | k = Cgd2 / (Cg2 + Cb) = 0.045 |
 | Rb, Rg | 15.6 kohm, 1.74 kohm | g2 = vgr + 0.1 (VDD - vgr), 15 ns with g2's 9.6 pF |
 
 These are the design values of `design/sizing.py` (`make sizing`, schematic sweeps at the corners
 named), which writes them to `cir/sizing.spice` with the sweeps' record. The output balun's efficiency
-into 112 ohm differential is 0.847 by the same script.
+into 112 ohm differential is 0.794 by the same script, tuned with the second-harmonic traps and their
+damper (0.847 without them).
+
+### Output-power step
+
+Each side's M1 is four slices. Slice 0 is on whenever the amplifier is biased, and slice k (k = 1, 2, 3)
+while PWR is k or more, so PWR = 3, 2, 1 and 0 leave 144, 92, 60 and 40 fingers on. Each slice's Cc
+reaches its gate through a series nfet switch; the slice's Rcs reaches vb1 through a small nfet of its
+own. An off slice opens both, holds its gate at VSS behind the switch and ends its Cc in an off branch
+of about the slice's input capacitance with the gate wiring, so the driver's tank sees about the same
+capacitance at every setting and stays tuned, and an off slice draws nothing from vb1. The switch's gate
+is fed through 20 kohm and follows the channel at 2.45 GHz, so the switch conducts over the gate's whole
+swing; a switch whose gate sat on the control line pinched off near the gate's peaks and compressed the
+stage. The switches' loss loads the driver, whose drain resistor is therefore 2.4 kohm and its tail 7.0
+mA.
+
+The lower settings are nearly linear at +3 dBm while full power is 0.5-2.5 dB compressed there,
+depending on the corner's gain, so each step moves by 1.2-2.0 dB over the corners. The slices are set
+so that the -3 dB setting stays within 1 dB at every corner; the -6 and -9 dB settings leave the window
+at tt by 0.04 and 0.32 dB (`signoff/pending`). The replica is unchanged: each side's quiescent current
+scales with the slices on.
+
+### Second-harmonic trap
+
+A series 1.5 nH inductor (Q 15 at 4.9 GHz, lumped) and a 0.70 pF MIM from each drain to VSS resonate
+at 4.90 GHz. The inductor is kept small so that the MIM's spread leaves the trap well under the drains'
+common-mode impedance at 2f0. At 2.45 GHz each trap looks like 0.94 pF, which the output balun's primary
+absorbs (0.75 nH a half against 1.1 nH without the traps). Above 2f0 the traps are inductive and
+resonated with the drains' common-mode capacitance near 4f0, which lifted the drain's peak and the
+cascode's stress; a 0.5 pF MIM from each drain to a midpoint with 20 ohm from there to VSS damps that
+resonance and leaves the differential signal alone.
 
 ### Self-biased cascode
 
@@ -266,11 +317,11 @@ without moving its DC point. Its phase margin is 69.6 degrees or more (extracted
 
 ### Driver
 
-The driver's two common-source devices (160 um each, about 4.1 mA a side at tt) share a tail current
-source mirrored from IREF, 20.7 x Ik with Ik = 300 uA, about 6.2 mA at tt. Driven hard, the pair
+The driver's two common-source devices (160 um each, about 3.5 mA a side at tt) share a tail current
+source mirrored from IREF, 20.7 x Ik with Ik = 340 uA, about 7.0 mA at tt. Driven hard, the pair
 switches the tail from side to side and each side's fundamental current saturates at (2/pi) Itail.
-Through the tank (about 0.32 kohm a side: the Q-15 inductor, the 900 ohm differential drain resistor and
-the output stage's gate bias in parallel) this is the driver's saturated swing, about 1.26 V a side. It
+Through the tank (the Q-15 inductor, the 2.4 kohm differential drain resistor, the output stage's gate
+switches and gate bias in parallel) this is the driver's saturated swing. It
 is set by the reference and a poly resistor, not by VDD or the transistors' process, and it caps M1's
 gate at any drive. The tail also holds the stack's total current constant, so the pair's square-law
 second harmonic no longer appears in common mode on M1's gates (it put about 13 % there with the sources
@@ -280,16 +331,15 @@ vcasd is Ik into a diode stack of a cascode replica (MR2) over a tail replica (M
 tail's. MTr's drain hangs one Rm drop below its gate so that its Vds matches the tail's, because at L
 0.15 um drain-induced barrier lowering would otherwise leave the tail about 30 % under its finger ratio.
 vcm is a 1:16 replica of the CS devices over a poly resistor, which puts the tail node about 0.3 V above
-VSS. The drain resistor is held at about 900 ohm because M1's drain-gate stress at ff_hot reaches 0.96
-at 1 kohm, and Ik at 300 uA (not 360 uA) keeps M1 within its rating at +8 dBm at the cold, 3.6 V
-crossings with high resistors.
+VSS. Ik at 340 uA gives P1dB its margin at ss_hot and keeps M1 within its rating at +9 dBm cold at
+3.6 V.
 
 ### Bias block
 
 The 10 uA reference enters a thick nfet diode. A 20 uA mirror on the pin feeds a pfet diode, which gives
 the core's 200 uA (9.6:1, with 4 % from channel-length modulation) and, through one more mirror stage,
 the driver's 100 uA mirror. That extra stage keeps the pin (about 10 kohm with 1.2 pF) from seeing the
-driver's switches at wake. The driver's mirror feeds vcm (260 uA) and vcasd (300 uA) through pfet series
+driver's switches at wake. The driver's mirror feeds vcm (260 uA) and vcasd (340 uA) through pfet series
 switches. The mirrors use L = 1 um so that the currents hold within a few % from 3.0 to 3.6 V.
 
 While the driver is off and the bias is on, steering devices keep the switched mirror outputs at their
@@ -300,7 +350,7 @@ its step at driver-on kicked the mirror gate and slowed vcm and vcasd to 8-9 ns.
 
 ### Level shifters
 
-Each of bias_on, fc and drv_on is shifted from VDIG to VDD by a cross-coupled thick pfet latch with
+Each of bias_on, fc, drv_on and the three slice controls is shifted from VDIG to VDD by a cross-coupled thick pfet latch with
 thick nfet pull-downs, followed by two-inverter buffers for each output, with no static current. The
 sizing case is ss, -40 C, VDD 3.6 V with VDIG 1.62 V, where the pull-down has about 0.6 V of overdrive
 against the pfet's 2.5 V. The latch pfets are therefore at minimum width and the pull-downs 8 um wide,
@@ -309,20 +359,31 @@ and one pull-down sinks 8.8 times the pfet's current there. The output stage of 
 
 ### Drawn core
 
-sbpa_core is drawn by a Magic script from the PDK's generators and occupies 450 x 266 um (0.120 mm^2).
-M1 and M2 are rows of units with the two sides mirror-symmetric and interleaved about the centre, and
-the replica's fingers sit at the centre of the rows they copy. Cb and Cc are arrays of MIM units of at
+sbpa_core is drawn by a Magic script from the PDK's generators and occupies 430 x 361 um (0.155 mm^2).
+M1 and M2 are rows of units with the two sides mirror images interleaved about the centre, and the
+replica's fingers sit at the centre of the rows they copy. M1's units are grouped by slice, slice 0
+innermost, in the order of the Cc row above them, so each slice's gate track runs only over its own
+group. Every RF net pair extracts within 0.6 % of its twin (dp/dn 0.17 %), and each side's gate nets
+carry about 0.5 pF of wiring summed over the slices. The gate switches' contacts are split over the
+fingers to cut the coupling across them; the resistance this adds (about 0.7 ohm a side on slice 3's
+switch, estimated) is not in the capacitance-only extraction. Cb and Cc are arrays of MIM units of at
 most 30 um, written as repeated instances, and every resistor is at one of the generator's widths (0.69,
 1.41 or 5.73 um). Each M2 unit has its own guard ring, because a shared ring left the tip implants of
 neighbouring units too close. The extracted netlist has each device's parallel fingers merged into one
-instance for each orientation, which agrees with the netlist finger by finger within 0.07 dB of gain.
+instance for each orientation, which agreed with the netlist finger by finger within 0.07 dB of gain
+on the core before the output-power step.
 The core passes DRC in Magic's full rules and KLayout's deck and matches its schematic in LVS (CI run).
+
+The drawn core's buses at each corner's P1dB drive are in Bus currents of the drawn core (`make buses`,
+extracted): the drains carry at most 37.5 mA average and 71 mA RMS on 8 um of met4, and vss 77.8 mA
+average on 12 um of met4, 95 % of the tech LEF's 6.8 mA/um at 90 C (ff_cold).
 
 ### Tuning for the drawn wiring
 
-The extraction adds about 0.43 pF on each drain and 0.14 pF at op and on through Cc. The output balun
-and the driver's tank are tuned with these capacitances, which are named in `design/sizing.py`, so the
-primary tuning is 0.155 pF and the driver's tank inductance 5.87 nH. The schematic of sbpa_core alone,
+The extraction adds about 0.39 pF on each drain and about 0.5 pF on each side's gates. The output balun
+and the driver's tank are tuned with these capacitances, which are named in `design/sizing.py` with the
+gate switches' share at op fitted by AC runs of the whole path with the extracted core, so the driver's
+tank inductance is 4.20 nH. The schematic of sbpa_core alone,
 which carries no wire loads, is therefore detuned, and only the extracted core is judged.
 
 ## Model
@@ -353,26 +414,30 @@ extracted. The driver block is the input balun, the bias block, the driver and i
 drawn core with its drains held at VDD. The stage block is the drawn core with its output balun into 50
 ohm, fed by a current injected at op/on beside the quiet driver, so it sees the driver's own output
 impedance. The core's input admittance changes with its output swing, which the driver block lacks, so
-the driver block's interface voltage is carried over by the two blocks' measured admittances. Both blocks
-also run 0.3 V and 30 C inside the corner's ranges for the coefficients. The bench then sweeps the model
+the driver block's interface voltage is carried over by the two blocks' measured admittances. The VDD and
+temperature coefficients are the typical defaults', fitted by `make model-defaults` on both blocks run
+again 0.3 V and 30 C inside tt's ranges; at the fit point they multiply zero, so they do not move the
+bench's figures. The bench then sweeps the model
 in Icarus in 0.05 dB steps, finds its P1dB against its -35 dBm gain, and runs the whole path's own
 compression search on transistors, which the fit never sees.
 
 | corner | model P1dB, dBm | transistors' P1dB, dBm | difference, dB | IM3, dBc |
 |---|---|---|---|---|
-| tt | 19.71 | 19.86 | -0.14 | -35.5 |
-| ss_hot | 17.55 | 17.75 | -0.20 | -31.3 |
-| ss_cold | 19.71 | 19.78 | -0.07 | -34.3 |
-| ff_cold | 18.97 | 19.38 | -0.41 | -38.6 |
-| ff_hot | 19.91 | 19.90 | +0.02 | -37.5 |
+| tt | 19.96 | 20.05 | -0.08 | -40.4 |
+| ss_hot | 16.13 | 16.44 | -0.30 | -34.2 |
+| ss_cold | 19.46 | 19.68 | -0.22 | -37.0 |
+| ff_cold | 20.51 | 20.94 | -0.42 | -41.1 |
+| ff_hot | 20.23 | 20.43 | -0.20 | -44.0 |
 
-These are from the CI run of commit 604cfc7 (model against extracted, each corner's own fit). The model's
-small-signal gain agrees with the transistors' within 0.02 dB at every corner. ff_cold is the hardest
-corner, because the gain lies 0.7-1.0 dB down over a wide range of drive there, so a small gain error
-moves the 1 dB point far. With AM-AM alone the IM3 figures are 3-11 dB lower, so IM3 is an estimate
+These are from the CI run of commit a7191a2 (model against extracted, each corner's own fit). The model's
+small-signal gain agrees with the transistors' within 0.035 dB at every corner. ff_cold is the hardest
+corner (it was in the design before the output-power step too), because the gain falls slowly over a
+wide range of drive there, so a small gain error moves the 1 dB point far. With AM-AM alone the IM3
+figures are 1-6 dB lower, so IM3 is an estimate
 that rests on the fitted AM-PM.
 
-The VDD and temperature terms were checked at tt against the transistors away from the fit point
+On the design before the output-power step, the VDD and temperature terms were checked at tt against
+the transistors away from the fit point
 (`signoff sim signoff/sbpa.toml compression --corner tt --at temp=85`, then `temp=-40`, extracted).
 The tt model gives 18.96 dBm at 85 C against 19.10 dBm and 20.43 dBm at -40 C against 20.24 dBm. At
 3.0 V it gives 18.94 dBm against 18.96 dBm (`--at vdd=3.0`, run while the model was built).
@@ -390,15 +455,18 @@ Saleh's law cannot follow, so the model's phase is about 4 degrees low near -1 d
 
 ## Sequencer
 
-The sequencer (`rtl/sbpa_seq.sv`) holds bias_on, fc and drv_on in three flops and counts the charge
-in a 3-bit counter. Every flop is clocked through the latch clock gate enabled by EN and cleared by
+The sequencer (`rtl/sbpa_seq.sv`) holds bias_on, fc and drv_on in three flops, counts the charge in a
+3-bit counter and holds PWR in two more flops, loaded at the edge that starts the charge. The slice
+controls sl1, sl2 and sl3 are decoded from the held PWR and gated with bias_on, so they are low in
+power-down and rise and fall with bias_on. Every flop is clocked through the latch clock gate enabled by EN and cleared by
 RST_N and EN together. A state with bias_on alone, which a reset released inside the flops' recovery
 window could leave, starts a new charge at the next edge.
 
 The self-checking testbench (`tb/logic_tb.sv`) runs the RTL around the model in Icarus. It raises EN at
 twelve phases of CLK, runs FCCNT = 0, 1, 2 and 7, drops EN in charge, in run and with CLK stopped,
 raises EN again one period after it falls, asserts RST_N in charge, and forces fc's flop to miss the
-first edge. At every CLK edge it compares the outputs with a reference count, and it checks that
+first edge. It runs every PWR value with FCCNT 0, 2 and 7, changes PWR in charge and in run, and drops
+and raises EN again to take a new value. At every CLK edge it compares the outputs with a reference count, and it checks that
 everything clears at once, that bias_on comes first, that fc and drv_on are never high together and
 change on the same edge, and that the model is ready within 100 ns and stays within 0.5 dB of its final
 output. The reset test (`tb/logic_reset_tb.sv`) runs the RTL and the synthesised netlist on the
@@ -408,18 +476,18 @@ Both report 0 in the CI run.
 `flow/run.sh` takes the sequencer through the stock OpenROAD flow on sky130hd and times the routed
 block with OpenSTA at ss_n40C_1v60 and ff_n40C_1v95 with a 5 % derate, on the flow's extracted
 parasitics. The SDC (`flow/sbpa_seq.sdc`) sets CLK at 64 MHz (15.625 ns) with 0.1 ns of uncertainty.
-EN and FCCNT arrive 0.5 to 2.0 ns after a CLK rising edge. Each output drives 30 fF and must leave 4 ns
+EN, FCCNT and PWR arrive 0.5 to 2.0 ns after a CLK rising edge. Each output drives 30 fF and must leave 4 ns
 of the period for its level shifter. RST_N's release is bounded to 3.0 ns rather than timed against CLK,
 because it is asynchronous.
 
 | figure | value | corner |
 |---|---|---|
-| logic cells | 45 (6 flops, 1 clock gate, 27 gates and inverters, 11 clock and repair buffers), and 30 taps | |
-| cell area | 522 um^2, 22 % of a 49 x 49 um core on a 60 x 60 um die | |
-| worst setup slack | 2.363 ns, RST_N's release bound | slow |
-| worst setup slack on CLK | 8.563 ns, fc to its output port | slow |
-| EN's recovery at the flops' clear | 13.54 ns | slow and fast |
-| worst hold slack | 0.235 ns, the counter's own loop | fast |
+| logic cells | 56 (8 flops, 1 clock gate, 30 gates and inverters, 17 clock and repair buffers), and 30 taps | |
+| cell area | 647 um^2, 27 % of a 49 x 49 um core on a 60 x 60 um die | |
+| worst setup slack | 2.150 ns, RST_N's release bound | slow |
+| worst setup slack on CLK | 8.290 ns, bias_on to sl3's output port | slow |
+| worst hold slack | 0.222 ns, the held PWR's own loop | fast |
 | routing DRC and antenna violations | 0 | |
 
-These are from the CI run of commit 604cfc7, where the flow took 61 s.
+The slacks and violations are from the CI run of commit a7191a2, where the flow took 78 s; the cell count
+and area are from the flow run made while the RTL was written (`make flow`).
