@@ -39,15 +39,15 @@ level) are schematics.
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-22: `.ci/run` on a clean clone of commit a7191a2 (later
-commits change only documents and records made outside CI) with an empty HOME, on this machine (8
-cores), which ran `signoff run` on `signoff/sbpa.toml` and `signoff/sbpa_core.toml` (reports in
+Every figure below is from the CI run of 2026-12-22: `.ci/run` on a clean clone of commit 2480464 (later
+commits change only documents) with an empty HOME, on this machine (8 cores), which ran `signoff run` on `signoff/sbpa.toml` and `signoff/sbpa_core.toml` (reports in
 `build/signoff/sbpa/` and `build/signoff/sbpa_core/`, per-corner values in their `spec/values.csv`).
 `signoff/sbpa_core.toml` ended in **SIGNOFF PASS**. `signoff/sbpa.toml` ended in **SIGNOFF OPEN**: every
 row of the specification is met, and open are three of the output-power step's own rows, the -6 and
 -9 dB steps and the step's PAE, each listed in `signoff/pending` with its best figure after the recorded
 attempts of `doc/failures.md`. The clone had no `shared/` beside it, so its lock check read not
-applicable; the circuit's figures are **extracted** for sbpa_core (Magic's extraction with its parallel
+applicable. The same figures came out of the clean-clone run of commit a7191a2, which the datasheet and
+the review table name and whose benches differ only in sharing one deck runner. The circuit's figures are **extracted** for sbpa_core (Magic's extraction with its parallel
 fingers merged, `make extract`) and **schematic** for the other blocks, with lumped baluns, inductors
 and traps. The model's figures are **model**, each from its own fit at that corner, against the
 extracted circuit. Full power (PWR = 3) unless a row names a setting.
@@ -121,13 +121,14 @@ specification's ranges in `doc/crossings.md` and the model's record in `doc/mode
 the design before the output-power step and were not run again. The datasheet, `doc/datasheet.md`,
 holds the figures as minimum, typical and maximum with the design's reasoning and its curves.
 
-Run times, from that CI run: `.ci/run` took 10 min 4 s in all (wall clock, as it prints), against
-8 min 47 s for the design before the output-power step. The sbpa run's spec group took 461 s on 8
-cores and its four faults 103 s; the sbpa_core run, side by side with it, took 36 s for DRC, 16 s for
-LVS, 14 s for the extraction, 42 s for its bench at five corners and 41 s for its fault. Each bench at
-one corner took, under that load, 134-148 s (wake), 87-100 s (model), 78-87 s (step, four compression
-runs), 52-66 s (stress), 30-47 s (compression), 25-30 s (power-down), 24 s (quiescent), 78 s (flow),
-5 s (logic), 6-11 s a sample (harmonic) and 3 s or less (stability, loop, iq, each level-shifter case).
+Run times, from that CI run: `.ci/run` took 9 min 26 s in all (wall clock, as it prints), against
+8 min 47 s for the design before the output-power step (the run of a7191a2 took 10 min 4 s). The sbpa
+run's spec group took 428 s on 8 cores and its four faults 94 s; the sbpa_core run, side by side with
+it, took 38 s for DRC, 15 s for LVS, 14 s for the extraction, 44 s for its bench at five corners and
+41 s for its fault. Each bench at one corner took, under that load, 110-143 s (wake), 84-89 s (model),
+65-71 s (step, four compression runs), 54-68 s (stress), 28-46 s (compression), 24-32 s (power-down),
+32 s (quiescent), 75 s (flow), 4 s (logic), 6-7 s a sample (harmonic) and 3 s or less (stability,
+loop, iq, each level-shifter case).
 The sliced core, the three more level shifters and the traps made each whole-path transient about twice
 as costly; the savings that were made are in `doc/failures.md` ("CI too long with the slices"). A clean
 clone of the first circuit took 29 min 51 s on a fresh 8-core machine where this machine had taken

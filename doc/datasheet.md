@@ -21,19 +21,20 @@ and the sequencer (synthesised to sky130_fd_sc_hd cells) are schematics.
 ```
             VDD (3.0-3.6 V)                          VDD -- centre tap
   RFIN -+  +------------+  inp +------------+  op  +----------------------+ dp +-------------+
- 50 ohm +--| sbpa_inbal |------| sbpa_driver|--Cc--| sbpa_core            |----| sbpa_outbal |-- RFOUT
- source    | L-model Q15|------| class A,   |--Cc--| 2x CS + cascode (AB) |----| L-model Q15 |   50 ohm
-           +-----+------+  inn | tail, L    |  on  | Rb-Cb, FC switches   | dn +-------------+
-                 | vcm         | loads      |      | replica mirror       |
-           +-----+-------------+-+----------+      +--+------+--------+---+
- IREF -----| sbpa_bias (IREF in, |  vcasd     en_hv(_b)| fc_hv(_b)|  iref_core
- 10 uA in  | driver bias, core   |----------------------+------+--------+
-           | reference, switched)|         +------------+------+---+
-           +----------+----------+         | sbpa_lvlshift x3      |  1.8 V -> VDD
-                      | drv_hv(_b)         | (bias_on, fc, drv_on) |
-                      +--------------------+-----------+-----------+
-  CLK 64 MHz, RST_N, EN, FCCNT[2:0] --> sbpa_seq (SystemVerilog -> sky130_fd_sc_hd cells, VDIG 1.8 V,
-                                        clock gated by EN)
+ 50 ohm +--| sbpa_inbal |------| sbpa_driver|--Cc--| sbpa_core            |-+--| sbpa_outbal |-- RFOUT
+ source    | L-model Q15|------| class A,   |--Cc--| 2x CS + cascode (AB) |-+--| L-model Q15 |   50 ohm
+           +-----+------+  inn | tail, L    |  on  | M1 in four slices    | dn +-------------+
+                 | vcm         | loads      |      | Rb-Cb, FC switches   |  |
+           +-----+-------------+-+----------+      | replica mirror       | sbpa_trap: L-C at 4.90 GHz
+ IREF -----| sbpa_bias (IREF in, |  vcasd          +--+------+------+-----+ from each drain, damper
+ 10 uA in  | driver bias, core   |---------------------+------+------+ iref_core
+           | reference, switched)|           en_hv(_b) fc_hv(_b) sl1-3_hv(_b)
+           +----------+----------+         +------------+------+------------+
+                      | drv_hv(_b)         | sbpa_lvlshift x6, 1.8 V -> VDD  |
+                      +--------------------+ (bias_on, fc, drv_on, sl1-sl3)  |
+                                           +---------------+-----------------+
+  CLK 64 MHz, RST_N, EN, FCCNT[2:0], PWR[1:0] --> sbpa_seq (SystemVerilog -> sky130_fd_sc_hd cells,
+                                                  VDIG 1.8 V, clock gated by EN)
 ```
 
 | block | contents |
