@@ -117,8 +117,9 @@ of P1dB (ss_hot) and 1.6-4.3 points of PAE at P1dB, and raise the third harmonic
 (`doc/buses.md`, extracted core): the drain buses carry at most 37.5 mA average and 71 mA RMS on 8 um
 of met4 (69 % and 60 % of the limits, ff_cold), and the vss bus 77.8 mA average on 12 um of met4, 95 %
 of its limit at 90 C (ff_cold). The crossings of the
-specification's ranges in `doc/crossings.md` and the model's record in `doc/model_sweep.md` were made on
-the design before the output-power step and were not run again. The datasheet, `doc/datasheet.md`,
+specification's ranges (`make crossings`, `doc/crossings.md`, outside CI) were run again on this design,
+and every row of the benches run there is met at the four crossings. The model's record in
+`doc/model_sweep.md` was made on the design before the output-power step and was not run again. The datasheet, `doc/datasheet.md`,
 holds the figures as minimum, typical and maximum with the design's reasoning and its curves.
 
 Run times, from that CI run: `.ci/run` took 9 min 26 s in all (wall clock, as it prints), against
