@@ -40,17 +40,18 @@ level) are schematics.
 ## Results
 
 Every figure below is from the CI run of 2026-12-22: `.ci/run` on a clean clone of commit 2480464 (later
-commits change only documents) with an empty HOME, on this machine (8 cores), which ran `signoff run` on `signoff/sbpa.toml` and `signoff/sbpa_core.toml` (reports in
-`build/signoff/sbpa/` and `build/signoff/sbpa_core/`, per-corner values in their `spec/values.csv`).
-`signoff/sbpa_core.toml` ended in **SIGNOFF PASS**. `signoff/sbpa.toml` ended in **SIGNOFF OPEN**: every
-row of the specification is met, and open are three of the output-power step's own rows, the -6 and
--9 dB steps and the step's PAE, each listed in `signoff/pending` with its best figure after the recorded
-attempts of `doc/failures.md`. The clone had no `shared/` beside it, so its lock check read not
-applicable. The same figures came out of the clean-clone run of commit a7191a2, which the datasheet and
-the review table name and whose benches differ only in sharing one deck runner. The circuit's figures are **extracted** for sbpa_core (Magic's extraction with its parallel
-fingers merged, `make extract`) and **schematic** for the other blocks, with lumped baluns, inductors
-and traps. The model's figures are **model**, each from its own fit at that corner, against the
-extracted circuit. Full power (PWR = 3) unless a row names a setting.
+commits change only documents) with an empty HOME, on this machine (8 cores), which ran `signoff run` on
+`signoff/sbpa.toml` and `signoff/sbpa_core.toml` (reports in `build/signoff/sbpa/` and
+`build/signoff/sbpa_core/`, per-corner values in their `spec/values.csv`). `signoff/sbpa_core.toml` ended
+in **SIGNOFF PASS**. `signoff/sbpa.toml` ended in **SIGNOFF OPEN**: every row of the specification is
+met, and open are three of the output-power step's own rows, the -6 and -9 dB steps and the step's PAE,
+each listed in `signoff/pending` with its best figure after the recorded attempts of `doc/failures.md`.
+The clone had no `shared/` beside it, so its lock check read not applicable. The same figures came out of
+the clean-clone run of commit a7191a2, which the datasheet and the review table name and whose benches
+differ only in sharing one deck runner. The circuit's figures are **extracted** for sbpa_core (Magic's
+extraction with its parallel fingers merged, `make extract`) and **schematic** for the other blocks, with
+lumped baluns, inductors and traps. The model's figures are **model**, each from its own fit at that
+corner, against the extracted circuit. Full power (PWR = 3) unless a row names a setting.
 
 | row (limit) | tt 3.3 V 27 C | ss_hot 3.0 V 85 C | ss_cold 3.0 V -40 C | ff_cold 3.6 V -40 C | ff_hot 3.6 V 85 C |
 |---|---|---|---|---|---|
