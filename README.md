@@ -119,7 +119,9 @@ of P1dB (ss_hot) and 1.6-4.3 points of PAE at P1dB, and raise the third harmonic
 of met4 (69 % and 60 % of the limits, ff_cold), and the vss bus 77.8 mA average on 12 um of met4, 95 %
 of its limit at 90 C (ff_cold). The crossings of the
 specification's ranges (`make crossings`, `doc/crossings.md`, outside CI) were run again on this design,
-and every row of the benches run there is met at the four crossings. The model's record in
+and every row of the benches run there is met at the four crossings. The thinnest margin of the design
+is there: at ff, -40 C, 3.6 V with high resistors and capacitors the stress ratio is 0.994 and the oxide
+ratio 0.993 at +9 dBm. The model's record in
 `doc/model_sweep.md` was made on the design before the output-power step and was not run again. The datasheet, `doc/datasheet.md`,
 holds the figures as minimum, typical and maximum with the design's reasoning and its curves.
 

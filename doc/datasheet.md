@@ -194,7 +194,8 @@ Eight fixed-seed mismatch samples at tt in the same CI run (extracted) gave the 
 The crossings of the specified ranges that the five corners skip (slow and cold at 3.6 V, fast and hot
 at 3.0 V, and passives against transistors at both ends) were run outside CI on the extracted core
 (`make crossings`, Crossings of the specification's ranges), and every row of the benches run there is
-met.
+met. The least margin is at ff, -40 C, 3.6 V with high resistors and capacitors, where the stress ratio
+is 0.994 and the oxide ratio 0.993 at +9 dBm.
 
 ### Model and logic
 
