@@ -71,7 +71,8 @@ A_DIV = 0.10           # Rg/(Rb+Rg): g2 moves 0.1 V per volt of VDD
 TAU_RB = 15e-9         # (Rb || Rg)(Cb + Cg2) <= 20 ns (finding 6), with margin
 C_G2_EST = 0.15e-12    # switches (Sfc, Sb, pull-down) and wire on g2, estimate
 # drawn core: wiring capacitance of its RF nets, per side, from Magic's extraction of sbpa_core (capacitance
-# only, parallel fingers merged; the mean of the two sides; the gates summed over the four slices). The balun
+# only, parallel fingers merged; the mean of the two sides; the gates summed over the four slices), taken with
+# slices of 36, 16, 32 and 60 fingers. The balun
 # and the driver's tank absorb it.
 C_D_VSS = 102e-15      # drain to VSS
 C_D_X = 202e-15        # drain to x: M2's drain and source straps run side by side over its fingers
@@ -511,8 +512,9 @@ def main():
             P.append(("%s1_%d" % (name, k), value, "slice %d, m1 %s" % (k, name)))
         side = mim_array(cc_real * share)[1]
         P.append(("cc_w%d" % k, side, "slice %d, cc side, um, %.3f pF" % (k, mim_c(side, side) * 1e12)))
-        side = mim_array(CD_OVER_CIN * cin1 * share)[1]
-        P.append(("cd_w%d" % k, side, "slice %d, off branch capacitor side, um, %.3f pF" % (k, mim_c(side, side) * 1e12)))
+        if k > 0:   # slice 0 is off only in power-down, so it has no off branch
+            side = mim_array(CD_OVER_CIN * cin1 * share)[1]
+            P.append(("cd_w%d" % k, side, "slice %d, off branch capacitor side, um, %.3f pF" % (k, mim_c(side, side) * 1e12)))
         n, l = res_geom(rcs / share, RES_WIDTH["rcs"])
         if n != 1:
             die("slice %d's rcs needs %d units" % (k, n))

@@ -354,13 +354,28 @@ def step_figures(waves, drives, supplies):
     emit(figures)
 
 
+def step_schedule(setting):
+    """Full power sweeps its drive for the backed-off PAE; a lower setting needs its reference, +3 dBm and the top."""
+    return STEP_DRIVE if setting == SETTINGS[0] else STEP_LOW
+
+
 def step(folder):
     """The step bench's four runs, one a setting, each in its folder pwrN under folder."""
     waves, drives = {}, {}
     for setting in SETTINGS:
         waves[setting] = rf.read_wrdata(folder / f"pwr{setting}" / "wave.txt")
-        drives[setting] = schedule(STEP_DRIVE if setting == SETTINGS[0] else STEP_LOW)
+        drives[setting] = schedule(step_schedule(setting))
     step_figures(waves, drives, supplies_from_env())
+
+
+def run_command(name, work):
+    """A command bench's body in $SIGNOFF_DIR: a figure that cannot be had ends it with exit 1."""
+    try:
+        work(Path(os.environ.get("SIGNOFF_DIR", ".")))
+    except rf.MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def main(argv):

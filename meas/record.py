@@ -74,8 +74,7 @@ def harmonics(runs, out, corners):
             "the rest from the harmonic bench at the rated +3 dBm drive, each as the range over the samples.", "",
             "| corner | trap | P1dB, dBm | PAE, % | Pout, dBm | H2, dBm | H2, dBc | H3, dBm | H3, dBc |",
             "|---|---|---|---|---|---|---|---|---|"] + rows
-    Path(out).write_text("\n".join(text) + "\n")
-    print("\n".join(text))
+    write(out, text)
 
 
 # narrowest segment that carries a bus's whole current, as layout/sbpa_core.tcl draws it: metal and width in um
@@ -106,8 +105,12 @@ def buses(runs, out, corners):
             "14.9 mA/um RMS, met5 10.17 and 22.34).", "",
             "| corner | drive, dBm | bus | average, mA | RMS, mA | segment, um | average, mA/um (of limit) | RMS, mA/um (of limit) |",
             "|---|---|---|---|---|---|---|---|"] + rows
-    Path(out).write_text("\n".join(text) + "\n")
-    print("\n".join(text))
+    write(out, text)
+
+
+def write(out, lines):
+    Path(out).write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
 
 
 def main(argv):

@@ -1,6 +1,5 @@
 """The stress bench: tb/stress.sp at pin_stress, run again at P1dB's drive + 3 dB when that is higher."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -19,25 +18,19 @@ def simulate(folder, pin_stress, supplies):
     return post.simulate(folder, "stress_run", deck)
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        drive = post.schedule()
-        supplies = post.supplies_from_env()
-        driven = drive["pin_stress"]
+def bench(folder):
+    drive = post.schedule()
+    supplies = post.supplies_from_env()
+    driven = drive["pin_stress"]
+    wave = simulate(folder, driven, supplies)
+    found = rf.compression(post.levels_of(wave, drive, supplies))
+    needed = max(found["pin1db_dbm"] + post.STRESS_MARGIN_DB, post.RATED_DBM)
+    if needed > driven:
+        print(f"* P1dB's drive is {found['pin1db_dbm']:.2f} dBm: the stress phase runs again at {needed:.2f} dBm")
+        driven = needed
         wave = simulate(folder, driven, supplies)
-        found = rf.compression(post.levels_of(wave, drive, supplies))
-        needed = max(found["pin1db_dbm"] + post.STRESS_MARGIN_DB, post.RATED_DBM)
-        if needed > driven:
-            print(f"* P1dB's drive is {found['pin1db_dbm']:.2f} dBm: the stress phase runs again at {needed:.2f} dBm")
-            driven = needed
-            wave = simulate(folder, driven, supplies)
-        post.stress_figures(wave, drive, driven)
-    except rf.MeasureError as error:
-        print(f"stress: {error}", file=sys.stderr)
-        return 1
-    return 0
+    post.stress_figures(wave, drive, driven)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(post.run_command("stress", bench))

@@ -98,7 +98,8 @@ run to +9 dBm (<= 1.0), each side's quiescent current within 0.7-10.9 % of 36 ti
 half of the output balun 5 % longer (5 % of its inductance in series with dp's feed), the second
 harmonic at tt is -44.8 dBm (printed row, <= -30). The drawn core passes DRC with no error in Magic's
 full rules and KLayout's deck and matches its schematic in LVS. Its area is 0.155 mm^2 (430 x 361 um),
-and its two sides extract within 0.6 % of each other on every RF net (dp/dn 0.17 %). All five planted
+and its two sides extract within 0.5 % of each other on every RF net (dp/dn 0.17 %, `make extract` of that
+commit's layout). All five planted
 faults are caught:
 
 | fault | caught by |
@@ -132,7 +133,8 @@ it, took 38 s for DRC, 15 s for LVS, 14 s for the extraction, 44 s for its bench
 41 s for its fault. Each bench at one corner took, under that load, 110-143 s (wake), 84-89 s (model),
 65-71 s (step, four compression runs), 54-68 s (stress), 28-46 s (compression), 24-32 s (power-down),
 32 s (quiescent), 75 s (flow), 4 s (logic), 6-7 s a sample (harmonic) and 3 s or less (stability,
-loop, iq, each level-shifter case).
+loop, iq, each level-shifter case); these per-bench times are read from the file times of the run's own
+folders under `build/signoff/sbpa/spec/`.
 The sliced core, the three more level shifters and the traps made each whole-path transient about twice
 as costly; the savings that were made are in `doc/failures.md` ("CI too long with the slices"). A clean
 clone of the first circuit took 29 min 51 s on a fresh 8-core machine where this machine had taken

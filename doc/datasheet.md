@@ -365,8 +365,8 @@ sbpa_core is drawn by a Magic script from the PDK's generators and occupies 430 
 M1 and M2 are rows of units with the two sides mirror images interleaved about the centre, and the
 replica's fingers sit at the centre of the rows they copy. M1's units are grouped by slice, slice 0
 innermost, in the order of the Cc row above them, so each slice's gate track runs only over its own
-group. Every RF net pair extracts within 0.6 % of its twin (dp/dn 0.17 %), and each side's gate nets
-carry about 0.5 pF of wiring summed over the slices. The gate switches' contacts are split over the
+group. Every RF net pair extracts within 0.5 % of its twin (dp/dn 0.17 %), and each side's gate nets
+carry about 0.53 pF of wiring summed over the slices (`make extract` of commit a7191a2). The gate switches' contacts are split over the
 fingers to cut the coupling across them; the resistance this adds (about 0.7 ohm a side on slice 3's
 switch, estimated) is not in the capacitance-only extraction. Cb and Cc are arrays of MIM units of at
 most 30 um, written as repeated instances, and every resistor is at one of the generator's widths (0.69,
@@ -382,7 +382,8 @@ average on 12 um of met4, 95 % of the tech LEF's 6.8 mA/um at 90 C (ff_cold).
 
 ### Tuning for the drawn wiring
 
-The extraction adds about 0.39 pF on each drain and about 0.5 pF on each side's gates. The output balun
+The extraction adds about 0.39 pF on each drain and about 0.5 pF on each side's gates (the constants of
+`design/sizing.py`, taken from an extraction with slices of 36, 16, 32 and 60 fingers). The output balun
 and the driver's tank are tuned with these capacitances, which are named in `design/sizing.py` with the
 gate switches' share at op fitted by AC runs of the whole path with the extracted core, so the driver's
 tank inductance is 4.20 nH. The schematic of sbpa_core alone,

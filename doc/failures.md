@@ -293,7 +293,8 @@ its wiring estimated from the earlier drawn core, unless a note says extracted.
   level and the absolute maximum input are +9 dBm.
 - **CI too long with the slices.** The sliced core, the three more level shifters and the traps made
   each whole-path transient about twice as costly (the extracted compression deck 49 s alone at tt
-  against 25 s with the schematic), and a clean run took 14 min 46 s against the 8 min 47 s before.
+  against 25 s with the schematic), and `make test` in the working tree took 14 min 46 s against the 8 min
+  47 s of the clean-clone CI run before.
   Fix: the stepped RF transients step at 13.6 ps (30 points a period; against 10.2 ps the gain moves
   0.035 dB and P1dB 0.008 dB at tt, extracted), the harmonic bench stops at 40 ns (its output within
   0.01 dB of a 60 ns run), the model bench leaves its VDD and temperature block runs to `make
