@@ -39,7 +39,7 @@ level) are schematics.
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-22: `.ci/run` on a clean clone of commit 2480464 (later
+Every figure below is from the CI run of 2026-12-22: `.ci/run` on a clean clone of commit 1733a47 (later
 commits change only documents) with an empty HOME, on this machine (8 cores), which ran `signoff run` on
 `signoff/sbpa.toml` and `signoff/sbpa_core.toml` (reports in `build/signoff/sbpa/` and
 `build/signoff/sbpa_core/`, per-corner values in their `spec/values.csv`). `signoff/sbpa_core.toml` ended
@@ -110,7 +110,7 @@ faults are caught:
 | the charge counter loaded with FCCNT, not FCCNT - 1 | the sequencer's testbench |
 | slice controls 1 and 3 swapped at their level shifters | each side's Iq against the slices on (own row `iq_setting`) |
 
-Outside CI, `make notrap` ran the circuit without its traps (the balun retuned without them) beside
+Outside CI, on the circuit of commit a7191a2, `make notrap` ran the circuit without its traps (the balun retuned without them) beside
 the circuit with them, compression and 8 mismatch samples of the harmonics at every corner
 (`doc/harmonics.md`, extracted core). Without the traps the second harmonic is -56 to -39 dBm, so
 mismatch alone keeps it under -30 dBm here; the traps take about 10 dB more off it, cost up to 0.43 dB
@@ -126,16 +126,16 @@ ratio 0.993 at +9 dBm. The model's record in
 `doc/model_sweep.md` was made on the design before the output-power step and was not run again. The datasheet, `doc/datasheet.md`,
 holds the figures as minimum, typical and maximum with the design's reasoning and its curves.
 
-Run times, from that CI run: `.ci/run` took 9 min 26 s in all (wall clock, as it prints), against
-8 min 47 s for the design before the output-power step (the run of a7191a2 took 10 min 4 s). The sbpa
-run's spec group took 428 s on 8 cores and its four faults 94 s; the sbpa_core run, side by side with
-it, took 38 s for DRC, 15 s for LVS, 14 s for the extraction, 44 s for its bench at five corners and
-41 s for its fault. Each bench at one corner took, under that load, 110-143 s (wake), 84-89 s (model),
-65-71 s (step, four compression runs), 54-68 s (stress), 28-46 s (compression), 24-32 s (power-down),
-32 s (quiescent), 75 s (flow), 4 s (logic), 6-7 s a sample (harmonic) and 3 s or less (stability,
-loop, iq, each level-shifter case); these per-bench times are read from the file times of the run's own
-folders under `build/signoff/sbpa/spec/`.
-The sliced core, the three more level shifters and the traps made each whole-path transient about twice
+Run times, from that CI run: `.ci/run` took 11 min 28 s in all (wall clock, as it prints), against
+8 min 47 s for the design before the output-power step; clean clones of commits a7191a2 and 2480464,
+with the same benches and figures, took 10 min 4 s and 9 min 26 s on this machine, so the time moves by
+about 20 % from run to run. The sbpa run's spec group took 535 s on 8 cores and its four faults 109 s;
+the sbpa_core run, side by side with it, took 42 s for DRC, 18 s for LVS, 15 s for the extraction, 50 s
+for its bench at five corners and 46 s for its fault. Each bench at one corner took, under that load,
+150-172 s (wake), 101-110 s (model), 87-95 s (step, four compression runs), 53-75 s (stress), 32-56 s
+(compression), 22-26 s (power-down), 28 s (quiescent), 89 s (flow), 5 s (logic), 7-12 s a sample
+(harmonic) and 5 s or less (stability, loop, iq, each level-shifter case); these per-bench times are
+read from the file times of the run's own folders under `build/signoff/sbpa/spec/`. The sliced core, the three more level shifters and the traps made each whole-path transient about twice
 as costly; the savings that were made are in `doc/failures.md` ("CI too long with the slices"). A clean
 clone of the first circuit took 29 min 51 s on a fresh 8-core machine where this machine had taken
 under a minute, so these times may not carry over to another machine.

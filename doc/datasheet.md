@@ -131,8 +131,8 @@ and checked linear against -30 dBm within 0.05 dB. The rated drive is +3 dBm.
 | second harmonic into 50 ohm | +3 dBm in, 8 mismatch samples at each corner | -69.3 | -64.2 to -53.5 | -45.4 | <= -30 | dBm | extracted |
 | sbpa_core alone, P1dB | through the driver's tank impedance | 18.89 | 20.80 | 21.52 | >= 15 | dBm | extracted |
 
-The harmonics with and without the traps come from `make notrap` (Harmonics with and without the
-second-harmonic trap, extracted, 8 mismatch samples a corner). Without the traps the second harmonic is
+The harmonics with and without the traps come from `make notrap` on the circuit of commit a7191a2
+(Harmonics with and without the second-harmonic trap, extracted, 8 mismatch samples a corner). Without the traps the second harmonic is
 -56 to -39 dBm; the traps take about 10 dB more off it, cost up to 0.43 dB of P1dB and 1.6-4.3 points
 of PAE at P1dB, and raise the third harmonic at ss_cold to as much as +0.6 dBm (-19.9 dBc). With one
 primary half of the output balun 5 % longer, the second harmonic at tt is -44.8 dBm.
@@ -267,7 +267,7 @@ mA.
 The lower settings are nearly linear at +3 dBm while full power is 0.5-2.5 dB compressed there,
 depending on the corner's gain, so each step moves by 1.2-2.0 dB over the corners. The slices are set
 so that the -3 dB setting stays within 1 dB at every corner; the -6 and -9 dB settings leave the window
-at tt by 0.04 and 0.32 dB (`signoff/pending`). The replica is unchanged: each side's quiescent current
+at tt by 0.04 and 0.32 dB (`signoff/pending`; CI run of commit a7191a2, extracted). The replica is unchanged: each side's quiescent current
 scales with the slices on.
 
 ### Second-harmonic trap
@@ -376,8 +376,8 @@ instance for each orientation, which agreed with the netlist finger by finger wi
 on the core before the output-power step.
 The core passes DRC in Magic's full rules and KLayout's deck and matches its schematic in LVS (CI run).
 
-The drawn core's buses at each corner's P1dB drive are in Bus currents of the drawn core (`make buses`,
-extracted): the drains carry at most 37.5 mA average and 71 mA RMS on 8 um of met4, and vss 77.8 mA
+The drawn core's buses at each corner's P1dB drive are in Bus currents of the drawn core (`make buses` on
+the circuit of commit a7191a2, extracted): the drains carry at most 37.5 mA average and 71 mA RMS on 8 um of met4, and vss 77.8 mA
 average on 12 um of met4, 95 % of the tech LEF's 6.8 mA/um at 90 C (ff_cold).
 
 ### Tuning for the drawn wiring
