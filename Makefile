@@ -116,23 +116,33 @@ logic: rtl
 flow:
 	sh flow/run.sh
 
-# The circuit without its second-harmonic traps and their damper, the balun retuned without them, outside CI:
-# compression and the harmonics (8 mismatch samples) at every corner, written with the trapped circuit's figures
-# into doc/harmonics.md. The copy in build/notrap holds the tracked sources and the built netlists.
+# The circuit without its second-harmonic traps and their damper, and without its third-harmonic trap, each with the
+# balun retuned, beside the circuit with both, outside CI: compression and the harmonics (8 mismatch samples) at every
+# corner, and the harmonics with one primary half of the output balun 5, 7 and 10 % longer, written into
+# doc/harmonics.md. The copies in build/notrap and build/notrap3 hold the tracked sources and the built netlists.
 NOTRAP_CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+SKEWS := 0.05,0.07,0.1
 
 notrap: all
-	rm -rf build/notrap build/harmonics
-	mkdir -p build/notrap/build build/harmonics
-	git ls-files -z | xargs -0 cp --parents -t build/notrap
-	cp -r build/rtl build/layout build/notrap/build/
+	rm -rf build/notrap build/notrap3 build/harmonics
+	mkdir -p build/harmonics
+	@for copy in notrap notrap3; do \
+	  mkdir -p build/$$copy/build && git ls-files -z | xargs -0 cp --parents -t build/$$copy && \
+	  cp -r build/rtl build/layout build/$$copy/build/ || exit 1; \
+	done
 	sed -i '/^xtrap /d' build/notrap/cir/sbpa.spice
+	sed -i '/^xtrap3 /d' build/notrap3/cir/sbpa.spice
 	cd build/notrap && $(PYTHON) design/sizing.py --no-trap --out cir/sizing.spice --workdir build/sizing
+	cd build/notrap3 && $(PYTHON) design/sizing.py --no-trap3 --out cir/sizing.spice --workdir build/sizing
 	@for corner in $(NOTRAP_CORNERS); do \
-	  (cd build/notrap && signoff sim signoff/sbpa.toml compression harmonic --corner $$corner --samples 8 -j 1 \
-	    --out ../harmonics/notrap/$$corner > ../harmonics/notrap.$$corner.log 2>&1) & \
+	  for copy in notrap notrap3; do \
+	    (cd build/$$copy && signoff sim signoff/sbpa.toml compression harmonic --corner $$corner --samples 8 -j 1 \
+	      --out ../harmonics/$$copy/$$corner > ../harmonics/$$copy.$$corner.log 2>&1) & \
+	  done; \
 	  signoff sim signoff/sbpa.toml compression harmonic --corner $$corner --samples 8 -j 1 \
 	    --out build/harmonics/trap/$$corner > build/harmonics/trap.$$corner.log 2>&1 & \
+	  signoff sim signoff/sbpa.toml harmonic --corner $$corner --samples 0 -j 1 --at skew=$(SKEWS) \
+	    --out build/harmonics/skew/$$corner > build/harmonics/skew.$$corner.log 2>&1 & \
 	done; wait
 	$(PYTHON) meas/record.py harmonics build/harmonics doc/harmonics.md $(NOTRAP_CORNERS)
 

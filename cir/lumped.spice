@@ -75,3 +75,10 @@ xrdm8 ndm vss vss sky130_fd_pr__res_high_po_5p73 l={damp_l}
 xrdm9 ndm vss vss sky130_fd_pr__res_high_po_5p73 l={damp_l}
 xrdm10 ndm vss vss sky130_fd_pr__res_high_po_5p73 l={damp_l}
 .ends sbpa_trap
+
+.subckt sbpa_trap3 out vss
+* third-harmonic trap, q 15 at 7.35 GHz, series resonant at 3f0 with a mim at its cap-high corner
+l3 out m3 {trap3_l}
+r3 m3 n3 {2*3.14159265*7.35e9*trap3_l/15}
+xc3 n3 vss sky130_fd_pr__cap_mim_m3_1 w={trap3_w} l={trap3_w}
+.ends sbpa_trap3

@@ -20,6 +20,8 @@ xcore opc onc dpc dnc irefc vbf vb1 en_hv en_hv_b fc_hv fc_hv_b sl1_hv sl1_hv_b 
 * second-harmonic traps and their common-mode damper
 xtrap dp dn vss sbpa_trap
 xoutbal dp dn rfout vdd vss sbpa_outbal
+* third-harmonic trap on the 50 ohm side
+xtrap3 rfout vss sbpa_trap3
 * estimate: rf routes, 100-200 um on metal 3-4
 cwop op vss 20f
 cwon on vss 20f

@@ -17,7 +17,7 @@ drain at its trough, VDD - V1. g2's trough depends on V1 (g2 = g2DC - k V1), so 
 point. The worst (largest Vknee, smallest Jpeak) of the two slow corners sizes the stage.
 
 Writes cir/sizing.spice (global .param lines). Deterministic: same bytes each run.
-Usage: python3 design/sizing.py [--out PATH] [--workdir DIR] [--no-trap]
+Usage: python3 design/sizing.py [--out PATH] [--workdir DIR] [--no-trap] [--no-trap3]
 """
 import argparse
 import math
@@ -114,6 +114,15 @@ TRAP_Q = 15.0
 # peak by about 0.7 V at ff_cold and +8 dBm. The midpoint is quiet for the differential signal, so only its C counts there
 DAMP_C = 0.5e-12
 DAMP_R = 20.0
+# third-harmonic trap from RFOUT to VSS: a lumped L (Q 15 at 3f0) and a kit MIM in series. H3 is differential at the
+# drains, so only the 50 ohm side can take it out. The notch is set at 3f0 with the MIM halfway from typical to its
+# cap-high corner, so the slow corners sit 2.5 % under it and the fast ones 9 % over; a small L keeps the detuned
+# trap's reactance low. At f0 it is a capacitor of about 9/8 C3 that takes most of the secondary's tuning
+TRAP3_L = 0.45e-9
+TRAP3_Q = 15.0
+TRAP3_AT = 0.5             # share of the way from typical to cap-high at which the notch is set
+MIM_CA_HIGH = 2.23e-15     # cap_mim_m3_1 at the kit's cap-high corner: area capacitance and edge growth
+MIM_DW_HIGH = 0.245
 
 # kit closed forms at tt. res_high_po is drawn by Magic's generators only at five widths, each with its own
 # model (sky130_fd_pr__res_high_po_WpWW, R = rend + rsheet l, fitted at two lengths); cap_mim_m3_1 at
@@ -287,13 +296,13 @@ def load_line(vknee):
     return KV * min(VDD_MIN - vknee, BVDSS - VDD_MIN)
 
 
-def balun(cout, rdiff, cdiff, ytrap=0.0):
+def balun(cout, rdiff, cdiff, ytrap=0.0, ysec=0.0, windings=None):
     """Centre-tapped transformer, primary halves lh (dp-ct, ct-dn), secondary ls (out-gnd). Q_L per winding:
     the whole primary, 2 lh (1 + kpp), carries R = w 2 lh (1 + kpp)/Q_L, split between its halves.
     Shunt cp across dp-dn and cs across the 50 ohm load tune it; each drain carries cout and its trap's
-    admittance ytrap to ground, and the drains cdiff between them besides cp.
-    For each (lh, ls) on a grid, cs is found so that Re(Yin) = 1/rdiff and cp cancels Im(Yin);
-    the pair with the highest efficiency P(50 ohm)/P(in) is kept."""
+    admittance ytrap to ground, and the drains cdiff between them besides cp; the output carries ysec besides cs.
+    For each (lh, ls) on a grid, or the one pair given as windings, cs is found so that Re(Yin) = 1/rdiff and cp
+    cancels Im(Yin); the pair with the highest efficiency P(50 ohm)/P(in) is kept."""
     def solve(lh, ls, cs, cp):
         L = np.array([[lh, KB_PP * lh, KB_M * math.sqrt(lh * ls)],
                       [KB_PP * lh, lh, KB_M * math.sqrt(lh * ls)],
@@ -303,7 +312,7 @@ def balun(cout, rdiff, cdiff, ytrap=0.0):
         Yb = np.linalg.inv(Zb)
         A = np.array([[1, 0, 0], [0, -1, 0], [0, 0, 1]], dtype=float)   # branch V from node V (dp, dn, out)
         Y = A.T @ Yb @ A
-        Y = Y + np.diag([1j * W0 * cout + ytrap, 1j * W0 * cout + ytrap, 1j * W0 * cs + 1 / RLOAD])
+        Y = Y + np.diag([1j * W0 * cout + ytrap, 1j * W0 * cout + ytrap, 1j * W0 * cs + 1 / RLOAD + ysec])
         yc = 1j * W0 * (cp + cdiff)
         Y = Y + np.array([[yc, -yc, 0], [-yc, yc, 0], [0, 0, 0]])
         v = np.linalg.solve(Y, np.array([1.0, -1.0, 0.0]))
@@ -313,28 +322,29 @@ def balun(cout, rdiff, cdiff, ytrap=0.0):
         return 1 / zin, pout / pin
 
     best = None
-    for lh in np.arange(0.40e-9, 2.001e-9, 0.05e-9):
-        for ls in np.arange(0.50e-9, 4.001e-9, 0.05e-9):
-            cs_grid = np.arange(0.0, 3.0001e-12, 0.1e-12)
-            g = np.array([np.real(solve(lh, ls, c, 0.0)[0]) for c in cs_grid]) - 1 / rdiff
-            k = np.where(np.sign(g[:-1]) != np.sign(g[1:]))[0]
-            for idx in k[:1]:
-                lo, hi = cs_grid[idx], cs_grid[idx + 1]
-                for _ in range(40):
-                    mid = 0.5 * (lo + hi)
-                    gm = np.real(solve(lh, ls, mid, 0.0)[0]) - 1 / rdiff
-                    if np.sign(gm) == np.sign(g[idx]):
-                        lo = mid
-                    else:
-                        hi = mid
-                cs = 0.5 * (lo + hi)
-                yin, _ = solve(lh, ls, cs, 0.0)
-                cp = -np.imag(yin) / W0
-                if cp < 0:
-                    continue
-                yin, eff = solve(lh, ls, cs, cp)
-                if best is None or eff > best[0] + 1e-9:
-                    best = (eff, lh, ls, cs, cp)
+    grid = [windings] if windings else [(lh, ls) for lh in np.arange(0.40e-9, 2.001e-9, 0.05e-9)
+                                        for ls in np.arange(0.50e-9, 4.001e-9, 0.05e-9)]
+    for lh, ls in grid:
+        cs_grid = np.arange(0.0, 3.0001e-12, 0.1e-12)
+        g = np.array([np.real(solve(lh, ls, c, 0.0)[0]) for c in cs_grid]) - 1 / rdiff
+        k = np.where(np.sign(g[:-1]) != np.sign(g[1:]))[0]
+        for idx in k[:1]:
+            lo, hi = cs_grid[idx], cs_grid[idx + 1]
+            for _ in range(40):
+                mid = 0.5 * (lo + hi)
+                gm = np.real(solve(lh, ls, mid, 0.0)[0]) - 1 / rdiff
+                if np.sign(gm) == np.sign(g[idx]):
+                    lo = mid
+                else:
+                    hi = mid
+            cs = 0.5 * (lo + hi)
+            yin, _ = solve(lh, ls, cs, 0.0)
+            cp = -np.imag(yin) / W0
+            if cp < 0:
+                continue
+            yin, eff = solve(lh, ls, cs, cp)
+            if best is None or eff > best[0] + 1e-9:
+                best = (eff, lh, ls, cs, cp)
     if best is None:
         die("no balun tuning found")
     return best
@@ -346,6 +356,8 @@ def main():
     ap.add_argument("--workdir", default=os.path.join(ROOT, "build", "sizing"))
     ap.add_argument("--no-trap", action="store_true",
                     help="tune the output balun without the second-harmonic traps and their damper (make notrap)")
+    ap.add_argument("--no-trap3", action="store_true",
+                    help="tune the output balun without the third-harmonic trap (make notrap)")
     args = ap.parse_args()
     os.makedirs(args.workdir, exist_ok=True)
 
@@ -428,10 +440,25 @@ def main():
     damp_w = mim_array(DAMP_C)[1]
     damp_c = mim_c(damp_w, damp_w)
     damp_n, damp_l = res_geom(DAMP_R, 5.73)
+    w3f = 3 * W0
+    c3_tuned = 1 / (w3f ** 2 * TRAP3_L)
+    ca_tuned = CA_MIM + TRAP3_AT * (MIM_CA_HIGH - CA_MIM)
+    dw_tuned = 0.15 + TRAP3_AT * (MIM_DW_HIGH - 0.15)
+    trap3_w = round(math.sqrt(c3_tuned / ca_tuned) - dw_tuned, 1)
+    if trap3_w > MIM_SIDE_MAX:
+        die("the third-harmonic trap's %.3f pF needs more than one mim" % (c3_tuned * 1e12))
+    trap3_c = mim_c(trap3_w, trap3_w)
+    y3 = 1 / (w3f * TRAP3_L / TRAP3_Q + 1j * W0 * TRAP3_L + 1 / (1j * W0 * trap3_c))
+    ytrap3 = 0.0 if args.no_trap3 else y3
+    # the windings as tuned without the third-harmonic trap; the trap then takes most of the secondary's capacitor.
+    # Windings retuned with it (0.70 and 1.00 nH) read 0.2 points more efficient here but lost 0.07 dB more P1dB
+    # and 0.45 points more PAE at ss_hot in the compression bench
     if args.no_trap:
-        eff, lh, ls, cs, cp = balun(cdrain, 2 * ropt, C_D_D)
+        drains = (cdrain, 2 * ropt, C_D_D)
     else:
-        eff, lh, ls, cs, cp = balun(cdrain + damp_c, 2 * ropt, C_D_D, ytrap)
+        drains = (cdrain + damp_c, 2 * ropt, C_D_D, ytrap)
+    _, lh, ls, _, _ = balun(*drains)
+    eff, lh, ls, cs, cp = balun(*drains, ysec=ytrap3, windings=(lh, ls))
     cbp_n, cbp_s = mim_array(2 * cp)
     cp_real = cbp_n * mim_c(cbp_s, cbp_s) / 2
     cbs_n, cbs_s = mim_array(cs)
@@ -442,6 +469,8 @@ def main():
     L.append("* generated by design/sizing.py, do not edit (make sizing)")
     if args.no_trap:
         L.append("* balun tuned without the traps and their damper (--no-trap)")
+    if args.no_trap3:
+        L.append("* balun tuned without the third-harmonic trap (--no-trap3)")
     L.append("* stack sweeps (design/stack_sweep.sp), 3.0 V, M1 gate at %.2f V, g2 at its trough g2DC - k*V1, k = %.3f."
              % (VG1PK, K_G2))
     L.append("* Vknee: drain voltage where the stack current is 90 % of its value at Vd = VDD; Jpeak at Vd = VDD - V1.")
@@ -470,6 +499,9 @@ def main():
     L.append("*   and each drain's trap, %.2f nH with %.3f pF (notch %.3f GHz), %.3f pF at f0, and the damper's %.3f pF"
              % (TRAP_L * 1e9, trap_c * 1e12, 1 / (2 * math.pi * math.sqrt(TRAP_L * trap_c)) / 1e9,
                 np.imag(ytrap) / W0 * 1e12, damp_c * 1e12))
+    L.append("*   and the output's third-harmonic trap, %.2f nH with %.3f pF (notch %.3f GHz, %.3f GHz halfway to cap-high),"
+             " %.3f pF at f0" % (TRAP3_L * 1e9, trap3_c * 1e12, 1 / (2 * math.pi * math.sqrt(TRAP3_L * trap3_c)) / 1e9,
+                                 3 * FREQ / 1e9, np.imag(y3) / W0 * 1e12))
     P = []
     P.append(("w1", w1, "m1 width, um, %.2f x ipeak/jpeak for flat class-ab gain" % W1_FLAT))
     P.append(("nf1", nf1, "m1 fingers of %g um, nfr x mrep" % wf1))
@@ -552,6 +584,8 @@ def main():
     P.append(("damp_w", damp_w, "damper mim side, um, %.4f pF a drain" % (damp_c * 1e12)))
     P.append(("damp_n", damp_n, "damper resistor units in parallel"))
     P.append(("damp_l", damp_l, "damper resistor unit length, um, %.1f ohm in all" % res_value(5.73, damp_n, damp_l)))
+    P.append(("trap3_l", "%.4e" % TRAP3_L, "third-harmonic trap inductor, H"))
+    P.append(("trap3_w", trap3_w, "third-harmonic trap mim side, um, %.4f pF" % (trap3_c * 1e12)))
     P.append(("cbs_n", cbs_n, "secondary tuning units"))
     P.append(("cbs_w", cbs_s, "secondary tuning unit side, um, %.4f pF" % (cs_real * 1e12)))
     for name, val, why in P:

@@ -76,23 +76,38 @@ def simulate(folder, name, text):
     return rf.read_wrdata(where / "wave.txt")
 
 
+LEVEL_LENGTH = "{periods/f0}"
+
+
 def schedule(path=ROOT / "tb" / "drive.spice"):
     """The .param values of the drive schedule as floats (SPICE suffixes n, p, g, m, u, k read); the levels
-    are pin0 up to n_levels of them."""
+    are pin0 up to n_levels of them. A level lasts t_level, or periods of f0 where t_level is {periods/f0};
+    a row that sets f0 (SIGNOFF_F0) replaces the file's, and only such a schedule can follow it."""
     scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
     found = {}
     pairs = [pair for line in re.findall(r"(?im)^\.param\s+(.*)$", Path(path).read_text())
              for pair in re.findall(r"(\w+)\s*=\s*(\S+)", line)]
+    derived = False
     for name, value in pairs:
+        if name.lower() == "t_level" and value.lower() == LEVEL_LENGTH:
+            derived = True
+            continue
         match = re.fullmatch(r"([-+]?\d*\.?\d+(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", value.lower())
         if not match:
             raise rf.MeasureError(f"{path}: .param {name} = {value} is not a number")
         found[name.lower()] = float(match[1]) * scale.get(match[2] or "", 1.0)
     count = int(found.get("n_levels", 8))
     levels = [found[f"pin{i}"] for i in range(count) if f"pin{i}" in found]
-    for key in ("f0", "t_first", "t_level"):
+    for key in ("f0", "t_first") + (("periods",) if derived else ("t_level",)):
         if key not in found:
             raise rf.MeasureError(f"{path} has no .param {key}")
+    if "SIGNOFF_F0" in os.environ:
+        run_f0 = positive_env("SIGNOFF_F0", "frequency", "")
+        if not derived and abs(run_f0 / found["f0"] - 1) > 1e-9:
+            raise rf.MeasureError(f"{path} fixes its levels' length in time, so it cannot run at f0 = {run_f0:g} Hz")
+        found["f0"] = run_f0
+    if derived:
+        found["t_level"] = found["periods"] / found["f0"]
     if not levels:
         raise rf.MeasureError(f"{path} has no drive level pin0")
     found["levels"] = levels
@@ -139,18 +154,22 @@ def emit(figures):
         print(f"{name} = {value:.6g}")
 
 
-def supply_volts(name):
-    """The corner's supply voltage from signoff's environment; a missing or garbled one ends the post."""
+def positive_env(name, what, needed_for):
+    """A positive figure from signoff's environment; a missing or garbled one ends the post."""
     text = os.environ.get(name)
     if text is None:
-        raise rf.MeasureError(f"{name} is not set: the supply power needs the corner's voltage")
+        raise rf.MeasureError(f"{name} is not set: {needed_for}")
     try:
-        volts = float(text)
+        value = float(text)
     except ValueError:
-        raise rf.MeasureError(f"{name} = {text!r} is not a voltage") from None
-    if not math.isfinite(volts) or volts <= 0:
-        raise rf.MeasureError(f"{name} = {text!r} is not a voltage")
-    return volts
+        raise rf.MeasureError(f"{name} = {text!r} is not a {what}") from None
+    if not math.isfinite(value) or value <= 0:
+        raise rf.MeasureError(f"{name} = {text!r} is not a {what}")
+    return value
+
+
+def supply_volts(name):
+    return positive_env(name, "voltage", "the supply power needs the corner's voltage")
 
 
 def supplies_from_env(vdig=True):

@@ -197,6 +197,30 @@ def test_schedule_reads_the_drive_file():
     assert drive["levels"] == sorted(drive["levels"])
 
 
+def test_schedule_follows_the_rows_f0(monkeypatch):
+    at_nominal = post.schedule()
+    monkeypatch.setenv("SIGNOFF_F0", "2.4835e9")
+    at_edge = post.schedule()
+    assert at_edge["f0"] == pytest.approx(2.4835e9)
+    assert at_edge["t_level"] == pytest.approx(at_nominal["t_level"] * 2.45 / 2.4835)
+    assert at_edge["t_level"] * at_edge["f0"] == pytest.approx(60)
+
+
+def test_schedule_refuses_an_f0_its_fixed_levels_cannot_follow(tmp_path, monkeypatch):
+    path = tmp_path / "drive.spice"
+    path.write_text(".param f0=2.45g t_first=0 t_level=24.4898n\n.param pin0=-35\n")
+    assert post.schedule(path)["t_level"] == pytest.approx(24.4898e-9)
+    monkeypatch.setenv("SIGNOFF_F0", "2.4e9")
+    with pytest.raises(rf.MeasureError, match="cannot run at f0"):
+        post.schedule(path)
+
+
+def test_schedule_refuses_a_garbled_f0(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_F0", "2.4 GHz")
+    with pytest.raises(rf.MeasureError, match="not a frequency"):
+        post.schedule()
+
+
 def test_schedule_refuses_a_garbled_param(tmp_path):
     path = tmp_path / "drive.spice"
     path.write_text(".param f0=2.45g t_first=20n t_level=2x4n\n.param pin0=-35\n")
