@@ -54,10 +54,10 @@ FREQ = 2.45e9
 W0 = 2 * math.pi * FREQ
 Q_L = 15.0             # inductor Q of the lumped models
 CC_OVER_CIN = 2.5      # interstage Cc against M1's input capacitance: gate gets Cc/(Cc+Cin) = 0.71 of the drive
-# output-power step: M1 of each side in four slices of whole replica units (NF_REP fingers); slice 0 is on at every
-# setting and slice k joins at PWR >= k. The counts come from the step bench at +3 dBm over the five corners
-# (doc/failures.md).
-SLICE_NF = (40, 20, 32, 52)
+# output-power step: M1 of each side in four slices of whole fingers; slice 0 is on at every setting and slice k
+# joins at PWR >= k. Each side's Iq follows the replica per finger, so a slice need not hold whole replica units.
+# The counts come from the step bench at +3 dBm over the five corners (doc/failures.md).
+SLICE_NF = (40, 18, 32, 54)
 SW_PER_FINGER = 4.0    # um of each gate switch (series nfet, off-branch nfet) per M1 finger. Their gates float at RF, so
                        # their channel capacitance hardly loads the gate, and the width goes to a low on-resistance
 RGSW = 20.0e3          # each gate switch's gate feed, ohm: far above the switch's Cgs reactance at 2.45 GHz
@@ -72,17 +72,17 @@ TAU_RB = 15e-9         # (Rb || Rg)(Cb + Cg2) <= 20 ns (finding 6), with margin
 C_G2_EST = 0.15e-12    # switches (Sfc, Sb, pull-down) and wire on g2, estimate
 # drawn core: wiring capacitance of its RF nets, per side, from Magic's extraction of sbpa_core (capacitance
 # only, parallel fingers merged; the mean of the two sides; the gates summed over the four slices), taken with
-# slices of 36, 16, 32 and 60 fingers. The balun
+# slices of 40, 18, 32 and 54 fingers. The balun
 # and the driver's tank absorb it.
-C_D_VSS = 102e-15      # drain to VSS
+C_D_VSS = 101e-15      # drain to VSS
 C_D_X = 202e-15        # drain to x: M2's drain and source straps run side by side over its fingers
 C_D_G2 = 88e-15        # drain to g2, both sides' g2
 C_D_D = 53e-15         # drain to drain
-C_G1_VSS = 267e-15     # M1's gates to VSS, the devices' own poly and li included
-C_G1_OP = 13e-15       # M1's gates to op, in parallel with Cc
-C_G1_G1 = 27e-15       # each gate to its twin on the other side
+C_G1_VSS = 273e-15     # M1's gates to VSS, the devices' own poly and li included
+C_G1_OP = 17e-15       # M1's gates to op, in parallel with Cc
+C_G1_G1 = 28e-15       # each gate to its twin on the other side
 C_G1_X = 31e-15        # M1's gates to x
-C_OP_VSS = 22e-15      # op to VSS, less the gate
+C_OP_VSS = 21e-15      # op to VSS, less the gate
 C_OP_SWITCH = 0.226e-12  # the slices' gate switches and off branches seen at op, per side: with it the tank is the
                          # 4.2 nH whose gain at 2.45 GHz is highest at the weakest corner in AC runs of the whole
                          # path with the extracted core (15.5 dB at ff_hot, 15.8 dB at ss_hot)
@@ -532,8 +532,8 @@ def main():
     P.append(("cb_w", cb_s, "cb unit side, um, %.3f pF a side" % (cb_real * 1e12)))
     P.append(("cc_n", cc_n, "cc units a side"))
     P.append(("cc_w", cc_s, "cc unit side, um, %.3f pF a side" % (cc_real * 1e12)))
-    if sum(SLICE_NF) != nf1 or any(n % NF_REP for n in SLICE_NF):
-        die("slices %s do not split M1's %d fingers in replica units" % (SLICE_NF, nf1))
+    if sum(SLICE_NF) != nf1 or min(SLICE_NF) < 1:
+        die("slices %s do not split M1's %d fingers" % (SLICE_NF, nf1))
     for k, nf in enumerate(SLICE_NF):
         share = nf / nf1
         w = round(wf1 * nf, 2)

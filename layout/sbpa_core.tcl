@@ -465,14 +465,16 @@ proc ringvia {x cy h} {
     rect via1 [expr {$x - 0.13}] [expr {$cy - $h + 0.16}] [expr {$x + 0.13}] [expr {$cy - 0.21}]
 }
 
-# a drop's x near want within lo..hi, clear of the m3 drops already taken from the other side of a channel
+# a drop's x near want within lo..hi, clear of the m3 drops already taken from the other side of a
+# channel, each {x half-width}
 proc clear {want lo hi taken {half 0.52}} {
     for {set i 0} {$i <= 400} {incr i} {
         foreach x [list [expr {$want + $i * 0.05}] [expr {$want - $i * 0.05}]] {
             if {$x < $lo || $x > $hi} continue
             set ok 1
             foreach t $taken {
-                if {abs($x - $t) < $half + 0.52 + 0.35} {set ok 0; break}
+                lassign $t tx th
+                if {abs($x - $tx) < $half + $th + 0.35} {set ok 0; break}
             }
             if {$ok} {return $x}
         }
@@ -480,7 +482,7 @@ proc clear {want lo hi taken {half 0.52}} {
     error "no clear drop near $want"
 }
 
-# units per side: fingers per generator cell dividing every slice, an even count of them a side
+# base unit of a row: fingers dividing every count, an even number of units a side
 proc units {counts total want} {
     for {set u $want} {$u >= 1} {incr u -1} {
         set ok [expr {$total % $u == 0 && ($total / $u) % 2 == 0}]
@@ -494,14 +496,93 @@ proc side {i k} {
     if {$i >= $k} {set i [expr {2 * $k - 1 - $i}]}
     expr {$i % 2 == 0 ? "p" : "n"}
 }
-# slices of the slots of a half row from its outer end, each slice's units together, the last slice
-# outermost, so each gate track runs only as far as its own group
-proc group {counts} {
-    set seq {}
+# cells of a run of fingers: big ones, the middle one taking the remainder, so a run takes no more
+# cells than its whole big ones
+proc cells {length big} {
+    set n [expr {$length / $big}]
+    set rest [expr {$length % $big}]
+    if {$n == 0} {return [expr {$rest >= 2 ? $rest : {}}]}
+    lreplace [lrepeat $n $big] [expr {$n / 2}] [expr {$n / 2}] [expr {$big + $rest}]
+}
+# pairs of a half row from its outer end, each {fingers p-slice n-slice}: the p cell and the n cell of a
+# pair alike, every slice's cells together and the last slice outermost, so each gate track runs only as
+# far as its own group. p takes the shares in the left half, n those in the right half (the p side's
+# right shares), so the row is mirror-symmetric and each slice's cells match on the two sides.
+proc pairs {counts left u big} {
+    set ends(p) {}
+    set ends(n) {}
+    set at(p) 0
+    set at(n) 0
     for {set k [expr {[llength $counts] - 1}]} {$k >= 0} {incr k -1} {
-        lappend seq {*}[lrepeat [lindex $counts $k] $k]
+        set l [lindex $left $k]
+        incr at(p) [expr {$u * $l}]
+        incr at(n) [expr {$u * ([lindex $counts $k] / $u - $l)}]
+        lappend ends(p) [list $at(p) $k]
+        lappend ends(n) [list $at(n) $k]
     }
-    return $seq
+    set cuts [lsort -integer -unique [concat [lmap e $ends(p) {lindex $e 0}] [lmap e $ends(n) {lindex $e 0}]]]
+    set list {}
+    set a 0
+    foreach b $cuts {
+        if {$b == $a} continue
+        foreach s {p n} {
+            foreach e $ends($s) {
+                if {[lindex $e 0] >= $b} {set slice($s) [lindex $e 1]; break}
+            }
+        }
+        set run [cells [expr {$b - $a}] $big]
+        if {$run eq {}} {return {}}
+        foreach nf $run {lappend list [list $nf $slice(p) $slice(n)]}
+        set a $b
+    }
+    return $list
+}
+# shares of the slices in the left half, in units: the most even split that needs no one-finger cell,
+# then the one with the fewest cells; among equals the one found first, the search starting from odd
+# counts' extra unit given to the halves in turn
+proc halves {counts u big} {
+    set near {}
+    set extra 0
+    set total 0
+    foreach c $counts {
+        set n [expr {$c / $u}]
+        incr total $n
+        set a [expr {$n / 2 + ($n % 2) * (1 - $extra)}]
+        if {$n % 2} {set extra [expr {1 - $extra}]}
+        set list {}
+        foreach d {0 1 -1 2 -2 3 -3 4 -4} {
+            set l [expr {$a + $d}]
+            if {$l >= 0 && $l <= $n} {lappend list $l}
+        }
+        lappend near $list
+    }
+    set best {}
+    foreach left [shares $near [expr {$total / 2}]] {
+        set plan [pairs $counts $left $u $big]
+        if {$plan eq {}} continue
+        set uneven 0
+        foreach c $counts l $left {incr uneven [expr {abs(2 * $l - $c / $u)}]}
+        set cost [list $uneven [llength $plan]]
+        if {$best eq {} || [lindex $cost 0] < [lindex $least 0] ||
+            ([lindex $cost 0] == [lindex $least 0] && [lindex $cost 1] < [lindex $least 1])} {
+            set least $cost
+            set best $plan
+        }
+    }
+    if {$best eq {}} {error "no split of slices $counts into cells of two fingers or more"}
+    return $best
+}
+# every choice of one share a slice that adds up to want
+proc shares {choices want} {
+    if {$choices eq {}} {return [expr {$want == 0 ? [list {}] : {}}]}
+    set found {}
+    foreach l [lindex $choices 0] {
+        if {$l > $want} continue
+        foreach rest [shares [lrange $choices 1 end] [expr {$want - $l}]] {
+            lappend found [concat $l $rest]
+        }
+    }
+    return $found
 }
 
 # output stage arrays
@@ -522,30 +603,29 @@ for {set k 0} {[info exists S(xm1p$k,nf)]} {incr k} {
     if {abs([sch xm1p$k w] / $nf - $wf1) > 0.005} {error "slice $k fingers differ from M1's"}
 }
 if {$sum != $P(nf1)} {error "slices hold $sum of M1's $P(nf1) fingers"}
-set u1 [units $counts $P(nf1) 8]
 set u2 [units {} $P(nf2) 8]
-set k1 [expr {$P(nf1) / $u1}]
 set k2 [expr {$P(nf2) / $u2}]
 set dummy 2
 
-# slice of each p unit in the left half (from the left end) and the right half (from the right end);
-# an odd count gives its extra unit to the halves in turn, and the n side takes the halves swapped,
-# so each side's slice lands on the crossed gate tracks the same number of times on each track
-set left {}
-set right {}
-set extra 0
-foreach c $counts {
-    set n [expr {$c / $u1}]
-    set l [expr {$n / 2 + ($n % 2) * (1 - $extra)}]
-    if {$n % 2} {set extra [expr {1 - $extra}]}
-    lappend left $l
-    lappend right [expr {$n - $l}]
+# M1's cells as wide as the replica where the slices allow, the left half's pairs p first from the end,
+# the right half's n first from the replica
+set half [halves $counts [units $counts $P(nf1) $nfr] $nfr]
+set cells1 [list dummy]
+set fingers1 [list $dummy]
+foreach pair $half {
+    lassign $pair nf ps ns
+    lappend cells1 p$ps n$ns
+    lappend fingers1 $nf $nf
 }
-set seq(p,l) [group $left]
-set seq(p,r) [group $right]
-set seq(n,l) $seq(p,r)
-set seq(n,r) $seq(p,l)
-if {[llength $seq(p,l)] != $k1 / 2} {error "uneven slice split"}
+lappend cells1 r
+lappend fingers1 $nfr
+foreach pair [lreverse $half] {
+    lassign $pair nf ps ns
+    lappend cells1 n$ps p$ns
+    lappend fingers1 $nf $nf
+}
+lappend cells1 dummy
+lappend fingers1 $dummy
 
 # resistors longer than lmax are split into pieces in series; an odd count keeps the ends on opposite
 # sides of the row, an even one brings both to the channel above
@@ -693,7 +773,7 @@ set below_tracks {vdd 1.0 g2p|g2n 0.8 - 1.0 vss 1.0 vg2c 0.8 vg2f 0.8 vbf 0.6}
 
 # rows: the replica at the centre with room on each side for the tracks' crossings
 set cgap 7.0
-set row1 [expr {(2 * $k1 * $u1 + $nfr + 2 * $dummy) * 0.48 + (2 * $k1 + 3) * 1.14 + 2 * $cgap}]
+set row1 [expr {[tcl::mathop::+ {*}$fingers1] * 0.48 + [llength $cells1] * 1.14 + 2 * $cgap}]
 set row2 [expr {(2 * $k2 * $u2 + $nfr + 2 * $dummy) * 0.79 + (2 * $k2 + 3) * 1.94 + 2 * $cgap}]
 if {$row2 < $row1 + 8} {error "M2 row must overhang M1 row for its dummies' drops"}
 
@@ -763,19 +843,7 @@ set ye [expr {$yrow - 2.0 - [height $below_tracks]}]
 channel below $ye $below_tracks
 
 # M1 and M2 rows: p and n units mirror-symmetric, the replica at the centre, dummies at the ends
-set cells1 [list dummy]
 set cells2 [list dummy]
-for {set i 0} {$i < 2 * $k1} {incr i} {
-    if {$i == $k1} {lappend cells1 r}
-    set s [side $i $k1]
-    if {$i < $k1} {
-        set k [lindex $seq($s,l) [expr {$i / 2}]]
-    } else {
-        set k [lindex $seq($s,r) [expr {(2 * $k1 - 1 - $i) / 2}]]
-    }
-    lappend cells1 $s$k
-}
-lappend cells1 dummy
 for {set i 0} {$i < 2 * $k2} {incr i} {
     if {$i == $k2} {lappend cells2 r}
     lappend cells2 [side $i $k2]
@@ -785,12 +853,11 @@ lappend cells2 dummy
 set x [expr {-$row1 / 2.0}]
 set names1 {}
 set n 0
-foreach c $cells1 {
+foreach c $cells1 nf $fingers1 {
     set name m1_[incr n]
-    switch -glob $c {
-        dummy {set nf $dummy}
-        r {set nf $nfr; set x [expr {$x + $cgap}]}
-        default {set nf $u1}
+    if {$c eq "r"} {
+        set replica $name
+        set x [expr {$x + $cgap}]
     }
     set hw [fet $name n18 $x $ym1 $wf1 $nf 1]
     set x [expr {$x + 2 * $hw}]
@@ -820,9 +887,9 @@ lassign [extent $names2] a b
 shift $names2 [expr {-($a + $b) / 2.0}]
 
 # M1 wiring; narrow units keep their drops clear of the gate's m3
-set hx1 [expr {min(0.45, 0.48 * $u1 / 2.0 - 0.65)}]
+set hx1 [expr {min(0.45, 0.48 * $nfr / 2.0 - 0.65)}]
 # the gate pairs cross just beside the replica's ground drop, short of the g2 riser beside the replica
-set xj [expr {[dict get $D(m1_[expr {$k1 + 2}]) cx] + 0.48 * $nfr / 4.0 + $hx1 + 1.0}]
+set xj [expr {[dict get $D($replica) cx] + 0.48 * $nfr / 4.0 + $hx1 + 1.0}]
 foreach k $slices {
     set XJ(bottom,g1p$k) $xj
     set XJ(bottom,g1n$k) $xj
@@ -841,6 +908,13 @@ foreach name $names1 c $cells1 {
     # the gate's m3 as far from the drain's drop as the ring allows
     set xg [expr {$cx - max(0.48 * $nf / 4.0, 0.48 * $nf / 2.0 - 0.06)}]
     set xd [expr {$cx + 0.48 * $nf / 4.0}]
+    # a narrower cell's drain drop is narrower too, midway between its gate's m3 and the next cell's,
+    # and its drain strap reaches out to it
+    set hd $hx1
+    if {$nf < $nfr} {
+        set hd 0.2
+        set xd [expr {$cx + 0.63}]
+    }
     switch -glob $c {
         dummy {set gnet vss}
         r {set gnet vb1}
@@ -864,9 +938,9 @@ foreach name $names1 c $cells1 {
         }
         default {
             set s [string index $c 0]
-            strap $name 1 0.15 [expr {$h - 0.15}]
-            drop middle x$s $xd [expr {$cy + $h / 2.0}] 2 $hx1
-            lappend m1_up $xd
+            strap $name 1 0.15 [expr {$h - 0.15}] $xd $xd
+            drop middle x$s $xd [expr {$cy + $h / 2.0}] 2 $hd
+            lappend m1_up [list $xd [expr {$hd + 0.07}]]
             # narrow drops where they cross the gate tracks
             drop bottom vss $xd [expr {$cy - $h / 2.0}] 2 0.2
             drop bottom g1$c $xg $yb1 3 0.16
@@ -1217,7 +1291,7 @@ wireall $sideC(n)
 # each slice's gate from its switches up to its M1 units, over its Cc. Cb's top plates rise beside the
 # replica and beyond the rows' ends, where they pass over no unit: over a unit they would couple to
 # that unit's gate, which the mirrored riser cannot match.
-lassign [extent [list m1_[expr {$k1 + 2}]]] a r1
+lassign [extent [list $replica]] a r1
 lassign [extent [list m2_[expr {$k2 + 2}]]] a r2
 lassign [extent $names2] c d
 foreach s {p n} sgn {-1 1} {

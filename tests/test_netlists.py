@@ -182,11 +182,11 @@ def test_core_slices_follow_the_sizing(side):
             assert calls[f"xdn{side}{k}"][1]["w"] == f"{{wsw_{k}}}"
 
 
-def test_slices_split_m1_in_replica_units():
+def test_slices_split_m1_in_whole_fingers():
     params = sizing_params()
     fingers = [params[f"nf1_{k}"] for k in range(4)]
     assert sum(fingers) == params["nf1"]
-    assert all(count % params["nfr"] == 0 for count in fingers)
+    assert all(count >= 1 and count == int(count) for count in fingers)
 
 
 def test_damper_units_match_the_sizing():

@@ -161,6 +161,31 @@ its wiring estimated from the earlier drawn core, unless a note says extracted.
   cycle when overdriven. The PAE difference was -1.6 to +0.3 points over the attempts above; stepping
   the driver's tail raised it by 0.2-0.3 points only.
 
+## Third-harmonic trap and the band
+
+These notes come from `signoff sim` runs of the harmonic bench (8 mismatch samples) and the compression
+bench on the extracted core of commit 0529171 with the trap added in the schematic part of the circuit.
+Without the third-harmonic trap, P1dB at ss_hot is 16.44 dBm and PAE 24.6 %; the trap may cost at most
+0.2 dB and 1 point of these.
+
+- **Trap tuned at the cap-high corner.** A 0.6 nH trap whose MIM resonates at 7.35 GHz at the kit's
+  cap-high corner notches the slow corners, but at the fast corners the MIM sits 20 % lower and the notch
+  12 % over 3f0: H3 at ff_cold reached -9.1 dBm under mismatch. A 0.35 nH trap there met H3 (-11.7 dBm at
+  ff_cold) and cost 0.25 dB of P1dB and 1.5 points of PAE at ss_hot. Tuned at the typical MIM instead, the
+  0.6 nH trap left ss_cold at -8.3 dBm. Fix: 0.45 nH with its notch set halfway between typical and
+  cap-high, so the slow corners sit 2.5 % under 3f0 and the fast ones 9 % over it.
+- **Balun windings retuned with the trap.** With the trap's capacitance in the balun's search, the best
+  windings moved to 0.70 and 1.00 nH and the trap cost 0.24 dB of P1dB and 1.4 points of PAE at ss_hot,
+  though the balun's own efficiency fell only from 0.794 to 0.778. The same circuit with a lossless trap
+  inductor lost 0.15 dB and 0.75 points, so about half was the trap's resistance and half the new
+  windings, whose harmonic terminations at the drains differ. Fix: the windings stay as tuned without the
+  trap (0.75 and 1.15 nH) and the trap takes most of the secondary's capacitor: 0.17 dB and 0.94 points.
+  Setting the notch a quarter of the way to cap-high gave ff_cold 1.6 dB more H3 margin but cost 1.02
+  points.
+- **Series blocker instead of a shunt trap.** A parallel L-C at 3f0 (0.5 nH) in series with RFOUT keeps
+  the drains' 3f0 termination, but the whole load current flows through an inductor whose Q at f0 is 5
+  when its Q is 15 at 3f0: 0.28 dB and 1.6 points at ss_hot, and ss_cold's H3 only -9.0 dBm. Not used.
+
 ## Layout and extraction of sbpa_core
 
 - **hvntm.2 between cascode units.** Abutted nfet_g5v0d10v5 units sharing one guard ring left their tip
