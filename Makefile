@@ -75,10 +75,11 @@ sim: all
 clean:
 	rm -rf build
 
-# The specification's crossings that the five locked corners skip, each block's shortest benches once at
-# each, nominal devices; doc/crossings.md is generated here and committed, misses included.
-CROSSINGS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high
-CROSSING_BENCHES := compression stress stability loop iq lvlshift powerdown
+# The specification's crossings that the five locked corners skip, and the typical point where the output-power step
+# is widest, each block's shortest benches and the step bench once at each, nominal devices; doc/crossings.md is
+# generated here and committed, misses included.
+CROSSINGS := ss_cold_hv ff_hot_lv ss_rc_low ff_rc_high tt_cool_hv
+CROSSING_BENCHES := compression stress stability loop iq lvlshift powerdown step
 
 crossings: all
 	rm -rf build/crossings

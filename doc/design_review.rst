@@ -3,8 +3,10 @@ Design review table
 
 The plan was reviewed four times by readers who had no part in it: once before any circuit (findings
 1 to 9), once more on the plan and specification (R2-1 and R2-2), once on the first whole circuit
-(R3-1 to R3-8), and once on the plan for the output-power step and the second-harmonic trap (R4-1 to
-R4-5). Each fault they could show is listed below with the case that fails, its severity, what
+(R3-1 to R3-8), once on the plan for the output-power step and the second-harmonic trap (R4-1 to
+R4-5), and once on that design's spectral and band gaps and its step (R5-2 in part and R5-5 to R5-8; R5-1,
+R5-3, R5-4, R5-9 and R5-2's driver budget concern ruggedness and later drawn blocks and are not built
+yet). Each fault they could show is listed below with the case that fails, its severity, what
 the design does about it, and the run or test that covers it. The figures of R4-1 to R4-5 are from the
 CI run of 2026-12-22 on a clean clone of commit a7191a2 (``signoff run`` on both configurations, report
 in ``build/signoff/``); the earlier rows keep those of the CI run of 2026-12-21 on commit 604cfc7, the
@@ -217,3 +219,52 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
      - Own rows ``iq_setting`` (each side's Iq within 10.1 % of the replica's times the slices on,
        every setting and corner, at most 15 %) and ``loop_pm`` (56.3 or more degrees at the worst setting and
        corner, at least 45).
+   * - R5-2
+     - The rows at 2.45 GHz say nothing of the band's edges: at 2.4835 GHz, ss_hot, P1dB is 15.90 dBm
+       and gain 15.13 dB, so a driver drawn later with 0.95 dB of extraction loss at 2.45 GHz would
+       leave about 14.5 dBm there.
+     - high
+     - Band rows now, from the compression bench with ``f0`` as a row parameter and each level's
+       length derived from it (60 periods). The driver's extraction budget belongs to its drawing,
+       which is not built yet.
+     - Own rows ``band_p1db``, ``band_pae`` and ``band_gain`` at 2.400 and 2.4835 GHz at ss_hot and
+       ``band_gain_low`` at 2.400 GHz at ff_hot (@BAND_FIGURES@).
+   * - R5-5
+     - H3 into 50 ohm at +3 dBm is -23.0 to -19.9 dBc (+0.6 dBm) at ss_cold. A 3f0 trap sized at the
+       typical MIM detunes to 6.96 or 7.80 GHz at the capacitor corners and does little at the slow
+       corners, and a trap inductor taken from ``sbpa_ind`` has Q 45 at 7.35 GHz and reads too deep.
+     - medium-high
+     - A shunt series L-C from RFOUT to VSS, 0.45 nH (its resistance set for Q 15 at 7.35 GHz) with a
+       @TRAP3_C@ pF MIM, its notch at 3f0 with the MIM halfway from typical to its cap-high corner. The balun's
+       windings stay as tuned without it, and the trap takes most of the secondary's capacitor.
+       Tuned at the cap-high corner, the fast corners sat 12 % over the notch (H3 -9.1 dBm at ff_cold);
+       retuned windings cost 0.24 dB of P1dB at ss_hot (``doc/failures.md``).
+     - Own row ``h3`` (@H3_WORST@ dBm or lower under 8 mismatch samples at every corner, at most -10 dBm) on
+       the ``h2`` row's runs; ``p1db`` and ``pae`` at ss_hot against the circuit without the trap
+       (@P1DB_COST@ dB and @PAE_COST@ points, at most 0.2 and 1), ``make notrap`` (``doc/harmonics.md``).
+   * - R5-6
+     - The output-power step follows full power's compression, which is largest between the corners:
+       at 0 C and 3.45 V (tt) the three steps read -1.8, -4.6 and -7.3 dB, all outside their windows.
+     - high
+     - Slices in whole fingers (40, 18, 32 and 54 of 144), so that the -6 dB setting fits its window at
+       every corner; the -9 dB step and the step's PAE are out of reach with three recorded attempts
+       each. The step bench runs at the crossings and at that typical point too, and the datasheet's
+       step table states the step's range over the corners and the crossings.
+     - Own rows ``step_m3``, ``step_m6`` (met at every corner), ``step_m9`` and ``step_pae``
+       (``out_of_reach``, in ``signoff/pending``); ``make crossings`` (``doc/crossings.md``).
+   * - R5-7
+     - Each side's Iq at the lowest setting under mismatch is the replica's 4 fingers against slice
+       0's 40, and its error is wider than at full power; the mismatch row ran at full power only.
+     - medium
+     - The mismatch row runs at every setting. It misses at the two lowest settings, where M2, which is
+       not sliced, runs at a lower density than the replica's and M1's drain sits higher, so the error
+       carries an offset besides the wider spread. @IQ_FIX@
+     - Own row ``iq_mismatch`` at every setting, 8 samples each (@IQ_FIGURES@).
+   * - R5-8
+     - H2 depends on the output balun's symmetry: with one primary half 10 % longer, H2 reaches about
+       -27.5 dBm at ss_cold against -30. The balun is the integrator's.
+     - medium
+     - The datasheet states the balance of the primary halves that keeps H2 at or under -30 dBm at
+       every corner (@BALANCE@).
+     - Printed row ``h2_unbalanced`` at ss_cold, the worst corner of ``make notrap``'s unbalanced runs,
+       with one half 5 and 10 % longer (@SKEW_FIGURES@).

@@ -237,7 +237,7 @@ peak current is 71.6 mA and the quiescent current 0.2 I1, 7.2 mA a side.
 
 | device | size | reason |
 |---|---|---|
-| M1, nfet_01v8 | 495 um, L 0.15, 144 fingers in slices of 40, 20, 32 and 52 | 1.25 x Ipeak/Jpeak, so the lower density at Iq keeps the class-AB gain flat; slices in whole replica units |
+| M1, nfet_01v8 | 495 um, L 0.15, 144 fingers in slices of 40, 18, 32 and 54 | 1.25 x Ipeak/Jpeak, so the lower density at Iq keeps the class-AB gain flat; slices in whole fingers |
 | M2, nfet_g5v0d10v5 | 1384 um, L 0.5, 144 fingers | carries Ipeak with its gate at the trough, 3.5 x M1 |
 | Cc | 1.76 pF, one MIM a slice | 2.5 x M1's input capacitance |
 | Rcs | 2.93 kohm over the slices, 144/n times that for a slice of n fingers | M1's gate bias from vb1, Rcs (Cc + Cin) = 7.2 ns, well inside the charge |
@@ -248,13 +248,13 @@ peak current is 71.6 mA and the quiescent current 0.2 I1, 7.2 mA a side.
 
 These are the design values of `design/sizing.py` (`make sizing`, schematic sweeps at the corners
 named), which writes them to `cir/sizing.spice` with the sweeps' record. The output balun's efficiency
-into 112 ohm differential is 0.794 by the same script, tuned with the second-harmonic traps and their
-damper (0.847 without them).
+into 112 ohm differential is 0.775 by the same script, tuned with the second-harmonic traps and their
+damper and the third-harmonic trap (0.794 without the third-harmonic trap, 0.847 without any).
 
 ### Output-power step
 
 Each side's M1 is four slices. Slice 0 is on whenever the amplifier is biased, and slice k (k = 1, 2, 3)
-while PWR is k or more, so PWR = 3, 2, 1 and 0 leave 144, 92, 60 and 40 fingers on. Each slice's Cc
+while PWR is k or more, so PWR = 3, 2, 1 and 0 leave 144, 90, 58 and 40 fingers on. Each slice's Cc
 reaches its gate through a series nfet switch; the slice's Rcs reaches vb1 through a small nfet of its
 own. An off slice opens both, holds its gate at VSS behind the switch and ends its Cc in an off branch
 of about the slice's input capacitance with the gate wiring, so the driver's tank sees about the same
@@ -279,6 +279,20 @@ absorbs (0.75 nH a half against 1.1 nH without the traps). Above 2f0 the traps a
 resonated with the drains' common-mode capacitance near 4f0, which lifted the drain's peak and the
 cascode's stress; a 0.5 pF MIM from each drain to a midpoint with 20 ohm from there to VSS damps that
 resonance and leaves the differential signal alone.
+
+### Third-harmonic trap
+
+H3 leaves the drains differential, so the second-harmonic traps do nothing for it, and above 2f0 they
+raise the drains' impedance. It is taken out on the 50 ohm side: a series 0.45 nH inductor (Q 15 at
+7.35 GHz, lumped, its resistance set at 3f0) and a 0.98 pF MIM from RFOUT to VSS. Its notch is set at
+7.35 GHz with the MIM halfway from typical to its cap-high corner, which puts the slow corners 2.5 % under
+3f0 and the fast corners 9 % over it, so both keep most of the notch; the small inductor keeps the
+detuned trap's reactance low. At 2.45 GHz the trap looks like 1.10 pF, most of the secondary's tuning,
+whose own MIM falls to 0.20 pF. The balun's windings stay as tuned without the trap (0.75 nH a primary
+half, 1.15 nH secondary); windings retuned around the trap read slightly more efficient in
+`design/sizing.py` but lost more P1dB and PAE at ss_hot in transistor runs. The balun's efficiency is
+0.775 with both traps. A radio still needs a board filter after sbpa, about 20 dB at 7.35 GHz for
+-30 dBm of H3 at the antenna.
 
 ### Self-biased cascode
 

@@ -161,6 +161,18 @@ its wiring estimated from the earlier drawn core, unless a note says extracted.
   cycle when overdriven. The PAE difference was -1.6 to +0.3 points over the attempts above; stepping
   the driver's tail raised it by 0.2-0.3 points only.
 
+- **Quiescent current high at the low settings under mismatch.** With M2r at 4 fingers throughout, the
+  worse side's Iq came out 8.9 % over the replica's at PWR = 0 (tt, nominal), and 1.5 to 15.6 % over
+  the 8 mismatch samples (schematic, slices of 40, 20, 32 and 52; 4.0 to 18.4 % extracted). At PWR = 0, M2 carries 40/144 of its
+  full-power current, so its Vgs is lower than M2r's and x sits above xr, and Rb's fixed 60 uA is a
+  larger share of a smaller Iq. A wider fixed M2r (8 fingers) brought PWR = 0 to 6.3 % but moved
+  full power by -2.4 % and kept the gap between the settings. Fix: M2r trim segments of 10, 4 and 4
+  fingers, each joining M2r while slice 1, 2 or 3 is off, so M2r has 22, 12, 8 and 4 fingers at
+  PWR = 0 to 3. Full power is unchanged, and the nominal error is 2.7 to 5.5 % at every setting and
+  corner. The segments' switches first sat in the drain, where an off segment's inverted channel
+  loaded xr and the loop's phase margin fell to 44 degrees at ss_cold. In the source they cut it off,
+  and the margin is 61.6 degrees.
+
 ## Third-harmonic trap and the band
 
 These notes come from `signoff sim` runs of the harmonic bench (8 mismatch samples) and the compression
