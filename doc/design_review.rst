@@ -228,20 +228,20 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
        length derived from it (60 periods). The driver's extraction budget belongs to its drawing,
        which is not built yet.
      - Own rows ``band_p1db``, ``band_pae`` and ``band_gain`` at 2.400 and 2.4835 GHz at ss_hot and
-       ``band_gain_low`` at 2.400 GHz at ff_hot (@BAND_FIGURES@).
+       ``band_gain_low`` at 2.400 GHz at ff_hot (least P1dB 15.72 dBm, PAE 21.3 % and gain 15.00 dB at 2.4835 GHz, ss_hot; gain 15.13 dB at 2.400 GHz, ff_hot, CI run of commit 1f835a9).
    * - R5-5
      - H3 into 50 ohm at +3 dBm is -23.0 to -19.9 dBc (+0.6 dBm) at ss_cold. A 3f0 trap sized at the
        typical MIM detunes to 6.96 or 7.80 GHz at the capacitor corners and does little at the slow
        corners, and a trap inductor taken from ``sbpa_ind`` has Q 45 at 7.35 GHz and reads too deep.
      - medium-high
      - A shunt series L-C from RFOUT to VSS, 0.45 nH (its resistance set for Q 15 at 7.35 GHz) with a
-       @TRAP3_C@ pF MIM, its notch at 3f0 with the MIM halfway from typical to its cap-high corner. The balun's
+       0.98 pF MIM, its notch at 3f0 with the MIM halfway from typical to its cap-high corner. The balun's
        windings stay as tuned without it, and the trap takes most of the secondary's capacitor.
        Tuned at the cap-high corner, the fast corners sat 12 % over the notch (H3 -9.1 dBm at ff_cold);
        retuned windings cost 0.24 dB of P1dB at ss_hot (``doc/failures.md``).
-     - Own row ``h3`` (@H3_WORST@ dBm or lower under 8 mismatch samples at every corner, at most -10 dBm) on
+     - Own row ``h3`` (-11.7 dBm or lower under 8 mismatch samples at every corner, at most -10 dBm) on
        the ``h2`` row's runs; ``p1db`` and ``pae`` at ss_hot against the circuit without the trap
-       (@P1DB_COST@ dB and @PAE_COST@ points, at most 0.2 and 1), ``make notrap`` (``doc/harmonics.md``).
+       (0.17 dB and 0.9 points, at most 0.2 and 1), ``make notrap`` (``doc/harmonics.md``).
    * - R5-6
      - The output-power step follows full power's compression, which is largest between the corners:
        at 0 C and 3.45 V (tt) the three steps read -1.8, -4.6 and -7.3 dB, all outside their windows.
@@ -258,13 +258,13 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
      - medium
      - The mismatch row runs at every setting. It misses at the two lowest settings, where M2, which is
        not sliced, runs at a lower density than the replica's and M1's drain sits higher, so the error
-       carries an offset besides the wider spread. @IQ_FIX@
-     - Own row ``iq_mismatch`` at every setting, 8 samples each (@IQ_FIGURES@).
+       carries an offset besides the wider spread. At slices of 40, 18, 32 and 54 the row is met, 14.99 % at PWR = 0 in the CI run of commit 1f835a9, a thin margin. An M2r trim that joins M2r while a slice is off (22, 12, 8 and 4 fingers at PWR = 0 to 3) brought the schematic to 10.8 % at PWR = 0; its drawing was not finished, so it is not in the design.
+     - Own row ``iq_mismatch`` at every setting, 8 samples each (worst 14.99 % at PWR = 0, 12.98, 10.82 and 7.93 % at PWR = 1, 2 and 3, tt, CI run of commit 1f835a9).
    * - R5-8
      - H2 depends on the output balun's symmetry: with one primary half 10 % longer, H2 reaches about
        -27.5 dBm at ss_cold against -30. The balun is the integrator's.
      - medium
      - The datasheet states the balance of the primary halves that keeps H2 at or under -30 dBm at
-       every corner (@BALANCE@).
+       every corner (the halves within 5 % of each other; at 7 % ss_cold reads -30.1 dBm before mismatch).
      - Printed row ``h2_unbalanced`` at ss_cold, the worst corner of ``make notrap``'s unbalanced runs,
-       with one half 5 and 10 % longer (@SKEW_FIGURES@).
+       with one half 5 and 10 % longer (-33.4 and -26.7 dBm in ``doc/harmonics.md``).

@@ -39,6 +39,39 @@ level) are schematics.
 
 ## Results
 
+The latest design adds a third-harmonic trap on RFOUT (0.45 nH, Q 15 at 7.35 GHz, with a 0.98 pF MIM), rows at
+the band edges, M1 slices in whole fingers (40, 18, 32 and 54 of 144) and the quiescent-current mismatch row at
+every setting. Its figures come from the CI run of 2026-12-22: `.ci/run` on a clean clone of commit 1f835a9 with
+an empty HOME on this machine (8 cores), which took 10 min 48 s as printed (spec group 504 s, faults 103 s).
+`signoff/sbpa_core.toml` ended in **SIGNOFF PASS**, and `signoff/sbpa.toml` in **SIGNOFF OPEN** with 42 of
+44 spec items met; open are the -9 dB step and the step's PAE, out of reach with their records
+(`doc/records/`), listed in `signoff/pending`. Later commits change the records, documents and
+`make crossings`; the whole of CI was not run again on them, and `make crossings` was not run on this design.
+Extracted sbpa_core, other blocks schematic:
+
+| row (limit) | worst | where |
+|---|---|---|
+| P1dB, dBm (>= 15) | 16.26 | ss_hot |
+| PAE at P1dB, % (>= 20) | 23.7 | ss_hot |
+| gain, dB (>= 14) | 15.77 | ss_hot |
+| third harmonic at +3 dBm, 8 samples a corner, dBm (<= -10, own row `h3`) | -11.7 | ff_cold |
+| band edges at ss_hot: P1dB, PAE, gain (>= 15 dBm, 20 %, 14 dB, own rows) | 15.72, 21.3, 15.00 | 2.4835 GHz |
+| gain at 2.400 GHz, ff_hot, dB (>= 14, own row) | 15.13 | ff_hot |
+| step at PWR = 2, dB (-4 to -2) | -2.39 to -3.55 | tt, ss_hot |
+| step at PWR = 1, dB (-7 to -5) | -5.31 to -6.86 | tt, ss_hot |
+| step at PWR = 0, dB (-10 to -8, out of reach) | **-7.78** to -9.57 | tt, ss_hot |
+| step PAE, points (>= 0, out of reach) | **-1.38** to -0.33 | ss_hot, ff_cold |
+| Iq mismatch at every setting, 8 samples, % (<= 15) | 14.99 | tt, PWR = 0 |
+| stress ratio (<= 1.0) | 0.91 | ff_hot |
+
+The third-harmonic trap costs 0.17 dB of P1dB and 0.9 points of PAE at ss_hot (`make notrap`,
+`doc/harmonics.md`, on commit 1f835a9's circuit). With one primary half of the output balun 5 % longer,
+H2 is -33.4 dBm at ss_cold, the worst corner, and -26.7 dBm at 10 %: the output balun's primary halves must
+match within 5 % to keep H2 at or under -30 dBm at every corner. The step's range over the crossings was not
+measured on this design. The older table below is from the design before these changes.
+
+### The design before the third-harmonic trap
+
 Every figure below is from the CI run of 2026-12-22: `.ci/run` on a clean clone of commit 1733a47 (later
 commits change only documents) with an empty HOME, on this machine (8 cores), which ran `signoff run` on
 `signoff/sbpa.toml` and `signoff/sbpa_core.toml` (reports in `build/signoff/sbpa/` and
