@@ -41,12 +41,12 @@ level) are schematics.
 
 The latest design adds a third-harmonic trap on RFOUT (0.45 nH, Q 15 at 7.35 GHz, with a 0.98 pF MIM), rows at
 the band edges, M1 slices in whole fingers (40, 18, 32 and 54 of 144) and the quiescent-current mismatch row at
-every setting. Its figures come from the CI run of 2026-12-22: `.ci/run` on a clean clone of commit 1f835a9 with
-an empty HOME on this machine (8 cores), which took 10 min 48 s as printed (spec group 504 s, faults 103 s).
-`signoff/sbpa_core.toml` ended in **SIGNOFF PASS**, and `signoff/sbpa.toml` in **SIGNOFF OPEN** with 42 of
-44 spec items met; open are the -9 dB step and the step's PAE, out of reach with their records
-(`doc/records/`), listed in `signoff/pending`. Later commits change the records, documents and
-`make crossings`; the whole of CI was not run again on them, and `make crossings` was not run on this design.
+every setting. Its figures come from the CI run of 2026-12-22: `.ci/run` on a clean clone of commit b7f4674 with
+an empty HOME on this machine (8 cores), which took 8 min 38 s as printed (spec group 389 s, faults 94 s);
+a clean clone of commit 1f835a9 earlier gave the same figures in 10 min 48 s. `signoff/sbpa_core.toml` ended
+in **SIGNOFF PASS**, and `signoff/sbpa.toml` in **SIGNOFF OPEN** with 42 of 44 spec items met; open are the
+-9 dB step and the step's PAE, out of reach with their records (`doc/records/`), listed in
+`signoff/pending`. `make crossings` was not run on this design.
 Extracted sbpa_core, other blocks schematic:
 
 | row (limit) | worst | where |
