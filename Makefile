@@ -95,9 +95,10 @@ crossings: all
 	    cat build/crossings/$$corner/spec/table.md || echo "no table: see build/crossings.$$corner.log"; done; } > doc/crossings.md
 	@cat doc/crossings.md
 
-# The datasheet's curves (extracted core, tt): doc/compression_tt.png and doc/wake_tt.png, committed.
+# The datasheet's curves (extracted core, tt): doc/compression_tt.png, doc/wake_tt.png and doc/step_tt.png, committed.
+# The step curves run the compression deck at each setting over two sweeps, with the step bench's header and cells.
 plots: all
-	signoff sim signoff/sbpa.toml compression wake --corner tt --samples 0 --out build/plots
+	signoff sim signoff/sbpa.toml compression wake step --corner tt --samples 0 -j 2 --out build/plots
 	$(PYTHON) doc/plots.py build/plots doc
 
 # the model's typical defaults (model/sbpa_model_tt.svh, committed) from the model bench at tt, with the VDD and

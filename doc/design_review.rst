@@ -228,7 +228,9 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
        length derived from it (60 periods). The driver's extraction budget belongs to its drawing,
        which is not built yet.
      - Own rows ``band_p1db``, ``band_pae`` and ``band_gain`` at 2.400 and 2.4835 GHz at ss_hot and
-       ``band_gain_low`` at 2.400 GHz at ff_hot (least P1dB 15.72 dBm, PAE 21.3 % and gain 15.00 dB at 2.4835 GHz, ss_hot; gain 15.13 dB at 2.400 GHz, ff_hot, CI run of commit 1f835a9).
+       ``band_gain_low`` at 2.400 GHz at ff_hot (least P1dB 15.72 dBm, PAE 21.3 % and gain 15.00 dB at 2.4835 GHz, ss_hot; gain 15.13 dB at 2.400 GHz, ff_hot, CI run of commit 1f835a9). ``make crossings``
+       (``doc/crossings.md``) ran the band rows at the crossings: the ff_hot_lv crossing (3.0 V, 85 C, resistors
+       and capacitors low) gives 13.69 dB at 2.400 GHz, under 14, and stays open in ``signoff/pending``.
    * - R5-5
      - H3 into 50 ohm at +3 dBm is -23.0 to -19.9 dBc (+0.6 dBm) at ss_cold. A 3f0 trap sized at the
        typical MIM detunes to 6.96 or 7.80 GHz at the capacitor corners and does little at the slow
@@ -251,7 +253,10 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
        each. The step bench runs at the crossings and at that typical point too, and the datasheet's
        step table states the step's range over the corners and the crossings.
      - Own rows ``step_m3``, ``step_m6`` (met at every corner), ``step_m9`` and ``step_pae``
-       (``out_of_reach``, in ``signoff/pending``); ``make crossings`` (``doc/crossings.md``).
+       (``out_of_reach``, in ``signoff/pending``); ``make crossings`` (``doc/crossings.md``). Over the
+       corners and the crossings the steps span -2.04 to -3.55, -4.87 to -6.86 and -7.32 to -9.57 dB. The
+       -6 dB step leaves its window at ff_rc_high (-4.87 dB) and at 0 C, 3.45 V (-4.98 dB), open in
+       ``signoff/pending``.
    * - R5-7
      - Each side's Iq at the lowest setting under mismatch is the replica's 4 fingers against slice
        0's 40, and its error is wider than at full power; the mismatch row ran at full power only.

@@ -9,12 +9,17 @@ model's P1dB in Icarus against the whole path's own transistor compression searc
 
 The driver is simulated as a block loaded by the drawn core with its drains held at VDD (tb/model_driver.sp).
 The output stage is simulated as a block fed at op/on by a current in parallel with the quiet driver, so it
-sees the driver's own output (tb/model_stage.sp). Both blocks run once at the corner. The model's
+sees the driver's own output (tb/model_stage.sp), at full power and, on three short levels, at each lower
+setting (its share of full power's stage gain, its droop, and the quiescent current of each slice). The
+turn-on and the bias's settling are taken on the RF path woken at the rated drive by the sequencer's edges
+(tb/model_wake.sp), and the power-down current from the power-down bench's deck, both at the corner. The
+blocks and these decks run three at a time. The model's
 first-order VDD and temperature terms come from the typical defaults, where `defaults` fits them on both
 blocks run again 0.3 V inside the supply range and 30 C inside the temperature range; at the corner they
 multiply zero, so they leave every figure of the bench as it is. The core's input admittance moves with its output swing, which the driver block lacks, so the driver block's
 interface voltage is carried over to the path by the two blocks' admittances (interface_in_path). The
-whole path's compression deck (tb/compression.sp) runs on its own and is never used in the fit. Exits
+whole path's compression deck (tb/compression.sp) runs on its own at full power and at the -6 dB setting,
+and is never used in the fit. Exits
 non-zero when a simulation fails or a figure cannot be computed.
 """
 
@@ -24,6 +29,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -38,6 +44,18 @@ TB = ROOT / "tb"
 MODEL = ROOT / "model"
 DRIVER_DRIVE = TB / "model_driver_drive.spice"
 STAGE_DRIVE = TB / "model_stage_drive.spice"
+STAGE_LOW_DRIVE = TB / "model_stage_low_drive.spice"
+STEP_DRIVE = TB / "model_step_drive.spice"
+LOWER_SETTINGS = (2, 1, 0)
+STEP_SETTING = 1          # the -6 dB setting, checked against the transistors
+# tb/model_wake.sp's sequence, each a 0.2 ns ramp from here: EN 1 ns after a 64 MHz clock edge, FCCNT = 2
+WAKE_EN = 2e-9
+WAKE_BIAS = WAKE_EN + 15.625e-9 - 1e-9
+WAKE_RUN = WAKE_BIAS + 2 * 15.625e-9
+READY_DB = 0.5
+SLOW_FLOOR = 0.003        # shortfall of a twentieth of READY_DB, under which the slow rise is taken as done
+PARALLEL_RUNS = 3
+LOGIC_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 SETTLED_CYCLES = post.SETTLED_CYCLES
 
 # model sweep: available input power, fine steps from the small-signal reference past compression
@@ -179,6 +197,51 @@ def turn_on(t, envelope, t_event, final):
     return delay, tau
 
 
+def slow_rise(t, ratio, since):
+    """Share and time constant of the output's slow rise as the bias settles: 1 - ratio = share exp(-t / tau), t
+    from bias_on, by least squares on the logarithm over the points from since (after the driver's turn-on)
+    until the shortfall first falls under SLOW_FLOOR. Fewer than four such points: no slow rise (share 0,
+    tau 1 ns)."""
+    t, ratio = np.asarray(t, dtype=float), np.asarray(ratio, dtype=float)
+    after = np.nonzero(t >= since)[0]
+    shortfall = 1.0 - ratio[after]
+    done = np.nonzero(shortfall < SLOW_FLOOR)[0]
+    use = after[:done[0]] if len(done) else after
+    if len(use) < 4:
+        return 0.0, 1e-9
+    slope, intercept = np.polyfit(t[use], np.log(1.0 - ratio[use]), 1)
+    if slope >= 0:
+        raise rf.MeasureError("the output's shortfall after the turn-on does not fall")
+    return float(math.exp(intercept)), float(-1.0 / slope)
+
+
+def fit_setting(a_if, a_out, law_of_full):
+    """A lower setting's output stage law: its gain from the lowest level, as a share of full power's, then its
+    droop and droop corner by Levenberg-Marquardt on the error in dB, with full power's saturated swing and knee
+    held. Returns the share, droop, corner and the worst error in dB."""
+    x, y = np.asarray(a_if, dtype=float), np.asarray(a_out, dtype=float)
+    if len(x) < 3 or np.any(x <= 0) or np.any(y <= 0) or np.any(np.diff(x) <= 0):
+        raise rf.MeasureError("a lower setting's stage block needs three levels of rising, positive swing")
+    gain = y[0] / x[0]
+    low = np.array([0.0, 0.0, -1.5, 0.05 * x[-1]])
+    high = np.array([np.inf, np.inf, 0.5, 4.0 * x[-1]])
+    best = None
+    for droop_start, corner_start in ((law_of_full["droop"], law_of_full["corner"]), (-0.3, 0.5 * x[-1]), (-0.3, x[-1])):
+        start = np.array([law_of_full["sat"], law_of_full["knee"], droop_start, min(max(corner_start, low[3]), high[3])])
+        params = _levenberg_marquardt(start, [2, 3], low, high, x, y, gain, 200)
+        cost = float(np.sum(_error_db(params, x, y, gain) ** 2))
+        if best is None or cost < best[0]:
+            best = (cost, params)
+    params = best[1]
+    worst = float(np.max(np.abs(_error_db(params, x, y, gain))))
+    return gain / law_of_full["gain"], float(params[2]), float(params[3]), worst
+
+
+def slice_currents(quiescent):
+    """Each switched slice's quiescent current from the settings' quiescent currents, keyed by pwr."""
+    return {f"iq_slice{number}": quiescent[number] - quiescent[number - 1] for number in (1, 2, 3)}
+
+
 def model_p1db(pins, amplitudes, currents, vdd):
     """The model's P1dB from its fine sweep, by meas/rf.py's compression (reference at the lowest level)."""
     levels = [{"pin_dbm": pin, "pout_dbm": dbm_of_amplitude(a), "pdc_w": vdd * i}
@@ -306,6 +369,30 @@ def interface_in_path(driver, stage, rounds=4):
     return voltage
 
 
+def envelope_of(t, v, f0, starts):
+    """Fundamental amplitude over one-period windows from each of starts."""
+    return np.array([abs(rf.harmonic(t, v, f0, start, 1, points_per_cycle=32)) for start in starts])
+
+
+def wake_path(wave, f0):
+    """The RF path's wake at the rated drive: the interface's delay and time constant at op/on from drv_on, the
+    output's slow rise from bias_on after them, and the time from EN until the output stays within READY_DB of
+    its final power (ns). Envelopes are taken over one-period windows every eighth of a period; finals over the
+    last eight."""
+    t = wave["time"]
+    en, bias, run = (edge + 0.1e-9 for edge in (WAKE_EN, WAKE_BIAS, WAKE_RUN))
+    period = 1.0 / f0
+    starts = np.arange(run - 2 * period, t[-1] - period, period / 8)
+    middles = starts + period / 2
+    last = starts >= t[-1] - 9 * period
+    interface = envelope_of(t, differential(wave, "v(op)", "v(on)"), f0, starts)
+    delay, tau = turn_on(middles, interface, run, float(np.mean(interface[last])))
+    output = envelope_of(t, post.column(wave, "rfout"), f0, starts)
+    share, tau_slow = slow_rise(middles - bias, output / np.mean(output[last]), run - bias + delay + 5 * tau)
+    on, _ = rf.on_time(t, post.column(wave, "rfout"), f0, en, within_db=READY_DB)
+    return {"delay_drv": delay * 1e9, "tau_drv": tau * 1e9, "slow_share": share, "tau_slow": tau_slow * 1e9}, on * 1e9
+
+
 def relative_phase(degrees):
     """Phases against the lowest level's, wrapped to +-180 degrees."""
     degrees = np.asarray(degrees, dtype=float)
@@ -322,8 +409,13 @@ MACROS = {
     "gain_stage": "SBPA_GAIN_STAGE", "sat_stage": "SBPA_SAT_STAGE", "knee_stage": "SBPA_KNEE_STAGE",
     "droop_stage": "SBPA_DROOP_STAGE", "corner_stage": "SBPA_CORNER_STAGE",
     "phase_alpha_stage": "SBPA_PHASE_ALPHA_STAGE", "phase_beta_stage": "SBPA_PHASE_BETA_STAGE",
+    "share_pwr2": "SBPA_SHARE_PWR2", "droop_pwr2": "SBPA_DROOP_PWR2", "corner_pwr2": "SBPA_CORNER_PWR2",
+    "share_pwr1": "SBPA_SHARE_PWR1", "droop_pwr1": "SBPA_DROOP_PWR1", "corner_pwr1": "SBPA_CORNER_PWR1",
+    "share_pwr0": "SBPA_SHARE_PWR0", "droop_pwr0": "SBPA_DROOP_PWR0", "corner_pwr0": "SBPA_CORNER_PWR0",
     "idd_bias": "SBPA_IDD_BIAS", "idd_drv": "SBPA_IDD_DRV", "idd_linear": "SBPA_IDD_LINEAR",
-    "idd_square": "SBPA_IDD_SQUARE", "delay_drv": "SBPA_DELAY_DRV", "tau_drv": "SBPA_TAU_DRV",
+    "idd_square": "SBPA_IDD_SQUARE", "iq_slice1": "SBPA_IQ_SLICE1", "iq_slice2": "SBPA_IQ_SLICE2",
+    "iq_slice3": "SBPA_IQ_SLICE3", "idd_off": "SBPA_IDD_OFF",
+    "delay_drv": "SBPA_DELAY_DRV", "tau_drv": "SBPA_TAU_DRV", "slow_share": "SBPA_SLOW_SHARE", "tau_slow": "SBPA_TAU_SLOW",
     "vdd_fit": "SBPA_VDD_FIT", "temp_fit": "SBPA_TEMP_FIT",
     "gain_drv_per_volt": "SBPA_GAIN_DRV_PER_VOLT", "sat_drv_per_volt": "SBPA_SAT_DRV_PER_VOLT",
     "gain_stage_per_volt": "SBPA_GAIN_STAGE_PER_VOLT", "sat_stage_per_volt": "SBPA_SAT_STAGE_PER_VOLT",
@@ -338,7 +430,8 @@ SLOPES = ("gain_drv_per_volt", "sat_drv_per_volt", "gain_stage_per_volt", "sat_s
 
 
 def fit_parameters(driver, stage, driver_figures, vdd, temp, slopes):
-    """The model's parameters from the two blocks' levels, with the VDD and temperature terms given."""
+    """The model's parameters from the two blocks' levels at full power, with the VDD and temperature terms
+    given; the settings, turn-on and power-down terms are added by the caller."""
     voltage = interface_in_path(driver, stage)
     drive_law = fit_law(driver["a_in"], np.abs(voltage))
     stage_law = fit_law(stage["a_if"], stage["a_out"])
@@ -352,14 +445,12 @@ def fit_parameters(driver, stage, driver_figures, vdd, temp, slopes):
         parameters[f"phase_alpha_{block}"] = phase["alpha"]
         parameters[f"phase_beta_{block}"] = phase["beta"]
     parameters |= {"idd_bias": driver_figures["idd_bias"], "idd_drv": driver_figures["idd_drv"],
-                   "idd_linear": linear, "idd_square": square,
-                   "delay_drv": driver_figures["delay_drv"], "tau_drv": driver_figures["tau_drv"],
-                   "vdd_fit": vdd, "temp_fit": temp}
+                   "idd_linear": linear, "idd_square": square, "vdd_fit": vdd, "temp_fit": temp}
     parameters |= {name: slopes[name] for name in SLOPES}
     moved = 20 * np.log10(np.abs(voltage / np.asarray(driver["v_if"])))
     fits = {"fit_drv_worst_db": drive_law["worst_db"], "fit_stage_worst_db": stage_law["worst_db"],
             "swing_correction_db": float(moved[0]), "swing_correction_top_db": float(moved[-1])}
-    return parameters, fits
+    return parameters, fits, stage_law
 
 
 def fit_slopes(driver, stage, shifted, shift, heated, temp_shift):
@@ -399,15 +490,17 @@ def parameter_text(parameters, first_line):
     return "\n".join(lines) + "\n"
 
 
-def run_model(folder, parameter_file, drives, vdd, temp):
-    """The model in Icarus through model/sbpa_model_sweep.sv: (a_out, idd, phase_deg) for each drive."""
+def run_model(folder, parameter_file, drives, vdd, temp, setting=3):
+    """The model in Icarus through model/sbpa_model_sweep.sv at pwr = setting: a_out, idd and phase_deg for each
+    drive, and wake_ns from EN to ready at the first drive, on tb/model_wake.sp's sequence."""
     where = Path(folder).resolve() / "icarus"
     where.mkdir(parents=True, exist_ok=True)
     np.savetxt(where / "drive.txt", np.asarray(drives, dtype=float), fmt="%.9e")
     compile_line = ["iverilog", "-g2012", "-I", str(MODEL), "-o", str(where / "sweep.vvp"), str(Path(parameter_file).resolve()),
                     str(MODEL / "sbpa_model.sv"), str(MODEL / "sbpa_model_sweep.sv")]
     run_line = ["vvp", "-n", str(where / "sweep.vvp"), f"+drive={where / 'drive.txt'}", f"+out={where / 'out.txt'}",
-                f"+vdd={vdd}", f"+temp={temp}"]
+                f"+vdd={vdd}", f"+temp={temp}", f"+pwr={setting}",
+                f"+bias={(WAKE_BIAS - WAKE_EN) * 1e9:.6f}", f"+run={(WAKE_RUN - WAKE_EN) * 1e9:.6f}"]
     for line in (compile_line, run_line):
         done = subprocess.run(line, cwd=where, capture_output=True, text=True)
         (where / f"{line[0]}.log").write_text(done.stdout + done.stderr)
@@ -419,7 +512,10 @@ def run_model(folder, parameter_file, drives, vdd, temp):
         raise rf.MeasureError(f"the model wrote no sweep: {error}") from None
     if found.shape != (len(drives), 4) or not np.all(np.isfinite(found)):
         raise rf.MeasureError(f"the model's sweep has {found.shape[0]} rows for {len(drives)} drives, or a value that is not finite")
-    return found[:, 1], found[:, 2], found[:, 3]
+    wake = re.search(r"(?m)^wake_ns = (\S+)$", (where / "vvp.log").read_text())
+    if not wake:
+        raise rf.MeasureError(f"the model's sweep printed no wake; see {where / 'vvp.log'}")
+    return {"a_out": found[:, 1], "idd": found[:, 2], "phase_deg": found[:, 3], "wake_ns": float(wake[1])}
 
 
 def model_figures(folder, parameter_file, vdd, temp):
@@ -427,20 +523,55 @@ def model_figures(folder, parameter_file, vdd, temp):
     6 dB under the single-tone input P1dB."""
     sweep = np.array([amplitude_of_dbm(pin) for pin in SWEEP_DBM])
     # a first pass finds the input P1dB, which places the two tones of the second
-    out, current, _ = run_model(folder, parameter_file, sweep, vdd, temp)
-    found = model_p1db(SWEEP_DBM, out, current, vdd)
-    envelope = two_tone_envelope(found["pin1db_dbm"] - BACK_OFF_DB)
-    tone_out, _, tone_phase = run_model(folder, parameter_file, envelope, vdd, temp)
-    found["im3_dbc"] = im3_dbc(tone_out, tone_phase)
-    found["im3_am_only_dbc"] = im3_dbc(tone_out)
+    swept = run_model(folder, parameter_file, sweep, vdd, temp)
+    found = model_p1db(SWEEP_DBM, swept["a_out"], swept["idd"], vdd)
+    tones = run_model(folder, parameter_file, two_tone_envelope(found["pin1db_dbm"] - BACK_OFF_DB), vdd, temp)
+    found["im3_dbc"] = im3_dbc(tones["a_out"], tones["phase_deg"])
+    found["im3_am_only_dbc"] = im3_dbc(tones["a_out"])
+    rated = run_model(folder, parameter_file, [amplitude_of_dbm(post.RATED_DBM)], vdd, temp)
+    step = run_model(folder, parameter_file, [amplitude_of_dbm(post.RATED_DBM)], vdd, temp, STEP_SETTING)
+    found["wake_ns"] = rated["wake_ns"]
+    found["pout_rated_dbm"] = dbm_of_amplitude(rated["a_out"][0])
+    found["pout_step_dbm"] = dbm_of_amplitude(step["a_out"][0])
     return found
 
 
-def transistor_p1db(folder, supplies):
-    """The whole path's own compression search: tb/compression.sp at this corner, P1dB by meas/rf.py."""
-    wave = post.simulate(folder, "compression", post.corner_deck(TB / "compression.sp", supplies, "sbpa model: the whole path's compression search"))
-    levels = post.levels_of(wave, post.schedule(), supplies)
-    return rf.compression(levels), levels
+def powerdown_current(log):
+    """The power-down deck's total (VDD, VDIG and IREF) in A, from its .meas line."""
+    found = re.search(r"(?im)^idd_ua\s*=\s*(\S+)", log)
+    if not found:
+        raise rf.MeasureError("the power-down deck printed no idd_ua")
+    return float(found[1]) * 1e-6
+
+
+def block_runs(folder, supplies, temp=None):
+    """Every simulation of the bench at the corner, two at a time, the longest first: waves by name, and the
+    power-down deck's log."""
+    title = "sbpa model:"
+    runs = {
+        "driver": (TB / "model_driver.sp", "the driver block", None, None),
+        "stage": (TB / "model_stage.sp", "the output stage block", None, None),
+        "compression": (TB / "compression.sp", "the whole path's compression search", None, None),
+        "powerdown": (TB / "powerdown.sp", "the power-down deck", None, None),
+    }
+    for setting in LOWER_SETTINGS:
+        runs[f"stage_pwr{setting}"] = (TB / "model_stage.sp", f"the output stage block at pwr = {setting}", STAGE_LOW_DRIVE, {"setting": str(setting)})
+    runs["wake"] = (TB / "model_wake.sp", "the RF path woken at the rated drive", None,
+                    {"t_en": f"{WAKE_EN:.6g}", "t_bias": f"{WAKE_BIAS:.6g}", "t_run": f"{WAKE_RUN:.6g}"})
+    runs[f"step_pwr{STEP_SETTING}"] = (TB / "compression.sp", f"the whole path at pwr = {STEP_SETTING}", STEP_DRIVE, {"setting": str(STEP_SETTING)})
+
+    def one(name):
+        deck, what, schedule, params = runs[name]
+        text = post.corner_deck(deck, supplies, f"{title} {what}", schedule, temp=temp, params=params)
+        if name == "powerdown":
+            # a command bench's netlist holds the project's cells only, so the sequencer's come from the kit
+            text = text.replace(f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+                                f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n.include "{LOGIC_CELLS}"', 1)
+        return post.simulate(folder, name, text, wave=name != "powerdown")
+
+    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+        futures = {name: pool.submit(one, name) for name in runs}
+        return {name: future.result() for name, future in futures.items()}
 
 
 def bench(folder):
@@ -451,25 +582,45 @@ def bench(folder):
     except (KeyError, ValueError):
         raise rf.MeasureError("SIGNOFF_TEMP is not a temperature: the parameters need the corner's") from None
 
+    waves = block_runs(folder, supplies)
     driver_drive, stage_drive = post.schedule(DRIVER_DRIVE), post.schedule(STAGE_DRIVE)
-    driver_wave = post.simulate(folder, "driver", post.corner_deck(TB / "model_driver.sp", supplies, "sbpa model: the driver block"))
-    driver, driver_figures = driver_block(driver_wave, driver_drive)
-    stage_wave = post.simulate(folder, "stage", post.corner_deck(TB / "model_stage.sp", supplies, "sbpa model: the output stage block"))
-    stage = stage_block(stage_wave, stage_drive)
-    parameters, fits = fit_parameters(driver, stage, driver_figures, vdd, temp, default_slopes())
+    driver, driver_figures = driver_block(waves["driver"], driver_drive)
+    stage = stage_block(waves["stage"], stage_drive)
+    parameters, fits, stage_law = fit_parameters(driver, stage, driver_figures, vdd, temp, default_slopes())
+
+    # lower settings, turn-on and power-down
+    low_drive = post.schedule(STAGE_LOW_DRIVE)
+    quiescent = {3: stage["idd"][0]}
+    for setting in LOWER_SETTINGS:
+        low = stage_block(waves[f"stage_pwr{setting}"], low_drive)
+        share, droop, corner, fits[f"fit_stage_pwr{setting}_worst_db"] = fit_setting(low["a_if"], low["a_out"], stage_law)
+        parameters |= {f"share_pwr{setting}": share, f"droop_pwr{setting}": droop, f"corner_pwr{setting}": corner}
+        quiescent[setting] = low["idd"][0]
+    parameters |= slice_currents(quiescent)
+    turn, wake_transistors = wake_path(waves["wake"], driver_drive["f0"])
+    parameters |= turn | {"idd_off": powerdown_current(waves["powerdown"])}
+    fits |= {"delay_drv_block_ns": driver_figures["delay_drv"], "tau_drv_block_ns": driver_figures["tau_drv"]}
+
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     parameter_file = folder / PARAMETER_FILE
     parameter_file.write_text(parameter_text(parameters, f"// Fitted by meas/model.py at {corner}, {vdd} V, {temp} C."))
     modelled = model_figures(folder, parameter_file, vdd, temp)
 
-    transistors, levels = transistor_p1db(folder, supplies)
+    levels = post.levels_of(waves["compression"], post.schedule(), supplies)
+    transistors = rf.compression(levels)
+    step = post.at_level(post.levels_of(waves[f"step_pwr{STEP_SETTING}"], post.schedule(STEP_DRIVE), supplies), post.RATED_DBM, "pout_dbm")
     record = {"driver": driver, "stage": stage, "transistors": levels, "parameters": parameters}
     (folder / "blocks.json").write_text(json.dumps(record, indent=1, default=lambda value: [value.real, value.imag]) + "\n")
-    post.emit({"p1db_error_db": modelled["p1db_dbm"] - transistors["p1db_dbm"], "p1db_dbm": modelled["p1db_dbm"],
+    figures = {"p1db_error_db": modelled["p1db_dbm"] - transistors["p1db_dbm"], "p1db_dbm": modelled["p1db_dbm"],
                "p1db_transistor_dbm": transistors["p1db_dbm"], "im3_dbc": modelled["im3_dbc"],
                "im3_am_only_dbc": modelled["im3_am_only_dbc"], "gain_db": modelled["gain_db"],
                "gain_transistor_db": transistors["gain_db"], "pin1db_dbm": modelled["pin1db_dbm"],
-               "pin1db_transistor_dbm": transistors["pin1db_dbm"]} | fits | parameters)
+               "pin1db_transistor_dbm": transistors["pin1db_dbm"],
+               "step_error_db": modelled["pout_step_dbm"] - step, "pout_step_dbm": modelled["pout_step_dbm"],
+               "pout_step_transistor_dbm": step, "pout_rated_dbm": modelled["pout_rated_dbm"],
+               "wake_error_ns": modelled["wake_ns"] - wake_transistors, "wake_ns": modelled["wake_ns"],
+               "wake_transistor_ns": wake_transistors, "idd_off_ua": 1e6 * parameters["idd_off"]}
+    post.emit(figures | fits | parameters)
 
 
 # the typical corner's defaults, and the longer record
@@ -562,8 +713,8 @@ def record(run, folder):
                 measured.append((pin, gain - reference[0], (phase - reference[1] + 180) % 360 - 180, gain))
     measured.sort()
     pins = np.array([m[0] for m in measured], dtype=float)
-    out, _, phase = run_model(folder, run / PARAMETER_FILE, [amplitude_of_dbm(pin) for pin in SWEEP_DBM],
-                              supplies["vvdd"], temp)
+    swept = run_model(folder, run / PARAMETER_FILE, [amplitude_of_dbm(pin) for pin in SWEEP_DBM], supplies["vvdd"], temp)
+    out, phase = swept["a_out"], swept["phase_deg"]
     gain = 20 * np.log10(out / np.array([amplitude_of_dbm(pin) for pin in SWEEP_DBM]))
     model_gain = gain - gain[0]
     model_phase = phase - phase[0]

@@ -29,7 +29,7 @@ FAILED = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\
 
 def corner_deck(deck, supplies, title, schedule=None, temp=None, params=None):
     """A deck of tb/ as a command bench runs it: the tool's header and netlist in place of its .lib
-    line, its includes written in (tb/drive.spice replaced by schedule when one is given), and the
+    line, its includes written in (the deck's drive schedule replaced by schedule when one is given), and the
     corner's supplies and params replacing the deck's own .param lines, because ngspice evaluates a
     parameter where it is defined. A temperature given here follows the header's, and ngspice takes the
     last .temp line."""
@@ -41,7 +41,7 @@ def corner_deck(deck, supplies, title, schedule=None, temp=None, params=None):
             named = re.match(r"(?i)\.param\s+(\w+)\s*=", line)
             if include:
                 target = (path.parent / include[1]).resolve()
-                if schedule is not None and target == (ROOT / "tb" / "drive.spice").resolve():
+                if schedule is not None and target.name.endswith("drive.spice"):
                     target = Path(schedule)
                 yield from written(target)
             elif named and named[1].lower() == "vdd":
@@ -61,9 +61,9 @@ def corner_deck(deck, supplies, title, schedule=None, temp=None, params=None):
     return "\n".join(head + body + [".end"]) + "\n"
 
 
-def simulate(folder, name, text):
-    """Run one deck in its own folder under folder; its wave.txt as columns. Outside signoff, the folder gets
-    the start-up file that signoff's runs would have."""
+def simulate(folder, name, text, wave=True):
+    """Run one deck in its own folder under folder; its wave.txt as columns, or its log where wave is False.
+    Outside signoff, the folder gets the start-up file that signoff's runs would have."""
     where = Path(folder) / name
     where.mkdir(parents=True, exist_ok=True)
     if "SPICE_USERINIT_DIR" not in os.environ:
@@ -73,7 +73,7 @@ def simulate(folder, name, text):
     (where / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
         raise rf.MeasureError(f"ngspice failed on {name}; see {where / (name + '.log')}")
-    return rf.read_wrdata(where / "wave.txt")
+    return rf.read_wrdata(where / "wave.txt") if wave else done.stdout
 
 
 LEVEL_LENGTH = "{periods/f0}"

@@ -24,15 +24,34 @@ module sbpa_model #(
   parameter real phase_alpha_stage = `SBPA_PHASE_ALPHA_STAGE,
   parameter real phase_beta_stage = `SBPA_PHASE_BETA_STAGE,
 
-  // supply current, A and A per V of output amplitude
+  // output stage at each lower setting: its gain as a share of full power's, and its own droop
+  parameter real share_pwr2 = `SBPA_SHARE_PWR2,
+  parameter real droop_pwr2 = `SBPA_DROOP_PWR2,
+  parameter real corner_pwr2 = `SBPA_CORNER_PWR2,
+  parameter real share_pwr1 = `SBPA_SHARE_PWR1,
+  parameter real droop_pwr1 = `SBPA_DROOP_PWR1,
+  parameter real corner_pwr1 = `SBPA_CORNER_PWR1,
+  parameter real share_pwr0 = `SBPA_SHARE_PWR0,
+  parameter real droop_pwr0 = `SBPA_DROOP_PWR0,
+  parameter real corner_pwr0 = `SBPA_CORNER_PWR0,
+
+  // supply current, A and A per V of output amplitude; iq_slice is a switched slice's quiescent current
   parameter real idd_bias = `SBPA_IDD_BIAS,
   parameter real idd_drv = `SBPA_IDD_DRV,
   parameter real idd_linear = `SBPA_IDD_LINEAR,
   parameter real idd_square = `SBPA_IDD_SQUARE,
+  parameter real iq_slice1 = `SBPA_IQ_SLICE1,
+  parameter real iq_slice2 = `SBPA_IQ_SLICE2,
+  parameter real iq_slice3 = `SBPA_IQ_SLICE3,
 
-  // driver turn-on after drv_on, ns
+  // power-down current, A, mostly the IREF keeper and the logic, so held at every temperature
+  parameter real idd_off = `SBPA_IDD_OFF,
+
+  // driver turn-on after drv_on, and the output's shortfall while the bias settles from bias_on, ns
   parameter real delay_drv = `SBPA_DELAY_DRV,
   parameter real tau_drv = `SBPA_TAU_DRV,
+  parameter real slow_share = `SBPA_SLOW_SHARE,
+  parameter real tau_slow = `SBPA_TAU_SLOW,
 
   // the corner the values above were fitted at, and the first-order departures from it
   parameter real vdd_fit = `SBPA_VDD_FIT,
@@ -54,16 +73,19 @@ module sbpa_model #(
   input  logic bias_on,
   input  logic fc,       // changes nothing: the cascode gates are taken as charged when drv_on rises
   input  logic drv_on,
+  input  logic sl1,      // slice controls, the sequencer's held PWR as a thermometer code
+  input  logic sl2,
+  input  logic sl3,
   input  real  vdd,      // V
   input  real  temp,     // degrees C
   output real  a_out,    // V peak across 50 ohm, Pout = a_out^2 / 100 ohm
-  output real  idd,      // A from VDD, 0 in power-down (leakage is not modelled)
+  output real  idd,      // A from VDD in run; in power-down VDD, VDIG and IREF together
   output logic ready,    // a_out within 0.5 dB of its final value for the present inputs
   output real  wake_ns   // EN's last rise to ready's rise; 0 from EN's rise until ready rises
 );
 
   localparam real ready_share = 0.94406;  // 10 ** (-0.5 / 20)
-  localparam real settle_time = delay_drv + 20.0 * tau_drv;
+  localparam real settle_time = delay_drv + (20.0 * tau_drv > 8.0 * tau_slow ? 20.0 * tau_drv : 8.0 * tau_slow);
   localparam integer settle_steps = 2 * settle_time / step + 2;
 
   // output phase against small signal, degrees (AM-PM); not a port, read by the sweep bench
@@ -72,6 +94,8 @@ module sbpa_model #(
   real ramp = 0.0;
   real t_en = 0.0;
   real t_drv_on = 0.0;
+  real t_bias_on = 0.0;
+  logic bias_was_on = 1'b0;
   logic en_was = 1'b0;
   logic drv_was_on = 1'b0;
   logic ready_was = 1'b0;
@@ -111,45 +135,65 @@ module sbpa_model #(
                             shifted(sat_drv, sat_drv_per_volt, sat_drv_per_kelvin), knee_drv, droop_drv, corner_drv);
   endfunction
 
+  // Fewer M1 fingers scale the output stage's gain but not its saturated swing, which the load line sets.
+  // Uncompressed by the load, a lower setting shows more of the class-AB gain rise, so it has its own droop.
   function automatic real chain(input real drive, input real share);
-    return compress(interface_amplitude(drive, share), shifted(gain_stage, gain_stage_per_volt, gain_stage_per_kelvin),
-                    shifted(sat_stage, sat_stage_per_volt, sat_stage_per_kelvin), knee_stage, droop_stage, corner_stage);
+    real gain, droop, corner;
+    case ({sl1, sl2, sl3})
+      3'b111: begin gain = 1.0; droop = droop_stage; corner = corner_stage; end
+      3'b110: begin gain = share_pwr2; droop = droop_pwr2; corner = corner_pwr2; end
+      3'b100: begin gain = share_pwr1; droop = droop_pwr1; corner = corner_pwr1; end
+      default: begin gain = share_pwr0; droop = droop_pwr0; corner = corner_pwr0; end
+    endcase
+    return compress(interface_amplitude(drive, share), gain * shifted(gain_stage, gain_stage_per_volt, gain_stage_per_kelvin),
+                    shifted(sat_stage, sat_stage_per_volt, sat_stage_per_kelvin), knee_stage, droop, corner);
+  endfunction
+
+  function automatic real quiescent();
+    return idd_bias - (sl1 ? 0.0 : iq_slice1) - (sl2 ? 0.0 : iq_slice2) - (sl3 ? 0.0 : iq_slice3);
   endfunction
 
   function automatic real turn_on(input real since);
     return since < delay_drv ? 0.0 : 1.0 - $exp(-(since - delay_drv) / tau_drv);
   endfunction
 
+  function automatic real slow_rise(input real since);
+    return 1.0 - slow_share * $exp(-since / tau_slow);
+  endfunction
+
   // Outputs from the present inputs and the time since drv_on rose. Edges are stamped here, so the
   // blocks that call this need no order among themselves.
   task update;
-    real now, probe, settled, present;
+    real now, probe, settled, present, slow;
     now = $realtime;
     if (en && !en_was) begin
       t_en = now;
       wake_ns = 0.0;
     end
     if (drv_on && !drv_was_on) t_drv_on = now;
+    if (en && bias_on && !bias_was_on) t_bias_on = now;
     en_was = en;
     drv_was_on = drv_on;
+    bias_was_on = en && bias_on;
 
     if (!(en && bias_on)) begin
       ramp = 0.0;
       a_out = 0.0;
       phase_deg = 0.0;
-      idd = 0.0;
+      idd = idd_off;
       ready = 1'b0;
     end else begin
       ramp = drv_on ? turn_on(now - t_drv_on) : 0.0;
-      a_out = chain(a_in, ramp);
+      slow = slow_rise(now - t_bias_on);
+      a_out = slow * chain(a_in, ramp);
       phase_deg = phase(a_in, phase_alpha_drv, phase_beta_drv)
                 + phase(interface_amplitude(a_in, ramp), phase_alpha_stage, phase_beta_stage);
-      idd = idd_bias + ramp * idd_drv + idd_linear * (a_out < 0.0 ? -a_out : a_out) + idd_square * a_out * a_out;
+      idd = quiescent() + ramp * idd_drv + idd_linear * (a_out < 0.0 ? -a_out : a_out) + idd_square * a_out * a_out;
 
       // with no drive, the small-signal envelope decides
       probe = a_in == 0.0 ? 1e-6 : (a_in < 0.0 ? -a_in : a_in);
       settled = chain(probe, 1.0);
-      present = chain(probe, ramp);
+      present = slow * chain(probe, ramp);
       ready = drv_on && present >= ready_share * settled;
     end
 
@@ -157,7 +201,7 @@ module sbpa_model #(
     ready_was = ready;
   endtask
 
-  always @(a_in or en or bias_on or fc or drv_on or vdd or temp) update();
+  always @(a_in or en or bias_on or fc or drv_on or sl1 or sl2 or sl3 or vdd or temp) update();
 
   always @(posedge drv_on) begin : settle
     integer count;

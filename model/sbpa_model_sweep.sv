@@ -1,6 +1,7 @@
 `timescale 1ns / 1ps
 
-// settled model over the amplitudes of +drive=FILE, one line of +out=FILE each
+// settled model over the amplitudes of +drive=FILE, one line of +out=FILE each, at +pwr=N; the wake from EN
+// to ready is taken at the first amplitude of the file, bias_on and drv_on +bias=NS and +run=NS after EN
 module sbpa_model_sweep;
 
   real a_in = 0.0;
@@ -10,6 +11,10 @@ module sbpa_model_sweep;
   logic bias_on = 1'b0;
   logic fc = 1'b0;
   logic drv_on = 1'b0;
+  logic sl1 = 1'b1;
+  logic sl2 = 1'b1;
+  logic sl3 = 1'b1;
+  integer setting = 3;
   real a_out, idd, wake_ns;
   logic ready;
 
@@ -18,6 +23,8 @@ module sbpa_model_sweep;
   string drive_name, out_name;
   integer drive_file, out_file, count;
   real value;
+  real bias_after = 14.625;
+  real run_after = 45.875;
 
   initial begin
     if (!$value$plusargs("drive=%s", drive_name) || !$value$plusargs("out=%s", out_name)) begin
@@ -26,6 +33,9 @@ module sbpa_model_sweep;
     end
     if ($value$plusargs("vdd=%f", value)) vdd = value;
     if ($value$plusargs("temp=%f", value)) temp = value;
+    if ($value$plusargs("pwr=%d", setting)) {sl1, sl2, sl3} = {setting >= 1, setting >= 2, setting >= 3};
+    if ($value$plusargs("bias=%f", value)) bias_after = value;
+    if ($value$plusargs("run=%f", value)) run_after = value;
     drive_file = $fopen(drive_name, "r");
     out_file = $fopen(out_name, "w");
     if (drive_file == 0 || out_file == 0) begin
@@ -33,15 +43,24 @@ module sbpa_model_sweep;
       $finish;
     end
 
-    // wake, then wait well past the driver's turn-on
+    // wake at the first amplitude, then wait well past the driver's turn-on
+    if ($fscanf(drive_file, "%f\n", value) != 1) begin
+      $display("error: %s holds no amplitude", drive_name);
+      $finish;
+    end
+    a_in = value;
+    $rewind(drive_file);
     #1 en = 1'b1;
-    bias_on = 1'b1;
-    #10 drv_on = 1'b1;
+    #(bias_after) bias_on = 1'b1;
+    #(run_after - bias_after) drv_on = 1'b1;
     #500;
     if (!ready) begin
       $display("error: the model is not ready 500 ns after drv_on");
       $finish;
     end
+    $display("wake_ns = %.6f", wake_ns);
+    a_in = 0.0;
+    #1;
 
     count = 0;
     while ($fscanf(drive_file, "%f\n", value) == 1) begin

@@ -6,6 +6,8 @@ module logic_tb;
   localparam real WAKE_LIMIT_NS = 100.0;
   localparam real SETTLE_DB = 0.5;
   localparam real TOLERANCE = 0.001;
+  localparam real STEP_DB = 3.0;
+  localparam real TAIL_NS = 80.0;
 
   logic       clk = 1'b0;
   logic       clk_run = 1'b1;
@@ -30,7 +32,7 @@ module logic_tb;
   );
 
   sbpa_model model (
-    .a_in(a_in), .en(en), .bias_on(bias_on), .fc(fc), .drv_on(drv_on),
+    .a_in(a_in), .en(en), .bias_on(bias_on), .fc(fc), .drv_on(drv_on), .sl1(sl1), .sl2(sl2), .sl3(sl3),
     .vdd(3.3), .temp(27.0),
     .a_out(a_out), .idd(idd), .ready(ready), .wake_ns(wake_ns)
   );
@@ -175,6 +177,9 @@ module logic_tb;
   real t_ready = -1.0;
   always @(posedge ready) t_ready = $realtime;
 
+  // full power's settled output at the rated drive, from the first wake
+  real a_full = 0.0;
+
   task automatic check_wake(input real t_en);
     real a_final, a_low, a_high, delta_db;
     int  steps;
@@ -203,6 +208,27 @@ module logic_tb;
             $sformatf("a_out strays %.3f dB from its final %.4g V after EN + 100 ns", delta_db, a_final));
       $display("wake (%s): ready %.2f ns after EN, a_out %.3f V (%.2f dBm), within %.3f dB from EN + 100 ns",
                case_name, t_ready - t_en, a_final, 10.0 * $log10(a_final * a_final / 100.0 / 1.0e-3), delta_db);
+      if (a_full == 0.0 && pwr == 2'd3) a_full = a_final;
+    end
+  endtask
+
+  // Once ready, and past the output's slow tail, the output must sit nearest the held setting's nominal step
+  // of 3 dB a setting below full power.
+  task automatic check_output(input logic [1:0] setting);
+    real step_db;
+    int  steps, nearest;
+
+    for (steps = 0; steps < 600 && ready !== 1'b1; steps++) #0.5;
+    if (ready !== 1'b1 || a_full <= 0.0 || a_out <= 0.0) begin
+      check("output_step", 1'b0, $sformatf("ready %b, a_out %.4g V, full power's %.4g V", ready, a_out, a_full));
+    end else begin
+      #TAIL_NS;
+      step_db = 20.0 * $log10(a_out / a_full);
+      nearest = $rtoi(-step_db / STEP_DB + 0.5);
+      check("output_step", nearest == 3 - setting,
+            $sformatf("output %.2f dB against full power, nearest the step of PWR %0d, held PWR %0d", step_db,
+                      3 - nearest, setting));
+      $display("output (%s): %.2f dB against full power at PWR %0d", case_name, step_db, setting);
     end
   endtask
 
@@ -324,6 +350,7 @@ module logic_tb;
         raise_en(1.0, t_en);
         check_sequence(t_en, setting_counts[j]);
         check_slices("slices_in_run", setting);
+        check_output(setting);
         drop_en_after(1, 1.0);
         #1.0;
         check("slices_cleared", {sl1, sl2, sl3} === 3'b000, "slice controls not 0 after EN fell");
@@ -351,6 +378,7 @@ module logic_tb;
     repeat (3) @(posedge clk);
     #1.0;
     check_slices("slices_held_in_run", 2'd1);
+    check_output(2'd1);
     drop_en_after(1, 1.0);
     case_name = "PWR taken at the next wake";
     #PERIOD;
@@ -358,6 +386,7 @@ module logic_tb;
     t_en = $realtime;
     check_sequence(t_en, 7);
     check_slices("slices_new_wake", 2'd3);
+    check_output(2'd3);
     drop_en_after(1, 1.0);
     repeat (3) @(posedge clk);
 

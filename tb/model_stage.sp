@@ -27,7 +27,7 @@ vvdig vdig 0 {vdig}
 binj op on i = v(env)/r_avail*sin(2*3.141592653589793*f0*time)
 
 .save v(rfout) v(op) v(on) i(vcop) i(vcon) i(vvdd)
-.tran 2p {t_first+8*t_level+0.1n} 0 13.6p
+.tran 2p {t_first+n_levels*t_level+0.1n} 0 13.6p
 .control
 run
 set wr_singlescale

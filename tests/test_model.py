@@ -172,3 +172,47 @@ def test_model_in_icarus(tmp_path):
     assert rows[1, 1] == pytest.approx(-rows[0, 1], rel=1e-12)
     assert 0 < rows[2, 1] < float(defaults["SBPA_SAT_STAGE"])
     assert rows[2, 2] > rows[0, 2] > float(defaults["SBPA_IDD_BIAS"])
+
+
+def test_slow_rise():
+    t = np.linspace(0, 80e-9, 801)
+    ratio = 1 - 0.15 * np.exp(-t / 14e-9)
+    share, tau = model.slow_rise(t, ratio, 8e-9)
+    assert share == pytest.approx(0.15, rel=1e-6)
+    assert tau == pytest.approx(14e-9, rel=1e-6)
+
+
+def test_slow_rise_absent():
+    t = np.linspace(0, 80e-9, 801)
+    assert model.slow_rise(t, np.full(len(t), 0.999), 8e-9) == (0.0, 1e-9)
+
+
+def test_slow_rise_refuses_a_growing_shortfall():
+    t = np.linspace(0, 80e-9, 801)
+    with pytest.raises(rf.MeasureError):
+        model.slow_rise(t, 1 - 0.01 * np.exp(t / 40e-9), 8e-9)
+
+
+def test_fit_setting_recovers_a_lower_gain_and_its_rise():
+    # a lower setting with 0.4 of full power's gain, the same saturated swing, and a gain rise of its own
+    full = {"gain": 1.35, "sat": 3.8, "knee": 2.7, "droop": -0.1, "corner": 4.1}
+    x = np.array([0.036, 2.7, 3.8])
+    y = model.law(x, 0.4 * full["gain"], full["sat"], full["knee"], -0.5, 3.0)
+    share, droop, corner, worst = model.fit_setting(x, y, full)
+    assert share == pytest.approx(0.4, rel=1e-3)
+    assert worst < 0.01
+    assert model.law(3.2, share * full["gain"], full["sat"], full["knee"], droop, corner) == pytest.approx(
+        model.law(3.2, 0.4 * full["gain"], full["sat"], full["knee"], -0.5, 3.0), rel=0.01)
+
+
+def test_slice_currents():
+    found = model.slice_currents({0: 0.010, 1: 0.012, 2: 0.016, 3: 0.025})
+    assert found["iq_slice1"] == pytest.approx(0.002, rel=1e-9)
+    assert found["iq_slice3"] == pytest.approx(0.009, rel=1e-9)
+
+
+def test_powerdown_current():
+    log = "vdd_ua              =  5.2e-01 from=  2.06e-08 to=  1.45e-07\nidd_ua              =  1.20374e+00\n"
+    assert model.powerdown_current(log) == pytest.approx(1.20374e-6, rel=1e-9)
+    with pytest.raises(rf.MeasureError):
+        model.powerdown_current("vdd_ua = 0.5\n")

@@ -192,7 +192,7 @@ Icarus Verilog, Magic, Netgen, KLayout, the OpenROAD flow under `$FLOW_HOME` and
     make sim BENCH=wake CORNER=tt      # the main bench: the whole circuit woken by its sequencer
     make test                          # the tests, then signoff run on each configuration in signoff/
 
-`make plots` redraws the curves in `doc/` (it needs matplotlib: `python3 -m pip install matplotlib`).
+`make plots` redraws the curves in `doc/`, the step's among them (it needs matplotlib: `python3 -m pip install matplotlib`).
 `make` alone builds the sequencer's netlist from its RTL (`build/rtl/sbpa_seq.spice`), checks that the
 committed `cir/sizing.spice` equals a fresh run of `design/sizing.py`, draws sbpa_core
 (`build/layout/sbpa_core.gds`) and writes its extracted netlist with merged fingers
@@ -219,8 +219,8 @@ signed off. SIGNOFF OPEN means that everything that failed is on the list of ope
 | `design/` | `sizing.py`: DC sweeps of the output stack at the drain-trough condition, the load-line equations, the slices, the traps, the tuning of the balun and the driver tank |
 | `layout/` | `sbpa_core.tcl` (Magic, the kit's generators), `merge.py` (merges the extraction's parallel fingers), `picture.py` |
 | `rtl/` | `sbpa_seq.sv`, the wake sequencer; `synth.ys`/`synth.tcl` (Yosys) and `to_spice.py` |
-| `tb/` | plain ngspice decks, one a bench; `core.sp`, the drawn core's bench; `model_driver.sp` and `model_stage.sp`, the model's block benches; `step_drive.spice` and `step_low.spice`, the step bench's schedules; `buses.sp`, the core's bus currents; `logic_tb.sv` and `logic_reset_tb.sv`, the sequencer's testbench and reset test, run by `logic.sh` |
-| `meas/` | FFT, P1dB, PAE, settling and stress figures (`rf.py`), the benches' post (`post.py`), the stress bench's run (`stress.py`), the step bench's runs (`step.py`), the model bench (`model.py`: block fits, the model in Icarus, the whole path's search), the records made outside CI (`record.py`) |
+| `tb/` | plain ngspice decks, one a bench; `core.sp`, the drawn core's bench; `model_driver.sp` and `model_stage.sp`, the model's block benches, and `model_wake.sp`, the RF path woken by the sequencer's edges for the model's turn-on; `step_drive.spice` and `step_low.spice`, the step bench's schedules; `buses.sp`, the core's bus currents; `logic_tb.sv` and `logic_reset_tb.sv`, the sequencer's testbench and reset test, run by `logic.sh` |
+| `meas/` | FFT, P1dB, PAE, settling and stress figures (`rf.py`), the benches' post (`post.py`), the stress bench's run (`stress.py`), the step bench's runs (`step.py`), the model bench (`model.py`: block fits at each setting, the wake and power-down fits, the model in Icarus, the whole path at full power and at PWR = 1), the records made outside CI (`record.py`) |
 | `tests/` | tests of the measurement code and the netlists; inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `signoff/` | `sbpa.toml` and `sbpa_core.toml` (configurations), their locked limits, `pending` |
 | `corners/` | `crossings.toml`, the crossings' corners for `make crossings` |

@@ -8,70 +8,143 @@ status is signoff's own verdict of that row at that corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 21.448 | dBm | ss_cold_hv | 21.448 | 21.448 | met on the schematic |
-| Power-added efficiency at the 1 dB compression point | at least 20 | 41.258 | % | ss_cold_hv | 41.258 | 41.258 | met on the schematic |
-| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 20.862 | dB | ss_cold_hv | 20.862 | 20.862 | met on the schematic |
-| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 0.89378 |  | ss_cold_hv | 0.89378 | 0.89378 | met on the schematic |
+| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 21.372 | dBm | ss_cold_hv | 21.372 | 21.372 | met on the schematic |
+| Power-added efficiency at the 1 dB compression point | at least 20 | 40.367 | % | ss_cold_hv | 40.367 | 40.367 | met on the schematic |
+| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 20.757 | dB | ss_cold_hv | 20.757 | 20.757 | met on the schematic |
+| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 0.92566 |  | ss_cold_hv | 0.92566 | 0.92566 | met on the schematic |
 | Power-down supply current at 85 C, VDD and VDIG together | at most 5 | 1.1605 | uA | ss_cold_hv temp=85 | 1.1605 | 1.1605 | met on the schematic |
-| Least Edwards-Sinsky mu factor, 50 ohm input to 50 ohm output, 0.1 to 10 GHz, enabled | at least 1 | 1.0484 |  | ss_cold_hv | 1.0484 | 1.0484 | met on the schematic |
-| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.93768 |  | ss_cold_hv | 0.93768 | 0.93768 | met on the schematic |
+| Least Edwards-Sinsky mu factor, 50 ohm input to 50 ohm output, 0.1 to 10 GHz, enabled | at least 1 | 1.0385 |  | ss_cold_hv | 1.0385 | 1.0385 | met on the schematic |
+| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.93612 |  | ss_cold_hv | 0.93612 | 0.93612 | met on the schematic |
 | Level shifter flips both ways, worst 50 % delay, at VDD 3.0/3.6 V with VDIG 1.62/1.98 V (design review finding 5) | at most 4 | 2.5702 | ns | ss_cold_hv vdd=3.0 vdig=1.62 | 2.0118 | 2.5702 | met on the schematic |
 | IREF pin in power-down, reference off, held by the keeper a little under its run voltage: neither shunted to 0 V nor floating (design review finding 4, R3-1) | at least 0.5, at most 1.5 | 0.74687 | V | ss_cold_hv temp=85 | 0.74687 | 0.74687 | met on the schematic |
-| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 54.486 | deg | ss_cold_hv | 54.486 | 54.486 | met on the schematic |
-| Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -16.465 | dB | ss_cold_hv setting=3 | -16.469 | -16.465 | met on the schematic |
+| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 54.318 | deg | ss_cold_hv | 54.318 | 54.318 | met on the schematic |
+| Output at PWR = 2 against full power (PWR = 3) at the rated +3 dBm drive, same corner: -3 dB within 1 dB (design review R4-2) | at least -4, at most -2 | -2.616 | dB | ss_cold_hv | -2.616 | -2.616 | met on the schematic |
+| Output at PWR = 1 against full power at the rated +3 dBm drive, same corner: -6 dB within 1 dB (design review R4-2) | at least -7, at most -5 | -5.7164 | dB | ss_cold_hv | -5.7164 | -5.7164 | met on the schematic |
+| Output at PWR = 0 against full power at the rated +3 dBm drive, same corner: -9 dB within 1 dB (design review R4-2) | at least -10, at most -8 | -8.2913 | dB | ss_cold_hv | -8.2913 | -8.2913 | met on the schematic |
+| PAE at each lower setting at +3 dBm minus full power's PAE at the same output from its drive sweep, the least of the three | at least 0 | -0.36157 | points | ss_cold_hv | -0.36157 | -0.36157 | missed on the schematic |
+| Driver's op/on amplitude at +3 dBm and its small-signal gain at each lower setting against full power's, the largest deviation: the tank stays tuned (design review R4-1) | at most 1 | 0.11133 | dB | ss_cold_hv | 0.11133 | 0.11133 | met on the schematic |
+| Worst stress ratio of both stages at every setting up to the absolute maximum input, +9 dBm, 3 dB or more past full power's compression (design review R4-4) | at most 1 | 0.92495 |  | ss_cold_hv | 0.92495 | 0.92495 | met on the schematic |
+| Worst gate oxide ratio, \|Vgs\| / 1.95 V of the input devices of both stages, at every setting up to +9 dBm (design review R4-4) | at most 1 | 0.94962 |  | ss_cold_hv | 0.94962 | 0.94962 | met on the schematic |
+| Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -16.464 | dB | ss_cold_hv setting=3 | -16.468 | -16.464 | met on the schematic |
 | Each output side's quiescent current within 15 % of the replica's times the slices on, worse side, every setting (design review R4-5) | at most 15 | 9.8715 | % | ss_cold_hv setting=0 | 4.5135 | 9.8715 | met on the schematic |
 | Quiescent current of a side at full power within 15 % of 0.2 I1 = 7.16 mA, the load line's class-AB bias | at least 6.09, at most 8.23 | 7.6685 | mA | ss_cold_hv | 7.6685 | 7.6685 | met on the schematic |
+| Output power at 1 dB compression at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 15 | 21.099 | dBm | ss_cold_hv f0=2483500000.0 | 21.099 | 21.634 | met on the schematic |
+| PAE at the 1 dB compression point at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 20 | 38.044 | % | ss_cold_hv f0=2483500000.0 | 38.044 | 43.003 | met on the schematic |
+| Small-signal gain at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 14 | 19.874 | dB | ss_cold_hv f0=2483500000.0 | 19.874 | 21.783 | met on the schematic |
+| Small-signal gain at 2.400 GHz at ff_hot (design review R5-2) | at least 14 | 21.783 | dB | ss_cold_hv f0=2400000000.0 | 21.783 | 21.783 | met on the schematic |
 
 ## ff_hot_lv
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 18.491 | dBm | ff_hot_lv | 18.491 | 18.491 | met on the schematic |
-| Power-added efficiency at the 1 dB compression point | at least 20 | 33.807 | % | ff_hot_lv | 33.807 | 33.807 | met on the schematic |
-| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 14.697 | dB | ff_hot_lv | 14.697 | 14.697 | met on the schematic |
-| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 0.73932 |  | ff_hot_lv | 0.73932 | 0.73932 | met on the schematic |
+| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 18.386 | dBm | ff_hot_lv | 18.386 | 18.386 | met on the schematic |
+| Power-added efficiency at the 1 dB compression point | at least 20 | 32.991 | % | ff_hot_lv | 32.991 | 32.991 | met on the schematic |
+| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 14.553 | dB | ff_hot_lv | 14.553 | 14.553 | met on the schematic |
+| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 0.72656 |  | ff_hot_lv | 0.72656 | 0.72656 | met on the schematic |
 | Power-down supply current at 85 C, VDD and VDIG together | at most 5 | 1.129 | uA | ff_hot_lv temp=85 | 1.129 | 1.129 | met on the schematic |
-| Least Edwards-Sinsky mu factor, 50 ohm input to 50 ohm output, 0.1 to 10 GHz, enabled | at least 1 | 1.0484 |  | ff_hot_lv | 1.0484 | 1.0484 | met on the schematic |
-| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.74306 |  | ff_hot_lv | 0.74306 | 0.74306 | met on the schematic |
+| Least Edwards-Sinsky mu factor, 50 ohm input to 50 ohm output, 0.1 to 10 GHz, enabled | at least 1 | 1.039 |  | ff_hot_lv | 1.039 | 1.039 | met on the schematic |
+| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.74275 |  | ff_hot_lv | 0.74275 | 0.74275 | met on the schematic |
 | Level shifter flips both ways, worst 50 % delay, at VDD 3.0/3.6 V with VDIG 1.62/1.98 V (design review finding 5) | at most 4 | 2.3983 | ns | ff_hot_lv vdd=3.0 vdig=1.62 | 1.9871 | 2.3983 | met on the schematic |
 | IREF pin in power-down, reference off, held by the keeper a little under its run voltage: neither shunted to 0 V nor floating (design review finding 4, R3-1) | at least 0.5, at most 1.5 | 0.6669 | V | ff_hot_lv temp=85 | 0.6669 | 0.6669 | met on the schematic |
-| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 65.028 | deg | ff_hot_lv | 65.028 | 65.028 | met on the schematic |
+| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 64.806 | deg | ff_hot_lv | 64.806 | 64.806 | met on the schematic |
+| Output at PWR = 2 against full power (PWR = 3) at the rated +3 dBm drive, same corner: -3 dB within 1 dB (design review R4-2) | at least -4, at most -2 | -3.2122 | dB | ff_hot_lv | -3.2122 | -3.2122 | met on the schematic |
+| Output at PWR = 1 against full power at the rated +3 dBm drive, same corner: -6 dB within 1 dB (design review R4-2) | at least -7, at most -5 | -6.4355 | dB | ff_hot_lv | -6.4355 | -6.4355 | met on the schematic |
+| Output at PWR = 0 against full power at the rated +3 dBm drive, same corner: -9 dB within 1 dB (design review R4-2) | at least -10, at most -8 | -9.0549 | dB | ff_hot_lv | -9.0549 | -9.0549 | met on the schematic |
+| PAE at each lower setting at +3 dBm minus full power's PAE at the same output from its drive sweep, the least of the three | at least 0 | -1.1875 | points | ff_hot_lv | -1.1875 | -1.1875 | missed on the schematic |
+| Driver's op/on amplitude at +3 dBm and its small-signal gain at each lower setting against full power's, the largest deviation: the tank stays tuned (design review R4-1) | at most 1 | 0.083614 | dB | ff_hot_lv | 0.083614 | 0.083614 | met on the schematic |
+| Worst stress ratio of both stages at every setting up to the absolute maximum input, +9 dBm, 3 dB or more past full power's compression (design review R4-4) | at most 1 | 0.72834 |  | ff_hot_lv | 0.72834 | 0.72834 | met on the schematic |
+| Worst gate oxide ratio, \|Vgs\| / 1.95 V of the input devices of both stages, at every setting up to +9 dBm (design review R4-4) | at most 1 | 0.76215 |  | ff_hot_lv | 0.76215 | 0.76215 | met on the schematic |
 | Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -17.44 | dB | ff_hot_lv setting=3 | -17.45 | -17.44 | met on the schematic |
 | Each output side's quiescent current within 15 % of the replica's times the slices on, worse side, every setting (design review R4-5) | at most 15 | 8.6923 | % | ff_hot_lv setting=0 | 1.213 | 8.6923 | met on the schematic |
 | Quiescent current of a side at full power within 15 % of 0.2 I1 = 7.16 mA, the load line's class-AB bias | at least 6.09, at most 8.23 | 7.2523 | mA | ff_hot_lv | 7.2523 | 7.2523 | met on the schematic |
+| Output power at 1 dB compression at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 15 | 17.816 | dBm | ff_hot_lv f0=2400000000.0 | 17.816 | 18.593 | met on the schematic |
+| PAE at the 1 dB compression point at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 20 | 29.28 | % | ff_hot_lv f0=2400000000.0 | 29.28 | 34.592 | met on the schematic |
+| Small-signal gain at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 14 | 13.692 | dB | ff_hot_lv f0=2400000000.0 | 13.692 | 14.86 | missed on the schematic |
+| Small-signal gain at 2.400 GHz at ff_hot (design review R5-2) | at least 14 | 13.692 | dB | ff_hot_lv f0=2400000000.0 | 13.692 | 13.692 | missed on the schematic |
 
 ## ss_rc_low
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 16.744 | dBm | ss_rc_low | 16.744 | 16.744 | met on the schematic |
-| Power-added efficiency at the 1 dB compression point | at least 20 | 26.485 | % | ss_rc_low | 26.485 | 26.485 | met on the schematic |
-| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 15.421 | dB | ss_rc_low | 15.421 | 15.421 | met on the schematic |
-| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 0.70232 |  | ss_rc_low | 0.70232 | 0.70232 | met on the schematic |
+| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 16.604 | dBm | ss_rc_low | 16.604 | 16.604 | met on the schematic |
+| Power-added efficiency at the 1 dB compression point | at least 20 | 25.706 | % | ss_rc_low | 25.706 | 25.706 | met on the schematic |
+| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 15.277 | dB | ss_rc_low | 15.277 | 15.277 | met on the schematic |
+| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 0.69533 |  | ss_rc_low | 0.69533 | 0.69533 | met on the schematic |
 | Power-down supply current at 85 C, VDD and VDIG together | at most 5 | 0.97812 | uA | ss_rc_low temp=85 | 0.97812 | 0.97812 | met on the schematic |
-| Least Edwards-Sinsky mu factor, 50 ohm input to 50 ohm output, 0.1 to 10 GHz, enabled | at least 1 | 1.0484 |  | ss_rc_low | 1.0484 | 1.0484 | met on the schematic |
-| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.75947 |  | ss_rc_low | 0.75947 | 0.75947 | met on the schematic |
+| Least Edwards-Sinsky mu factor, 50 ohm input to 50 ohm output, 0.1 to 10 GHz, enabled | at least 1 | 1.0393 |  | ss_rc_low | 1.0393 | 1.0393 | met on the schematic |
+| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.75836 |  | ss_rc_low | 0.75836 | 0.75836 | met on the schematic |
 | Level shifter flips both ways, worst 50 % delay, at VDD 3.0/3.6 V with VDIG 1.62/1.98 V (design review finding 5) | at most 4 | 3.0028 | ns | ss_rc_low vdd=3.0 vdig=1.62 | 2.4135 | 3.0028 | met on the schematic |
 | IREF pin in power-down, reference off, held by the keeper a little under its run voltage: neither shunted to 0 V nor floating (design review finding 4, R3-1) | at least 0.5, at most 1.5 | 0.72895 | V | ss_rc_low temp=85 | 0.72895 | 0.72895 | met on the schematic |
-| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 65.33 | deg | ss_rc_low | 65.33 | 65.33 | met on the schematic |
-| Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -17.341 | dB | ss_rc_low setting=3 | -17.35 | -17.341 | met on the schematic |
-| Each output side's quiescent current within 15 % of the replica's times the slices on, worse side, every setting (design review R4-5) | at most 15 | 9.1557 | % | ss_rc_low setting=0 | 3.5945 | 9.1557 | met on the schematic |
+| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 65.108 | deg | ss_rc_low | 65.108 | 65.108 | met on the schematic |
+| Output at PWR = 2 against full power (PWR = 3) at the rated +3 dBm drive, same corner: -3 dB within 1 dB (design review R4-2) | at least -4, at most -2 | -3.3588 | dB | ss_rc_low | -3.3588 | -3.3588 | met on the schematic |
+| Output at PWR = 1 against full power at the rated +3 dBm drive, same corner: -6 dB within 1 dB (design review R4-2) | at least -7, at most -5 | -6.6705 | dB | ss_rc_low | -6.6705 | -6.6705 | met on the schematic |
+| Output at PWR = 0 against full power at the rated +3 dBm drive, same corner: -9 dB within 1 dB (design review R4-2) | at least -10, at most -8 | -9.3479 | dB | ss_rc_low | -9.3479 | -9.3479 | met on the schematic |
+| PAE at each lower setting at +3 dBm minus full power's PAE at the same output from its drive sweep, the least of the three | at least 0 | -1.3354 | points | ss_rc_low | -1.3354 | -1.3354 | missed on the schematic |
+| Driver's op/on amplitude at +3 dBm and its small-signal gain at each lower setting against full power's, the largest deviation: the tank stays tuned (design review R4-1) | at most 1 | 0.26805 | dB | ss_rc_low | 0.26805 | 0.26805 | met on the schematic |
+| Worst stress ratio of both stages at every setting up to the absolute maximum input, +9 dBm, 3 dB or more past full power's compression (design review R4-4) | at most 1 | 0.71181 |  | ss_rc_low | 0.71181 | 0.71181 | met on the schematic |
+| Worst gate oxide ratio, \|Vgs\| / 1.95 V of the input devices of both stages, at every setting up to +9 dBm (design review R4-4) | at most 1 | 0.78364 |  | ss_rc_low | 0.78364 | 0.78364 | met on the schematic |
+| Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -17.342 | dB | ss_rc_low setting=3 | -17.351 | -17.342 | met on the schematic |
+| Each output side's quiescent current within 15 % of the replica's times the slices on, worse side, every setting (design review R4-5) | at most 15 | 9.1557 | % | ss_rc_low setting=0 | 3.5944 | 9.1557 | met on the schematic |
 | Quiescent current of a side at full power within 15 % of 0.2 I1 = 7.16 mA, the load line's class-AB bias | at least 6.09, at most 8.23 | 7.2997 | mA | ss_rc_low | 7.2997 | 7.2997 | met on the schematic |
+| Output power at 1 dB compression at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 15 | 15.905 | dBm | ss_rc_low f0=2400000000.0 | 15.905 | 16.835 | met on the schematic |
+| PAE at the 1 dB compression point at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 20 | 22.328 | % | ss_rc_low f0=2400000000.0 | 22.328 | 27.062 | met on the schematic |
+| Small-signal gain at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 14 | 14.523 | dB | ss_rc_low f0=2400000000.0 | 14.523 | 15.518 | met on the schematic |
+| Small-signal gain at 2.400 GHz at ff_hot (design review R5-2) | at least 14 | 14.523 | dB | ss_rc_low f0=2400000000.0 | 14.523 | 14.523 | met on the schematic |
 
 ## ff_rc_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 21.741 | dBm | ff_rc_high | 21.741 | 21.741 | met on the schematic |
-| Power-added efficiency at the 1 dB compression point | at least 20 | 42.202 | % | ff_rc_high | 42.202 | 42.202 | met on the schematic |
-| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 21.246 | dB | ff_rc_high | 21.246 | 21.246 | met on the schematic |
-| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 0.99364 |  | ff_rc_high | 0.99364 | 0.99364 | met on the schematic |
+| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 21.674 | dBm | ff_rc_high | 21.674 | 21.674 | met on the schematic |
+| Power-added efficiency at the 1 dB compression point | at least 20 | 41.308 | % | ff_rc_high | 41.308 | 41.308 | met on the schematic |
+| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 21.14 | dB | ff_rc_high | 21.14 | 21.14 | met on the schematic |
+| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 1.0364 |  | ff_rc_high | 1.0364 | 1.0364 | missed on the schematic |
 | Power-down supply current at 85 C, VDD and VDIG together | at most 5 | 1.5318 | uA | ff_rc_high temp=85 | 1.5318 | 1.5318 | met on the schematic |
-| Least Edwards-Sinsky mu factor, 50 ohm input to 50 ohm output, 0.1 to 10 GHz, enabled | at least 1 | 1.0484 |  | ff_rc_high | 1.0484 | 1.0484 | met on the schematic |
-| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.99337 |  | ff_rc_high | 0.99337 | 0.99337 | met on the schematic |
+| Least Edwards-Sinsky mu factor, 50 ohm input to 50 ohm output, 0.1 to 10 GHz, enabled | at least 1 | 1.0383 |  | ff_rc_high | 1.0383 | 1.0383 | met on the schematic |
+| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.98984 |  | ff_rc_high | 0.98984 | 0.98984 | met on the schematic |
 | Level shifter flips both ways, worst 50 % delay, at VDD 3.0/3.6 V with VDIG 1.62/1.98 V (design review finding 5) | at most 4 | 2.059 | ns | ff_rc_high vdd=3.0 vdig=1.62 | 1.6752 | 2.059 | met on the schematic |
 | IREF pin in power-down, reference off, held by the keeper a little under its run voltage: neither shunted to 0 V nor floating (design review finding 4, R3-1) | at least 0.5, at most 1.5 | 0.68573 | V | ff_rc_high temp=85 | 0.68573 | 0.68573 | met on the schematic |
-| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 52.807 | deg | ff_rc_high | 52.807 | 52.807 | met on the schematic |
-| Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -16.341 | dB | ff_rc_high setting=3 | -16.345 | -16.341 | met on the schematic |
-| Each output side's quiescent current within 15 % of the replica's times the slices on, worse side, every setting (design review R4-5) | at most 15 | 7.4208 | % | ff_rc_high setting=0 | 0.98927 | 7.4208 | met on the schematic |
+| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 52.65 | deg | ff_rc_high | 52.65 | 52.65 | met on the schematic |
+| Output at PWR = 2 against full power (PWR = 3) at the rated +3 dBm drive, same corner: -3 dB within 1 dB (design review R4-2) | at least -4, at most -2 | -2.0365 | dB | ff_rc_high | -2.0365 | -2.0365 | met on the schematic |
+| Output at PWR = 1 against full power at the rated +3 dBm drive, same corner: -6 dB within 1 dB (design review R4-2) | at least -7, at most -5 | -4.8661 | dB | ff_rc_high | -4.8661 | -4.8661 | missed on the schematic |
+| Output at PWR = 0 against full power at the rated +3 dBm drive, same corner: -9 dB within 1 dB (design review R4-2) | at least -10, at most -8 | -7.3197 | dB | ff_rc_high | -7.3197 | -7.3197 | missed on the schematic |
+| PAE at each lower setting at +3 dBm minus full power's PAE at the same output from its drive sweep, the least of the three | at least 0 | -0.30487 | points | ff_rc_high | -0.30487 | -0.30487 | missed on the schematic |
+| Driver's op/on amplitude at +3 dBm and its small-signal gain at each lower setting against full power's, the largest deviation: the tank stays tuned (design review R4-1) | at most 1 | 0.22374 | dB | ff_rc_high | 0.22374 | 0.22374 | met on the schematic |
+| Worst stress ratio of both stages at every setting up to the absolute maximum input, +9 dBm, 3 dB or more past full power's compression (design review R4-4) | at most 1 | 1.0357 |  | ff_rc_high | 1.0357 | 1.0357 | missed on the schematic |
+| Worst gate oxide ratio, \|Vgs\| / 1.95 V of the input devices of both stages, at every setting up to +9 dBm (design review R4-4) | at most 1 | 1.0018 |  | ff_rc_high | 1.0018 | 1.0018 | missed on the schematic |
+| Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -16.34 | dB | ff_rc_high setting=3 | -16.344 | -16.34 | met on the schematic |
+| Each output side's quiescent current within 15 % of the replica's times the slices on, worse side, every setting (design review R4-5) | at most 15 | 7.4208 | % | ff_rc_high setting=0 | 0.98933 | 7.4208 | met on the schematic |
 | Quiescent current of a side at full power within 15 % of 0.2 I1 = 7.16 mA, the load line's class-AB bias | at least 6.09, at most 8.23 | 7.4326 | mA | ff_rc_high | 7.4326 | 7.4326 | met on the schematic |
+| Output power at 1 dB compression at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 15 | 21.527 | dBm | ff_rc_high f0=2483500000.0 | 21.527 | 21.778 | met on the schematic |
+| PAE at the 1 dB compression point at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 20 | 39.522 | % | ff_rc_high f0=2483500000.0 | 39.522 | 43.239 | met on the schematic |
+| Small-signal gain at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 14 | 20.298 | dB | ff_rc_high f0=2483500000.0 | 20.298 | 22.078 | met on the schematic |
+| Small-signal gain at 2.400 GHz at ff_hot (design review R5-2) | at least 14 | 22.078 | dB | ff_rc_high f0=2400000000.0 | 22.078 | 22.078 | met on the schematic |
+
+## tt_cool_hv
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 20.849 | dBm | tt_cool_hv | 20.849 | 20.849 | met on the schematic |
+| Power-added efficiency at the 1 dB compression point | at least 20 | 41.628 | % | tt_cool_hv | 41.628 | 41.628 | met on the schematic |
+| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 20.313 | dB | tt_cool_hv | 20.313 | 20.313 | met on the schematic |
+| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 0.88282 |  | tt_cool_hv | 0.88282 | 0.88282 | met on the schematic |
+| Power-down supply current at 85 C, VDD and VDIG together | at most 5 | 1.2441 | uA | tt_cool_hv temp=85 | 1.2441 | 1.2441 | met on the schematic |
+| Least Edwards-Sinsky mu factor, 50 ohm input to 50 ohm output, 0.1 to 10 GHz, enabled | at least 1 | 1.0385 |  | tt_cool_hv | 1.0385 | 1.0385 | met on the schematic |
+| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.90509 |  | tt_cool_hv | 0.90509 | 0.90509 | met on the schematic |
+| Level shifter flips both ways, worst 50 % delay, at VDD 3.0/3.6 V with VDIG 1.62/1.98 V (design review finding 5) | at most 4 | 2.4182 | ns | tt_cool_hv vdd=3.0 vdig=1.62 | 1.9453 | 2.4182 | met on the schematic |
+| IREF pin in power-down, reference off, held by the keeper a little under its run voltage: neither shunted to 0 V nor floating (design review finding 4, R3-1) | at least 0.5, at most 1.5 | 0.71189 | V | tt_cool_hv temp=85 | 0.71189 | 0.71189 | met on the schematic |
+| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 57.38 | deg | tt_cool_hv | 57.38 | 57.38 | met on the schematic |
+| Output at PWR = 2 against full power (PWR = 3) at the rated +3 dBm drive, same corner: -3 dB within 1 dB (design review R4-2) | at least -4, at most -2 | -2.1109 | dB | tt_cool_hv | -2.1109 | -2.1109 | met on the schematic |
+| Output at PWR = 1 against full power at the rated +3 dBm drive, same corner: -6 dB within 1 dB (design review R4-2) | at least -7, at most -5 | -4.9839 | dB | tt_cool_hv | -4.9839 | -4.9839 | missed on the schematic |
+| Output at PWR = 0 against full power at the rated +3 dBm drive, same corner: -9 dB within 1 dB (design review R4-2) | at least -10, at most -8 | -7.4399 | dB | tt_cool_hv | -7.4399 | -7.4399 | missed on the schematic |
+| PAE at each lower setting at +3 dBm minus full power's PAE at the same output from its drive sweep, the least of the three | at least 0 | -0.32869 | points | tt_cool_hv | -0.32869 | -0.32869 | missed on the schematic |
+| Driver's op/on amplitude at +3 dBm and its small-signal gain at each lower setting against full power's, the largest deviation: the tank stays tuned (design review R4-1) | at most 1 | 0.49721 | dB | tt_cool_hv | 0.49721 | 0.49721 | met on the schematic |
+| Worst stress ratio of both stages at every setting up to the absolute maximum input, +9 dBm, 3 dB or more past full power's compression (design review R4-4) | at most 1 | 0.89503 |  | tt_cool_hv | 0.89503 | 0.89503 | met on the schematic |
+| Worst gate oxide ratio, \|Vgs\| / 1.95 V of the input devices of both stages, at every setting up to +9 dBm (design review R4-4) | at most 1 | 0.94624 |  | tt_cool_hv | 0.94624 | 0.94624 | met on the schematic |
+| Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -26.87 | dB | tt_cool_hv setting=0 | -26.872 | -26.87 | met on the schematic |
+| Each output side's quiescent current within 15 % of the replica's times the slices on, worse side, every setting (design review R4-5) | at most 15 | 8.8245 | % | tt_cool_hv setting=0 | 2.6848 | 8.8245 | met on the schematic |
+| Quiescent current of a side at full power within 15 % of 0.2 I1 = 7.16 mA, the load line's class-AB bias | at least 6.09, at most 8.23 | 7.4966 | mA | tt_cool_hv | 7.4966 | 7.4966 | met on the schematic |
+| Output power at 1 dB compression at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 15 | 20.749 | dBm | tt_cool_hv f0=2483500000.0 | 20.749 | 20.778 | met on the schematic |
+| PAE at the 1 dB compression point at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 20 | 40.901 | % | tt_cool_hv f0=2400000000.0 | 40.901 | 40.92 | met on the schematic |
+| Small-signal gain at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 14 | 19.959 | dB | tt_cool_hv f0=2483500000.0 | 19.959 | 20.357 | met on the schematic |
+| Small-signal gain at 2.400 GHz at ff_hot (design review R5-2) | at least 14 | 20.357 | dB | tt_cool_hv f0=2400000000.0 | 20.357 | 20.357 | met on the schematic |

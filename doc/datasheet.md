@@ -131,15 +131,32 @@ and checked linear against -30 dBm within 0.05 dB. The rated drive is +3 dBm.
 | second harmonic into 50 ohm | +3 dBm in, 8 mismatch samples at each corner | -69.3 | -64.2 to -53.5 | -45.4 | <= -30 | dBm | extracted |
 | sbpa_core alone, P1dB | through the driver's tank impedance | 18.89 | 20.80 | 21.52 | >= 15 | dBm | extracted |
 
-The harmonics with and without the traps come from `make notrap` on the circuit of commit a7191a2
-(Harmonics with and without the second-harmonic trap, extracted, 8 mismatch samples a corner). Without the traps the second harmonic is
--56 to -39 dBm; the traps take about 10 dB more off it, cost up to 0.43 dB of P1dB and 1.6-4.3 points
-of PAE at P1dB, and raise the third harmonic at ss_cold to as much as +0.6 dBm (-19.9 dBc). With one
-primary half of the output balun 5 % longer, the second harmonic at tt is -44.8 dBm.
-
 The least mu falls at the low end of the sweep, 0.1 GHz, where the passive baluns set it. The hot
 corners have the least gain and ss_hot the least P1dB, because the gate switches' on-resistance and the
 driver's transconductance both fall hot.
+
+### Harmonics
+
+Harmonics into 50 ohm at the rated +3 dBm drive, full power, the worst of 8 fixed-seed mismatch samples at
+each corner, from `make notrap` on the circuit of commit 1f835a9, which is this design's (Harmonics with and
+without the traps, extracted). The circuit without its second-harmonic traps has its output balun retuned
+without them, and the circuit without its third-harmonic trap has the secondary's capacitor in the trap's
+place. The unbalanced cases have one primary half of the output balun longer by the share given, nominal
+devices, both traps in.
+
+| corner | H2, dBm (dBc) | H3, dBm (dBc) | H2 without the 2f0 traps, dBm | H3 without the 3f0 trap, dBm | H2, one half 5 % / 10 % longer, dBm |
+|---|---|---|---|---|---|
+| tt | -57.2 (-77.6) | -22.8 (-43.4) | -42.2 | -4.6 | -38.4 / -31.9 |
+| ss_hot | -52.7 (-69.6) | -26.7 (-43.9) | -44.6 | -12.7 | -39.9 / -33.6 |
+| ss_cold | -48.9 (-68.8) | -15.1 (-35.5) | -41.3 | +0.6 | -33.4 / -26.7 |
+| ff_cold | -50.0 (-71.4) | -11.7 (-33.6) | -43.1 | -2.6 | -36.2 / -31.2 |
+| ff_hot | -52.1 (-71.0) | -27.9 (-46.5) | -45.5 | -21.6 | -41.8 / -35.4 |
+| limit | <= -30 | <= -10 (own row) | | | |
+
+The limit of -10 dBm on H3 assumes the radio's board filter gives about 20 dB at 7.35 GHz, so the antenna
+sees -30 dBm or less. The output balun's primary halves must match within 5 % to keep H2 at or under -30
+dBm at every corner; at 7 % ss_cold reads -30.1 dBm. The third-harmonic trap costs 0.17 dB of P1dB and 0.9
+points of PAE at ss_hot, and the second-harmonic traps 0.47 dB and 2.7 points there.
 
 ### Stress
 
@@ -212,12 +229,19 @@ is 0.994 and the oxide ratio 0.993 at +9 dBm.
 
 ## Curves
 
-The curves are drawn by `make plots` at tt from `signoff sim signoff/sbpa.toml compression wake --corner
-tt`, with sbpa_core extracted and the other blocks as schematics. Each plot's title names its run.
+The curves are drawn by `make plots` at tt from `signoff sim signoff/sbpa.toml compression wake step
+--corner tt`, with sbpa_core extracted and the other blocks as schematics. Each plot's title names its run.
 
 ![Pout, gain and PAE against available input power at tt (extracted)](compression_tt.png)
 
 ![Wake at tt, FCCNT = 2 at 64 MHz, +3 dBm in: output power and the bias nodes' one-period means from EN (extracted)](wake_tt.png)
+
+The output-power step at tt is drawn by `make plots` from the compression deck at each setting, swept
+from -20 to +9 dBm, extracted. At the rated +3 dBm the settings give 20.5, 18.2, 15.2 and 12.8 dBm, steps
+of -2.4, -5.3 and -7.8 dB, and each lower setting's PAE is 0.1 to 0.5 point under full power's with its
+drive backed off to the same output.
+
+![Pout against available input power at each PWR setting, and PAE against Pout beside full power backed off in drive, tt (extracted)](step_tt.png)
 
 ![sbpa_core as drawn, 430 x 361 um](sbpa_core_layout.png)
 
@@ -405,70 +429,85 @@ which carries no wire loads, is therefore detuned, and only the extracted core i
 
 ## Model
 
-`model/sbpa_model.sv` is a real-number SystemVerilog model of the amplifier. Its inputs are the input
-amplitude a_in (the peak voltage of the available wave into 50 ohm, Pin = a_in^2 / 100 ohm), EN with the
-sequencer's three outputs, VDD and temperature. Its outputs are the output amplitude a_out across the
-50 ohm load, the supply current from VDD, a ready flag (a_out within 0.5 dB of its final value) and the
-wake delay from EN to ready. It is two memoryless stages in cascade, the driver from a_in to the
-differential amplitude a_if at op/on, and the output stage from a_if to a_out:
+`model/sbpa_model.sv` is a real-number SystemVerilog model of the amplifier's analog part, driven by the
+sequencer's outputs. Its inputs are the input amplitude a_in (the peak voltage of the available wave into
+50 ohm, Pin = a_in^2 / 100 ohm), EN, bias_on, fc, drv_on, the slice controls sl1, sl2 and sl3 (the held
+PWR as a thermometer code), VDD and temperature. Its outputs are the output amplitude a_out across the
+50 ohm load, the supply current, a ready flag (a_out within 0.5 dB of its final value) and the wake delay
+from EN to ready. The model with `rtl/sbpa_seq.sv` is the whole IP with its pins, PWR included. It is two
+memoryless stages in cascade, the driver from a_in to the differential amplitude a_if at op/on, and the
+output stage from a_if to a_out:
 
     a_if  = s(t) F(a_in; g_drv, A_drv, p_drv, d_drv, c_drv)
-    a_out = F(a_if; g_st, A_st, p_st, d_st, c_st)
+    a_out = r(t) F(a_if; k_P g_st, A_st, p_st, d_P, c_P)
     F(x)  = y / (1 + (|y| / A)^(2p))^(1 / 2p),   y = g x (1 - d x^2 / (x^2 + c^2))
 
 F is Rapp's law (gain g, saturated amplitude A, knee p) applied to a gain that steps by the share d
-around the amplitude c, because the stage's gain droops before compression at ff_cold and expands at
-ff_hot. Each stage also has Saleh's phase law, phi = alpha x^2 / (1 + beta x^2), which only the two-tone
-figure uses. The driver's envelope s(t) is 0 until drv_on and then rises as 1 - exp(-(t - t_on - t_d) /
-tau), so the wake delay is the clock wait and the FCCNT periods of the sequencer plus the driver's
-measured turn-on. The supply current is the bias and core current while bias_on, plus the driver's
-after drv_on, plus a linear and a square term in a_out. Power-down leakage is not modelled (0 A). Each
-stage's g and A move with VDD and temperature by first-order coefficients, and the other parameters hold
-at the corner where they were fitted.
+around the amplitude c. At full power (PWR = 3) k_P is 1 and d_P, c_P are the stage's own d_st, c_st. A
+lower setting has fewer M1 fingers on, so its gain is the share k_P of full power's while its saturated
+amplitude, which the load line sets, stays. Unloaded by compression, a lower setting shows the class-AB
+gain rise up to 1.3 dB at +3 dBm, so each has its own d_P and c_P. Each stage also has Saleh's phase law,
+phi = alpha x^2 / (1 + beta x^2), which only the two-tone figure uses.
 
-The parameters come from block simulations that the `model` bench makes at each corner, with sbpa_core
-extracted. The driver block is the input balun, the bias block, the driver and its tank, loaded by the
-drawn core with its drains held at VDD. The stage block is the drawn core with its output balun into 50
-ohm, fed by a current injected at op/on beside the quiet driver, so it sees the driver's own output
-impedance. The core's input admittance changes with its output swing, which the driver block lacks, so
-the driver block's interface voltage is carried over by the two blocks' measured admittances. The VDD and
-temperature coefficients are the typical defaults', fitted by `make model-defaults` on both blocks run
-again 0.3 V and 30 C inside tt's ranges; at the fit point they multiply zero, so they do not move the
-bench's figures. The bench then sweeps the model
-in Icarus in 0.05 dB steps, finds its P1dB against its -35 dBm gain, and runs the whole path's own
-compression search on transistors, which the fit never sees.
+The driver's envelope s(t) is 0 until drv_on and then rises as 1 - exp(-(t - t_on - t_d) / tau). While the
+reference and the cascode gates settle after bias_on, the output is short by r(t) = 1 - k_s exp(-(t -
+t_bias) / tau_s), which sets the last half decibel of the wake. The wake delay is thus the sequencer's
+clock wait and FCCNT periods plus the measured turn-on and settling. k_s and tau_s are fitted at FCCNT = 2,
+so other counts extrapolate them. The supply current in run is the bias and core current with every
+slice on, less each off slice's quiescent current, plus the driver's after drv_on, plus a linear and a
+square term in a_out. In power-down it is the power-down deck's VDD + VDIG + IREF at the corner, held at
+every temperature because the IREF keeper and the logic set it (1.20 uA at tt 27 C, 1.19 uA at tt 85 C,
+extracted). Each stage's g and A move with VDD and temperature by first-order coefficients, and the other
+parameters hold at the corner where they were fitted.
 
-| corner | model P1dB, dBm | transistors' P1dB, dBm | difference, dB | IM3, dBc |
-|---|---|---|---|---|
-| tt | 19.96 | 20.05 | -0.08 | -40.4 |
-| ss_hot | 16.13 | 16.44 | -0.30 | -34.2 |
-| ss_cold | 19.46 | 19.68 | -0.22 | -37.0 |
-| ff_cold | 20.51 | 20.94 | -0.42 | -41.1 |
-| ff_hot | 20.23 | 20.43 | -0.20 | -44.0 |
+The parameters come from simulations that the `model` bench makes at each corner, with sbpa_core
+extracted, three at a time. The driver block is the input balun, the bias block, the driver and its tank,
+loaded by the drawn core with its drains held at VDD. The stage block is the drawn core with its output
+balun into 50 ohm, fed by a current injected at op/on beside the quiet driver, so it sees the driver's own
+output impedance. It runs at full power over eight levels and at each lower setting over three (the
+small-signal reference and the swings around the rated drive). The core's input admittance changes with
+its output swing, which the driver block lacks, so the driver block's interface voltage is carried over by
+the two blocks' measured admittances. The turn-on and the settling come from the RF path woken at +3 dBm
+by the sequencer's edges at FCCNT = 2 (`tb/model_wake.sp`, the level shifters in the path, the sequencer's
+cells not). The VDD and temperature coefficients are the typical defaults', fitted by `make
+model-defaults` on both blocks run again 0.3 V and 30 C inside tt's ranges; at the fit point they multiply
+zero, so they do not move the bench's figures. The bench then sweeps the model in Icarus in 0.05 dB steps,
+finds its P1dB against its -35 dBm gain, takes its output at PWR = 1 and +3 dBm and its wake, and runs the
+whole path's own compression search at full power and at PWR = 1 on transistors, which the fit never sees.
 
-These are from the CI run of commit a7191a2 (model against extracted, each corner's own fit). The model's
-small-signal gain agrees with the transistors' within 0.035 dB at every corner. ff_cold is the hardest
-corner (it was in the design before the output-power step too), because the gain falls slowly over a
-wide range of drive there, so a small gain error moves the 1 dB point far. With AM-AM alone the IM3
-figures are 1-6 dB lower, so IM3 is an estimate
-that rests on the fitted AM-PM.
+| corner | P1dB, model / transistors, dBm | difference, dB | Pout at PWR = 1, +3 dBm, model / transistors, dBm | difference, dB | wake, model / transistors, ns | difference, ns | IM3, dBc | power-down, uA |
+|---|---|---|---|---|---|---|---|---|
+| tt | 19.94 / 20.03 | -0.09 | 14.88 / 15.19 | -0.31 | 60.0 / 60.4 | -0.4 | -42.5 | 1.20 |
+| ss_hot | 15.93 / 16.26 | -0.33 | 10.39 / 10.28 | +0.11 | 82.3 / 84.9 | -2.6 | -34.6 | 0.98 |
+| ss_cold | 19.31 / 19.61 | -0.29 | 14.74 / 14.65 | +0.09 | 62.0 / 61.6 | +0.3 | -39.6 | 1.06 |
+| ff_cold | 20.51 / 20.85 | -0.34 | 16.07 / 15.88 | +0.19 | 52.8 / 53.5 | -0.7 | -40.6 | 1.67 |
+| ff_hot | 20.15 / 20.33 | -0.18 | 12.50 / 12.43 | +0.07 | 63.3 / 63.7 | -0.4 | -43.0 | 1.53 |
 
-On the design before the output-power step, the VDD and temperature terms were checked at tt against
-the transistors away from the fit point
-(`signoff sim signoff/sbpa.toml compression --corner tt --at temp=85`, then `temp=-40`, extracted).
-The tt model gives 18.96 dBm at 85 C against 19.10 dBm and 20.43 dBm at -40 C against 20.24 dBm. At
-3.0 V it gives 18.94 dBm against 18.96 dBm (`--at vdd=3.0`, run while the model was built).
+These are from `signoff sim signoff/sbpa.toml model` at the five corners (model against extracted, each
+corner's own fit), the figures the CI run of this design repeats. The limits are +-0.5 dB on P1dB and on the
+PWR = 1 output (own row `model_step`). The wake is printed, not judged. The transistors' wake here is the RF
+path's from EN with ideal sequencer edges; the wake bench, with the sequencer's cells, reads about 0.8 ns
+longer at tt (61.2 ns). The model's small-signal gain agrees with the transistors' within 0.035 dB at every
+corner. With AM-AM alone the IM3 figures are 0.5-4.4 dB lower, so IM3 is an estimate that rests on the fitted
+AM-PM (see the record below).
+
+On the design before the output-power step, the VDD and temperature terms were checked at tt against the
+transistors away from the fit point (`signoff sim signoff/sbpa.toml compression --corner tt --at temp=85`,
+then `temp=-40`, extracted). The tt model gave 18.96 dBm at 85 C against 19.10 dBm and 20.43 dBm at -40 C
+against 20.24 dBm. At 3.0 V it gave 18.94 dBm against 18.96 dBm (`--at vdd=3.0`). They were not checked
+again on this design.
 
 The model's default parameters are the typical corner's (`model/sbpa_model_tt.svh`, written by `make
-model-defaults`). The sequencer's testbench uses them, and there the model is ready 36.1-51.4 ns after EN
-at FCCNT = 2 and 64 MHz, depending on EN's phase against CLK (CI run). For EN 1 ns after a clock edge it
-gives 50.6 ns against the transistors' 55.5 ns at tt. The model's turn-on is fitted on the driver block
-at its lowest drive and leaves out what settles after the driver, so its wake reads about 5 ns short.
+model-defaults`). The sequencer's testbench uses them. There the model is ready 45.5-60.8 ns after EN at
+FCCNT = 2 and 64 MHz, depending on EN's phase against CLK (60.0 ns for EN 1 ns after an edge), and at
++3 dBm its output at PWR = 2, 1 and 0 is 2.56, 5.60 and 8.17 dB under full power's, against the
+transistors' 2.39, 5.31 and 7.78 dB at tt (`tb/logic.sh` and the step bench, run on this design).
 
 `make model-record` runs the whole path's AM-AM and AM-PM at tt in 24 levels against the model. Its
-record is Model against the transistors at tt (`doc/model_sweep.md`, with `doc/model_tt.png`). AM-AM
-agrees within about 0.1 dB. AM-PM peaks at about 9 degrees near 0 dBm in and then falls back, which
-Saleh's law cannot follow, so the model's phase is about 4 degrees low near -1 dBm.
+record is Model against the transistors at tt (`doc/model_sweep.md`, with `doc/model_tt.png`), run on this design. AM-AM agrees within 0.18 dB, and P1dB on
+the 24 levels is 20.21 dBm against the model's 19.94 dBm. AM-PM on transistors peaks at 7.5 degrees near
+0 dBm in, while the model's, fitted on the blocks, reaches only 2.3 degrees. The model's phase is thus up to
+5.3 degrees low, and its IM3 figures, which rest on that phase, read optimistic.
 
 ## Sequencer
 

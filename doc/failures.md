@@ -198,6 +198,21 @@ Without the third-harmonic trap, P1dB at ss_hot is 16.44 dBm and PAE 24.6 %; the
   the drains' 3f0 termination, but the whole load current flows through an inductor whose Q at f0 is 5
   when its Q is 15 at 3f0: 0.28 dB and 1.6 points at ss_hot, and ss_cold's H3 only -9.0 dBm. Not used.
 
+## Crossings
+
+`make crossings` on the design with the third-harmonic trap and the finger slices (extracted core, nominal
+devices) missed three figures that the five corners meet. They stay open in `signoff/pending`.
+
+- **Stress over its rating at ff_rc_high.** At ff, 3.6 V, -40 C with high resistors and capacitors, slice
+  0's M1 sees 1.036 of its 1.95 V drain-gate rating at +9 dBm, and the step bench's oxide ratio is 1.002.
+  The design before the trap and the slices gave 0.994 and 0.993 there. The two changes were not separated
+  by a run. Not fixed yet.
+- **Band-edge gain at ff_hot_lv.** 13.69 dB at 2.400 GHz at ff, 3.0 V, 85 C with low resistors and
+  capacitors, against 14 dB. The locked ff_hot corner (3.6 V) gives 15.13 dB there. Not fixed yet.
+- **The -6 dB step at the cool, high-supply points.** -4.87 dB at ff_rc_high and -4.98 dB at tt, 3.45 V,
+  0 C, where full power is least compressed at +3 dBm. The step's spread is the cause noted under "Step
+  spread over the corners". Not fixed yet.
+
 ## Layout and extraction of sbpa_core
 
 - **hvntm.2 between cascode units.** Abutted nfet_g5v0d10v5 units sharing one guard ring left their tip
@@ -353,6 +368,26 @@ Without the third-harmonic trap, P1dB at ss_hot is 16.44 dBm and PAE 24.6 %; the
   already sets.
 
 ## Model
+
+- **Lower settings on full power's law.** With only the stage's gain scaled by the setting, the stage
+  blocks at PWR = 2, 1 and 0 were fitted within 0.31, 0.81 and 1.41 dB, and the model's output at PWR = 1
+  and +3 dBm read 0.75 dB under the transistors at tt. Uncompressed by the load line, a lower setting
+  shows the class-AB gain rise (up to 1.3 dB at PWR = 0 and +3 dBm) that compression hides at full power.
+  Fix: each lower setting has its own droop and corner on three levels of its own stage block: fits
+  within 0.09 dB and -0.31 dB at PWR = 1 at tt.
+- **Wake 5 ns short.** The turn-on was fitted on the driver block at -35 dBm with the bias settled. On
+  the RF path at +3 dBm with drv_on rising on a settled bias, the output is within 0.5 dB 6.5 ns after
+  drv_on; in the wake it takes about 14 ns, because the output creeps the last half decibel while the
+  reference and g2 settle from bias_on. Fix: the turn-on and a slow rise from bias_on are fitted on the RF
+  path woken by the sequencer's edges at the rated drive (`tb/model_wake.sp`): 60.0 ns against the
+  transistors' 60.4 ns at tt.
+- **AM-PM low, not fixed.** On this design the whole path's phase rises 7.5 degrees by 0 dBm in
+  (`make model-record`), while the phase laws fitted on the two blocks give 2.3 degrees. The blocks'
+  phases do not add up to the path's, and the model's IM3 reads optimistic by an amount not measured.
+  Open.
+- **Power-down deck in a command bench.** The model bench's netlist holds the project's cells only, so
+  the power-down deck found no sequencer cells. Fix: the bench includes the kit's sky130_fd_sc_hd netlist
+  in that deck.
 
 - **Model P1dB off by up to 0.87 dB at ff_cold.** The driver block holds the core's drains at VDD,
   so the core's input admittance lacks the change its output swing makes, and the driver block's
