@@ -93,10 +93,7 @@ def step_runs(run, folder):
     folder.mkdir(parents=True, exist_ok=True)
     decks = []
     for k, levels in enumerate(CURVE_LEVELS):
-        schedule = folder / f"curve_drive_{k}.spice"
-        pins = " ".join(f"pin{i}={pin}" for i, pin in enumerate(levels))
-        schedule.write_text(f"* step curve schedule {k}\n.param f0=2.45g periods=60 t_first=0 t_level={{periods/f0}}\n"
-                            f".param {pins}\n.param pin_stress={levels[-1]} n_levels={len(levels)}\n")
+        schedule = post.write_schedule(folder / f"curve_drive_{k}.spice", f"step curve schedule {k}", levels)
         for setting in post.SETTINGS:
             deck = post.corner_deck(post.ROOT / "tb" / "compression.sp", supplies, f"step curve {k} at pwr = {setting}",
                                     schedule, params={"setting": str(setting)})

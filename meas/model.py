@@ -695,10 +695,7 @@ def record(run, folder):
     temp = float(re.search(r"SBPA_TEMP_FIT\s+(\S+)", fitted)[1])
     measured = []
     for k, levels in enumerate(RECORD_LEVELS):
-        schedule = folder / f"record_drive_{k}.spice"
-        pins = " ".join(f"pin{i}={pin}" for i, pin in enumerate(levels))
-        schedule.write_text(f"* record schedule {k}\n.param f0=2.45g periods=60 t_first=0 t_level={{periods/f0}}\n.param {pins}\n"
-                            f".param pin_stress={levels[-1]} n_levels={len(levels)}\n")
+        schedule = post.write_schedule(folder / f"record_drive_{k}.spice", f"record schedule {k}", levels)
         drive = post.schedule(schedule)
         wave = post.simulate(folder, f"record_{k}", post.corner_deck(TB / "compression.sp", supplies, f"sbpa model record {k}", schedule))
         t, out = wave["time"], post.column(wave, "rfout")

@@ -130,6 +130,14 @@ def supply_watts(wave, supplies):
     return total
 
 
+def write_schedule(path, title, levels):
+    """A drive schedule of up to eight levels, 60 periods of 2.45 GHz each, with its top level for stress."""
+    pins = " ".join(f"pin{i}={pin}" for i, pin in enumerate(levels))
+    Path(path).write_text(f"* {title}\n.param f0=2.45g periods=60 t_first=0 t_level={{periods/f0}}\n.param {pins}\n"
+                          f".param pin_stress={levels[-1]} n_levels={len(levels)}\n")
+    return Path(path)
+
+
 def levels_of(wave, drive, supplies, probes=()):
     """Per drive level: pin_dbm, pout_dbm, pdc_w and each probe's fundamental amplitude (V)."""
     t, out = wave["time"], column(wave, "rfout")

@@ -415,3 +415,10 @@ def test_peaks_takes_each_columns_maximum_and_refuses_none():
     assert post.peaks(wave, "o_") == {"a": 0.4}
     with pytest.raises(rf.MeasureError):
         post.peaks(wave, "x_")
+
+
+def test_written_schedule_reads_back(tmp_path):
+    path = post.write_schedule(tmp_path / "drive.spice", "test schedule", (-35, -30, 3, 9))
+    drive = post.schedule(path)
+    assert drive["levels"] == [-35, -30, 3, 9]
+    assert drive["t_level"] == pytest.approx(60 / 2.45e9, rel=1e-12)
