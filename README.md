@@ -8,7 +8,8 @@ which shares the drain swing between the cascode and the input device. A fast-ch
 cascode gate to a replica's copy of its DC level while the PA wakes, and a small synthesised sequencer
 orders the wake from EN: bias and fast charge for FCCNT clock cycles, then release and driver on. An
 output-power step PWR[1:0] turns off slices of each side's input device (full power, and about 3, 6 and
-9 dB under it), and a series L-C trap at 4.90 GHz from each drain holds down the second harmonic.
+9 dB under it). A series L-C trap at 4.90 GHz from each drain holds down the second harmonic, and one
+at 7.35 GHz from RFOUT the third.
 
 The circuit is hand-written SPICE on the kit's devices; the baluns and inductors (the traps' too) are
 lumped models with a Q of 15, outside the drawn core. The output stage, sbpa_core, is drawn in Magic from the kit's
@@ -21,8 +22,8 @@ level) are schematics.
 ```
             VDD (3.0-3.6 V)                          VDD -- centre tap
   RFIN -+  +------------+  inp +------------+  op  +----------------------+ dp +-------------+
- 50 ohm +--| sbpa_inbal |------| sbpa_driver|--Cc--| sbpa_core            |-+--| sbpa_outbal |-- RFOUT
- source    | L-model Q15|------| class A,   |--Cc--| 2x CS + cascode (AB) |-+--| L-model Q15 |   50 ohm
+ 50 ohm +--| sbpa_inbal |------| sbpa_driver|--Cc--| sbpa_core            |-+--| sbpa_outbal |-- RFOUT, sbpa_trap3:
+ source    | L-model Q15|------| class A,   |--Cc--| 2x CS + cascode (AB) |-+--| L-model Q15 |   L-C at 7.35 GHz
            +-----+------+  inn | tail, L    |  on  | M1 in four slices    | dn +-------------+
                  | vcm         | loads      |      | Rb-Cb, FC switches   |  |
            +-----+-------------+-+----------+      | replica mirror       | sbpa_trap: L-C at 4.90 GHz
@@ -39,101 +40,72 @@ level) are schematics.
 
 ## Results
 
-The latest design adds a third-harmonic trap on RFOUT (0.45 nH, Q 15 at 7.35 GHz, with a 0.98 pF MIM), rows at
-the band edges, M1 slices in whole fingers (40, 18, 32 and 54 of 144) and the quiescent-current mismatch row at
-every setting. Its figures come from the CI run of 2026-12-22: `.ci/run` on a clean clone of commit b7f4674 with
-an empty HOME on this machine (8 cores), which took 8 min 38 s as printed (spec group 389 s, faults 94 s);
-a clean clone of commit 1f835a9 earlier gave the same figures in 10 min 48 s. `signoff/sbpa_core.toml` ended
-in **SIGNOFF PASS**, and `signoff/sbpa.toml` in **SIGNOFF OPEN** with 42 of 44 spec items met; open are the
--9 dB step and the step's PAE, out of reach with their records (`doc/records/`), listed in
-`signoff/pending`. `make crossings` was not run on this design.
-Extracted sbpa_core, other blocks schematic:
-
-| row (limit) | worst | where |
-|---|---|---|
-| P1dB, dBm (>= 15) | 16.26 | ss_hot |
-| PAE at P1dB, % (>= 20) | 23.7 | ss_hot |
-| gain, dB (>= 14) | 15.77 | ss_hot |
-| third harmonic at +3 dBm, 8 samples a corner, dBm (<= -10, own row `h3`) | -11.7 | ff_cold |
-| band edges at ss_hot: P1dB, PAE, gain (>= 15 dBm, 20 %, 14 dB, own rows) | 15.72, 21.3, 15.00 | 2.4835 GHz |
-| gain at 2.400 GHz, ff_hot, dB (>= 14, own row) | 15.13 | ff_hot |
-| step at PWR = 2, dB (-4 to -2) | -2.39 to -3.55 | tt, ss_hot |
-| step at PWR = 1, dB (-7 to -5) | -5.31 to -6.86 | tt, ss_hot |
-| step at PWR = 0, dB (-10 to -8, out of reach) | **-7.78** to -9.57 | tt, ss_hot |
-| step PAE, points (>= 0, out of reach) | **-1.38** to -0.33 | ss_hot, ff_cold |
-| Iq mismatch at every setting, 8 samples, % (<= 15) | 14.99 | tt, PWR = 0 |
-| stress ratio (<= 1.0) | 0.91 | ff_hot |
-
-The third-harmonic trap costs 0.17 dB of P1dB and 0.9 points of PAE at ss_hot (`make notrap`,
-`doc/harmonics.md`, on commit 1f835a9's circuit). With one primary half of the output balun 5 % longer,
-H2 is -33.4 dBm at ss_cold, the worst corner, and -26.7 dBm at 10 %: the output balun's primary halves must
-match within 5 % to keep H2 at or under -30 dBm at every corner. The step's range over the crossings was not
-measured on this design. The older table below is from the design before these changes.
-
-### The design before the third-harmonic trap
-
-Every figure below is from the CI run of 2026-12-22: `.ci/run` on a clean clone of commit 1733a47 (later
-commits change only documents) with an empty HOME, on this machine (8 cores), which ran `signoff run` on
-`signoff/sbpa.toml` and `signoff/sbpa_core.toml` (reports in `build/signoff/sbpa/` and
-`build/signoff/sbpa_core/`, per-corner values in their `spec/values.csv`). `signoff/sbpa_core.toml` ended
-in **SIGNOFF PASS**. `signoff/sbpa.toml` ended in **SIGNOFF OPEN**: every row of the specification is
-met, and open are three of the output-power step's own rows, the -6 and -9 dB steps and the step's PAE,
-each listed in `signoff/pending` with its best figure after the recorded attempts of `doc/failures.md`.
-The clone had no `shared/` beside it, so its lock check read not applicable. The same figures came out of
-the clean-clone run of commit a7191a2, which the datasheet and the review table name and whose benches
-differ only in sharing one deck runner. The circuit's figures are **extracted** for sbpa_core (Magic's
-extraction with its parallel fingers merged, `make extract`) and **schematic** for the other blocks, with
-lumped baluns, inductors and traps. The model's figures are **model**, each from its own fit at that
-corner, against the extracted circuit. Full power (PWR = 3) unless a row names a setting.
+Every figure below is from the CI run of 2026-12-22: `.ci/run` on a clean clone of commit 6821ed9 with an
+empty HOME on this machine (8 cores), which ran `signoff run` on `signoff/sbpa.toml` and
+`signoff/sbpa_core.toml` (reports in `build/signoff/sbpa/` and `build/signoff/sbpa_core/`, per-corner
+values in their `spec/values.csv`). `signoff/sbpa_core.toml` ended in **SIGNOFF PASS**.
+`signoff/sbpa.toml` ended in **SIGNOFF OPEN** with 43 of 45 spec items met: open are the -9 dB step and the
+step's PAE, out of reach with their records (`doc/records/`) and listed in `signoff/pending` with their best
+figures. The clone had no `shared/` beside it, so its lock check read not applicable. The circuit's
+figures are **extracted** for sbpa_core (Magic's extraction with its parallel fingers merged, `make
+extract`) and **schematic** for the other blocks, with lumped baluns, inductors and traps. The model's
+figures are **model**, each from its own fit at that corner, against the extracted circuit. Full power
+(PWR = 3) unless a row names a setting.
 
 | row (limit) | tt 3.3 V 27 C | ss_hot 3.0 V 85 C | ss_cold 3.0 V -40 C | ff_cold 3.6 V -40 C | ff_hot 3.6 V 85 C |
 |---|---|---|---|---|---|
-| P1dB, dBm (>= 15) | 20.05 | 16.44 | 19.68 | 20.93 | 20.43 |
-| PAE at P1dB, % (>= 20) | 39.2 | 24.6 | 39.6 | 39.9 | 36.5 |
-| small-signal gain, dB (>= 14) | 19.27 | 15.90 | 19.60 | 20.66 | 16.13 |
-| stress ratio, +9 dBm in (3 dB or more past compression), power-down and wake (<= 1.0) | 0.85 | 0.70 | 0.72 | 0.93 | 0.93 |
+| P1dB, dBm (>= 15) | 20.03 | 16.26 | 19.61 | 20.85 | 20.33 |
+| PAE at P1dB, % (>= 20) | 38.9 | 23.7 | 38.8 | 39.0 | 35.6 |
+| small-signal gain, dB (>= 14) | 19.17 | 15.77 | 19.49 | 20.52 | 15.98 |
+| band edges, 2.400 / 2.4835 GHz: P1dB, dBm; PAE, %; gain, dB (>= 15, 20, 14, own rows) | | 16.78 / 15.72; 26.3 / 21.3; 16.63 / 15.00 | | | gain at 2.400 GHz 15.07 |
+| stress ratio, +9 dBm in (3 dB or more past compression), power-down and wake (<= 1.0) | 0.84 | 0.70 | 0.75 | 0.90 | 0.91 |
 | oxide ratio, input devices' \|Vgs\| / 1.95 V (<= 1.0, own row) | 0.87 | 0.78 | 0.85 | 0.88 | 0.81 |
-| EN to output within 0.5 dB, ns (<= 100) | 59.2 | 84.1 | 60.4 | 53.5 | 63.7 |
+| EN to output within 0.5 dB, ns (<= 100) | 61.2 | 84.5 | 62.0 | 53.9 | 64.1 |
 | EN to output within 0.5 dB at PWR = 0, ns (<= 100, own row, slowest corner) | | 73.9 | | | |
-| self-bias start-up, every bias node within 2 %, ns (<= 100) | 65.6 | 84.1 | 72.1 | 51.1 | 59.5 |
-| g2 at the fast charge's release, off its final value, % (<= 2, own row) | 0.34 | 0.20 | 0.26 | 0.47 | 0.49 |
-| whole circuit woken by its sequencer, +3 dBm in: Pout, dBm (>= 15) | 20.55 | 17.33 | 20.37 | 21.64 | 19.11 |
+| self-bias start-up, every bias node within 2 %, ns (<= 100) | 65.4 | 84.0 | 72.0 | 51.1 | 59.3 |
+| g2 at the fast charge's release, off its final value, % (<= 2, own row) | 0.35 | 0.19 | 0.25 | 0.46 | 0.49 |
+| whole circuit woken by its sequencer, +3 dBm in: Pout, dBm (>= 15) | 20.56 | 17.18 | 20.32 | 21.59 | 18.97 |
 | power-down current at 85 C, VDD + VDIG + IREF, CLK running, uA (<= 5) | 1.19 | 0.98 | 0.98 | 1.53 | 1.53 |
 | IREF pin in power-down at 85 C, V (0.5-1.5, own row) | 0.71 | 0.73 | 0.73 | 0.69 | 0.69 |
 | quiescent power, mW (<= 120, tt only) | 82.3 | | | | |
-| stability, least mu 0.1-10 GHz (>= 1.0) | 1.048 | 1.048 | 1.048 | 1.048 | 1.048 |
-| replica loop phase margin, worst setting, degrees (>= 45, own row) | 59.2 | 61.1 | 56.5 | 56.3 | 62.7 |
-| each side's Iq against the slices on x the replica's, worst setting, % (<= 15, own row) | 8.7 | 8.8 | 8.7 | 8.0 | 10.1 |
+| stability, least mu 0.1-10 GHz (>= 1.0) | 1.039 | 1.039 | 1.039 | 1.038 | 1.039 |
+| replica loop phase margin, worst setting, degrees (>= 45, own row) | 59.0 | 60.9 | 56.3 | 56.1 | 62.5 |
+| each side's Iq against the slices on x 36 x the replica's, worst setting, % (<= 15, own row) | 8.7 | 8.8 | 8.7 | 8.0 | 10.1 |
 | each side's Iq at full power, mA (6.09-8.23, own row) | 7.42 | 7.31 | 7.17 | 7.44 | 7.71 |
-| S11 at 2.45 GHz, every setting, dB (<= -10, own row) | -26.8 | -15.7 | -16.5 | -16.7 | -17.4 |
-| step at PWR = 2, +3 dBm, against full, dB (-4 to -2, own row) | -2.13 | -3.37 | -2.31 | -2.26 | -3.13 |
-| step at PWR = 1, dB (-7 to -5, own row, open) | **-4.96** | -6.62 | -5.30 | -5.34 | -6.28 |
-| step at PWR = 0, dB (-10 to -8, own row, open) | **-7.68** | -9.64 | -8.15 | -8.14 | -9.15 |
-| PAE at a lower setting minus full power backed off to the same Pout, worst setting, points (>= 0, own row, open) | **-0.45** | **-1.36** | **-0.69** | **-0.29** | **-0.69** |
-| driver's amplitude and gain at a lower setting against full, worst, dB (<= 1, own row) | 0.55 | 0.22 | 0.09 | 0.34 | 0.10 |
-| stress ratio at every setting to +9 dBm, both stages (<= 1.0, own row) | 0.85 | 0.70 | 0.72 | 0.93 | 0.93 |
-| oxide ratio at every setting to +9 dBm (<= 1.0, own row) | 0.91 | 0.79 | 0.86 | 0.89 | 0.83 |
-| second harmonic at +3 dBm, 8 mismatch samples, dBm (<= -30, own row) | -64.2 to -53.5 | -62.9 to -49.6 | -58.7 to -45.4 | -69.3 to -52.7 | -63.8 to -56.2 |
+| S11 at 2.45 GHz, worst setting, dB (<= -10, own row) | -26.8 | -15.7 | -16.5 | -16.7 | -17.4 |
+| step at PWR = 2, +3 dBm, against full, dB (-4 to -2, own row) | -2.39 | -3.55 | -2.51 | -2.58 | -3.29 |
+| step at PWR = 1, dB (-7 to -5, own row) | -5.31 | -6.86 | -5.59 | -5.75 | -6.55 |
+| step at PWR = 0, dB (-10 to -8, own row, out of reach) | -7.78 | -9.57 | -8.16 | -8.33 | -9.19 |
+| PAE at a lower setting minus full power backed off to the same Pout, worst setting, points (>= 0, own row, out of reach) | -0.48 | -1.38 | -0.72 | -0.33 | -0.71 |
+| driver's amplitude and gain at a lower setting against full, worst, dB (<= 1, own row) | 0.55 | 0.25 | 0.12 | 0.37 | 0.12 |
+| stress ratio at every setting to +9 dBm, both stages (<= 1.0, own row) | 0.84 | 0.70 | 0.73 | 0.89 | 0.91 |
+| oxide ratio at every setting to +9 dBm (<= 1.0, own row) | 0.91 | 0.79 | 0.87 | 0.89 | 0.83 |
+| second harmonic at +3 dBm, 8 mismatch samples, dBm (<= -30, own row) | -68.2 to -57.2 | -71.7 to -52.7 | -71.2 to -48.9 | -61.4 to -50.0 | -64.7 to -52.1 |
+| third harmonic at +3 dBm, the same samples, dBm (<= -10, own row) | -26.7 to -22.8 | -27.3 to -26.7 | -18.6 to -15.1 | -18.7 to -11.7 | -46.5 to -27.9 |
 | level shifter worst delay over VDD 3.0/3.6 x VDIG 1.62/1.98, ns (<= 4, own row) | 2.50 | 3.00 | 2.57 | 2.06 | 2.40 |
-| model P1dB minus transistors, dB (within +-0.5) | -0.08 | -0.30 | -0.22 | -0.42 | -0.20 |
-| model P1dB, dBm (>= 15, own row; >= 17 at tt, own row) | 19.96 | 16.13 | 19.46 | 20.51 | 20.23 |
-| two-tone IM3 at 6 dB back-off, model, dBc (<= -30, stretch) | -40.4 | -34.2 | -37.0 | -41.1 | -44.0 |
-| sbpa_core alone, P1dB, dBm (>= 15, `signoff/sbpa_core.toml`) | 20.80 | 18.89 | 20.35 | 21.52 | 21.19 |
+| model P1dB minus transistors, dB (within +-0.5) | -0.09 | -0.33 | -0.29 | -0.34 | -0.18 |
+| model output at PWR = 1 and +3 dBm minus transistors, dB (within +-0.5, own row) | -0.31 | +0.11 | +0.09 | +0.19 | +0.07 |
+| model P1dB, dBm (>= 15, own row; >= 17 at tt, own row) | 19.94 | 15.93 | 19.31 | 20.51 | 20.15 |
+| two-tone IM3 at 6 dB back-off, model, dBc (<= -30, stretch) | -42.5 | -34.6 | -39.6 | -40.6 | -43.0 |
+| sbpa_core alone, P1dB, dBm (>= 15, `signoff/sbpa_core.toml`) | 19.85 | 18.20 | 19.22 | 21.12 | 20.21 |
 
 The sequencer's self-checking testbench around the model had 0 failures and its reset test 0 unknown
-outputs (RTL and netlist, Icarus); it covers every PWR value with FCCNT 0, 2 and 7, PWR changing in
-charge and in run, and EN falling and rising again. Routed by the stock OpenROAD flow on sky130hd, the
-sequencer's worst slacks at the slow and fast corners with a 5 % derate are 2.150 ns for setup and
-0.222 ns for hold, with 0 routing and antenna violations. Under mismatch, 8 fixed-seed samples at tt
-(own rows, extracted core): P1dB 19.76-20.15 dBm (>= 15), stress 0.82-0.88 over the compression bench's
-run to +9 dBm (<= 1.0), each side's quiescent current within 0.7-10.9 % of 36 times the replica's
-(<= 15 %), and the second harmonic at +3 dBm -84.7 to -73.7 dBc (stretch row, <= -35). With one primary
-half of the output balun 5 % longer (5 % of its inductance in series with dp's feed), the second
-harmonic at tt is -44.8 dBm (printed row, <= -30). The drawn core passes DRC with no error in Magic's
-full rules and KLayout's deck and matches its schematic in LVS. Its area is 0.155 mm^2 (430 x 361 um),
-and its two sides extract within 0.5 % of each other on every RF net (dp/dn 0.17 %, `make extract` of that
-commit's layout). All five planted
-faults are caught:
+outputs (RTL and netlist, Icarus). It covers every PWR value with FCCNT 0, 2 and 7, PWR changing in charge
+and in run, and EN falling and rising again, and checks that the model's output at each held setting sits
+nearest that setting's nominal step. Routed by the stock OpenROAD flow on sky130hd, the sequencer's worst
+slacks at the slow and fast corners with a 5 % derate are 2.150 ns for setup and 0.222 ns for hold, with 0
+routing and antenna violations. Under mismatch, 8 fixed-seed samples at tt (own rows, extracted core):
+P1dB 19.96-20.28 dBm (>= 15), stress 0.81-0.86 over the compression bench's run to +9 dBm (<= 1.0), each
+side's quiescent current within 7.9, 10.8, 13.0 and 14.99 % of the slices on times 36 times the replica's
+at PWR = 3, 2, 1 and 0 (<= 15 %), and the second harmonic at +3 dBm -88.8 to -77.6 dBc (stretch row, <=
+-35). With one primary half of the output balun 5 % longer, H2 is -33.4 dBm at ss_cold, the worst corner,
+and -26.7 dBm at 10 % (printed row `h2_unbalanced`): the output balun's primary halves must match within
+5 % to keep H2 at or under -30 dBm at every corner. The model's wake minus the transistors' (RF path with
+ideal sequencer edges, printed, not judged) is -2.6 ns at ss_hot and within 0.7 ns elsewhere.
+
+The drawn core passes DRC with no error in Magic's full rules and KLayout's deck and matches its
+schematic in LVS. Its area is 0.156 mm^2 (425 x 366 um), and its two sides extract within 0.45 % of each
+other on every RF net. All five planted faults are caught:
 
 | fault | caught by |
 |---|---|
@@ -143,35 +115,48 @@ faults are caught:
 | the charge counter loaded with FCCNT, not FCCNT - 1 | the sequencer's testbench |
 | slice controls 1 and 3 swapped at their level shifters | each side's Iq against the slices on (own row `iq_setting`) |
 
-Outside CI, on the circuit of commit a7191a2, `make notrap` ran the circuit without its traps (the balun retuned without them) beside
-the circuit with them, compression and 8 mismatch samples of the harmonics at every corner
-(`doc/harmonics.md`, extracted core). Without the traps the second harmonic is -56 to -39 dBm, so
-mismatch alone keeps it under -30 dBm here; the traps take about 10 dB more off it, cost up to 0.43 dB
-of P1dB (ss_hot) and 1.6-4.3 points of PAE at P1dB, and raise the third harmonic at ss_cold from -9.2 to
--4.6 dBm to -3.1 to +0.6 dBm. `make buses` ran the drawn core's bus currents at each corner's P1dB drive
-(`doc/buses.md`, extracted core): the drain buses carry at most 37.5 mA average and 71 mA RMS on 8 um
-of met4 (69 % and 60 % of the limits, ff_cold), and the vss bus 77.8 mA average on 12 um of met4, 95 %
-of its limit at 90 C (ff_cold). The crossings of the
-specification's ranges (`make crossings`, `doc/crossings.md`, outside CI) were run again on this design,
-and every row of the benches run there is met at the four crossings. The thinnest margin of the design
-is there: at ff, -40 C, 3.6 V with high resistors and capacitors the stress ratio is 0.994 and the oxide
-ratio 0.993 at +9 dBm. The model's record in
-`doc/model_sweep.md` was made on the design before the output-power step and was not run again. The datasheet, `doc/datasheet.md`,
-holds the figures as minimum, typical and maximum with the design's reasoning and its curves.
+Outside CI, on this design (extracted core):
 
-Run times, from that CI run: `.ci/run` took 11 min 28 s in all (wall clock, as it prints), against
-8 min 47 s for the design before the output-power step; clean clones of commits a7191a2 and 2480464,
-with the same benches and figures, took 10 min 4 s and 9 min 26 s on this machine, so the time moves by
-about 20 % from run to run. The sbpa run's spec group took 535 s on 8 cores and its four faults 109 s;
-the sbpa_core run, side by side with it, took 42 s for DRC, 18 s for LVS, 15 s for the extraction, 50 s
-for its bench at five corners and 46 s for its fault. Each bench at one corner took, under that load,
-150-172 s (wake), 101-110 s (model), 87-95 s (step, four compression runs), 53-75 s (stress), 32-56 s
-(compression), 22-26 s (power-down), 28 s (quiescent), 89 s (flow), 5 s (logic), 7-12 s a sample
-(harmonic) and 5 s or less (stability, loop, iq, each level-shifter case); these per-bench times are
-read from the file times of the run's own folders under `build/signoff/sbpa/spec/`. The sliced core, the three more level shifters and the traps made each whole-path transient about twice
-as costly; the savings that were made are in `doc/failures.md` ("CI too long with the slices"). A clean
-clone of the first circuit took 29 min 51 s on a fresh 8-core machine where this machine had taken
-under a minute, so these times may not carry over to another machine.
+- `make crossings` (`doc/crossings.md`, nominal devices) ran the shortest benches and the step bench at
+  the four crossings that the five corners skip and at tt, 0 C, 3.45 V, where the step is narrowest. Over
+  the corners and the crossings the steps at +3 dBm span -2.04 to -3.55, -4.87 to -6.86 and -7.32 to
+  -9.57 dB. Three figures miss there and stay open in `signoff/pending`: at ff, 3.6 V, -40 C with high
+  resistors and capacitors the stress ratio at +9 dBm is 1.036 (slice 0's M1 drain-gate) and the oxide
+  ratio 1.002, where the design before the third-harmonic trap and the finger slices read 0.994 and
+  0.993; at ff, 3.0 V, 85 C with low resistors and capacitors the gain at 2.400 GHz is 13.69 dB; and the
+  -6 dB step is -4.87 dB there and -4.98 dB at tt, 0 C, 3.45 V.
+- `make notrap` (`doc/harmonics.md`, on commit 1f835a9's circuit, which is this one) ran the circuit
+  without its second-harmonic traps and without its third-harmonic trap, each with the balun retuned,
+  beside the circuit with both, with 8 mismatch samples at every corner. The third-harmonic trap costs
+  0.17 dB of P1dB and 0.9 points of PAE at ss_hot; without it H3 reaches +0.6 dBm at ss_cold.
+- `make buses` (`doc/buses.md`) ran the core's bus currents at each corner's P1dB drive: the drain buses
+  carry at most 37.8 mA average and 72 mA RMS on 8 um of met4 (69 % and 60 % of the limits), and the vss
+  bus 78.1 mA average on 12 um of met4, 96 % of its limit at 90 C (ff_cold).
+- `make model-record` (`doc/model_sweep.md`) ran the whole path's AM-AM and AM-PM at tt against the
+  model: AM-AM within 0.18 dB, and the model's AM-PM up to 5.3 degrees low (2.3 against 7.5 degrees near
+  0 dBm in), so its IM3 reads optimistic.
+- `make plots` drew the step at tt (`doc/step_tt.png`): Pout against Pin at the four settings, and PAE
+  against Pout beside full power backed off in drive.
+
+The datasheet, `doc/datasheet.md`, holds the figures as minimum, typical and maximum with the step, harmonic
+and bus tables, the design's reasoning and its curves.
+
+Run times, from that CI run: `.ci/run` took 25 min 7 s in all (wall clock, as it prints). The sbpa run's
+spec group took 1311 s on 8 cores and its four faults 121 s; the sbpa_core run, side by side with it, took
+59 s for DRC, 23 s for LVS, 20 s for the extraction, 66 s for its bench at five corners and 80 s for its
+fault. Each bench at one corner took, under that load, 249-556 s (wake), 340-446 s (model, its eight
+simulations three at a time), 164-192 s (step, four compression runs), 137-170 s (stress), 50-119 s
+(compression), 67-88 s (power-down), 117 s (quiescent), 266 s (flow), 90 s (logic), 12-56 s a sample
+(harmonic) and 15 s or less (stability, loop, iq, each level-shifter case); these are read from the file
+times of the run's own folders under `build/signoff/sbpa/spec/`.
+
+This machine ran slower that day than in earlier sessions. A clean clone of commit c9afc17, the design
+before the model's settings, whose `.ci/run` had printed 8 min 38 s in an earlier session, took 21 min
+36 s the same day the same way (spec group 1050 s, faults 178 s, its model bench 183-215 s a corner). The
+rest, about 3.5 minutes, is the model bench's five more simulations a corner (the stage block at each
+lower setting, the RF path's wake, the power-down deck and the whole path at PWR = 1) and the run-to-run
+spread, which was about 20 % between clean clones of the same commit before. Both runs are over the
+13 minutes that `.ci/run` must stay under on this machine, which is open in `signoff/pending`.
 
 ## Where the circuit departs from the plan
 
@@ -181,8 +166,9 @@ fast charge is fed by a charge-only copy of the replica chain, the replica is fo
 replica loop's vbf and vb1 are separate ports of sbpa_core, and the balun and tank are tuned for the
 drawn core's wiring, so the schematic of sbpa_core alone is detuned. For the output-power step, each
 slice's gate switch is an nfet whose gate is fed through 20 kohm rather than a transmission gate, the
-driver's drain resistor is 2.4 kohm and its tail 340 uA, and the traps carry a common-mode damper; the
-step itself misses its window at some corners (`signoff/pending`).
+driver's drain resistor is 2.4 kohm and its tail 340 uA, and the traps carry a common-mode damper. The
+-9 dB step misses its window at tt, and the step's PAE misses at every corner (`signoff/pending`). The
+model takes the slice controls, which the sequencer decodes from the held PWR, rather than PWR itself.
 
 ## Using it
 

@@ -21,8 +21,8 @@ and the sequencer (synthesised to sky130_fd_sc_hd cells) are schematics.
 ```
             VDD (3.0-3.6 V)                          VDD -- centre tap
   RFIN -+  +------------+  inp +------------+  op  +----------------------+ dp +-------------+
- 50 ohm +--| sbpa_inbal |------| sbpa_driver|--Cc--| sbpa_core            |-+--| sbpa_outbal |-- RFOUT
- source    | L-model Q15|------| class A,   |--Cc--| 2x CS + cascode (AB) |-+--| L-model Q15 |   50 ohm
+ 50 ohm +--| sbpa_inbal |------| sbpa_driver|--Cc--| sbpa_core            |-+--| sbpa_outbal |-- RFOUT, sbpa_trap3:
+ source    | L-model Q15|------| class A,   |--Cc--| 2x CS + cascode (AB) |-+--| L-model Q15 |   L-C at 7.35 GHz
            +-----+------+  inn | tail, L    |  on  | M1 in four slices    | dn +-------------+
                  | vcm         | loads      |      | Rb-Cb, FC switches   |  |
            +-----+-------------+-+----------+      | replica mirror       | sbpa_trap: L-C at 4.90 GHz
@@ -44,6 +44,7 @@ and the sequencer (synthesised to sky130_fd_sc_hd cells) are schematics.
 | sbpa_core | output stage of both sides with M1 in four switched slices, their interstage capacitors Cc, gate switches and gate-bias resistors, Rb-Cb networks and their switches, replica chain, charge chain, replica mirror (drawn) |
 | sbpa_trap | second-harmonic trap from each drain to VSS and their common-mode damper (lumped inductors, MIM capacitors) |
 | sbpa_outbal | output transformer balun, drains to 50 ohm, centre tap fed from VDD (lumped) |
+| sbpa_trap3 | third-harmonic trap from RFOUT to VSS, L-C at 7.35 GHz (lumped inductor, MIM capacitor) |
 | sbpa_bias | IREF input and keeper, the core's reference current, the driver's vcm and vcasd, switched |
 | sbpa_lvlshift | one bit from VDIG to VDD, true and complement, six instances (bias_on, fc, drv_on, sl1-sl3) |
 | sbpa_seq | wake sequencer, clock gated by EN |
@@ -99,10 +100,9 @@ not be met.
 
 ## Electrical characteristics
 
-Every figure in this section is from the CI run of 2026-12-22 on commit a7191a2 (`.ci/run` on a clean
+Every figure in this section is from the CI run of 2026-12-22 on commit 6821ed9 (`.ci/run` on a clean
 clone, which ran `signoff run` on both configurations of the project) unless it names another run. The
-figures are at full power (PWR = 3) unless they name a setting; the tables of the lower settings are not
-written yet, and the README's results table holds their rows. Figures marked **extracted** are on
+figures are at full power (PWR = 3) unless they name a setting. Figures marked **extracted** are on
 sbpa_core's extracted netlist with the other blocks as schematics and lumped baluns and inductors.
 Minimum and maximum are taken over the five corners below, and typical is tt.
 
@@ -122,18 +122,69 @@ and checked linear against -30 dBm within 0.05 dB. The rated drive is +3 dBm.
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| output power at 1 dB compression | 2.45 GHz | 16.44 | 20.05 | 20.93 | >= 15 | dBm | extracted |
-| PAE at P1dB | | 24.6 | 39.2 | 39.9 | >= 20 | % | extracted |
-| small-signal gain | -35 dBm in | 15.90 | 19.27 | 20.66 | >= 14 | dB | extracted |
-| output power, woken by the sequencer | +3 dBm in | 17.33 | 20.55 | 21.64 | >= 15 | dBm | extracted |
-| least mu, 0.1-10 GHz | run state | 1.048 | 1.048 | 1.048 | >= 1.0 | | extracted |
+| output power at 1 dB compression | 2.45 GHz | 16.26 | 20.03 | 20.85 | >= 15 | dBm | extracted |
+| PAE at P1dB | | 23.7 | 38.9 | 39.0 | >= 20 | % | extracted |
+| small-signal gain | -35 dBm in | 15.77 | 19.17 | 20.52 | >= 14 | dB | extracted |
+| output power at 1 dB compression | 2.400 and 2.4835 GHz, ss_hot | 15.72 | | 16.78 | >= 15 (own row) | dBm | extracted |
+| PAE at P1dB | 2.400 and 2.4835 GHz, ss_hot | 21.3 | | 26.3 | >= 20 (own row) | % | extracted |
+| small-signal gain | 2.400 and 2.4835 GHz, ss_hot; 2.400 GHz, ff_hot | 15.00 | | 16.63 | >= 14 (own rows) | dB | extracted |
+| output power, woken by the sequencer | +3 dBm in | 17.18 | 20.56 | 21.59 | >= 15 | dBm | extracted |
+| least mu, 0.1-10 GHz | run state | 1.038 | 1.039 | 1.039 | >= 1.0 | | extracted |
 | S11 at 2.45 GHz | every setting | -26.8 | -26.8 | -15.7 | <= -10 | dB | extracted |
-| second harmonic into 50 ohm | +3 dBm in, 8 mismatch samples at each corner | -69.3 | -64.2 to -53.5 | -45.4 | <= -30 | dBm | extracted |
-| sbpa_core alone, P1dB | through the driver's tank impedance | 18.89 | 20.80 | 21.52 | >= 15 | dBm | extracted |
+| second harmonic into 50 ohm | +3 dBm in, 8 mismatch samples at each corner | -71.7 | -68.2 to -57.2 | -48.9 | <= -30 (own row) | dBm | extracted |
+| third harmonic into 50 ohm | same runs | -46.5 | -26.7 to -22.8 | -11.7 | <= -10 (own row) | dBm | extracted |
+| sbpa_core alone, P1dB | through the driver's tank impedance | 18.20 | 19.85 | 21.12 | >= 15 | dBm | extracted |
 
-The least mu falls at the low end of the sweep, 0.1 GHz, where the passive baluns set it. The hot
-corners have the least gain and ss_hot the least P1dB, because the gate switches' on-resistance and the
-driver's transconductance both fall hot.
+The band edges' least P1dB, PAE and gain at ss_hot are at 2.4835 GHz; the gain at 2.400 GHz at ff_hot is
+15.07 dB. The least mu falls at the low end of the sweep, 0.1 GHz, where the passive baluns set it. The
+hot corners have the least gain and ss_hot the least P1dB, because the gate switches' on-resistance and
+the driver's transconductance both fall hot.
+
+### Output-power step
+
+Each setting at the rated +3 dBm drive, from the step bench (one compression run a setting and corner to
++9 dBm), each side's quiescent current from the iq bench (run state, no RF) and S11 from the stability
+bench, extracted. "Backed off" is full power's PAE at the same Pout, its drive reduced.
+
+| corner | PWR | Pout, dBm | step, dB | PAE, % | full power backed off, PAE, % | Pdc, mW | Iq a side, mA | S11, dB |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 20.50 | | 40.9 | | 269 | 7.42 | -26.8 |
+| tt | 2 | 18.11 | -2.39 | 30.0 | 29.9 | 209 | 4.74 | -26.8 |
+| tt | 1 | 15.19 | -5.31 | 19.4 | 19.6 | 160 | 3.11 | -26.8 |
+| tt | 0 | 12.72 | **-7.78** | 12.9 | 13.4 | 130 | 2.19 | -26.8 |
+| ss_hot | 3 | 17.14 | | 26.5 | | 188 | 7.31 | -15.7 |
+| ss_hot | 2 | 13.60 | -3.55 | 15.5 | 16.0 | 135 | 4.65 | -15.7 |
+| ss_hot | 1 | 10.28 | -6.86 | 8.4 | 9.4 | 103 | 3.05 | -15.7 |
+| ss_hot | 0 | 7.57 | -9.57 | 4.4 | 5.8 | 84 | 2.14 | -15.7 |
+| ss_cold | 3 | 20.24 | | 41.2 | | 252 | 7.17 | -16.5 |
+| ss_cold | 2 | 17.73 | -2.51 | 30.5 | 30.6 | 188 | 4.56 | -16.5 |
+| ss_cold | 1 | 14.65 | -5.59 | 19.4 | 19.8 | 140 | 2.98 | -16.5 |
+| ss_cold | 0 | 12.08 | -8.16 | 12.7 | 13.4 | 112 | 2.09 | -16.5 |
+| ff_cold | 3 | 21.63 | | 42.7 | | 336 | 7.44 | -16.7 |
+| ff_cold | 2 | 19.06 | -2.58 | 30.8 | 30.5 | 255 | 4.76 | -16.7 |
+| ff_cold | 1 | 15.88 | -5.75 | 19.4 | 19.4 | 189 | 3.14 | -16.7 |
+| ff_cold | 0 | 13.30 | -8.33 | 12.8 | 13.1 | 152 | 2.21 | -16.7 |
+| ff_hot | 3 | 18.98 | | 29.1 | | 265 | 7.71 | -17.4 |
+| ff_hot | 2 | 15.69 | -3.29 | 18.0 | 18.0 | 195 | 4.95 | -17.4 |
+| ff_hot | 1 | 12.43 | -6.55 | 10.5 | 10.8 | 149 | 3.27 | -17.4 |
+| ff_hot | 0 | 9.80 | -9.19 | 6.2 | 6.9 | 122 | 2.30 | -17.5 |
+
+The step windows are -3, -6 and -9 dB within 1 dB, and a lower setting's PAE must be at least full
+power's backed off (own rows). The -3 and -6 dB steps are met at every corner. The -9 dB step misses at
+tt, and the step's PAE misses at every corner by 0.3-1.4 points; both are out of reach on the analysis
+and attempts in `doc/failures.md` and stay open in `signoff/pending`. Each side's quiescent current is
+within 10.1 % of the slices on times 36 times the replica's current at every setting and corner.
+
+Over the five corners and the five crossings of `make crossings` (Crossings of the specification's
+ranges, nominal devices, extracted), the steps at +3 dBm span the following.
+
+| setting | window, dB | five corners, dB | corners and crossings, dB | outside the window |
+|---|---|---|---|---|
+| PWR = 2 | -4 to -2 | -2.39 to -3.55 | -2.04 to -3.55 | none |
+| PWR = 1 | -7 to -5 | -5.31 to -6.86 | -4.87 to -6.86 | ff, 3.6 V, -40 C, RC high (-4.87); tt, 3.45 V, 0 C (-4.98) |
+| PWR = 0 | -10 to -8 | -7.78 to -9.57 | -7.32 to -9.57 | tt (-7.78); ff, 3.6 V, -40 C, RC high (-7.32); tt, 3.45 V, 0 C (-7.44) |
+
+The step is narrowest where full power is most compressed at +3 dBm, which is cold with a high supply.
 
 ### Harmonics
 
@@ -162,32 +213,35 @@ points of PAE at ss_hot, and the second-harmonic traps 0.47 dB and 2.7 points th
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| peak stress over rating | +9 dBm in, 3 dB or more past compression, power-down, wake, EN falling | 0.70 | 0.85 | 0.93 | <= 1.0 | | extracted |
+| peak stress over rating | +9 dBm in, 3 dB or more past compression, power-down, wake, EN falling | 0.70 | 0.84 | 0.91 | <= 1.0 | | extracted |
 | input-device gate oxide, \|Vgs\| / 1.95 V | same run | 0.78 | 0.87 | 0.88 | <= 1.0 | | extracted |
-| peak stress over rating, both stages | every setting, to +9 dBm | 0.70 | 0.85 | 0.93 | <= 1.0 | | extracted |
+| peak stress over rating, both stages | every setting, to +9 dBm | 0.70 | 0.84 | 0.91 | <= 1.0 | | extracted |
 | gate oxide, input devices of both stages | every setting, to +9 dBm | 0.79 | 0.91 | 0.91 | <= 1.0 | | extracted |
-
-The absolute maximum input is +9 dBm, at least 3 dB past full power's compression at every corner (its
-drive is at most +5.3 dBm, at ff_hot).
 
 The stress ratio is the worst over time, both sides and both stages of the cascode's gate-drain voltage
 over 5.0 V and the input device's larger of Vds and Vdg over 1.95 V.
+
+The absolute maximum input is +9 dBm, at least 3 dB past full power's compression at every corner and
+setting (full power's input P1dB is at most +5.35 dBm, at ff_hot). At +9 dBm the stress rows read at most
+0.91 at the five corners, at ff_hot. At the crossing at ff, 3.6 V, -40 C with high resistors and
+capacitors (`make crossings`, nominal devices) slice 0's M1 reaches 1.036 of its drain-gate rating and
+the oxide ratio 1.002, so +9 dBm is over the ratings there. That crossing is open in `signoff/pending`.
 
 ### Wake and bias
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| EN to output within 0.5 dB of final | FCCNT = 2 at 64 MHz, +3 dBm, IREF starting at EN | 53.5 | 59.2 | 84.1 | <= 100 | ns | extracted |
+| EN to output within 0.5 dB of final | FCCNT = 2 at 64 MHz, +3 dBm, IREF starting at EN | 53.9 | 61.2 | 84.5 | <= 100 | ns | extracted |
 | same, at PWR = 0 | ss_hot only | | | 73.9 | <= 100 | ns | extracted |
-| self-bias start-up, every bias node within 2 % | same run | 51.1 | 65.6 | 84.1 | <= 100 | ns | extracted |
-| g2 at release, off its final value | same run, one-period running mean | 0.20 | 0.34 | 0.49 | <= 2 | % | extracted |
-| replica loop phase margin | run state, every setting | 56.3 | 59.2 | 62.7 | >= 45 | degrees | extracted |
+| self-bias start-up, every bias node within 2 % | same run | 51.1 | 65.4 | 84.0 | <= 100 | ns | extracted |
+| g2 at release, off its final value | same run, one-period running mean | 0.19 | 0.35 | 0.49 | <= 2 | % | extracted |
+| replica loop phase margin | run state, every setting | 56.1 | 59.0 | 62.5 | >= 45 | degrees | extracted |
 | each side's Iq at full power | run state, no RF | 7.17 | 7.42 | 7.71 | 6.09-8.23 | mA | extracted |
-| each side's Iq against the slices on x the replica's | every setting | | 8.7 | 10.1 | <= 15 | % | extracted |
+| each side's Iq against the slices on x 36 x the replica's | every setting | | 8.7 | 10.1 | <= 15 | % | extracted |
+| level shifter delay, worst 50 % | VDD 3.0/3.6 V, VDIG 1.62/1.98 V, 2 pF load | 1.68 | 2.50 | 3.00 | <= 4 | ns | schematic |
 
 At ss_hot the wake ends when slice 0's gate settles (84 ns): its Rcs, 144/40 times the whole Rcs,
 charges the slice's Cc, its switch and its gate wiring, and RF moves the gate's mean after the release.
-| level shifter delay, worst 50 % | VDD 3.0/3.6 V, VDIG 1.62/1.98 V, 2 pF load | 2.06 | 2.50 | 3.00 | <= 4 | ns | schematic |
 
 ### Supply
 
@@ -197,30 +251,59 @@ charges the slice's Cc, its switch and its gate wiring, and RF moves the gate's 
 | power-down current, VDD + VDIG + IREF | 85 C, EN low, CLK running, reference off | 0.98 | 1.19 | 1.53 | <= 5 | uA | extracted |
 | IREF pin voltage in power-down | 85 C, reference off | 0.69 | 0.71 | 0.73 | 0.5-1.5 | V | extracted |
 
+### Bus currents
+
+The drawn core's bus currents at each corner's P1dB drive (`make buses`, Bus currents of the drawn core,
+run on this design, extracted), the worst corner of each bus, on the narrowest segment that carries the
+pin's whole current, against the kit's limits at 90 C (met4 6.8 mA/um average and 14.9 mA/um RMS).
+
+| bus | average, mA | RMS, mA | segment | average, share of limit | RMS, share of limit | corner |
+|---|---|---|---|---|---|---|
+| dp, dn | 37.8 | 72.1 | met4, 8 um | 69 % | 60 % | ff_cold |
+| vss | 78.1 | 84.7 | met4, 12 um | 96 % | 47 % | ff_cold |
+| vdd | 2.6 | 2.6 | met4, 2 um | 19 % | 9 % | ff_cold |
+
+The vss bus is at 96 % of its average limit at ff_cold's P1dB drive. The buses were not run at the
+absolute maximum input, where the average current is higher.
+
 ### Mismatch
 
 Eight fixed-seed mismatch samples at tt in the same CI run (extracted) gave the following.
 
 | parameter | range over 8 samples | limit | unit |
 |---|---|---|---|
-| output power at 1 dB compression | 19.76 to 20.15 | >= 15 | dBm |
-| stress ratio, compression bench to +9 dBm | 0.82 to 0.88 | <= 1.0 | |
-| each side's quiescent current against 36 x the replica's | 0.7 to 10.9 | <= 15 | % |
-| second harmonic at +3 dBm | -84.7 to -73.7 | <= -35 | dBc |
+| output power at 1 dB compression | 19.96 to 20.28 | >= 15 | dBm |
+| stress ratio, compression bench to +9 dBm | 0.81 to 0.86 | <= 1.0 | |
+| each side's quiescent current against the slices on x 36 x the replica's, PWR = 3, 2, 1, 0 | 0.7-7.9, 1.5-10.8, 1.2-13.0, 0.8-15.0 (14.99) | <= 15 | % |
+| second harmonic at +3 dBm | -88.8 to -77.6 | <= -35 (stretch) | dBc |
+
+The lowest setting's Iq spread is the widest, because slice 0's 40 fingers face the replica's 4, and M2,
+which is not sliced, runs there at a lower current density than the replica's.
+
+### Crossings
 
 The crossings of the specified ranges that the five corners skip (slow and cold at 3.6 V, fast and hot
-at 3.0 V, and passives against transistors at both ends) were run outside CI on the extracted core
-(`make crossings`, Crossings of the specification's ranges), and every row of the benches run there is
-met. The least margin is at ff, -40 C, 3.6 V with high resistors and capacitors, where the stress ratio
-is 0.994 and the oxide ratio 0.993 at +9 dBm.
+at 3.0 V, passives against transistors at both ends, and tt at 0 C and 3.45 V, where the step is
+narrowest) were run outside CI on the extracted core with nominal devices (`make crossings`, Crossings of
+the specification's ranges, run on this design). Besides the step's own rows, three figures miss there,
+and each stays open in `signoff/pending`:
+
+| crossing | figure | value | limit |
+|---|---|---|---|
+| ff, 3.6 V, -40 C, RC high | stress ratio at +9 dBm (slice 0's M1 drain-gate) | 1.036 | <= 1.0 |
+| ff, 3.6 V, -40 C, RC high | oxide ratio at every setting to +9 dBm | 1.002 | <= 1.0 |
+| ff, 3.0 V, 85 C, RC low | small-signal gain at 2.400 GHz | 13.69 dB | >= 14 dB |
+| ff, 3.6 V, -40 C, RC high; tt, 3.45 V, 0 C | the -6 dB step at +3 dBm | -4.87, -4.98 dB | -7 to -5 dB |
 
 ### Model and logic
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| model P1dB minus transistors | same corner, signed | -0.42 | -0.08 | -0.08 | within +-0.5 | dB | model against extracted |
-| model P1dB | | 16.13 | 19.96 | 20.51 | >= 15, >= 17 at tt (own rows) | dBm | model |
-| two-tone IM3 at 6 dB back-off | total input power 6 dB under the input P1dB | -44.0 | -40.4 | -34.2 | <= -30 (stretch) | dBc | model |
+| model P1dB minus transistors | same corner, signed | -0.34 | -0.09 | -0.09 | within +-0.5 | dB | model against extracted |
+| model output at PWR = 1 minus transistors | +3 dBm in, same corner, signed | -0.31 | -0.31 | +0.19 | within +-0.5 (own row) | dB | model against extracted |
+| model wake minus transistors | FCCNT = 2, +3 dBm, the RF path with ideal sequencer edges | -2.6 | -0.4 | +0.3 | printed | ns | model against extracted |
+| model P1dB | | 15.93 | 19.94 | 20.51 | >= 15, >= 17 at tt (own rows) | dBm | model |
+| two-tone IM3 at 6 dB back-off | total input power 6 dB under the input P1dB | -43.0 | -42.5 | -34.6 | <= -30 (stretch) | dBc | model |
 | sequencer testbench failures | Icarus, RTL around the model | | 0 | | 0 | | RTL |
 | unknown outputs after reset | Icarus, RTL and netlist | | 0 | | 0 | | RTL, netlist |
 | worst setup slack | routed, slow and fast, 5 % derate | | 2.150 | | >= 0 | ns | routed |
@@ -243,7 +326,7 @@ drive backed off to the same output.
 
 ![Pout against available input power at each PWR setting, and PAE against Pout beside full power backed off in drive, tt (extracted)](step_tt.png)
 
-![sbpa_core as drawn, 430 x 361 um](sbpa_core_layout.png)
+![sbpa_core as drawn, 425 x 366 um](sbpa_core_layout.png)
 
 ## Design
 
@@ -288,11 +371,15 @@ swing; a switch whose gate sat on the control line pinched off near the gate's p
 stage. The switches' loss loads the driver, whose drain resistor is therefore 2.4 kohm and its tail 7.0
 mA.
 
-The lower settings are nearly linear at +3 dBm while full power is 0.5-2.5 dB compressed there,
-depending on the corner's gain, so each step moves by 1.2-2.0 dB over the corners. The slices are set
-so that the -3 dB setting stays within 1 dB at every corner; the -6 and -9 dB settings leave the window
-at tt by 0.04 and 0.32 dB (`signoff/pending`; CI run of commit a7191a2, extracted). The replica is unchanged: each side's quiescent current
-scales with the slices on.
+The lower settings are nearly linear at +3 dBm, and at PWR = 1 and 0 their gain even rises by up to 1.3 dB
+there, while full power is 0.5-2.5 dB compressed, depending on the corner's gain. Each step therefore
+moves by about 1.2-1.8 dB over the corners, against a window of 2 dB. The slices are set in whole fingers
+(40, 18, 32 and 54) so that the -3 and -6 dB settings stay within 1 dB at the five corners. The -9 dB
+step then reads -7.78 dB at tt, and 38.5 fingers for slice 0 would centre it. It and the step's PAE are
+out of reach on the analysis and the attempts in `doc/failures.md` and stay in `signoff/pending`. At the
+crossings the spread is wider still: the -6 dB step reads -4.87 dB at ff, -40 C, 3.6 V with high
+resistors and capacitors (Output-power step, in Electrical characteristics). The replica is unchanged,
+so each side's quiescent current scales with the slices on.
 
 ### Second-harmonic trap
 
@@ -399,12 +486,12 @@ and one pull-down sinks 8.8 times the pfet's current there. The output stage of 
 
 ### Drawn core
 
-sbpa_core is drawn by a Magic script from the PDK's generators and occupies 430 x 361 um (0.155 mm^2).
+sbpa_core is drawn by a Magic script from the PDK's generators and occupies 425 x 366 um (0.156 mm^2).
 M1 and M2 are rows of units with the two sides mirror images interleaved about the centre, and the
 replica's fingers sit at the centre of the rows they copy. M1's units are grouped by slice, slice 0
 innermost, in the order of the Cc row above them, so each slice's gate track runs only over its own
-group. Every RF net pair extracts within 0.5 % of its twin (dp/dn 0.17 %), and each side's gate nets
-carry about 0.53 pF of wiring summed over the slices (`make extract` of commit a7191a2). The gate switches' contacts are split over the
+group. Every RF net pair extracts within 0.45 % of its twin (`make extract` with the slices of 40, 18, 32
+and 54 fingers). The gate switches' contacts are split over the
 fingers to cut the coupling across them; the resistance this adds (about 0.7 ohm a side on slice 3's
 switch, estimated) is not in the capacitance-only extraction. Cb and Cc are arrays of MIM units of at
 most 30 um, written as repeated instances, and every resistor is at one of the generator's widths (0.69,
@@ -414,14 +501,12 @@ instance for each orientation, which agreed with the netlist finger by finger wi
 on the core before the output-power step.
 The core passes DRC in Magic's full rules and KLayout's deck and matches its schematic in LVS (CI run).
 
-The drawn core's buses at each corner's P1dB drive are in Bus currents of the drawn core (`make buses` on
-the circuit of commit a7191a2, extracted): the drains carry at most 37.5 mA average and 71 mA RMS on 8 um of met4, and vss 77.8 mA
-average on 12 um of met4, 95 % of the tech LEF's 6.8 mA/um at 90 C (ff_cold).
+The drawn core's buses at each corner's P1dB drive are in Bus currents, in Electrical characteristics.
 
 ### Tuning for the drawn wiring
 
-The extraction adds about 0.39 pF on each drain and about 0.5 pF on each side's gates (the constants of
-`design/sizing.py`, taken from an extraction with slices of 36, 16, 32 and 60 fingers). The output balun
+The extraction adds about 0.44 pF on each drain and about 0.35 pF on each side's gates (the constants of
+`design/sizing.py`, taken from an extraction with slices of 40, 18, 32 and 54 fingers). The output balun
 and the driver's tank are tuned with these capacitances, which are named in `design/sizing.py` with the
 gate switches' share at op fitted by AC runs of the whole path with the extracted core, so the driver's
 tank inductance is 4.20 nH. The schematic of sbpa_core alone,
@@ -483,8 +568,8 @@ whole path's own compression search at full power and at PWR = 1 on transistors,
 | ff_cold | 20.51 / 20.85 | -0.34 | 16.07 / 15.88 | +0.19 | 52.8 / 53.5 | -0.7 | -40.6 | 1.67 |
 | ff_hot | 20.15 / 20.33 | -0.18 | 12.50 / 12.43 | +0.07 | 63.3 / 63.7 | -0.4 | -43.0 | 1.53 |
 
-These are from `signoff sim signoff/sbpa.toml model` at the five corners (model against extracted, each
-corner's own fit), the figures the CI run of this design repeats. The limits are +-0.5 dB on P1dB and on the
+These are from the CI run of commit 6821ed9 (model against extracted, each corner's own fit); `signoff sim
+signoff/sbpa.toml model` at the five corners gave the same figures. The limits are +-0.5 dB on P1dB and on the
 PWR = 1 output (own row `model_step`). The wake is printed, not judged. The transistors' wake here is the RF
 path's from EN with ideal sequencer edges; the wake bench, with the sequencer's cells, reads about 0.8 ns
 longer at tt (61.2 ns). The model's small-signal gain agrees with the transistors' within 0.035 dB at every
@@ -545,5 +630,5 @@ because it is asynchronous.
 | worst hold slack | 0.222 ns, the held PWR's own loop | fast |
 | routing DRC and antenna violations | 0 | |
 
-The slacks and violations are from the CI run of commit a7191a2, where the flow took 78 s; the cell count
+The slacks and violations are from the CI run of commit 6821ed9; the cell count
 and area are from the flow run made while the RTL was written (`make flow`).
