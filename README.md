@@ -155,8 +155,10 @@ before the model's settings, whose `.ci/run` had printed 8 min 38 s in an earlie
 36 s the same day the same way (spec group 1050 s, faults 178 s, its model bench 183-215 s a corner). The
 rest, about 3.5 minutes, is the model bench's five more simulations a corner (the stage block at each
 lower setting, the RF path's wake, the power-down deck and the whole path at PWR = 1) and the run-to-run
-spread, which was about 20 % between clean clones of the same commit before. Both runs are over the
-13 minutes that `.ci/run` must stay under on this machine, which is open in `signoff/pending`.
+spread, which was about 20 % between clean clones of the same commit before. A clean clone of commit
+98a0db4, which changes only documents and `signoff/pending` after 6821ed9, gave the same figures in 27 min
+19 s (spec group 1399 s, faults 171 s). All three runs are over the 13 minutes that `.ci/run` must stay
+under on this machine, which is open in `signoff/pending`.
 
 ## Where the circuit departs from the plan
 
