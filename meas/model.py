@@ -55,7 +55,6 @@ WAKE_RUN = WAKE_BIAS + 2 * 15.625e-9
 READY_DB = 0.5
 SLOW_FLOOR = 0.003        # shortfall of a twentieth of READY_DB, under which the slow rise is taken as done
 PARALLEL_RUNS = 3
-LOGIC_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 SETTLED_CYCLES = post.SETTLED_CYCLES
 
 # model sweep: available input power, fine steps from the small-signal reference past compression
@@ -292,8 +291,8 @@ def differential(wave, positive, negative):
 
 def driver_block(wave, drive):
     """Per level: input amplitude, the interface at op/on (complex, against the source) and the core's
-    input admittance there; the supply current before drv_on and at the first level, and the turn-on of
-    the first level's envelope."""
+    input admittance there; the supply current before drv_on and at the first level. The turn-on is taken
+    on the woken RF path instead (wake_path)."""
     t = wave["time"]
     interface = differential(wave, "v(op)", "v(on)")
     core = differential(wave, "i(vcop)", "i(vcon)") / 2
@@ -307,15 +306,9 @@ def driver_block(wave, drive):
         found["v_if"].append(response / fundamental(t, source, drive, window))
         found["y_core"].append(fundamental(t, core, drive, window) / response)
 
-    # the envelope over one-period windows every eighth of a period, at each window's middle
-    period = 1.0 / drive["f0"]
-    edge = drive["t_on"] + 0.1e-9
-    starts = np.arange(max(t[0], edge - 2 * period), windows[0][0] - period, period / 8)
-    envelope = np.array([abs(rf.harmonic(t, interface, drive["f0"], start, 1, points_per_cycle=32)) for start in starts])
-    delay, tau = turn_on(starts + period / 2, envelope, edge, abs(found["v_if"][0]))
     off = rf.mean(t, current, t[0], drive["t_on"])
     on = rf.mean(t, current, *windows[0])
-    return found, {"idd_bias": off, "idd_drv": on - off, "delay_drv": delay * 1e9, "tau_drv": tau * 1e9}
+    return found, {"idd_bias": off, "idd_drv": on - off}
 
 
 def stage_block(wave, drive):
@@ -536,6 +529,14 @@ def model_figures(folder, parameter_file, vdd, temp):
     return found
 
 
+def logic_cells():
+    """The kit's sky130_fd_sc_hd netlist, which the power-down deck needs for the sequencer."""
+    path = Path(os.environ.get("PDK_ROOT", "")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if "PDK_ROOT" not in os.environ or not path.is_file():
+        raise rf.MeasureError(f"no sky130_fd_sc_hd netlist at {path}: PDK_ROOT must name the kit")
+    return path
+
+
 def powerdown_current(log):
     """The power-down deck's total (VDD, VDIG and IREF) in A, from its .meas line."""
     found = re.search(r"(?im)^idd_ua\s*=\s*(\S+)", log)
@@ -544,10 +545,9 @@ def powerdown_current(log):
     return float(found[1]) * 1e-6
 
 
-def block_runs(folder, supplies, temp=None):
-    """Every simulation of the bench at the corner, two at a time, the longest first: waves by name, and the
-    power-down deck's log."""
-    title = "sbpa model:"
+def block_runs(folder, supplies):
+    """Every simulation of the bench at the corner, PARALLEL_RUNS at a time, the longest first: waves by name,
+    and the power-down deck's log."""
     runs = {
         "driver": (TB / "model_driver.sp", "the driver block", None, None),
         "stage": (TB / "model_stage.sp", "the output stage block", None, None),
@@ -562,11 +562,11 @@ def block_runs(folder, supplies, temp=None):
 
     def one(name):
         deck, what, schedule, params = runs[name]
-        text = post.corner_deck(deck, supplies, f"{title} {what}", schedule, temp=temp, params=params)
+        text = post.corner_deck(deck, supplies, f"sbpa model: {what}", schedule, params=params)
         if name == "powerdown":
             # a command bench's netlist holds the project's cells only, so the sequencer's come from the kit
             text = text.replace(f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
-                                f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n.include "{LOGIC_CELLS}"', 1)
+                                f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n.include "{logic_cells()}"', 1)
         return post.simulate(folder, name, text, wave=name != "powerdown")
 
     with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
@@ -599,7 +599,6 @@ def bench(folder):
     parameters |= slice_currents(quiescent)
     turn, wake_transistors = wake_path(waves["wake"], driver_drive["f0"])
     parameters |= turn | {"idd_off": powerdown_current(waves["powerdown"])}
-    fits |= {"delay_drv_block_ns": driver_figures["delay_drv"], "tau_drv_block_ns": driver_figures["tau_drv"]}
 
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     parameter_file = folder / PARAMETER_FILE
