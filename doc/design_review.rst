@@ -229,7 +229,7 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
        which is not built yet.
      - Own rows ``band_p1db``, ``band_pae`` and ``band_gain`` at 2.400 and 2.4835 GHz at ss_hot and
        ``band_gain_low`` at 2.400 GHz at ff_hot (least P1dB 15.72 dBm, PAE 21.3 % and gain 15.00 dB at 2.4835 GHz, ss_hot; gain 15.13 dB at 2.400 GHz, ff_hot, CI run of commit 1f835a9). ``make crossings``
-       (``doc/crossings.md``) ran the band rows at the crossings: the ff_hot_lv crossing (3.0 V, 85 C, resistors
+       (``doc/crossings.md``, extracted core, nominal devices) ran the band rows at the crossings: the ff_hot_lv crossing (3.0 V, 85 C, resistors
        and capacitors low) gives 13.69 dB at 2.400 GHz, under 14, and stays open in ``signoff/pending``.
    * - R5-5
      - H3 into 50 ohm at +3 dBm is -23.0 to -19.9 dBc (+0.6 dBm) at ss_cold. A 3f0 trap sized at the

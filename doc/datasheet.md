@@ -207,7 +207,8 @@ devices, both traps in.
 The limit of -10 dBm on H3 assumes the radio's board filter gives about 20 dB at 7.35 GHz, so the antenna
 sees -30 dBm or less. The output balun's primary halves must match within 5 % to keep H2 at or under -30
 dBm at every corner; at 7 % ss_cold reads -30.1 dBm. The third-harmonic trap costs 0.17 dB of P1dB and 0.9
-points of PAE at ss_hot, and the second-harmonic traps 0.47 dB and 2.7 points there.
+points of PAE at ss_hot, and the second-harmonic traps 0.47 dB and 2.7 points there (`make notrap`, the
+same runs).
 
 ### Stress
 
@@ -372,8 +373,9 @@ stage. The switches' loss loads the driver, whose drain resistor is therefore 2.
 mA.
 
 The lower settings are nearly linear at +3 dBm, and at PWR = 1 and 0 their gain even rises by up to 1.3 dB
-there, while full power is 0.5-2.5 dB compressed, depending on the corner's gain. Each step therefore
-moves by about 1.2-1.8 dB over the corners, against a window of 2 dB. The slices are set in whole fingers
+there at tt (`make plots`, extracted), while full power is 0.5-2.5 dB compressed, depending on the corner's
+gain. Each step therefore moves by about 1.2-1.8 dB over the corners, against a window of 2 dB (step bench,
+CI run of commit 6821ed9, extracted). The slices are set in whole fingers
 (40, 18, 32 and 54) so that the -3 and -6 dB settings stay within 1 dB at the five corners. The -9 dB
 step then reads -7.78 dB at tt, and 38.5 fingers for slice 0 would centre it. It and the step's PAE are
 out of reach on the analysis and the attempts in `doc/failures.md` and stay in `signoff/pending`. At the
@@ -531,7 +533,7 @@ F is Rapp's law (gain g, saturated amplitude A, knee p) applied to a gain that s
 around the amplitude c. At full power (PWR = 3) k_P is 1 and d_P, c_P are the stage's own d_st, c_st. A
 lower setting has fewer M1 fingers on, so its gain is the share k_P of full power's while its saturated
 amplitude, which the load line sets, stays. Unloaded by compression, a lower setting shows the class-AB
-gain rise up to 1.3 dB at +3 dBm, so each has its own d_P and c_P. Each stage also has Saleh's phase law,
+gain rise up to 1.3 dB at +3 dBm (tt, `make plots`, extracted), so each has its own d_P and c_P. Each stage also has Saleh's phase law,
 phi = alpha x^2 / (1 + beta x^2), which only the two-tone figure uses.
 
 The driver's envelope s(t) is 0 until drv_on and then rises as 1 - exp(-(t - t_on - t_d) / tau). While the
@@ -541,8 +543,8 @@ clock wait and FCCNT periods plus the measured turn-on and settling. k_s and tau
 so other counts extrapolate them. The supply current in run is the bias and core current with every
 slice on, less each off slice's quiescent current, plus the driver's after drv_on, plus a linear and a
 square term in a_out. In power-down it is the power-down deck's VDD + VDIG + IREF at the corner, held at
-every temperature because the IREF keeper and the logic set it (1.20 uA at tt 27 C, 1.19 uA at tt 85 C,
-extracted). Each stage's g and A move with VDD and temperature by first-order coefficients, and the other
+every temperature because the IREF keeper and the logic set it (1.20 uA at tt 27 C from the model bench and
+1.19 uA at tt 85 C from the power-down bench, CI run of commit 6821ed9, extracted). Each stage's g and A move with VDD and temperature by first-order coefficients, and the other
 parameters hold at the corner where they were fitted.
 
 The parameters come from simulations that the `model` bench makes at each corner, with sbpa_core

@@ -353,6 +353,11 @@ devices) missed three figures that the five corners meet. They stay open in `sig
   model-defaults`, the lowest setting's wake runs at its slowest corner only, and the two
   configurations, the tests and the sizing check run side by side. The wake deck gains nothing from a
   coarser step (2 min 32 s against 2 min 38 s alone), because its sequencer's cells set its cost.
+- **CI over 13 minutes with the model's settings.** A clean clone's `.ci/run` printed 25 min 7 s, where the
+  commit before printed 21 min 36 s on the same day on this machine (8 min 38 s in an earlier session).
+  The model bench runs five more simulations a corner. A 200 or 500 ps step limit on the power-down deck,
+  run at tt by hand, was 2.4-3 times faster but moved the VDIG current by 7-11 %, so it was not used. Open
+  in `signoff/pending`.
 - **P1dB moved with the drive levels.** A straight line between levels 3 dB apart lies under a compressing
   gain curve, so P1dB read low by up to 0.43 dB and moved 0.3-0.4 dB when the levels moved. Fix: the
   1 dB crossing on the parabola through three levels, within 0.06 dB of a 1 dB-step run.
@@ -370,19 +375,21 @@ devices) missed three figures that the five corners meet. They stay open in `sig
 ## Model
 
 - **Lower settings on full power's law.** With only the stage's gain scaled by the setting, the stage
-  blocks at PWR = 2, 1 and 0 were fitted within 0.31, 0.81 and 1.41 dB, and the model's output at PWR = 1
+  blocks at PWR = 2, 1 and 0 were fitted within 0.31, 0.81 and 1.41 dB (`signoff sim signoff/sbpa.toml model
+  --corner tt` on the work tree before d7acc7c, extracted core), and the model's output at PWR = 1
   and +3 dBm read 0.75 dB under the transistors at tt. Uncompressed by the load line, a lower setting
   shows the class-AB gain rise (up to 1.3 dB at PWR = 0 and +3 dBm) that compression hides at full power.
   Fix: each lower setting has its own droop and corner on three levels of its own stage block: fits
-  within 0.09 dB and -0.31 dB at PWR = 1 at tt.
+  within 0.09 dB and -0.31 dB at PWR = 1 at tt (the same bench, then the CI run of 6821ed9).
 - **Wake 5 ns short.** The turn-on was fitted on the driver block at -35 dBm with the bias settled. On
   the RF path at +3 dBm with drv_on rising on a settled bias, the output is within 0.5 dB 6.5 ns after
-  drv_on; in the wake it takes about 14 ns, because the output creeps the last half decibel while the
+  drv_on (a turn-on deck in the model bench at tt, extracted core, since replaced); in the wake it takes
+  about 14 ns (`signoff sim signoff/sbpa.toml wake --corner tt`, extracted), because the output creeps the last half decibel while the
   reference and g2 settle from bias_on. Fix: the turn-on and a slow rise from bias_on are fitted on the RF
   path woken by the sequencer's edges at the rated drive (`tb/model_wake.sp`): 60.0 ns against the
-  transistors' 60.4 ns at tt.
+  transistors' 60.4 ns at tt (CI run of 6821ed9, model against extracted).
 - **AM-PM low, not fixed.** On this design the whole path's phase rises 7.5 degrees by 0 dBm in
-  (`make model-record`), while the phase laws fitted on the two blocks give 2.3 degrees. The blocks'
+  (`make model-record`, extracted core), while the phase laws fitted on the two blocks give 2.3 degrees. The blocks'
   phases do not add up to the path's, and the model's IM3 reads optimistic by an amount not measured.
   Open.
 - **Power-down deck in a command bench.** The model bench's netlist holds the project's cells only, so
