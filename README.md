@@ -157,8 +157,10 @@ rest, about 3.5 minutes, is the model bench's five more simulations a corner (th
 lower setting, the RF path's wake, the power-down deck and the whole path at PWR = 1) and the run-to-run
 spread, which was about 20 % between clean clones of the same commit before. A clean clone of commit
 98a0db4, which changes only documents and `signoff/pending` after 6821ed9, gave the same figures in 27 min
-19 s (spec group 1399 s, faults 171 s). All three runs are over the 13 minutes that `.ci/run` must stay
-under on this machine, which is open in `signoff/pending`.
+19 s (spec group 1399 s, faults 171 s), and one of commit 1c82ab1, whose model bench no longer repeats
+the driver block's turn-on fit, gave them again in 24 min 55 s (spec group 1277 s, faults 148 s). All
+these runs are over the 13 minutes that `.ci/run` must stay under on this machine, which is open in
+`signoff/pending`.
 
 ## Where the circuit departs from the plan
 
