@@ -54,7 +54,6 @@ WAKE_BIAS = WAKE_EN + 15.625e-9 - 1e-9
 WAKE_RUN = WAKE_BIAS + 2 * 15.625e-9
 READY_DB = 0.5
 SLOW_FLOOR = 0.003        # shortfall of a twentieth of READY_DB, under which the slow rise is taken as done
-PARALLEL_RUNS = 3
 SETTLED_CYCLES = post.SETTLED_CYCLES
 
 # model sweep: available input power, fine steps from the small-signal reference past compression
@@ -546,8 +545,9 @@ def powerdown_current(log):
 
 
 def block_runs(folder, supplies):
-    """Every simulation of the bench at the corner, PARALLEL_RUNS at a time, the longest first: waves by name,
-    and the power-down deck's log."""
+    """Every simulation of the bench at the corner, all at once, so that the bench ends with its longest run
+    (on eight cores, twelve compression runs side by side gave the same runs an hour as eight did): waves by name, and the
+    power-down deck's log."""
     runs = {
         "driver": (TB / "model_driver.sp", "the driver block", None, None),
         "stage": (TB / "model_stage.sp", "the output stage block", None, None),
@@ -569,7 +569,7 @@ def block_runs(folder, supplies):
                                 f'.include "{os.environ["SIGNOFF_NETLIST"]}"\n.include "{logic_cells()}"', 1)
         return post.simulate(folder, name, text, wave=name != "powerdown")
 
-    with ThreadPoolExecutor(max_workers=PARALLEL_RUNS) as pool:
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
         futures = {name: pool.submit(one, name) for name in runs}
         return {name: future.result() for name, future in futures.items()}
 
