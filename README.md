@@ -50,7 +50,9 @@ figures. The clone had no `shared/` beside it, so its lock check read not applic
 figures are **extracted** for sbpa_core (Magic's extraction with its parallel fingers merged, `make
 extract`) and **schematic** for the other blocks, with lumped baluns, inductors and traps. The model's
 figures are **model**, each from its own fit at that corner, against the extracted circuit. Full power
-(PWR = 3) unless a row names a setting.
+(PWR = 3) unless a row names a setting. A later clean clone of commit 3080c77, which changes no circuit or
+deck but solves with ngspice's KLU solver, runs the model bench's simulations at once and orders the
+runs, printed the same figures at the precision shown here; of the values its benches print, the largest change was 0.03 dB on one H2 mismatch sample at tt.
 
 | row (limit) | tt 3.3 V 27 C | ss_hot 3.0 V 85 C | ss_cold 3.0 V -40 C | ff_cold 3.6 V -40 C | ff_hot 3.6 V 85 C |
 |---|---|---|---|---|---|
@@ -141,26 +143,24 @@ Outside CI, on this design (extracted core):
 The datasheet, `doc/datasheet.md`, holds the figures as minimum, typical and maximum with the step, harmonic
 and bus tables, the design's reasoning and its curves.
 
-Run times, from that CI run: `.ci/run` took 25 min 7 s in all (wall clock, as it prints). The sbpa run's
-spec group took 1311 s on 8 cores and its four faults 121 s; the sbpa_core run, side by side with it, took
-59 s for DRC, 23 s for LVS, 20 s for the extraction, 66 s for its bench at five corners and 80 s for its
-fault. Each bench at one corner took, under that load, 249-556 s (wake), 340-446 s (model, its eight
-simulations three at a time), 164-192 s (step, four compression runs), 137-170 s (stress), 50-119 s
-(compression), 67-88 s (power-down), 117 s (quiescent), 266 s (flow), 90 s (logic), 12-56 s a sample
-(harmonic) and 15 s or less (stability, loop, iq, each level-shifter case); these are read from the file
-times of the run's own folders under `build/signoff/sbpa/spec/`.
+Run times, from the clean-clone CI run of commit 3080c77 (empty HOME, same figures as above): `.ci/run`
+took 17 min 22 s in all (wall clock, as it prints). The sbpa run's spec group took 877 s on 8 cores and its
+four faults 104 s; the sbpa_core run, side by side with it, took 55 s for DRC, 24 s for LVS, 19 s for the
+extraction, 73 s for its bench at five corners and 99 s for its fault. Each bench at one corner took, under
+that load, 220-402 s (wake), 112-218 s (model, its eight simulations at once), 120-153 s (step, four
+compression runs), 101-160 s (stress), 42-116 s (compression), 35-49 s (power-down), 75 s (quiescent),
+145 s (flow), 72 s (logic), 12-29 s a sample (harmonic) and 9 s or less (stability, loop, iq, each
+level-shifter case); these are read from the file times of the run's own folders under
+`build/signoff/sbpa/spec/`.
 
-This machine ran slower that day than in earlier sessions. A clean clone of commit c9afc17, the design
-before the model's settings, whose `.ci/run` had printed 8 min 38 s in an earlier session, took 21 min
-36 s the same day the same way (spec group 1050 s, faults 178 s, its model bench 183-215 s a corner). The
-rest, about 3.5 minutes, is the model bench's five more simulations a corner (the stage block at each
-lower setting, the RF path's wake, the power-down deck and the whole path at PWR = 1) and the run-to-run
-spread, which was about 20 % between clean clones of the same commit before. A clean clone of commit
-98a0db4, which changes only documents and `signoff/pending` after 6821ed9, gave the same figures in 27 min
-19 s (spec group 1399 s, faults 171 s), and one of commit 1c82ab1, whose model bench no longer repeats
-the driver block's turn-on fit, gave them again in 24 min 55 s (spec group 1277 s, faults 148 s). All
-these runs are over the 13 minutes that `.ci/run` must stay under on this machine, which is open in
-`signoff/pending`.
+This machine ran slower that day than in earlier sessions: a clean clone of commit c9afc17, the design
+before the model's settings, whose `.ci/run` had printed 8 min 38 s in an earlier session, took 18 min 42 s
+right after the run above (spec group 918 s, faults 142 s), and 19 min 57 s and 21 min 36 s earlier that
+day. Clean clones of 6821ed9 and 1c82ab1, the model's settings before the changes below, had taken 25 min
+7 s and 24 min 55 s. Three changes that leave every figure in place brought the time down: ngspice's KLU
+solver for every bench, the model bench's eight simulations at once, and the rows with the longest runs
+first (`doc/failures.md`). The run is still over the 13 minutes that `.ci/run` must stay under on this
+machine, which is open in `signoff/pending`.
 
 ## Where the circuit departs from the plan
 

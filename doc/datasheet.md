@@ -105,6 +105,9 @@ clone, which ran `signoff run` on both configurations of the project) unless it 
 figures are at full power (PWR = 3) unless they name a setting. Figures marked **extracted** are on
 sbpa_core's extracted netlist with the other blocks as schematics and lumped baluns and inductors.
 Minimum and maximum are taken over the five corners below, and typical is tt.
+A later clean-clone CI run of commit 3080c77, which changes no circuit or deck but solves with ngspice's
+KLU solver, printed the same figures at the precision shown here (of the values its benches print, the
+largest change was 0.03 dB on one H2 mismatch sample at tt).
 
 | corner | process | VDD | VDIG | temperature | resistors, capacitors |
 |---|---|---|---|---|---|
@@ -548,7 +551,7 @@ every temperature because the IREF keeper and the logic set it (1.20 uA at tt 27
 parameters hold at the corner where they were fitted.
 
 The parameters come from simulations that the `model` bench makes at each corner, with sbpa_core
-extracted, three at a time. The driver block is the input balun, the bias block, the driver and its tank,
+extracted, all at once. The driver block is the input balun, the bias block, the driver and its tank,
 loaded by the drawn core with its drains held at VDD. The stage block is the drawn core with its output
 balun into 50 ohm, fed by a current injected at op/on beside the quiet driver, so it sees the driver's own
 output impedance. It runs at full power over eight levels and at each lower setting over three (the
