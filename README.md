@@ -156,7 +156,9 @@ level-shifter case); these are read from the file times of the run's own folders
 This machine ran slower that day than in earlier sessions: a clean clone of commit c9afc17, the design
 before the model's settings, whose `.ci/run` had printed 8 min 38 s in an earlier session, took 18 min 42 s
 right after the run above (spec group 918 s, faults 142 s), and 19 min 57 s and 21 min 36 s earlier that
-day. Clean clones of 6821ed9 and 1c82ab1, the model's settings before the changes below, had taken 25 min
+day. A later pair gave the same order: commit 054b180, which changes only documents after 3080c77, printed
+20 min 27 s (spec group 1039 s, faults 116 s) with the same figures, and c9afc17 right after it 22 min 3 s
+(spec group 1106 s, faults 142 s). Clean clones of 6821ed9 and 1c82ab1, the model's settings before the changes below, had taken 25 min
 7 s and 24 min 55 s. Three changes that leave every figure in place brought the time down: ngspice's KLU
 solver for every bench, the model bench's eight simulations at once, and the rows with the longest runs
 first (`doc/failures.md`). The run is still over the 13 minutes that `.ci/run` must stay under on this

@@ -369,8 +369,9 @@ devices) missed three figures that the five corners meet. They stay open in `sig
   twelve compression runs side by side gave the same runs an hour as eight), which took the fault group
   from 131 to 104 s; and the rows with the longest runs first, which left the spec group's last minute
   to short runs. A clean clone of commit 3080c77 then printed 17 min 22 s (spec group 877 s), and one of
-  c9afc17, the design before the model's settings, 18 min 42 s (spec group 918 s) right after it. Still
-  over 13 minutes on this machine that day: open in `signoff/pending`.
+  c9afc17, the design before the model's settings, 18 min 42 s (spec group 918 s) right after it; a
+  later pair printed 20 min 27 s (054b180, documents only after 3080c77) and 22 min 3 s (c9afc17).
+  Still over 13 minutes on this machine that day: open in `signoff/pending`.
 - **P1dB moved with the drive levels.** A straight line between levels 3 dB apart lies under a compressing
   gain curve, so P1dB read low by up to 0.43 dB and moved 0.3-0.4 dB when the levels moved. Fix: the
   1 dB crossing on the parabola through three levels, within 0.06 dB of a 1 dB-step run.
