@@ -546,8 +546,8 @@ def powerdown_current(log):
 
 def block_runs(folder, supplies):
     """Every simulation of the bench at the corner, all at once, so that the bench ends with its longest run
-    (on eight cores, twelve compression runs side by side gave the same runs an hour as eight did): waves by name, and the
-    power-down deck's log."""
+    (on eight cores, twelve compression runs side by side gave the same runs an hour as eight did): waves by
+    name, and the power-down deck's log."""
     runs = {
         "driver": (TB / "model_driver.sp", "the driver block", None, None),
         "stage": (TB / "model_stage.sp", "the output stage block", None, None),

@@ -354,24 +354,25 @@ devices) missed three figures that the five corners meet. They stay open in `sig
   configurations, the tests and the sizing check run side by side. The wake deck gains nothing from a
   coarser step (2 min 32 s against 2 min 38 s alone), because its sequencer's cells set its cost.
 - **CI over 13 minutes with the model's settings.** A clean clone's `.ci/run` printed 25 min 7 s, where the
-  commit before printed 21 min 36 s on the same day on this machine (8 min 38 s in an earlier session).
-  The model bench runs five more simulations a corner. The spec group is bound by the machine's
-  throughput: its runs kept all 8 cores busy but for the last minute, so only less simulation, or the same
-  simulation done faster, helps. Read by hand at tt: the wake deck alone took 218 s for 15,007 time points
-  at 3.15 Newton iterations each, 74 % of it in device evaluation (2.55 ms an iteration, against 0.78 ms
-  on the RF path alone in the model's wake deck), so the sequencer's cells and the whole circuit set its
-  cost. Tried and not used: a 200 or 500 ps step limit on the power-down deck (2.4-3 times faster, VDIG
-  current moved 7-11 %); drive levels of 40 periods instead of 60 (P1dB -0.03 to -0.05 dB and PAE -0.13
-  to -0.18 points at tt, ss_hot and ff_cold: the levels are not settled at 40); ngspice's device bypass
-  (the wake deck 22 % faster, its output moved up to 25 mV). Fix: ngspice's KLU solver for every bench
-  (`[spice] options`), whose waves on the compression and wake decks at tt lie within 0.3 mV of the
-  default solver's at 12-16 % less time; the model bench's eight simulations all at once (on 8 cores,
-  twelve compression runs side by side gave the same runs an hour as eight), which took the fault group
-  from 131 to 104 s; and the rows with the longest runs first, which left the spec group's last minute
-  to short runs. A clean clone of commit 3080c77 then printed 17 min 22 s (spec group 877 s), and one of
-  c9afc17, the design before the model's settings, 18 min 42 s (spec group 918 s) right after it; a
-  later pair printed 20 min 27 s (054b180, documents only after 3080c77) and 22 min 3 s (c9afc17).
-  Still over 13 minutes on this machine that day: open in `signoff/pending`.
+  commit before printed 21 min 36 s on the same day on this machine (8 min 38 s in an earlier session). The
+  model bench runs five more simulations a corner. The spec group is bound by the machine's throughput: its
+  runs kept all 8 cores busy but for the last minute, so only less simulation, or the same simulation done
+  faster, helps. Run alone by hand at tt on the decks of 1c82ab1's CI run (extracted core): the wake deck
+  alone took 218 s, and 166-183 s with KLU for 15,007 time points at 3.15 Newton iterations each, 74 % of it in
+  device evaluation (2.55 ms an iteration, against 0.78 ms on the RF path alone in the model's wake deck), so
+  the sequencer's cells and the whole circuit set its cost. Tried and not used: a 200 or 500 ps step limit on
+  the power-down deck (2.4-3 times faster, VDIG current moved 7-11 %); drive levels of 40 periods instead of
+  60 (compression decks of a KLU run of f5dc760, extracted core, by hand: P1dB -0.03 to -0.05 dB and PAE -0.13
+  to -0.18 points at tt, ss_hot and ff_cold: the levels are not settled at 40); ngspice's device bypass (the
+  wake deck 22 % faster, its output moved up to 25 mV). Fix: ngspice's KLU solver for every bench (`[spice]
+  options`), whose waves on the compression and wake decks at tt lie within 0.3 mV of the default solver's at
+  12-16 % less time; the model bench's eight simulations all at once (on 8 cores, twelve compression runs side
+  by side gave the same runs an hour as eight), which took the fault group from 131 to 104 s; and the rows
+  with the longest runs first, which left the spec group's last minute to short runs. A clean clone of commit
+  3080c77 then printed 17 min 22 s (spec group 877 s), and one of c9afc17, the design before the model's
+  settings, 18 min 42 s (spec group 918 s) right after it; a later pair printed 20 min 27 s (054b180,
+  documents only after 3080c77) and 22 min 3 s (c9afc17). Still over 13 minutes on this machine that day: open
+  in `signoff/pending`.
 - **P1dB moved with the drive levels.** A straight line between levels 3 dB apart lies under a compressing
   gain curve, so P1dB read low by up to 0.43 dB and moved 0.3-0.4 dB when the levels moved. Fix: the
   1 dB crossing on the parabola through three levels, within 0.06 dB of a 1 dB-step run.
