@@ -61,22 +61,26 @@ def compression(folder, out):
     plt.close(figure)
 
 
-def wake(folder, out):
+def wake(folder, linear, out):
+    """The wake at the rated drive from folder, with the output of the linear-drive run in linear."""
     wave = rf.read_wrdata(folder / "wave.txt")
     drive = post.schedule()
     t = wave["time"]
     en = post.column(wave, "(en)")
     t_en = rf.crossing(t, en, 0.5 * en.max())
-    ends, power = rf.power_envelope(t, post.column(wave, "rfout"), drive["f0"])
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.6, 4.6), dpi=100, sharex=True)
-    top.plot((ends - t_en) * 1e9, np.maximum(power, -20), color="tab:blue")
+    for run, label in ((wave, "+3 dBm in"), (rf.read_wrdata(linear / "wave.txt"), "-20 dBm in")):
+        start = rf.crossing(run["time"], post.column(run, "(en)"), 0.5 * en.max())
+        ends, power = rf.power_envelope(run["time"], post.column(run, "rfout"), drive["f0"])
+        top.plot((ends - start) * 1e9, np.maximum(power, -20), label=label)
     top.set_ylabel("Pout (dBm)")
-    top.set_title("wake: EN at 0 ns, FCCNT = 2 at 64 MHz, +3 dBm in, tt 3.3 V 27 C\n" + RUN.format(bench="wake"), fontsize=8)
-    for fragment, label in (("xcore.g2p", "g2 (cascode gate)"), ("xcore.vgr", "vgr"), ("xcore.g1p", "M1 gate"),
+    top.legend(fontsize=7, loc="lower right")
+    top.set_title("wake: EN at 0 ns, FCCNT = 2 at 64 MHz, tt 3.3 V 27 C\n" + RUN.format(bench="wake"), fontsize=8)
+    for fragment, label in (("xcore.g2p", "g2 (cascode gate)"), ("xcore.vgr", "vgr"), ("xcore.g1p0", "M1 gate"),
                             ("xrf.vcasd", "driver vcasd"), ("xrf.vcm", "driver vcm")):
         grid, means = rf.running_mean(t, post.column(wave, fragment), 1 / drive["f0"])
         bottom.plot((grid - t_en) * 1e9, means, label=label)
-    bottom.set_ylabel("one-period mean (V)")
+    bottom.set_ylabel("one-period mean at +3 dBm (V)")
     bottom.set_xlabel("time from EN (ns)")
     bottom.legend(fontsize=7, loc="center right")
     bottom.set_xlim(-20, 150)
@@ -165,7 +169,7 @@ def main(argv):
     runs = Path(argv[1]).resolve() / "spec"
     out = Path(argv[2]) if len(argv) == 3 else ROOT / "doc"
     compression(runs / "compression" / "tt", out)
-    wake(runs / "wake" / "tt", out)
+    wake(runs / "wake" / "tt", runs / "wake" / "tt_pin_-20", out)
     curves = runs.parent / "curves"
     step_runs(runs / "step" / "tt", curves)
     step(runs / "step" / "tt", curves, out)

@@ -271,9 +271,14 @@ def wake(folder):
     t_release = rf.crossing(t, fc, 0.5 * fc.max(), rising=False, after=t_en)
     on, final = rf.on_time(t, column(wave, "rfout"), drive["f0"], t_en)
     period = 1.0 / drive["f0"]
-    nodes = [name for name in wave if name.startswith("v(") and not any(part in name for part in ("rfout", "(en)", "fc_hv"))]
+    nodes = [name for name in wave if name.startswith("v(") and not any(part in name for part in ("rfout", "(en)", "_hv"))]
     if not nodes:
         raise rf.MeasureError("no bias node was written")
+    # an off slice's gate is held at VSS, so slice k's gate counts only where its control ends high
+    for name in list(nodes):
+        gate = re.search(r"xcore\.g1[pn]([1-9])\)$", name)
+        if gate and column(wave, f".sl{gate[1]}_hv)")[-1] < 0.5 * fc.max():
+            nodes.remove(name)
     settles = {name: rf.settle_time(t, wave[name], period, t_en, 0.02) for name in nodes}
     slowest, settle = rf.worst(settles)
     print(f"* slowest bias node: {slowest}")

@@ -6,6 +6,9 @@ import numpy as np
 
 R_LOAD = 50.0
 LINEAR_DB = 0.05
+# a wake's final value: two windows of 48 periods (19.6 ns at 2.45 GHz) at the end of the run, within 0.05 dB
+FINAL_CYCLES = 48
+SETTLED_DB = 0.05
 
 
 class MeasureError(Exception):
@@ -191,12 +194,18 @@ def power_envelope(t, v_load, freq, t_from=None):
     return np.array(ends), np.array(powers)
 
 
-def on_time(t, v_load, freq, t_event, within_db=0.5, final_cycles=8):
-    """Time from t_event until the output power stays within `within_db` of its final value, and that value."""
+def on_time(t, v_load, freq, t_event, within_db=0.5, final_cycles=FINAL_CYCLES, settled_db=SETTLED_DB):
+    """Time from t_event until the output power stays within `within_db` of its final value, and that value.
+    The final value is the power over the last final_cycles periods, and the window of as many periods
+    before it must agree within settled_db: a run that ends while the output still creeps fails."""
     ends, powers = power_envelope(t, v_load, freq, t_from=t_event)
-    if len(powers) < final_cycles + 1:
-        raise MeasureError("the run is too short after the event for a final power")
+    if len(powers) < 2 * final_cycles:
+        raise MeasureError("the run is too short after the event for two final windows")
     final = pout_dbm(t, v_load, freq, ends[-final_cycles] - 1.0 / freq, final_cycles)
+    before = pout_dbm(t, v_load, freq, ends[-2 * final_cycles] - 1.0 / freq, final_cycles)
+    if abs(final - before) > settled_db:
+        raise MeasureError(f"the last two windows of {final_cycles} periods differ by {final - before:+.3f} dB "
+                           f"(at most {settled_db} dB): the run ends before the output settles")
     away = np.nonzero(np.abs(powers - final) > within_db)[0]
     if len(away) and away[-1] >= len(ends) - final_cycles:
         raise MeasureError("the output power is still moving in the final cycles")

@@ -162,6 +162,29 @@ def test_on_time_of_a_falling_envelope_is_not_zero():
     assert on == pytest.approx(tau * math.log(1 / (2 * 10 ** (0.5 / 20) - 2)), abs=0.6e-9)
 
 
+@pytest.mark.parametrize("slope_db_ns, settled", [(0.002, True), (0.004, False), (-0.004, False)])
+def test_on_time_needs_two_final_windows_that_agree(slope_db_ns, settled):
+    # on at 100 ns, then the power creeps by slope_db_ns: the last two windows of 48 periods (19.6 ns) lie
+    # 0.039 dB apart at 0.002 dB/ns, inside 0.05 dB, and 0.078 dB at twice that, up or down
+    t = np.linspace(0, 300e-9, 300001)
+    creep = 10 ** (slope_db_ns * np.clip(t - 100e-9, 0, None) * 1e9 / 20)
+    envelope = np.where(t < 100e-9, 0.0, 2.0 * creep)
+    if settled:
+        on, final = rf.on_time(t, envelope * np.sin(2 * np.pi * F0 * t), F0, 100e-9)
+        assert final == pytest.approx(16.0206 + slope_db_ns * (200 - 19.6 / 2), abs=0.01)
+    else:
+        with pytest.raises(rf.MeasureError, match="last two windows"):
+            rf.on_time(t, envelope * np.sin(2 * np.pi * F0 * t), F0, 100e-9)
+
+
+def test_on_time_of_a_run_cut_short_fails():
+    # a 30 ns tail still 0.35 dB short when the run ends 60 ns after the event
+    t = np.linspace(0, 160e-9, 160001)
+    envelope = np.where(t < 100e-9, 0.0, 2.0 * (1 - 0.3 * np.exp(-(t - 100e-9) / 30e-9)))
+    with pytest.raises(rf.MeasureError):
+        rf.on_time(t, envelope * np.sin(2 * np.pi * F0 * t), F0, 100e-9)
+
+
 @pytest.mark.parametrize("order", [("a", "b", "c"), ("c", "b", "a"), ("b", "c", "a")])
 def test_worst_picks_the_largest_in_any_order(order):
     values = {"a": 0.91, "b": 0.42, "c": 0.97}
@@ -280,6 +303,46 @@ def test_post_compression_end_to_end(tmp_path, capsys, monkeypatch):
     assert figures["pae_pct"] == pytest.approx(100 * 1e-3 * (10 ** ((knee + 26.5) / 10) - 10 ** ((knee + 2.5) / 10)) / pdc, rel=0.01)
     assert figures["drv_amp_v"] == pytest.approx(0.1 * (3 + share), rel=0.01)
     assert figures["m1_gate_amp_v"] == pytest.approx(0.2 * (3 + share), rel=0.01)
+
+
+def wake_wave(path, slice3_on):
+    """A wave.txt as tb/wake.sp writes it: EN at 20 ns, the charge from 35 to 66 ns, the output on from 70 ns.
+    Slice 3's gate settles from 35 ns with 20 ns, or, with its control low, drifts a few mV above VSS."""
+    t = np.arange(0, 250e-9, 4e-12)
+    after = lambda t0, tau: 1 - np.exp(-np.clip(t - t0, 0, None) / tau)
+    high = lambda t0: (t > t0).astype(float)
+    columns = {"time": t, "v(rfout)": 2.0 * np.clip((t - 70e-9) / 5e-9, 0, 1) * np.sin(2 * np.pi * F0 * t),
+               "v(en)": 1.8 * high(20e-9), "v(xdut.xrf.fc_hv)": 3.3 * (high(35e-9) - high(66e-9)),
+               "v(xdut.xrf.xcore.g2p)": 2.3 * after(35e-9, 5e-9), "v(xdut.xrf.xcore.g2n)": 2.3 * after(35e-9, 5e-9),
+               "v(xdut.xrf.xcore.g1p0)": 0.8 * after(35e-9, 3e-9),
+               "v(xdut.xrf.xcore.g1p3)": 0.8 * after(35e-9, 20e-9) if slice3_on else 0.005 * after(0, 100e-9),
+               "v(xdut.xrf.xcore.vg2c)": 2.3 + 0 * t,
+               "v(xdut.xrf.sl1_hv)": 3.3 * high(35e-9), "v(xdut.xrf.sl2_hv)": 3.3 * high(35e-9),
+               "v(xdut.xrf.sl3_hv)": 3.3 * high(35e-9) if slice3_on else 0 * t}
+    np.savetxt(path / "wave.txt", np.column_stack(list(columns.values())), fmt="%.9e", header=" ".join(columns),
+               comments=" ")
+
+
+@pytest.mark.parametrize("slice3_on", [True, False])
+def test_post_wake_counts_a_slice_gate_only_while_its_slice_is_on(tmp_path, capsys, slice3_on):
+    # within 2 %: slice 3's gate at 35 + 20 ln 50 = 113.2 ns, g2 at 35 + 5 ln 50 = 54.6 ns, from EN at 20 ns; the
+    # output within 0.5 dB at 70 + 5 * 10 ** (-0.5 / 20) = 74.7 ns, 54.7 ns after EN, at 16.02 dBm
+    wake_wave(tmp_path, slice3_on)
+    assert post.main(["post.py", "wake", str(tmp_path)]) == 0
+    figures = printed(capsys.readouterr().out)
+    assert figures["bias_settle_ns"] == pytest.approx(93.2 if slice3_on else 34.6, abs=0.5)
+    assert figures["on_ns"] == pytest.approx(54.7, abs=0.5)
+    assert figures["pout_dbm"] == pytest.approx(16.02, abs=0.01)
+
+
+def test_post_wake_fails_without_a_slice_control(tmp_path, capsys):
+    wake_wave(tmp_path, True)
+    text = (tmp_path / "wave.txt").read_text().split("\n")
+    names = text[0].split()
+    keep = [i for i, name in enumerate(names) if name != "v(xdut.xrf.sl3_hv)"]
+    rows = [" ".join(line.split()[i] for i in keep) for line in text[1:] if line.strip()]
+    (tmp_path / "wave.txt").write_text(" ".join(names[i] for i in keep) + "\n" + "\n".join(rows) + "\n")
+    assert post.main(["post.py", "wake", str(tmp_path)]) != 0
 
 
 @pytest.mark.parametrize("rising", [True, False])
