@@ -32,7 +32,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 layout: build/layout/sbpa_core.gds
 
-build/layout/sbpa_core.gds: layout/sbpa_core.tcl cir/sizing.spice
+build/layout/sbpa_core.gds: layout/sbpa_core.tcl cir/sbpa_core.spice cir/sizing.spice
 	mkdir -p build/layout
 	rm -f $@
 	$(MAGIC) layout/sbpa_core.tcl > build/layout/magic.log 2>&1

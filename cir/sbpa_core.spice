@@ -12,7 +12,11 @@ xsnp0 cp0 gsp0 g1p0 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_0} l=0.5 nf={nsw_0} 
 xrgsp0 gsp0 en_hv vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
 * rcs, opened at vb1 when off
 xrcsp0 g1p0 rp0 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l0}
-xrsp0 rp0 en_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* rs, wide for the fast charge through it
+xrsp0 rp0 en_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* fast charge around rcs and through rs, so an on slice's gate is at vb1 when the driver turns on; 4 um,
+* because its channel charge is left on the gate at the release (8 um woke slower)
+xfcp0 g1p0 fc_hv rp0 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * gate pull-down, off
 xpdp0 g1p0 en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * m1 slice, whole replica units
@@ -23,7 +27,8 @@ xccp1 op cp1 sky130_fd_pr__cap_mim_m3_1 w={cc_w1} l={cc_w1}
 xsnp1 cp1 gsp1 g1p1 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_1} l=0.5 nf={nsw_1} ad={adsw_1} as={assw_1} pd={pdsw_1} ps={pssw_1}
 xrgsp1 gsp1 sl1_hv vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
 xrcsp1 g1p1 rp1 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l1}
-xrsp1 rp1 sl1_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsp1 rp1 sl1_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xfcp1 g1p1 fc_hv rp1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdp1 g1p1 sl1_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1p1 xp g1p1 vss vss sky130_fd_pr__nfet_01v8 w={w1_1} l=0.15 nf={nf1_1} ad={ad1_1} as={as1_1}
 + pd={pd1_1} ps={ps1_1}
@@ -38,7 +43,8 @@ xccp2 op cp2 sky130_fd_pr__cap_mim_m3_1 w={cc_w2} l={cc_w2}
 xsnp2 cp2 gsp2 g1p2 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_2} l=0.5 nf={nsw_2} ad={adsw_2} as={assw_2} pd={pdsw_2} ps={pssw_2}
 xrgsp2 gsp2 sl2_hv vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
 xrcsp2 g1p2 rp2 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l2}
-xrsp2 rp2 sl2_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsp2 rp2 sl2_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xfcp2 g1p2 fc_hv rp2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdp2 g1p2 sl2_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1p2 xp g1p2 vss vss sky130_fd_pr__nfet_01v8 w={w1_2} l=0.15 nf={nf1_2} ad={ad1_2} as={as1_2}
 + pd={pd1_2} ps={ps1_2}
@@ -51,7 +57,8 @@ xccp3 op cp3 sky130_fd_pr__cap_mim_m3_1 w={cc_w3} l={cc_w3}
 xsnp3 cp3 gsp3 g1p3 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_3} l=0.5 nf={nsw_3} ad={adsw_3} as={assw_3} pd={pdsw_3} ps={pssw_3}
 xrgsp3 gsp3 sl3_hv vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
 xrcsp3 g1p3 rp3 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l3}
-xrsp3 rp3 sl3_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsp3 rp3 sl3_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xfcp3 g1p3 fc_hv rp3 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdp3 g1p3 sl3_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1p3 xp g1p3 vss vss sky130_fd_pr__nfet_01v8 w={w1_3} l=0.15 nf={nf1_3} ad={ad1_3} as={as1_3}
 + pd={pd1_3} ps={ps1_3}
@@ -85,7 +92,8 @@ xccn0 on cn0 sky130_fd_pr__cap_mim_m3_1 w={cc_w0} l={cc_w0}
 xsnn0 cn0 gsn0 g1n0 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_0} l=0.5 nf={nsw_0} ad={adsw_0} as={assw_0} pd={pdsw_0} ps={pssw_0}
 xrgsn0 gsn0 en_hv vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
 xrcsn0 g1n0 rn0 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l0}
-xrsn0 rn0 en_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsn0 rn0 en_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xfcn0 g1n0 fc_hv rn0 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdn0 g1n0 en_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1n0 xn g1n0 vss vss sky130_fd_pr__nfet_01v8 w={w1_0} l=0.15 nf={nf1_0} ad={ad1_0} as={as1_0}
 + pd={pd1_0} ps={ps1_0}
@@ -94,7 +102,8 @@ xccn1 on cn1 sky130_fd_pr__cap_mim_m3_1 w={cc_w1} l={cc_w1}
 xsnn1 cn1 gsn1 g1n1 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_1} l=0.5 nf={nsw_1} ad={adsw_1} as={assw_1} pd={pdsw_1} ps={pssw_1}
 xrgsn1 gsn1 sl1_hv vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
 xrcsn1 g1n1 rn1 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l1}
-xrsn1 rn1 sl1_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsn1 rn1 sl1_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xfcn1 g1n1 fc_hv rn1 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdn1 g1n1 sl1_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1n1 xn g1n1 vss vss sky130_fd_pr__nfet_01v8 w={w1_1} l=0.15 nf={nf1_1} ad={ad1_1} as={as1_1}
 + pd={pd1_1} ps={ps1_1}
@@ -107,7 +116,8 @@ xccn2 on cn2 sky130_fd_pr__cap_mim_m3_1 w={cc_w2} l={cc_w2}
 xsnn2 cn2 gsn2 g1n2 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_2} l=0.5 nf={nsw_2} ad={adsw_2} as={assw_2} pd={pdsw_2} ps={pssw_2}
 xrgsn2 gsn2 sl2_hv vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
 xrcsn2 g1n2 rn2 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l2}
-xrsn2 rn2 sl2_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsn2 rn2 sl2_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xfcn2 g1n2 fc_hv rn2 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdn2 g1n2 sl2_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1n2 xn g1n2 vss vss sky130_fd_pr__nfet_01v8 w={w1_2} l=0.15 nf={nf1_2} ad={ad1_2} as={as1_2}
 + pd={pd1_2} ps={ps1_2}
@@ -120,7 +130,8 @@ xccn3 on cn3 sky130_fd_pr__cap_mim_m3_1 w={cc_w3} l={cc_w3}
 xsnn3 cn3 gsn3 g1n3 vss sky130_fd_pr__nfet_g5v0d10v5 w={wsw_3} l=0.5 nf={nsw_3} ad={adsw_3} as={assw_3} pd={pdsw_3} ps={pssw_3}
 xrgsn3 gsn3 sl3_hv vss sky130_fd_pr__res_high_po_0p35 l={rgsw_l}
 xrcsn3 g1n3 rn3 vss sky130_fd_pr__res_high_po_1p41 l={rcs_l3}
-xrsn3 rn3 sl3_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrsn3 rn3 sl3_hv vb1 vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xfcn3 g1n3 fc_hv rn3 vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpdn3 g1n3 sl3_hv_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm1n3 xn g1n3 vss vss sky130_fd_pr__nfet_01v8 w={w1_3} l=0.15 nf={nf1_3} ad={ad1_3} as={as1_3}
 + pd={pd1_3} ps={ps1_3}

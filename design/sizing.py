@@ -78,11 +78,13 @@ C_D_VSS = 101e-15      # drain to VSS
 C_D_X = 202e-15        # drain to x: M2's drain and source straps run side by side over its fingers
 C_D_G2 = 88e-15        # drain to g2, both sides' g2
 C_D_D = 53e-15         # drain to drain
-C_G1_VSS = 273e-15     # M1's gates to VSS, the devices' own poly and li included
-C_G1_OP = 17e-15       # M1's gates to op, in parallel with Cc
+C_G1_VSS = 278e-15     # M1's gates to VSS, the devices' own poly and li included
+C_G1_OP = 15e-15       # M1's gates to op, in parallel with Cc
 C_G1_G1 = 28e-15       # each gate to its twin on the other side
 C_G1_X = 31e-15        # M1's gates to x
-C_OP_VSS = 21e-15      # op to VSS, less the gate
+C_OP_VSS = 23e-15      # op to VSS, less the gate
+C_FC = 2.4e-15         # each slice's gate fast-charge switch, off, at M1's gate (the kit's models at tt); the off branch
+                       # carries it too
 C_OP_SWITCH = 0.226e-12  # the slices' gate switches and off branches seen at op, per side: with it the tank is the
                          # 4.2 nH whose gain at 2.45 GHz is highest at the weakest corner in AC runs of the whole
                          # path with the extracted core (15.5 dB at ff_hot, 15.8 dB at ss_hot)
@@ -545,7 +547,7 @@ def main():
         side = mim_array(cc_real * share)[1]
         P.append(("cc_w%d" % k, side, "slice %d, cc side, um, %.3f pF" % (k, mim_c(side, side) * 1e12)))
         if k > 0:   # slice 0 is off only in power-down, so it has no off branch
-            side = mim_array(CD_OVER_CIN * cin1 * share)[1]
+            side = mim_array(CD_OVER_CIN * cin1 * share + C_FC)[1]
             P.append(("cd_w%d" % k, side, "slice %d, off branch capacitor side, um, %.3f pF" % (k, mim_c(side, side) * 1e12)))
         n, l = res_geom(rcs / share, RES_WIDTH["rcs"])
         if n != 1:
@@ -561,7 +563,7 @@ def main():
     yop = 1 / (1 / (1j * W0 * cc_real) + 1 / (1j * W0 * cin1 + 1 / rcs))
     # driver's tank: resonates op/on at 2.45 GHz with the drawn core's input (Cc with its wiring in series with
     # M1's gate and its wiring), the route and the driver's drain
-    cg1 = cin1 + C_G1_VSS + 2 * C_G1_G1 + C_G1_X
+    cg1 = cin1 + C_G1_VSS + 2 * C_G1_G1 + C_G1_X + len(SLICE_NF) * C_FC
     yopx = 1 / (1 / (1j * W0 * (cc_real + C_G1_OP)) + 1 / (1j * W0 * cg1 + 1 / rcs))
     copx = np.imag(yopx) / W0 + C_OP_VSS
     ctank = copx + C_ROUTE_OP + C_DRV_OUT + C_OP_SWITCH

@@ -641,7 +641,7 @@ proc pieces {l {odd 0} {limit {}}} {
 # the slices' devices as the schematic has them, every one of a slice but its Cc, Cd and M1, in this
 # order where known; the slice's gate, Cc and Cd nodes go to the channel above the row, the controls
 # and supplies below, and its other nodes where the piece count of its resistors brings their ends
-set order {rd rcs rgd rgs sp dn sn pd rs}
+set order {rd rcs rgd rgs sp dn fc sn pd rs}
 proc roles {s k} {
     global NETS order
     set found {}
@@ -765,7 +765,7 @@ set slice_tracks {}
 foreach family [lsort $families(slice)] {
     lappend slice_tracks [join [lmap k $slices {expr {[info exists used(${family}p$k)] ? "${family}p$k|${family}n$k" : [continue]}}] ,] 0.6
 }
-lappend slice_tracks vb1 0.6 vss 1.0 vdd 1.0 en_hv 0.6 en_hv_b 0.6
+lappend slice_tracks vb1 0.6 vss 1.0 vdd 1.0 en_hv 0.6 en_hv_b 0.6 fc_hv 0.6
 foreach k [lrange $slices 1 end] {lappend slice_tracks sl${k}_hv 0.6 sl${k}_hv_b 0.6}
 set above_tracks {vdd 2.0 vss 1.0 g2p|g2n 1.0 en_hv_b 0.8 en_hv 0.8 fc_hv 0.8 fc_hv_b 0.8
     vg2f 0.8 nct 0.8 nctf 0.8 vgr 0.8 vgrf 0.8 sv 0.6 svf 0.6 iref_core 0.6 vbf 0.6 nsf 0.6 vb1 0.6}
@@ -1373,6 +1373,7 @@ foreach {how nets hx chs} [subst {
     left vb1 0.3 {$vb1chs}
     right iref_core 0.3 {top above}
     left en_hv 0.3 {slice above}
+    left fc_hv 0.3 {slice above}
     right en_hv_b 0.3 {cb slice above}
     left vg2f 0.3 {above below}
     right vg2c 0.3 {top below}

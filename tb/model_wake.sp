@@ -45,7 +45,7 @@ rsrc rfs rfin 50
 
 * as long as the wake bench after en
 .save v(rfout) v(op) v(on)
-.tran 2p {t_en+250n} 0 13.6p
+.tran 2p {t_en+170n} 0 13.6p
 .control
 run
 set wr_singlescale

@@ -37,7 +37,7 @@ rsrc rfs rfin 50
 + v(xdut.xrf.xcore.g1n0) v(xdut.xrf.xcore.g1p1) v(xdut.xrf.xcore.g1p2) v(xdut.xrf.xcore.g1p3) v(xdut.xrf.xcore.vgr)
 + v(xdut.xrf.xcore.vg2c) v(xdut.vb1) v(xdut.iref_core) v(xdut.xrf.vcm) v(xdut.xrf.vcasd) v(iref)
 + v(xdut.xrf.sl1_hv) v(xdut.xrf.sl2_hv) v(xdut.xrf.sl3_hv)
-.tran 2p {t_en+250n} 0 10.2p
+.tran 2p {t_en+170n} 0 10.2p
 .control
 run
 set wr_singlescale
