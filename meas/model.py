@@ -8,19 +8,18 @@ model's P1dB in Icarus against the whole path's own transistor compression searc
                                                of RUN (a tt run's folder), simulated in FOLDER
 
 The driver is simulated as a block loaded by the drawn core with its drains held at VDD (tb/model_driver.sp).
-The output stage is simulated as a block fed at op/on by a current in parallel with the quiet driver, so it
-sees the driver's own output (tb/model_stage.sp), at full power and, on three short levels, at each lower
-setting (its share of full power's stage gain, its droop, and the quiescent current of each slice). The
-turn-on and the bias's settling are taken on the RF path woken at the rated drive by the sequencer's edges
-(tb/model_wake.sp), and the power-down current from the power-down bench's deck, both at the corner. The
-blocks and these decks run three at a time. The model's
-first-order VDD and temperature terms come from the typical defaults, where `defaults` fits them on both
-blocks run again 0.3 V inside the supply range and 30 C inside the temperature range; at the corner they
-multiply zero, so they leave every figure of the bench as it is. The core's input admittance moves with its output swing, which the driver block lacks, so the driver block's
-interface voltage is carried over to the path by the two blocks' admittances (interface_in_path). The
-whole path's compression deck (tb/compression.sp) runs on its own at full power and at the -6 dB setting,
-and is never used in the fit. Exits
-non-zero when a simulation fails or a figure cannot be computed.
+The output stage is simulated as a block fed at op/on by a current in parallel with the quiet driver, so it sees
+the driver's own output (tb/model_stage.sp), at full power and, on three short levels, at each lower setting
+(its share of full power's stage gain, its droop, and the quiescent current of each slice). The turn-on is taken
+on the RF path woken at the rated drive by the sequencer's edges (tb/model_wake.sp), the bias's settling on the
+same path woken in linear operation, and the power-down current from the power-down bench's deck, all at the
+corner. The blocks and these decks run all at once. The model's first-order VDD and temperature terms come from
+the typical defaults, where `defaults` fits them on both blocks run again 0.3 V inside the supply range and 30 C
+inside the temperature range; at the corner they multiply zero, so they leave every figure of the bench as it
+is. The core's input admittance moves with its output swing, which the driver block lacks, so the driver block's
+interface voltage is carried over to the path by the two blocks' admittances (interface_in_path). The whole
+path's compression deck (tb/compression.sp) runs on its own at full power and at the -6 dB setting, and is never
+used in the fit. Exits non-zero when a simulation fails or a figure cannot be computed.
 """
 
 import json
@@ -53,7 +52,9 @@ WAKE_EN = 2e-9
 WAKE_BIAS = WAKE_EN + 15.625e-9 - 1e-9
 WAKE_RUN = WAKE_BIAS + 2 * 15.625e-9
 READY_DB = 0.5
+LINEAR_DBM = -20.0        # the wake in linear operation, as the wake bench's own row runs it
 SLOW_FLOOR = 0.003        # shortfall of a twentieth of READY_DB, under which the slow rise is taken as done
+NO_FADE = 1e3             # input amplitude (V) for a slow rise that does not fade with the drive
 SETTLED_CYCLES = post.SETTLED_CYCLES
 
 # model sweep: available input power, fine steps from the small-signal reference past compression
@@ -195,11 +196,11 @@ def turn_on(t, envelope, t_event, final):
     return delay, tau
 
 
-def slow_rise(t, ratio, since):
+def slow_rise(t, ratio, since, tau=None):
     """Share and time constant of the output's slow rise as the bias settles: 1 - ratio = share exp(-t / tau), t
     from bias_on, by least squares on the logarithm over the points from since (after the driver's turn-on)
-    until the shortfall first falls under SLOW_FLOOR. Fewer than four such points: no slow rise (share 0,
-    tau 1 ns)."""
+    until the shortfall first falls under SLOW_FLOOR; with tau given, the share alone. Fewer than four such
+    points: no slow rise (share 0, tau 1 ns)."""
     t, ratio = np.asarray(t, dtype=float), np.asarray(ratio, dtype=float)
     after = np.nonzero(t >= since)[0]
     shortfall = 1.0 - ratio[after]
@@ -207,10 +208,23 @@ def slow_rise(t, ratio, since):
     use = after[:done[0]] if len(done) else after
     if len(use) < 4:
         return 0.0, 1e-9
+    if tau is not None:
+        return float(math.exp(np.mean(np.log(1.0 - ratio[use]) + t[use] / tau))), float(tau)
     slope, intercept = np.polyfit(t[use], np.log(1.0 - ratio[use]), 1)
     if slope >= 0:
         raise rf.MeasureError("the output's shortfall after the turn-on does not fall")
     return float(math.exp(intercept)), float(-1.0 / slope)
+
+
+def slow_fade(share_low, share_high, a_low, a_high):
+    """The slow rise's share at no drive and the input amplitude at which it halves, from its shares at two
+    drives a_low < a_high: share(a) = share_0 / (1 + (a / a_fade)^2). A share that does not fall with the drive
+    gives no fade (a_fade = NO_FADE); one that falls further than the law allows gives the steepest it can."""
+    if share_low <= 0 or share_high >= share_low:
+        return share_low, NO_FADE
+    ratio = min(share_low / share_high, 0.99 * (a_high / a_low) ** 2)
+    fade_squared = (a_high ** 2 - ratio * a_low ** 2) / (ratio - 1.0)
+    return share_low * (1.0 + a_low ** 2 / fade_squared), math.sqrt(fade_squared)
 
 
 def fit_setting(a_if, a_out, law_of_full):
@@ -366,23 +380,35 @@ def envelope_of(t, v, f0, starts):
     return np.array([abs(rf.harmonic(t, v, f0, start, 1, points_per_cycle=32)) for start in starts])
 
 
-def wake_path(wave, f0):
-    """The RF path's wake at the rated drive: the interface's delay and time constant at op/on from drv_on, the
-    output's slow rise from bias_on after them, and the time from EN until the output stays within READY_DB of
-    its final power (ns). Envelopes are taken over one-period windows every eighth of a period; finals over the
-    last eight."""
-    t = wave["time"]
+def wake_path(rated, linear, f0):
+    """The RF path's wake: the interface's delay and time constant at op/on from drv_on at the rated drive; the
+    output's slow rise from bias_on after them in linear operation, where the bias's settling shows whole, and its
+    share at the rated drive on the same time constant, which give the share's fade with the drive; and the time
+    from EN until the output stays within READY_DB of its final power at each drive (ns). Envelopes are taken over
+    one-period windows every eighth of a period; finals over the last eight."""
     en, bias, run = (edge + 0.1e-9 for edge in (WAKE_EN, WAKE_BIAS, WAKE_RUN))
     period = 1.0 / f0
-    starts = np.arange(run - 2 * period, t[-1] - period, period / 8)
-    middles = starts + period / 2
-    last = starts >= t[-1] - 9 * period
-    interface = envelope_of(t, differential(wave, "v(op)", "v(on)"), f0, starts)
+
+    def windows(wave):
+        t = wave["time"]
+        starts = np.arange(run - 2 * period, t[-1] - period, period / 8)
+        return t, starts, starts + period / 2, starts >= t[-1] - 9 * period
+
+    def output(wave):
+        t, starts, middles, last = windows(wave)
+        envelope = envelope_of(t, post.column(wave, "rfout"), f0, starts)
+        return middles - bias, envelope / np.mean(envelope[last])
+
+    t, starts, middles, last = windows(rated)
+    interface = envelope_of(t, differential(rated, "v(op)", "v(on)"), f0, starts)
     delay, tau = turn_on(middles, interface, run, float(np.mean(interface[last])))
-    output = envelope_of(t, post.column(wave, "rfout"), f0, starts)
-    share, tau_slow = slow_rise(middles - bias, output / np.mean(output[last]), run - bias + delay + 5 * tau)
-    on, _ = rf.on_time(t, post.column(wave, "rfout"), f0, en, within_db=READY_DB)
-    return {"delay_drv": delay * 1e9, "tau_drv": tau * 1e9, "slow_share": share, "tau_slow": tau_slow * 1e9}, on * 1e9
+    since = run - bias + delay + 5 * tau
+    share, tau_slow = slow_rise(*output(linear), since)
+    rated_share, _ = slow_rise(*output(rated), since, tau_slow)
+    share, fade = slow_fade(share, rated_share, amplitude_of_dbm(LINEAR_DBM), amplitude_of_dbm(post.RATED_DBM))
+    on = [rf.on_time(wave["time"], post.column(wave, "rfout"), f0, en, within_db=READY_DB)[0] * 1e9 for wave in (rated, linear)]
+    return {"delay_drv": delay * 1e9, "tau_drv": tau * 1e9, "slow_share": share, "tau_slow": tau_slow * 1e9,
+            "slow_fade": fade}, on
 
 
 def relative_phase(degrees):
@@ -408,6 +434,7 @@ MACROS = {
     "idd_square": "SBPA_IDD_SQUARE", "iq_slice1": "SBPA_IQ_SLICE1", "iq_slice2": "SBPA_IQ_SLICE2",
     "iq_slice3": "SBPA_IQ_SLICE3", "idd_off": "SBPA_IDD_OFF",
     "delay_drv": "SBPA_DELAY_DRV", "tau_drv": "SBPA_TAU_DRV", "slow_share": "SBPA_SLOW_SHARE", "tau_slow": "SBPA_TAU_SLOW",
+    "slow_fade": "SBPA_SLOW_FADE",
     "vdd_fit": "SBPA_VDD_FIT", "temp_fit": "SBPA_TEMP_FIT",
     "gain_drv_per_volt": "SBPA_GAIN_DRV_PER_VOLT", "sat_drv_per_volt": "SBPA_SAT_DRV_PER_VOLT",
     "gain_stage_per_volt": "SBPA_GAIN_STAGE_PER_VOLT", "sat_stage_per_volt": "SBPA_SAT_STAGE_PER_VOLT",
@@ -523,6 +550,7 @@ def model_figures(folder, parameter_file, vdd, temp):
     rated = run_model(folder, parameter_file, [amplitude_of_dbm(post.RATED_DBM)], vdd, temp)
     step = run_model(folder, parameter_file, [amplitude_of_dbm(post.RATED_DBM)], vdd, temp, STEP_SETTING)
     found["wake_ns"] = rated["wake_ns"]
+    found["wake_linear_ns"] = run_model(folder, parameter_file, [amplitude_of_dbm(LINEAR_DBM)], vdd, temp)["wake_ns"]
     found["pout_rated_dbm"] = dbm_of_amplitude(rated["a_out"][0])
     found["pout_step_dbm"] = dbm_of_amplitude(step["a_out"][0])
     return found
@@ -556,8 +584,10 @@ def block_runs(folder, supplies):
     }
     for setting in LOWER_SETTINGS:
         runs[f"stage_pwr{setting}"] = (TB / "model_stage.sp", f"the output stage block at pwr = {setting}", STAGE_LOW_DRIVE, {"setting": str(setting)})
-    runs["wake"] = (TB / "model_wake.sp", "the RF path woken at the rated drive", None,
-                    {"t_en": f"{WAKE_EN:.6g}", "t_bias": f"{WAKE_BIAS:.6g}", "t_run": f"{WAKE_RUN:.6g}"})
+    sequence = {"t_en": f"{WAKE_EN:.6g}", "t_bias": f"{WAKE_BIAS:.6g}", "t_run": f"{WAKE_RUN:.6g}"}
+    runs["wake"] = (TB / "model_wake.sp", "the RF path woken at the rated drive", None, sequence)
+    runs["wake_linear"] = (TB / "model_wake.sp", "the RF path woken in linear operation", None,
+                           sequence | {"pin": f"{LINEAR_DBM:g}"})
     runs[f"step_pwr{STEP_SETTING}"] = (TB / "compression.sp", f"the whole path at pwr = {STEP_SETTING}", STEP_DRIVE, {"setting": str(STEP_SETTING)})
 
     def one(name):
@@ -597,7 +627,7 @@ def bench(folder):
         parameters |= {f"share_pwr{setting}": share, f"droop_pwr{setting}": droop, f"corner_pwr{setting}": corner}
         quiescent[setting] = low["idd"][0]
     parameters |= slice_currents(quiescent)
-    turn, wake_transistors = wake_path(waves["wake"], driver_drive["f0"])
+    turn, (wake_transistors, wake_linear_transistors) = wake_path(waves["wake"], waves["wake_linear"], driver_drive["f0"])
     parameters |= turn | {"idd_off": powerdown_current(waves["powerdown"])}
 
     corner = os.environ.get("SIGNOFF_CORNER", "?")
@@ -618,7 +648,9 @@ def bench(folder):
                "step_error_db": modelled["pout_step_dbm"] - step, "pout_step_dbm": modelled["pout_step_dbm"],
                "pout_step_transistor_dbm": step, "pout_rated_dbm": modelled["pout_rated_dbm"],
                "wake_error_ns": modelled["wake_ns"] - wake_transistors, "wake_ns": modelled["wake_ns"],
-               "wake_transistor_ns": wake_transistors, "idd_off_ua": 1e6 * parameters["idd_off"]}
+               "wake_transistor_ns": wake_transistors, "wake_linear_error_ns": modelled["wake_linear_ns"] - wake_linear_transistors,
+               "wake_linear_ns": modelled["wake_linear_ns"], "wake_linear_transistor_ns": wake_linear_transistors,
+               "idd_off_ua": 1e6 * parameters["idd_off"]}
     post.emit(figures | fits | parameters)
 
 

@@ -47,11 +47,14 @@ module sbpa_model #(
   // power-down current, A, mostly the IREF keeper and the logic, so held at every temperature
   parameter real idd_off = `SBPA_IDD_OFF,
 
-  // driver turn-on after drv_on, and the output's shortfall while the bias settles from bias_on, ns
+  // driver turn-on after drv_on, and the output's shortfall while the bias settles from bias_on, ns; the
+  // shortfall fades with the drive (a_in at half share, V), as a class-AB stage's output comes to follow its
+  // swing rather than its bias
   parameter real delay_drv = `SBPA_DELAY_DRV,
   parameter real tau_drv = `SBPA_TAU_DRV,
   parameter real slow_share = `SBPA_SLOW_SHARE,
   parameter real tau_slow = `SBPA_TAU_SLOW,
+  parameter real slow_fade = `SBPA_SLOW_FADE,
 
   // the corner the values above were fitted at, and the first-order departures from it
   parameter real vdd_fit = `SBPA_VDD_FIT,
@@ -157,8 +160,12 @@ module sbpa_model #(
     return since < delay_drv ? 0.0 : 1.0 - $exp(-(since - delay_drv) / tau_drv);
   endfunction
 
-  function automatic real slow_rise(input real since);
-    return 1.0 - slow_share * $exp(-since / tau_slow);
+  // The share is fitted after the driver's turn-on at FCCNT = 2, and can exceed 1 when extrapolated back to
+  // bias_on, so the output is held at zero rather than turned negative at a short count.
+  function automatic real slow_rise(input real since, input real drive);
+    real rise;
+    rise = 1.0 - slow_share * $exp(-since / tau_slow) / (1.0 + drive * drive / (slow_fade * slow_fade));
+    return rise > 0.0 ? rise : 0.0;
   endfunction
 
   // Outputs from the present inputs and the time since drv_on rose. Edges are stamped here, so the
@@ -184,7 +191,7 @@ module sbpa_model #(
       ready = 1'b0;
     end else begin
       ramp = drv_on ? turn_on(now - t_drv_on) : 0.0;
-      slow = slow_rise(now - t_bias_on);
+      slow = slow_rise(now - t_bias_on, a_in);
       a_out = slow * chain(a_in, ramp);
       phase_deg = phase(a_in, phase_alpha_drv, phase_beta_drv)
                 + phase(interface_amplitude(a_in, ramp), phase_alpha_stage, phase_beta_stage);

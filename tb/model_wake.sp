@@ -1,7 +1,9 @@
-* sbpa model: the RF path woken at the rated drive by the sequence the sequencer gives at FCCNT = 2
+* sbpa model: the RF path woken by the sequence the sequencer gives at FCCNT = 2, at the rated drive unless pin is set
 .param vdd=3.3 vdig=1.8
 * output-power setting, pwr = 3 full
 .param setting=3
+* available drive, dBm
+.param pin=3
 .param f0=2.45g
 .param tclk=15.625n
 * en 1 ns after a clk edge, so the first edge that sees it comes tclk - 1 ns later
@@ -39,8 +41,8 @@ rsl2 sl2_s sl2 50
 vsl3 sl3_s 0 pwl(0 0 {t_bias} 0 {t_bias+0.2n} {setting >= 3 ? vdig : 0})
 rsl3 sl3_s sl3 50
 
-* rated +3 dBm from the start
-vrf rfs 0 sin(0 {sqrt(0.4*pwr(10,0.3))} {f0})
+* drive from the start
+vrf rfs 0 sin(0 {sqrt(0.4*pwr(10,pin/10))} {f0})
 rsrc rfs rfin 50
 
 * as long as the wake bench after en

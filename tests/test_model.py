@@ -193,6 +193,25 @@ def test_slow_rise_refuses_a_growing_shortfall():
         model.slow_rise(t, 1 - 0.01 * np.exp(t / 40e-9), 8e-9)
 
 
+def test_slow_rise_on_a_given_time_constant():
+    t = np.linspace(0, 80e-9, 801)
+    share, tau = model.slow_rise(t, 1 - 0.04 * np.exp(-t / 14e-9), 8e-9, 20e-9)
+    # least squares of log(0.04) - t/14 + t/20 over 8 ns until the shortfall falls under 0.003 at 36.3 ns
+    assert tau == 20e-9
+    assert share == pytest.approx(0.04 * math.exp(-(8 + 36.26) / 2 * (1 / 14 - 1 / 20)), rel=0.01)
+
+
+@pytest.mark.parametrize("share0, fade", [(0.3, 0.5), (0.05, 2.0)])
+def test_slow_fade_recovers_its_law(share0, fade):
+    low, high = 0.02, 0.63
+    shares = [share0 / (1 + (a / fade) ** 2) for a in (low, high)]
+    assert model.slow_fade(*shares, low, high) == pytest.approx((share0, fade), rel=1e-9)
+
+
+def test_slow_fade_of_a_share_that_grows_with_drive():
+    assert model.slow_fade(0.1, 0.2, 0.02, 0.63) == (0.1, model.NO_FADE)
+
+
 def test_fit_setting_recovers_a_lower_gain_and_its_rise():
     # a lower setting with 0.4 of full power's gain, the same saturated swing, and a gain rise of its own
     full = {"gain": 1.35, "sat": 3.8, "knee": 2.7, "droop": -0.1, "corner": 4.1}
