@@ -195,9 +195,9 @@ xm1vf svf svf vss vss sky130_fd_pr__nfet_01v8 w={w1vf} l=0.15 nf={2*nfc} ad={w1v
 + as={(nfc+1)*(w1vf/(2*nfc))*0.29} pd={2*nfc*(w1vf/(2*nfc)+0.29)} ps={2*(nfc+1)*(w1vf/(2*nfc)+0.29)}
 
 * replica mirror, iq = mrep x iref_core
-* m2r, nfr fingers of m2 at g2's copy
-xm2r iref_core vg2c xr vss sky130_fd_pr__nfet_g5v0d10v5 w={w2r} l=0.5 nf={nfr} ad={w2r*0.145} as={(nfr/2+1)*(w2r/nfr)*0.29}
-+ pd={nfr*(w2r/nfr+0.29)} ps={(nfr+2)*(w2r/nfr+0.29)}
+* m2r, nf2r fingers of m2 at g2's copy, 1.5 x m1r's so that xr follows x at the low settings too
+xm2r iref_core vg2c xr vss sky130_fd_pr__nfet_g5v0d10v5 w={w2r} l=0.5 nf={nf2r} ad={w2r*0.145} as={(nf2r/2+1)*(w2r/nf2r)*0.29}
++ pd={nf2r*(w2r/nf2r+0.29)} ps={(nf2r+2)*(w2r/nf2r+0.29)}
 * m1r, nfr fingers of m1
 xm1r xr vb1 vss vss sky130_fd_pr__nfet_01v8 w={w1r} l=0.15 nf={nfr} ad={w1r*0.145} as={(nfr/2+1)*(w1r/nfr)*0.29}
 + pd={nfr*(w1r/nfr+0.29)} ps={(nfr+2)*(w1r/nfr+0.29)}

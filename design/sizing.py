@@ -50,6 +50,8 @@ WF1_NOM = 2.7          # M1 finger width in the sweeps, um; the design's is W1/M
 WF2_NOM = WF1_NOM * R_W  # M2 likewise, W2/M
 IREF = 200e-6          # iref_core at tt
 NF_REP = 4             # replica fingers of each of M1r and M2r: one finger gave each side's Iq sigma ~10 % under mismatch
+NF_REP2 = 6            # M2r's fingers, 1.5 x M1r's: at the low settings M2 runs at the slices' share of its density, and
+                       # M2r at a lower density brings xr nearer x there (full power's Iq 1.5 % lower)
 FREQ = 2.45e9
 W0 = 2 * math.pi * FREQ
 Q_L = 15.0             # inductor Q of the lumped models
@@ -396,7 +398,7 @@ def main():
     wf2 = math.ceil(max(ipk / j2, R_W * wf1_min * nf1) / nf2 * 100) / 100
     w1 = round(wf1 * nf1, 2)
     w2 = round(wf2 * nf2, 2)
-    w1r, w2r = round(NF_REP * wf1, 2), round(NF_REP * wf2, 2)
+    w1r, w2r = round(NF_REP * wf1, 2), round(NF_REP2 * wf2, 2)
 
     # ---- small-signal capacitances at the quiescent point, tt
     checks = [(0.69, 20.0), (1.41, 10.0), (5.73, 5.0)]
@@ -510,9 +512,10 @@ def main():
     P.append(("w2", w2, "m2 width, um, %.1f x m1's ipeak/jpeak width" % R_W))
     P.append(("nf2", nf2, "m2 fingers of %g um, nfr x mrep" % wf2))
     P.append(("mrep", mrep, "replica ratio, iq = mrep x iref_core"))
-    P.append(("nfr", NF_REP, "fingers of each of m1r and m2r"))
+    P.append(("nfr", NF_REP, "fingers of m1r"))
+    P.append(("nf2r", NF_REP2, "fingers of m2r"))
     P.append(("w1r", w1r, "m1r width, w1 / mrep"))
-    P.append(("w2r", w2r, "m2r width, w2 / mrep"))
+    P.append(("w2r", w2r, "m2r width, nf2r / nfr x w2 / mrep"))
     P.append(("w2v", W2V, "chain thick diode, m2's threshold"))
     P.append(("w1v", W1V, "chain thin diode"))
     P.append(("nfc", NFC, "charge chain copies, on only in charge"))

@@ -589,8 +589,9 @@ proc shares {choices want} {
 set wf1 [expr {$P(w1) / $P(nf1)}]
 set wf2 [expr {$P(w2) / $P(nf2)}]
 set nfr $P(nfr)
-if {abs($P(w1r) / $nfr - $wf1) > 0.005 || abs($P(w2r) / $nfr - $wf2) > 0.005 || $nfr < 2} {
-    error "replica fingers must be two or more, each as wide as M1's and M2's"
+set nf2r $P(nf2r)
+if {abs($P(w1r) / $nfr - $wf1) > 0.005 || abs($P(w2r) / $nf2r - $wf2) > 0.005 || $nfr < 2 || $nf2r % 2} {
+    error "replica fingers must be two or more, each as wide as M1's and M2's, M2r's an even count"
 }
 set slices {}
 set counts {}
@@ -774,7 +775,7 @@ set below_tracks {vdd 1.0 g2p|g2n 0.8 - 1.0 vss 1.0 vg2c 0.8 vg2f 0.8 vbf 0.6}
 # rows: the replica at the centre with room on each side for the tracks' crossings
 set cgap 7.0
 set row1 [expr {[tcl::mathop::+ {*}$fingers1] * 0.48 + [llength $cells1] * 1.14 + 2 * $cgap}]
-set row2 [expr {(2 * $k2 * $u2 + $nfr + 2 * $dummy) * 0.79 + (2 * $k2 + 3) * 1.94 + 2 * $cgap}]
+set row2 [expr {(2 * $k2 * $u2 + $nf2r + 2 * $dummy) * 0.79 + (2 * $k2 + 3) * 1.94 + 2 * $cgap}]
 if {$row2 < $row1 + 8} {error "M2 row must overhang M1 row for its dummies' drops"}
 
 set yb 0.0
@@ -874,7 +875,7 @@ foreach c $cells2 {
     set name m2_[incr n]
     switch $c {
         dummy {set nf $dummy}
-        r {set nf $nfr; set x [expr {$x + $cgap}]}
+        r {set nf $nf2r; set x [expr {$x + $cgap}]}
         default {set nf $u2}
     }
     set hw [fet $name n5 $x $ym2 $wf2 $nf [expr {$c eq "dummy"}]]
