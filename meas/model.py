@@ -222,7 +222,7 @@ def slow_fade(share_low, share_high, a_low, a_high):
     gives no fade (a_fade = NO_FADE); one that falls further than the law allows gives the steepest it can."""
     if share_low <= 0 or share_high >= share_low:
         return share_low, NO_FADE
-    ratio = min(share_low / share_high, 0.99 * (a_high / a_low) ** 2)
+    ratio = min(share_low / share_high if share_high > 0 else math.inf, 0.99 * (a_high / a_low) ** 2)
     fade_squared = (a_high ** 2 - ratio * a_low ** 2) / (ratio - 1.0)
     return share_low * (1.0 + a_low ** 2 / fade_squared), math.sqrt(fade_squared)
 

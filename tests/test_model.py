@@ -208,6 +208,13 @@ def test_slow_fade_recovers_its_law(share0, fade):
     assert model.slow_fade(*shares, low, high) == pytest.approx((share0, fade), rel=1e-9)
 
 
+def test_slow_fade_of_a_share_gone_at_the_high_drive_is_the_steepest():
+    share0, fade = model.slow_fade(0.2, 0.0, 0.02, 0.63)
+    # the steepest fall the law is held to: the share at 0.63 is that at 0.02 over 0.99 (0.63 / 0.02)^2
+    assert share0 / (1 + (0.63 / fade) ** 2) == pytest.approx(0.2 / (0.99 * (0.63 / 0.02) ** 2), rel=1e-9)
+    assert share0 == pytest.approx(0.2 * (1 + (0.02 / fade) ** 2), rel=1e-12)
+
+
 def test_slow_fade_of_a_share_that_grows_with_drive():
     assert model.slow_fade(0.1, 0.2, 0.02, 0.63) == (0.1, model.NO_FADE)
 
