@@ -97,8 +97,9 @@ crossings: all
 
 # The datasheet's curves (extracted core, tt): doc/compression_tt.png, doc/wake_tt.png and doc/step_tt.png, committed.
 # The step curves run the compression deck at each setting over two sweeps, with the step bench's header and cells.
+# signoff sim exits non-zero on the step rows that are out of reach at tt; plots.py fails on any missing run
 plots: all
-	signoff sim signoff/sbpa.toml compression wake step --corner tt --samples 0 -j 2 --out build/plots
+	signoff sim signoff/sbpa.toml compression wake step --corner tt --samples 0 -j 2 --out build/plots || true
 	$(PYTHON) doc/plots.py build/plots doc
 
 # the model's typical defaults (model/sbpa_model_tt.svh, committed) from the model bench at tt, with the VDD and

@@ -6,7 +6,7 @@ The plan was reviewed four times by readers who had no part in it: once before a
 (R3-1 to R3-8), once on the plan for the output-power step and the second-harmonic trap (R4-1 to
 R4-5), and once on that design's spectral and band gaps and its step (R5-2 in part and R5-5 to R5-8; R5-1,
 R5-3, R5-4, R5-9 and R5-2's driver budget concern ruggedness and later drawn blocks and are not built
-yet). Each fault they could show is listed below with the case that fails, its severity, what
+yet). R6-1 was shown by a held-out run of the wake in linear operation. Each fault they could show is listed below with the case that fails, its severity, what
 the design does about it, and the run or test that covers it. The figures of R4-1 to R4-5 are from the
 CI run of 2026-12-22 on a clean clone of commit a7191a2 (``signoff run`` on both configurations, report
 in ``build/signoff/``); the earlier rows keep those of the CI run of 2026-12-21 on commit 604cfc7, the
@@ -241,9 +241,9 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
        windings stay as tuned without it, and the trap takes most of the secondary's capacitor.
        Tuned at the cap-high corner, the fast corners sat 12 % over the notch (H3 -9.1 dBm at ff_cold);
        retuned windings cost 0.24 dB of P1dB at ss_hot (``doc/failures.md``).
-     - Own row ``h3`` (-11.7 dBm or lower under 8 mismatch samples at every corner, at most -10 dBm) on
+     - Own row ``h3`` (-12.5 dBm or lower under 8 mismatch samples at every corner, at most -10 dBm) on
        the ``h2`` row's runs; ``p1db`` and ``pae`` at ss_hot against the circuit without the trap
-       (0.17 dB and 0.9 points, at most 0.2 and 1), ``make notrap`` (``doc/harmonics.md``).
+       (0.17 dB and 0.95 point, at most 0.2 and 1), ``make notrap`` (``doc/harmonics.md``).
    * - R5-6
      - The output-power step follows full power's compression, which is largest between the corners:
        at 0 C and 3.45 V (tt) the three steps read -1.8, -4.6 and -7.3 dB, all outside their windows.
@@ -254,22 +254,32 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
        step table states the step's range over the corners and the crossings.
      - Own rows ``step_m3``, ``step_m6`` (met at every corner), ``step_m9`` and ``step_pae``
        (``out_of_reach``, in ``signoff/pending``); ``make crossings`` (``doc/crossings.md``). Over the
-       corners and the crossings the steps span -2.04 to -3.55, -4.87 to -6.86 and -7.32 to -9.57 dB. The
-       -6 dB step leaves its window at ff_rc_high (-4.87 dB) and at 0 C, 3.45 V (-4.98 dB), open in
-       ``signoff/pending``.
+       corners and the crossings the steps span -2.05 to -3.51, -4.90 to -6.84 and -7.32 to -9.52 dB (CI run
+       of commit 5e51e1e and ``make crossings`` on it). The -6 dB step leaves its window at ff_rc_high
+       (-4.90 dB), open in ``signoff/pending``.
    * - R5-7
      - Each side's Iq at the lowest setting under mismatch is the replica's 4 fingers against slice
        0's 40, and its error is wider than at full power; the mismatch row ran at full power only.
      - medium
      - The mismatch row runs at every setting. It misses at the two lowest settings, where M2, which is
        not sliced, runs at a lower density than the replica's and M1's drain sits higher, so the error
-       carries an offset besides the wider spread. At slices of 40, 18, 32 and 54 the row is met, 14.99 % at PWR = 0 in the CI run of commit 1f835a9, a thin margin. An M2r trim that joins M2r while a slice is off (22, 12, 8 and 4 fingers at PWR = 0 to 3) brought the schematic to 10.8 % at PWR = 0; its drawing was not finished, so it is not in the design.
-     - Own row ``iq_mismatch`` at every setting, 8 samples each (worst 14.99 % at PWR = 0, 12.98, 10.82 and 7.93 % at PWR = 1, 2 and 3, tt, CI run of commit 1f835a9).
+       carries an offset besides the wider spread. With slices of 40, 18, 32 and 54 fingers and M2r at 6
+       fingers, 1.5 times M1r's, so that xr sits nearer x at the low settings, the row is met. An M2r trim
+       that joins M2r while a slice is off (22, 12, 8 and 4 fingers at PWR = 0 to 3) brought the schematic
+       to 10.8 % at PWR = 0; it is not drawn.
+     - Own row ``iq_mismatch`` at every setting, 8 samples each (worst 13.59 % at PWR = 0, 10.39, 8.88
+       and 6.64 % at PWR = 1, 2 and 3, tt, CI run of commit 5e51e1e).
    * - R5-8
      - H2 depends on the output balun's symmetry: with one primary half 10 % longer, H2 reaches about
        -27.5 dBm at ss_cold against -30. The balun is the integrator's.
      - medium
      - The datasheet states the balance of the primary halves that keeps H2 at or under -30 dBm at
-       every corner (the halves within 5 % of each other; at 7 % ss_cold reads -30.1 dBm before mismatch).
+       every corner (the halves within 5 % of each other; at 7 % ss_cold reads -30.4 dBm before mismatch).
      - Printed row ``h2_unbalanced`` at ss_cold, the worst corner of ``make notrap``'s unbalanced runs,
-       with one half 5 and 10 % longer (-33.4 and -26.7 dBm in ``doc/harmonics.md``).
+       with one half 5 and 10 % longer (-33.6 and -27.0 dBm in ``doc/harmonics.md``).
+   * - R6-1
+     - At -20 dBm the wake read 118.0 ns at ss_hot: M1's gates charged from 0 V through Rcs alone,
+       hidden at +3 dBm.
+     - high
+     - A fast-charge switch around each slice's Rcs.
+     - Own row ``wake_linear`` (-20 dBm, every corner): 60.0 to 78.4 ns.

@@ -4,9 +4,9 @@ sbpa is hard IP for the transmitter of a duty-cycled 2.4 GHz sensor radio: a two
 power amplifier on SKY130 (sky130A) that delivers at least 15 dBm at 1 dB compression into 50 ohm from a
 3.0-3.6 V supply over -40 to 85 C. A class-A cascode driver feeds a class-AB output stage whose
 thick-oxide cascodes are self-biased: each cascode gate follows its own drain through an Rb-Cb network,
-which shares the drain swing between the cascode and the input device. A fast-charge switch ties each
-cascode gate to a replica's copy of its DC level while the PA wakes, and a small synthesised sequencer
-orders the wake from EN: bias and fast charge for FCCNT clock cycles, then release and driver on. An
+which shares the drain swing between the cascode and the input device. While the PA wakes, a fast-charge
+switch ties each cascode gate to a replica's copy of its DC level and another each input device's gate to
+its bias, and a small synthesised sequencer orders the wake from EN: bias and fast charge for FCCNT clock cycles, then release and driver on. An
 output-power step PWR[1:0] turns off slices of each side's input device (full power, and about 3, 6 and
 9 dB under it). A series L-C trap at 4.90 GHz from each drain holds down the second harmonic, and one
 at 7.35 GHz from RFOUT the third.
@@ -40,56 +40,55 @@ level) are schematics.
 
 ## Results
 
-Every figure below is from the CI run of 2026-12-22: `.ci/run` on a clean clone of commit 6821ed9 with an
+Every figure below is from the CI run of 2026-12-23: `.ci/run` on a clean clone of commit 5e51e1e with an
 empty HOME on this machine (8 cores), which ran `signoff run` on `signoff/sbpa.toml` and
 `signoff/sbpa_core.toml` (reports in `build/signoff/sbpa/` and `build/signoff/sbpa_core/`, per-corner
 values in their `spec/values.csv`). `signoff/sbpa_core.toml` ended in **SIGNOFF PASS**.
-`signoff/sbpa.toml` ended in **SIGNOFF OPEN** with 43 of 45 spec items met: open are the -9 dB step and the
+`signoff/sbpa.toml` ended in **SIGNOFF OPEN** with 44 of 46 spec items met: open are the -9 dB step and the
 step's PAE, out of reach with their records (`doc/records/`) and listed in `signoff/pending` with their best
 figures. The clone had no `shared/` beside it, so its lock check read not applicable. The circuit's
 figures are **extracted** for sbpa_core (Magic's extraction with its parallel fingers merged, `make
 extract`) and **schematic** for the other blocks, with lumped baluns, inductors and traps. The model's
 figures are **model**, each from its own fit at that corner, against the extracted circuit. Full power
-(PWR = 3) unless a row names a setting. A later clean clone of commit 3080c77, which changes no circuit or
-deck but solves with ngspice's KLU solver, runs the model bench's simulations at once and orders the
-runs, printed the same figures at the precision shown here; of the values its benches print, the largest change was 0.03 dB on one H2 mismatch sample at tt.
+(PWR = 3) and the rated +3 dBm drive unless a row names a setting or a drive.
 
 | row (limit) | tt 3.3 V 27 C | ss_hot 3.0 V 85 C | ss_cold 3.0 V -40 C | ff_cold 3.6 V -40 C | ff_hot 3.6 V 85 C |
 |---|---|---|---|---|---|
-| P1dB, dBm (>= 15) | 20.03 | 16.26 | 19.61 | 20.85 | 20.33 |
-| PAE at P1dB, % (>= 20) | 38.9 | 23.7 | 38.8 | 39.0 | 35.6 |
-| small-signal gain, dB (>= 14) | 19.17 | 15.77 | 19.49 | 20.52 | 15.98 |
-| band edges, 2.400 / 2.4835 GHz: P1dB, dBm; PAE, %; gain, dB (>= 15, 20, 14, own rows) | | 16.78 / 15.72; 26.3 / 21.3; 16.63 / 15.00 | | | gain at 2.400 GHz 15.07 |
-| stress ratio, +9 dBm in (3 dB or more past compression), power-down and wake (<= 1.0) | 0.84 | 0.70 | 0.75 | 0.90 | 0.91 |
-| oxide ratio, input devices' \|Vgs\| / 1.95 V (<= 1.0, own row) | 0.87 | 0.78 | 0.85 | 0.88 | 0.81 |
-| EN to output within 0.5 dB, ns (<= 100) | 61.2 | 84.5 | 62.0 | 53.9 | 64.1 |
-| EN to output within 0.5 dB at PWR = 0, ns (<= 100, own row, slowest corner) | | 73.9 | | | |
-| self-bias start-up, every bias node within 2 %, ns (<= 100) | 65.4 | 84.0 | 72.0 | 51.1 | 59.3 |
-| g2 at the fast charge's release, off its final value, % (<= 2, own row) | 0.35 | 0.19 | 0.25 | 0.46 | 0.49 |
-| whole circuit woken by its sequencer, +3 dBm in: Pout, dBm (>= 15) | 20.56 | 17.18 | 20.32 | 21.59 | 18.97 |
+| P1dB, dBm (>= 15) | 20.02 | 16.19 | 19.56 | 20.85 | 20.31 |
+| PAE at P1dB, % (>= 20) | 38.9 | 23.4 | 38.6 | 39.0 | 35.6 |
+| small-signal gain, dB (>= 14) | 18.96 | 15.55 | 19.29 | 20.31 | 15.73 |
+| band edges, 2.400 / 2.4835 GHz: P1dB, dBm; PAE, %; gain, dB (>= 15, 20, 14, own rows) | | 16.72 / 15.64; 26.0 / 21.0; 16.42 / 14.78 | | | gain at 2.400 GHz 14.81 |
+| stress ratio, +9 dBm in (3 dB or more past compression), power-down and wake (<= 1.0) | 0.84 | 0.70 | 0.73 | 0.89 | 0.91 |
+| oxide ratio, input devices' \|Vgs\| / 1.95 V (<= 1.0, own row) | 0.86 | 0.77 | 0.84 | 0.87 | 0.80 |
+| EN to output within 0.5 dB, ns (<= 100) | 54.3 | 59.6 | 53.1 | 53.5 | 58.8 |
+| EN to output within 0.5 dB at -20 dBm in, linear operation, ns (<= 100, own row) | 64.9 | 78.4 | 62.0 | 60.0 | 67.3 |
+| EN to output within 0.5 dB at PWR = 0, ns (<= 100, own row, slowest corner) | | 60.0 | | | |
+| self-bias start-up, every bias node within 2 %, ns (<= 100) | 64.6 | 68.9 | 61.3 | 61.5 | 65.8 |
+| g2 at the fast charge's release, off its final value, % (<= 2, own row) | 0.36 | 0.18 | 0.24 | 0.46 | 0.50 |
+| whole circuit woken by its sequencer, +3 dBm in: Pout, dBm (>= 15) | 20.49 | 17.10 | 20.26 | 21.52 | 18.81 |
 | power-down current at 85 C, VDD + VDIG + IREF, CLK running, uA (<= 5) | 1.19 | 0.98 | 0.98 | 1.53 | 1.53 |
 | IREF pin in power-down at 85 C, V (0.5-1.5, own row) | 0.71 | 0.73 | 0.73 | 0.69 | 0.69 |
-| quiescent power, mW (<= 120, tt only) | 82.3 | | | | |
+| quiescent power, mW (<= 120, tt only) | 83.2 | | | | |
 | stability, least mu 0.1-10 GHz (>= 1.0) | 1.039 | 1.039 | 1.039 | 1.038 | 1.039 |
-| replica loop phase margin, worst setting, degrees (>= 45, own row) | 59.0 | 60.9 | 56.3 | 56.1 | 62.5 |
-| each side's Iq against the slices on x 36 x the replica's, worst setting, % (<= 15, own row) | 8.7 | 8.8 | 8.7 | 8.0 | 10.1 |
-| each side's Iq at full power, mA (6.09-8.23, own row) | 7.42 | 7.31 | 7.17 | 7.44 | 7.71 |
+| replica loop phase margin, worst setting, degrees (>= 45, own row) | 56.5 | 58.5 | 53.9 | 53.5 | 60.0 |
+| each side's Iq against the slices on x 36 x the replica's, worst setting, % (<= 15, own row) | 7.1 | 7.3 | 7.3 | 6.3 | 8.0 |
+| each side's Iq at full power, mA (6.09-8.23, own row) | 7.31 | 7.21 | 7.08 | 7.32 | 7.56 |
 | S11 at 2.45 GHz, worst setting, dB (<= -10, own row) | -26.8 | -15.7 | -16.5 | -16.7 | -17.4 |
-| step at PWR = 2, +3 dBm, against full, dB (-4 to -2, own row) | -2.39 | -3.55 | -2.51 | -2.58 | -3.29 |
-| step at PWR = 1, dB (-7 to -5, own row) | -5.31 | -6.86 | -5.59 | -5.75 | -6.55 |
-| step at PWR = 0, dB (-10 to -8, own row, out of reach) | -7.78 | -9.57 | -8.16 | -8.33 | -9.19 |
-| PAE at a lower setting minus full power backed off to the same Pout, worst setting, points (>= 0, own row, out of reach) | -0.48 | -1.38 | -0.72 | -0.33 | -0.71 |
-| driver's amplitude and gain at a lower setting against full, worst, dB (<= 1, own row) | 0.55 | 0.25 | 0.12 | 0.37 | 0.12 |
-| stress ratio at every setting to +9 dBm, both stages (<= 1.0, own row) | 0.84 | 0.70 | 0.73 | 0.89 | 0.91 |
-| oxide ratio at every setting to +9 dBm (<= 1.0, own row) | 0.91 | 0.79 | 0.87 | 0.89 | 0.83 |
-| second harmonic at +3 dBm, 8 mismatch samples, dBm (<= -30, own row) | -68.2 to -57.2 | -71.7 to -52.7 | -71.2 to -48.9 | -61.4 to -50.0 | -64.7 to -52.1 |
-| third harmonic at +3 dBm, the same samples, dBm (<= -10, own row) | -26.7 to -22.8 | -27.3 to -26.7 | -18.6 to -15.1 | -18.7 to -11.7 | -46.5 to -27.9 |
+| step at PWR = 2, +3 dBm, against full, dB (-4 to -2, own row) | -2.41 | -3.51 | -2.53 | -2.64 | -3.30 |
+| step at PWR = 1, dB (-7 to -5, own row) | -5.36 | -6.84 | -5.62 | -5.84 | -6.58 |
+| step at PWR = 0, dB (-10 to -8, own row, out of reach) | -7.81 | -9.52 | -8.16 | -8.41 | -9.20 |
+| PAE at a lower setting minus full power backed off to the same Pout, worst setting, points (>= 0, own row, out of reach) | -0.52 | -1.40 | -0.75 | -0.36 | -0.76 |
+| driver's amplitude and gain at a lower setting against full, worst, dB (<= 1, own row) | 0.58 | 0.30 | 0.19 | 0.39 | 0.14 |
+| stress ratio at every setting to +9 dBm, both stages (<= 1.0, own row) | 0.84 | 0.70 | 0.73 | 0.89 | 0.90 |
+| oxide ratio at every setting to +9 dBm (<= 1.0, own row) | 0.90 | 0.79 | 0.86 | 0.88 | 0.82 |
+| second harmonic at +3 dBm, 8 mismatch samples, dBm (<= -30, own row) | -70.5 to -54.6 | -77.6 to -53.3 | -65.7 to -49.8 | -74.8 to -53.3 | -67.8 to -56.8 |
+| third harmonic at +3 dBm, the same samples, dBm (<= -10, own row) | -27.9 to -24.0 | -27.7 to -27.2 | -19.2 to -15.8 | -19.4 to -12.5 | -33.8 to -26.5 |
 | level shifter worst delay over VDD 3.0/3.6 x VDIG 1.62/1.98, ns (<= 4, own row) | 2.50 | 3.00 | 2.57 | 2.06 | 2.40 |
-| model P1dB minus transistors, dB (within +-0.5) | -0.09 | -0.33 | -0.29 | -0.34 | -0.18 |
-| model output at PWR = 1 and +3 dBm minus transistors, dB (within +-0.5, own row) | -0.31 | +0.11 | +0.09 | +0.19 | +0.07 |
-| model P1dB, dBm (>= 15, own row; >= 17 at tt, own row) | 19.94 | 15.93 | 19.31 | 20.51 | 20.15 |
-| two-tone IM3 at 6 dB back-off, model, dBc (<= -30, stretch) | -42.5 | -34.6 | -39.6 | -40.6 | -43.0 |
-| sbpa_core alone, P1dB, dBm (>= 15, `signoff/sbpa_core.toml`) | 19.85 | 18.20 | 19.22 | 21.12 | 20.21 |
+| model P1dB minus transistors, dB (within +-0.5) | -0.05 | -0.34 | -0.26 | -0.29 | -0.17 |
+| model output at PWR = 1 and +3 dBm minus transistors, dB (within +-0.5, own row) | -0.34 | +0.06 | +0.03 | +0.21 | +0.08 |
+| model P1dB, dBm (>= 15, own row; >= 17 at tt, own row) | 19.96 | 15.85 | 19.30 | 20.56 | 20.14 |
+| two-tone IM3 at 6 dB back-off, model, dBc (<= -30, stretch) | -43.0 | -34.4 | -39.5 | -40.5 | -42.8 |
+| sbpa_core alone, P1dB, dBm (>= 15, `signoff/sbpa_core.toml`) | 19.85 | 18.21 | 19.25 | 21.13 | 20.26 |
 
 The sequencer's self-checking testbench around the model had 0 failures and its reset test 0 unknown
 outputs (RTL and netlist, Icarus). It covers every PWR value with FCCNT 0, 2 and 7, PWR changing in charge
@@ -97,16 +96,16 @@ and in run, and EN falling and rising again, and checks that the model's output 
 nearest that setting's nominal step. Routed by the stock OpenROAD flow on sky130hd, the sequencer's worst
 slacks at the slow and fast corners with a 5 % derate are 2.150 ns for setup and 0.222 ns for hold, with 0
 routing and antenna violations. Under mismatch, 8 fixed-seed samples at tt (own rows, extracted core):
-P1dB 19.96-20.28 dBm (>= 15), stress 0.81-0.86 over the compression bench's run to +9 dBm (<= 1.0), each
-side's quiescent current within 7.9, 10.8, 13.0 and 14.99 % of the slices on times 36 times the replica's
-at PWR = 3, 2, 1 and 0 (<= 15 %), and the second harmonic at +3 dBm -88.8 to -77.6 dBc (stretch row, <=
--35). With one primary half of the output balun 5 % longer, H2 is -33.4 dBm at ss_cold, the worst corner,
-and -26.7 dBm at 10 % (printed row `h2_unbalanced`): the output balun's primary halves must match within
+P1dB 19.85-20.23 dBm (>= 15), stress 0.81-0.86 over the compression bench's run to +9 dBm (<= 1.0), each
+side's quiescent current within 6.6, 8.9, 10.4 and 13.6 % of the slices on times 36 times the replica's
+at PWR = 3, 2, 1 and 0 (<= 15 %), and the second harmonic at +3 dBm -91.0 to -74.8 dBc (stretch row, <=
+-35). With one primary half of the output balun 5 % longer, H2 is -33.6 dBm at ss_cold, the worst corner,
+and -27.0 dBm at 10 % (printed row `h2_unbalanced`): the output balun's primary halves must match within
 5 % to keep H2 at or under -30 dBm at every corner. The model's wake minus the transistors' (RF path with
-ideal sequencer edges, printed, not judged) is -2.6 ns at ss_hot and within 0.7 ns elsewhere.
+ideal sequencer edges, printed, not judged) is -2.5 to -0.5 ns at +3 dBm and -1.2 to +0.3 ns at -20 dBm.
 
 The drawn core passes DRC with no error in Magic's full rules and KLayout's deck and matches its
-schematic in LVS. Its area is 0.156 mm^2 (425 x 366 um), and its two sides extract within 0.45 % of each
+schematic in LVS. Its area is 0.156 mm^2 (425 x 368 um), and its two sides extract within 0.45 % of each
 other on every RF net. All five planted faults are caught:
 
 | fault | caught by |
@@ -121,55 +120,46 @@ Outside CI, on this design (extracted core):
 
 - `make crossings` (`doc/crossings.md`, nominal devices) ran the shortest benches and the step bench at
   the four crossings that the five corners skip and at tt, 0 C, 3.45 V, where the step is narrowest. Over
-  the corners and the crossings the steps at +3 dBm span -2.04 to -3.55, -4.87 to -6.86 and -7.32 to
-  -9.57 dB. Three figures miss there and stay open in `signoff/pending`: at ff, 3.6 V, -40 C with high
-  resistors and capacitors the stress ratio at +9 dBm is 1.036 (slice 0's M1 drain-gate) and the oxide
-  ratio 1.002, where the design before the third-harmonic trap and the finger slices read 0.994 and
-  0.993; at ff, 3.0 V, 85 C with low resistors and capacitors the gain at 2.400 GHz is 13.69 dB; and the
-  -6 dB step is -4.87 dB there and -4.98 dB at tt, 0 C, 3.45 V.
-- `make notrap` (`doc/harmonics.md`, on commit 1f835a9's circuit, which is this one) ran the circuit
-  without its second-harmonic traps and without its third-harmonic trap, each with the balun retuned,
-  beside the circuit with both, with 8 mismatch samples at every corner. The third-harmonic trap costs
-  0.17 dB of P1dB and 0.9 points of PAE at ss_hot; without it H3 reaches +0.6 dBm at ss_cold.
+  the corners and the crossings the steps at +3 dBm span -2.05 to -3.51, -4.90 to -6.84 and -7.32 to
+  -9.52 dB. Three figures miss there and stay open in `signoff/pending`: at ff, 3.6 V, -40 C with high
+  resistors and capacitors the stress ratio at +9 dBm is 1.034 (slice 0's M1 drain-gate), where the
+  design before the third-harmonic trap and the finger slices read 0.994, and the -6 dB step is -4.90 dB;
+  at ff, 3.0 V, 85 C with low resistors and capacitors the gain at 2.400 GHz is 13.42 dB.
+- `make notrap` (`doc/harmonics.md`) ran the circuit without its second-harmonic traps and without its
+  third-harmonic trap, each with the balun retuned, beside the circuit with both, with 8 mismatch samples
+  at every corner. The third-harmonic trap costs 0.17 dB of P1dB and 0.95 point of PAE at ss_hot; without
+  it H3 reaches 0.0 dBm at ss_cold.
 - `make buses` (`doc/buses.md`) ran the core's bus currents at each corner's P1dB drive: the drain buses
   carry at most 37.8 mA average and 72 mA RMS on 8 um of met4 (69 % and 60 % of the limits), and the vss
-  bus 78.1 mA average on 12 um of met4, 96 % of its limit at 90 C (ff_cold).
+  bus 78.2 mA average on 12 um of met4, 96 % of its limit at 90 C (ff_cold).
 - `make model-record` (`doc/model_sweep.md`) ran the whole path's AM-AM and AM-PM at tt against the
-  model: AM-AM within 0.18 dB, and the model's AM-PM up to 5.3 degrees low (2.3 against 7.5 degrees near
+  model: AM-AM within 0.17 dB, and the model's AM-PM up to 5.2 degrees low (2.4 against 7.6 degrees near
   0 dBm in), so its IM3 reads optimistic.
-- `make plots` drew the step at tt (`doc/step_tt.png`): Pout against Pin at the four settings, and PAE
-  against Pout beside full power backed off in drive.
+- `make plots` drew the curves in `doc/` at tt, among them the step (`doc/step_tt.png`: Pout against Pin
+  at the four settings, and PAE against Pout beside full power backed off in drive) and the wake at +3 and
+  -20 dBm (`doc/wake_tt.png`).
 
 The datasheet, `doc/datasheet.md`, holds the figures as minimum, typical and maximum with the step, harmonic
 and bus tables, the design's reasoning and its curves.
 
-Run times, from the clean-clone CI run of commit 3080c77 (empty HOME, same figures as above): `.ci/run`
-took 17 min 22 s in all (wall clock, as it prints). The sbpa run's spec group took 877 s on 8 cores and its
-four faults 104 s; the sbpa_core run, side by side with it, took 55 s for DRC, 24 s for LVS, 19 s for the
-extraction, 73 s for its bench at five corners and 99 s for its fault. Each bench at one corner took, under
-that load, 220-402 s (wake), 112-218 s (model, its eight simulations at once), 120-153 s (step, four
-compression runs), 101-160 s (stress), 42-116 s (compression), 35-49 s (power-down), 75 s (quiescent),
-145 s (flow), 72 s (logic), 12-29 s a sample (harmonic) and 9 s or less (stability, loop, iq, each
-level-shifter case); these are read from the file times of the run's own folders under
-`build/signoff/sbpa/spec/`.
-
-This machine ran slower that day than in earlier sessions: a clean clone of commit c9afc17, the design
-before the model's settings, whose `.ci/run` had printed 8 min 38 s in an earlier session, took 18 min 42 s
-right after the run above (spec group 918 s, faults 142 s), and 19 min 57 s and 21 min 36 s earlier that
-day. A later pair gave the same order: commit 054b180, which changes only documents after 3080c77, printed
-20 min 27 s (spec group 1039 s, faults 116 s) with the same figures, and c9afc17 right after it 22 min 3 s
-(spec group 1106 s, faults 142 s). Clean clones of 6821ed9 and 1c82ab1, the model's settings before the changes below, had taken 25 min
-7 s and 24 min 55 s. Three changes that leave every figure in place brought the time down: ngspice's KLU
-solver for every bench, the model bench's eight simulations at once, and the rows with the longest runs
-first (`doc/failures.md`). The run is still over the 13 minutes that `.ci/run` must stay under on this
-machine, which is open in `signoff/pending`.
+Run times, from the clean-clone CI run of commit 5e51e1e above (empty HOME): `.ci/run` took 10 min 48 s
+in all (wall clock, as it prints). The sbpa run's spec group took 554 s on 8 cores and its four faults 54 s;
+the sbpa_core run, side by side with it, took 48 s for DRC, 18 s for LVS, 16 s for the extraction, 60 s
+for its bench at five corners and 45 s for its fault. Each bench at one corner took, under that load,
+91-239 s (wake, eleven runs), 83-108 s (model, its ten simulations at once), 64-71 s (step, four compression
+runs), 44-76 s (stress), 25-62 s (compression), 15-17 s (power-down), 56 s (quiescent), 86 s (flow), 30 s
+(logic), 5-12 s a sample (harmonic) and 3 s or less (stability, loop, iq, each level-shifter case); these
+are read from the file times of the run's own folders under `build/signoff/sbpa/spec/`. The same machine
+had printed 17 min 22 s to 22 min 3 s for the design before on 2026-12-22, and 10 min 49 s on 2026-12-23,
+an hour before this run, for commit afe1a9c, whose run failed the Iq mismatch row (`doc/failures.md`), so
+the machine's speed from day to day moves the figure more than the wake's longer runs do.
 
 ## Where the circuit departs from the plan
 
 The datasheet's design section gives the reasons. In short, the driver's pair shares a tail current
 source mirrored from IREF, the radio must gate its reference off in sleep (a keeper holds the pin), the
-fast charge is fed by a charge-only copy of the replica chain, the replica is four fingers at 1:36, the
-replica loop's vbf and vb1 are separate ports of sbpa_core, and the balun and tank are tuned for the
+fast charge is fed by a charge-only copy of the replica chain and also reaches M1's gates, the replica is
+four fingers of M1 at 1:36 under six of M2, the replica loop's vbf and vb1 are separate ports of sbpa_core, and the balun and tank are tuned for the
 drawn core's wiring, so the schematic of sbpa_core alone is detuned. For the output-power step, each
 slice's gate switch is an nfet whose gate is fed through 20 kohm rather than a transmission gate, the
 driver's drain resistor is 2.4 kohm and its tail 340 uA, and the traps carry a common-mode damper. The
@@ -211,7 +201,7 @@ signed off. SIGNOFF OPEN means that everything that failed is on the list of ope
 | `design/` | `sizing.py`: DC sweeps of the output stack at the drain-trough condition, the load-line equations, the slices, the traps, the tuning of the balun and the driver tank |
 | `layout/` | `sbpa_core.tcl` (Magic, the kit's generators), `merge.py` (merges the extraction's parallel fingers), `picture.py` |
 | `rtl/` | `sbpa_seq.sv`, the wake sequencer; `synth.ys`/`synth.tcl` (Yosys) and `to_spice.py` |
-| `tb/` | plain ngspice decks, one a bench; `core.sp`, the drawn core's bench; `model_driver.sp` and `model_stage.sp`, the model's block benches, and `model_wake.sp`, the RF path woken by the sequencer's edges for the model's turn-on; `step_drive.spice` and `step_low.spice`, the step bench's schedules; `buses.sp`, the core's bus currents; `logic_tb.sv` and `logic_reset_tb.sv`, the sequencer's testbench and reset test, run by `logic.sh` |
+| `tb/` | plain ngspice decks, one a bench; `core.sp`, the drawn core's bench; `model_driver.sp` and `model_stage.sp`, the model's block benches, and `model_wake.sp`, the RF path woken by the sequencer's edges for the model's turn-on and settling, at the rated drive and at -20 dBm; `wake.sp`, the main bench, at the deck's drive (+3 dBm) or a row's; `step_drive.spice` and `step_low.spice`, the step bench's schedules; `buses.sp`, the core's bus currents; `logic_tb.sv` and `logic_reset_tb.sv`, the sequencer's testbench and reset test, run by `logic.sh` |
 | `meas/` | FFT, P1dB, PAE, settling and stress figures (`rf.py`), the benches' post (`post.py`), the stress bench's run (`stress.py`), the step bench's runs (`step.py`), the model bench (`model.py`: block fits at each setting, the wake and power-down fits, the model in Icarus, the whole path at full power and at PWR = 1), the records made outside CI (`record.py`) |
 | `tests/` | tests of the measurement code and the netlists; inputs in `tests/cases/`; planted faults in `tests/faults/` |
 | `signoff/` | `sbpa.toml` and `sbpa_core.toml` (configurations), their locked limits, `pending` |

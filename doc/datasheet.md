@@ -7,9 +7,9 @@ supply over -40 to 85 C, and wakes from power-down to full output in under 100 n
 A class-A differential cascode driver feeds a class-AB output stage of thin-oxide common-source devices
 (M1) under thick-oxide cascodes (M2). Each cascode gate (g2) is self-biased from its own drain through
 an Rb-Cb network, so the gate follows the drain and the drain swing is shared between M2 and M1. While
-the amplifier wakes, a fast-charge switch ties each g2 to a charge-only copy of its DC level, and a
-small synthesised sequencer orders the wake from EN. A replica mirror sets each side's quiescent current
-from the radio's 10 uA reference.
+the amplifier wakes, fast-charge switches tie each g2 to a charge-only copy of its DC level and each of
+M1's gates to its bias, and a small synthesised sequencer orders the wake from EN. A replica mirror sets
+each side's quiescent current from the radio's 10 uA reference.
 
 The circuit is SPICE on the PDK's devices. The baluns and inductors are lumped models with a Q of 15 and
 stand outside the drawn core. The output stage with its self-bias networks and replica mirror
@@ -71,7 +71,7 @@ and the sequencer (synthesised to sky130_fd_sc_hd cells) are schematics.
 |---|---|---|---|---|---|
 | power-down | EN low or RST_N low | 0 | 0 | 0 | every bias path open, g2 and the bias nodes pulled to 0 V, IREF pin held by the keeper |
 | clock wait | EN high, before the first CLK rising edge | 0 | 0 | 0 | as power-down, the radio's reference recharges the IREF pin |
-| charge | FCCNT clock periods from the first edge | 1 | 1 | 0 | bias on, each g2 tied to the charge chain, driver off |
+| charge | FCCNT clock periods from the first edge | 1 | 1 | 0 | bias on, each g2 tied to the charge chain and each on slice's M1 gate to vb1, driver off |
 | run | after the charge | 1 | 0 | 1 | g2 held by Rb-Cb, driver on, RF at the output |
 
 EN is launched by the radio just after a CLK rising edge, and the next rising edge starts the charge.
@@ -100,14 +100,11 @@ not be met.
 
 ## Electrical characteristics
 
-Every figure in this section is from the CI run of 2026-12-22 on commit 6821ed9 (`.ci/run` on a clean
+Every figure in this section is from the CI run of 2026-12-23 on commit 5e51e1e (`.ci/run` on a clean
 clone, which ran `signoff run` on both configurations of the project) unless it names another run. The
 figures are at full power (PWR = 3) unless they name a setting. Figures marked **extracted** are on
 sbpa_core's extracted netlist with the other blocks as schematics and lumped baluns and inductors.
 Minimum and maximum are taken over the five corners below, and typical is tt.
-A later clean-clone CI run of commit 3080c77, which changes no circuit or deck but solves with ngspice's
-KLU solver, printed the same figures at the precision shown here (of the values its benches print, the
-largest change was 0.03 dB on one H2 mismatch sample at tt).
 
 | corner | process | VDD | VDIG | temperature | resistors, capacitors |
 |---|---|---|---|---|---|
@@ -125,21 +122,21 @@ and checked linear against -30 dBm within 0.05 dB. The rated drive is +3 dBm.
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| output power at 1 dB compression | 2.45 GHz | 16.26 | 20.03 | 20.85 | >= 15 | dBm | extracted |
-| PAE at P1dB | | 23.7 | 38.9 | 39.0 | >= 20 | % | extracted |
-| small-signal gain | -35 dBm in | 15.77 | 19.17 | 20.52 | >= 14 | dB | extracted |
-| output power at 1 dB compression | 2.400 and 2.4835 GHz, ss_hot | 15.72 | | 16.78 | >= 15 (own row) | dBm | extracted |
-| PAE at P1dB | 2.400 and 2.4835 GHz, ss_hot | 21.3 | | 26.3 | >= 20 (own row) | % | extracted |
-| small-signal gain | 2.400 and 2.4835 GHz, ss_hot; 2.400 GHz, ff_hot | 15.00 | | 16.63 | >= 14 (own rows) | dB | extracted |
-| output power, woken by the sequencer | +3 dBm in | 17.18 | 20.56 | 21.59 | >= 15 | dBm | extracted |
+| output power at 1 dB compression | 2.45 GHz | 16.19 | 20.02 | 20.85 | >= 15 | dBm | extracted |
+| PAE at P1dB | | 23.4 | 38.9 | 39.0 | >= 20 | % | extracted |
+| small-signal gain | -35 dBm in | 15.55 | 18.96 | 20.31 | >= 14 | dB | extracted |
+| output power at 1 dB compression | 2.400 and 2.4835 GHz, ss_hot | 15.64 | | 16.72 | >= 15 (own row) | dBm | extracted |
+| PAE at P1dB | 2.400 and 2.4835 GHz, ss_hot | 21.0 | | 26.0 | >= 20 (own row) | % | extracted |
+| small-signal gain | 2.400 and 2.4835 GHz, ss_hot; 2.400 GHz, ff_hot | 14.78 | | 16.42 | >= 14 (own rows) | dB | extracted |
+| output power, woken by the sequencer | +3 dBm in | 17.10 | 20.49 | 21.52 | >= 15 | dBm | extracted |
 | least mu, 0.1-10 GHz | run state | 1.038 | 1.039 | 1.039 | >= 1.0 | | extracted |
 | S11 at 2.45 GHz | every setting | -26.8 | -26.8 | -15.7 | <= -10 | dB | extracted |
-| second harmonic into 50 ohm | +3 dBm in, 8 mismatch samples at each corner | -71.7 | -68.2 to -57.2 | -48.9 | <= -30 (own row) | dBm | extracted |
-| third harmonic into 50 ohm | same runs | -46.5 | -26.7 to -22.8 | -11.7 | <= -10 (own row) | dBm | extracted |
-| sbpa_core alone, P1dB | through the driver's tank impedance | 18.20 | 19.85 | 21.12 | >= 15 | dBm | extracted |
+| second harmonic into 50 ohm | +3 dBm in, 8 mismatch samples at each corner | -77.6 | -70.5 to -54.6 | -49.8 | <= -30 (own row) | dBm | extracted |
+| third harmonic into 50 ohm | same runs | -33.8 | -27.9 to -24.0 | -12.5 | <= -10 (own row) | dBm | extracted |
+| sbpa_core alone, P1dB | through the driver's tank impedance | 18.21 | 19.85 | 21.13 | >= 15 | dBm | extracted |
 
 The band edges' least P1dB, PAE and gain at ss_hot are at 2.4835 GHz; the gain at 2.400 GHz at ff_hot is
-15.07 dB. The least mu falls at the low end of the sweep, 0.1 GHz, where the passive baluns set it. The
+14.81 dB. The least mu falls at the low end of the sweep, 0.1 GHz, where the passive baluns set it. The
 hot corners have the least gain and ss_hot the least P1dB, because the gate switches' on-resistance and
 the driver's transconductance both fall hot.
 
@@ -151,48 +148,48 @@ bench, extracted. "Backed off" is full power's PAE at the same Pout, its drive r
 
 | corner | PWR | Pout, dBm | step, dB | PAE, % | full power backed off, PAE, % | Pdc, mW | Iq a side, mA | S11, dB |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3 | 20.50 | | 40.9 | | 269 | 7.42 | -26.8 |
-| tt | 2 | 18.11 | -2.39 | 30.0 | 29.9 | 209 | 4.74 | -26.8 |
-| tt | 1 | 15.19 | -5.31 | 19.4 | 19.6 | 160 | 3.11 | -26.8 |
-| tt | 0 | 12.72 | **-7.78** | 12.9 | 13.4 | 130 | 2.19 | -26.8 |
-| ss_hot | 3 | 17.14 | | 26.5 | | 188 | 7.31 | -15.7 |
-| ss_hot | 2 | 13.60 | -3.55 | 15.5 | 16.0 | 135 | 4.65 | -15.7 |
-| ss_hot | 1 | 10.28 | -6.86 | 8.4 | 9.4 | 103 | 3.05 | -15.7 |
-| ss_hot | 0 | 7.57 | -9.57 | 4.4 | 5.8 | 84 | 2.14 | -15.7 |
-| ss_cold | 3 | 20.24 | | 41.2 | | 252 | 7.17 | -16.5 |
-| ss_cold | 2 | 17.73 | -2.51 | 30.5 | 30.6 | 188 | 4.56 | -16.5 |
-| ss_cold | 1 | 14.65 | -5.59 | 19.4 | 19.8 | 140 | 2.98 | -16.5 |
-| ss_cold | 0 | 12.08 | -8.16 | 12.7 | 13.4 | 112 | 2.09 | -16.5 |
-| ff_cold | 3 | 21.63 | | 42.7 | | 336 | 7.44 | -16.7 |
-| ff_cold | 2 | 19.06 | -2.58 | 30.8 | 30.5 | 255 | 4.76 | -16.7 |
-| ff_cold | 1 | 15.88 | -5.75 | 19.4 | 19.4 | 189 | 3.14 | -16.7 |
-| ff_cold | 0 | 13.30 | -8.33 | 12.8 | 13.1 | 152 | 2.21 | -16.7 |
-| ff_hot | 3 | 18.98 | | 29.1 | | 265 | 7.71 | -17.4 |
-| ff_hot | 2 | 15.69 | -3.29 | 18.0 | 18.0 | 195 | 4.95 | -17.4 |
-| ff_hot | 1 | 12.43 | -6.55 | 10.5 | 10.8 | 149 | 3.27 | -17.4 |
-| ff_hot | 0 | 9.80 | -9.19 | 6.2 | 6.9 | 122 | 2.30 | -17.5 |
+| tt | 3 | 20.43 |  | 40.6 |  | 267 | 7.31 | -26.8 |
+| tt | 2 | 18.01 | -2.41 | 29.6 | 29.5 | 207 | 4.67 | -26.8 |
+| tt | 1 | 15.06 | -5.36 | 19.1 | 19.2 | 158 | 3.07 | -26.8 |
+| tt | 0 | 12.61 | **-7.81** | 12.6 | 13.2 | 129 | 2.15 | -26.8 |
+| ss_hot | 3 | 16.99 |  | 26.0 |  | 185 | 7.21 | -15.7 |
+| ss_hot | 2 | 13.49 | -3.51 | 15.2 | 15.7 | 134 | 4.59 | -15.7 |
+| ss_hot | 1 | 10.16 | -6.84 | 8.2 | 9.2 | 102 | 3.01 | -15.7 |
+| ss_hot | 0 | 7.47 | -9.52 | 4.3 | 5.7 | 84 | 2.11 | -15.7 |
+| ss_cold | 3 | 20.17 |  | 41.0 |  | 249 | 7.08 | -16.5 |
+| ss_cold | 2 | 17.65 | -2.53 | 30.1 | 30.2 | 186 | 4.50 | -16.5 |
+| ss_cold | 1 | 14.55 | -5.62 | 19.1 | 19.5 | 139 | 2.94 | -16.5 |
+| ss_cold | 0 | 12.02 | -8.16 | 12.5 | 13.3 | 111 | 2.06 | -16.5 |
+| ff_cold | 3 | 21.56 |  | 42.4 |  | 333 | 7.32 | -16.7 |
+| ff_cold | 2 | 18.92 | -2.64 | 30.2 | 30.0 | 252 | 4.68 | -16.7 |
+| ff_cold | 1 | 15.72 | -5.84 | 19.0 | 19.0 | 187 | 3.09 | -16.7 |
+| ff_cold | 0 | 13.16 | -8.41 | 12.5 | 12.9 | 150 | 2.17 | -16.7 |
+| ff_hot | 3 | 18.83 |  | 28.5 |  | 261 | 7.56 | -17.4 |
+| ff_hot | 2 | 15.53 | -3.30 | 17.6 | 17.6 | 192 | 4.85 | -17.4 |
+| ff_hot | 1 | 12.25 | -6.58 | 10.1 | 10.5 | 146 | 3.21 | -17.4 |
+| ff_hot | 0 | 9.63 | -9.20 | 6.0 | 6.7 | 121 | 2.26 | -17.5 |
 
 The step windows are -3, -6 and -9 dB within 1 dB, and a lower setting's PAE must be at least full
 power's backed off (own rows). The -3 and -6 dB steps are met at every corner. The -9 dB step misses at
-tt, and the step's PAE misses at every corner by 0.3-1.4 points; both are out of reach on the analysis
+tt, and the step's PAE misses at every corner by 0.36-1.41 points; both are out of reach on the analysis
 and attempts in `doc/failures.md` and stay open in `signoff/pending`. Each side's quiescent current is
-within 10.1 % of the slices on times 36 times the replica's current at every setting and corner.
+within 8.0 % of the slices on times 36 times the replica's current at every setting and corner.
 
 Over the five corners and the five crossings of `make crossings` (Crossings of the specification's
 ranges, nominal devices, extracted), the steps at +3 dBm span the following.
 
 | setting | window, dB | five corners, dB | corners and crossings, dB | outside the window |
 |---|---|---|---|---|
-| PWR = 2 | -4 to -2 | -2.39 to -3.55 | -2.04 to -3.55 | none |
-| PWR = 1 | -7 to -5 | -5.31 to -6.86 | -4.87 to -6.86 | ff, 3.6 V, -40 C, RC high (-4.87); tt, 3.45 V, 0 C (-4.98) |
-| PWR = 0 | -10 to -8 | -7.78 to -9.57 | -7.32 to -9.57 | tt (-7.78); ff, 3.6 V, -40 C, RC high (-7.32); tt, 3.45 V, 0 C (-7.44) |
+| PWR = 2 | -4 to -2 | -2.41 to -3.51 | -2.05 to -3.51 | none |
+| PWR = 1 | -7 to -5 | -5.36 to -6.84 | -4.90 to -6.84 | ff, 3.6 V, -40 C, RC high (-4.90) |
+| PWR = 0 | -10 to -8 | -7.81 to -9.52 | -7.32 to -9.52 | tt (-7.81); ff, 3.6 V, -40 C, RC high (-7.32); tt, 3.45 V, 0 C (-7.48) |
 
 The step is narrowest where full power is most compressed at +3 dBm, which is cold with a high supply.
 
 ### Harmonics
 
 Harmonics into 50 ohm at the rated +3 dBm drive, full power, the worst of 8 fixed-seed mismatch samples at
-each corner, from `make notrap` on the circuit of commit 1f835a9, which is this design's (Harmonics with and
+each corner, from `make notrap` on the circuit of commit 5e51e1e, which is this design's (Harmonics with and
 without the traps, extracted). The circuit without its second-harmonic traps has its output balun retuned
 without them, and the circuit without its third-harmonic trap has the secondary's capacitor in the trap's
 place. The unbalanced cases have one primary half of the output balun longer by the share given, nominal
@@ -200,17 +197,17 @@ devices, both traps in.
 
 | corner | H2, dBm (dBc) | H3, dBm (dBc) | H2 without the 2f0 traps, dBm | H3 without the 3f0 trap, dBm | H2, one half 5 % / 10 % longer, dBm |
 |---|---|---|---|---|---|
-| tt | -57.2 (-77.6) | -22.8 (-43.4) | -42.2 | -4.6 | -38.4 / -31.9 |
-| ss_hot | -52.7 (-69.6) | -26.7 (-43.9) | -44.6 | -12.7 | -39.9 / -33.6 |
-| ss_cold | -48.9 (-68.8) | -15.1 (-35.5) | -41.3 | +0.6 | -33.4 / -26.7 |
-| ff_cold | -50.0 (-71.4) | -11.7 (-33.6) | -43.1 | -2.6 | -36.2 / -31.2 |
-| ff_hot | -52.1 (-71.0) | -27.9 (-46.5) | -45.5 | -21.6 | -41.8 / -35.4 |
+| tt | -54.6 (-74.8) | -24.0 (-44.6) | -42.9 | -5.9 | -38.7 / -32.3 |
+| ss_hot | -53.3 (-70.0) | -27.2 (-44.2) | -45.7 | -13.2 | -40.0 / -33.7 |
+| ss_cold | -49.8 (-69.6) | -15.8 (-36.2) | -42.7 | 0.0 | -33.6 / -27.0 |
+| ff_cold | -53.3 (-74.4) | -12.5 (-34.3) | -43.5 | -3.5 | -36.7 / -31.6 |
+| ff_hot | -56.8 (-75.2) | -26.5 (-44.9) | -46.6 | -20.3 | -42.1 / -35.7 |
 | limit | <= -30 | <= -10 (own row) | | | |
 
 The limit of -10 dBm on H3 assumes the radio's board filter gives about 20 dB at 7.35 GHz, so the antenna
 sees -30 dBm or less. The output balun's primary halves must match within 5 % to keep H2 at or under -30
-dBm at every corner; at 7 % ss_cold reads -30.1 dBm. The third-harmonic trap costs 0.17 dB of P1dB and 0.9
-points of PAE at ss_hot, and the second-harmonic traps 0.47 dB and 2.7 points there (`make notrap`, the
+dBm at every corner; at 7 % ss_cold reads -30.4 dBm. The third-harmonic trap costs 0.17 dB of P1dB and
+0.95 point of PAE at ss_hot, and the second-harmonic traps 0.47 dB and 2.75 points there (`make notrap`, the
 same runs).
 
 ### Stress
@@ -218,40 +215,45 @@ same runs).
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
 | peak stress over rating | +9 dBm in, 3 dB or more past compression, power-down, wake, EN falling | 0.70 | 0.84 | 0.91 | <= 1.0 | | extracted |
-| input-device gate oxide, \|Vgs\| / 1.95 V | same run | 0.78 | 0.87 | 0.88 | <= 1.0 | | extracted |
-| peak stress over rating, both stages | every setting, to +9 dBm | 0.70 | 0.84 | 0.91 | <= 1.0 | | extracted |
-| gate oxide, input devices of both stages | every setting, to +9 dBm | 0.79 | 0.91 | 0.91 | <= 1.0 | | extracted |
+| input-device gate oxide, \|Vgs\| / 1.95 V | same run | 0.77 | 0.86 | 0.87 | <= 1.0 | | extracted |
+| peak stress over rating, both stages | every setting, to +9 dBm | 0.70 | 0.84 | 0.90 | <= 1.0 | | extracted |
+| gate oxide, input devices of both stages | every setting, to +9 dBm | 0.79 | 0.90 | 0.90 | <= 1.0 | | extracted |
 
 The stress ratio is the worst over time, both sides and both stages of the cascode's gate-drain voltage
 over 5.0 V and the input device's larger of Vds and Vdg over 1.95 V.
 
 The absolute maximum input is +9 dBm, at least 3 dB past full power's compression at every corner and
-setting (full power's input P1dB is at most +5.35 dBm, at ff_hot). At +9 dBm the stress rows read at most
+setting (full power's input P1dB is at most +5.58 dBm, at ff_hot). At +9 dBm the stress rows read at most
 0.91 at the five corners, at ff_hot. At the crossing at ff, 3.6 V, -40 C with high resistors and
-capacitors (`make crossings`, nominal devices) slice 0's M1 reaches 1.036 of its drain-gate rating and
-the oxide ratio 1.002, so +9 dBm is over the ratings there. That crossing is open in `signoff/pending`.
+capacitors (`make crossings`, nominal devices) slice 0's M1 reaches 1.034 of its drain-gate rating, so
++9 dBm is over that rating there, and the oxide ratio is 0.999. That crossing is open in `signoff/pending`.
 
 ### Wake and bias
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| EN to output within 0.5 dB of final | FCCNT = 2 at 64 MHz, +3 dBm, IREF starting at EN | 53.9 | 61.2 | 84.5 | <= 100 | ns | extracted |
-| same, at PWR = 0 | ss_hot only | | | 73.9 | <= 100 | ns | extracted |
-| self-bias start-up, every bias node within 2 % | same run | 51.1 | 65.4 | 84.0 | <= 100 | ns | extracted |
-| g2 at release, off its final value | same run, one-period running mean | 0.19 | 0.35 | 0.49 | <= 2 | % | extracted |
-| replica loop phase margin | run state, every setting | 56.1 | 59.0 | 62.5 | >= 45 | degrees | extracted |
-| each side's Iq at full power | run state, no RF | 7.17 | 7.42 | 7.71 | 6.09-8.23 | mA | extracted |
-| each side's Iq against the slices on x 36 x the replica's | every setting | | 8.7 | 10.1 | <= 15 | % | extracted |
+| EN to output within 0.5 dB of final | FCCNT = 2 at 64 MHz, +3 dBm, IREF starting at EN | 53.1 | 54.3 | 59.6 | <= 100 | ns | extracted |
+| same, in linear operation | -20 dBm in | 60.0 | 64.9 | 78.4 | <= 100 (own row) | ns | extracted |
+| same, at PWR = 0 | +3 dBm, ss_hot only | | | 60.0 | <= 100 | ns | extracted |
+| self-bias start-up, every bias node within 2 % | +3 dBm run | 61.3 | 64.6 | 68.9 | <= 100 | ns | extracted |
+| g2 at release, off its final value | same run, one-period running mean | 0.18 | 0.36 | 0.50 | <= 2 | % | extracted |
+| replica loop phase margin | run state, every setting | 53.5 | 56.5 | 60.0 | >= 45 | degrees | extracted |
+| each side's Iq at full power | run state, no RF | 7.08 | 7.31 | 7.56 | 6.09-8.23 | mA | extracted |
+| each side's Iq against the slices on x 36 x the replica's | every setting | | 7.1 | 8.0 | <= 15 | % | extracted |
 | level shifter delay, worst 50 % | VDD 3.0/3.6 V, VDIG 1.62/1.98 V, 2 pF load | 1.68 | 2.50 | 3.00 | <= 4 | ns | schematic |
 
-At ss_hot the wake ends when slice 0's gate settles (84 ns): its Rcs, 144/40 times the whole Rcs,
-charges the slice's Cc, its switch and its gate wiring, and RF moves the gate's mean after the release.
+At the rated drive the wake ends with the driver's turn-on and the output's last creep as the bias
+settles. In linear operation it ends as M1's gates recover from the kick at the release (Fast charge and
+the charge chain, in Design), slowest at ss_hot. Every wake figure takes its final value from the last 48
+periods of a run to EN + 170 ns, which agree within 0.05 dB with the 48 periods before them. The
+start-up row watches g2, the gates of every slice that is on, vb1, vgr, vg2c, iref_core, the driver's
+vcm and vcasd, and the IREF pin.
 
 ### Supply
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| quiescent power | run, no RF, tt 3.3 V only | | 82.3 | | <= 120 | mW | extracted |
+| quiescent power | run, no RF, tt 3.3 V only | | 83.2 | | <= 120 | mW | extracted |
 | power-down current, VDD + VDIG + IREF | 85 C, EN low, CLK running, reference off | 0.98 | 1.19 | 1.53 | <= 5 | uA | extracted |
 | IREF pin voltage in power-down | 85 C, reference off | 0.69 | 0.71 | 0.73 | 0.5-1.5 | V | extracted |
 
@@ -263,8 +265,8 @@ pin's whole current, against the kit's limits at 90 C (met4 6.8 mA/um average an
 
 | bus | average, mA | RMS, mA | segment | average, share of limit | RMS, share of limit | corner |
 |---|---|---|---|---|---|---|
-| dp, dn | 37.8 | 72.1 | met4, 8 um | 69 % | 60 % | ff_cold |
-| vss | 78.1 | 84.7 | met4, 12 um | 96 % | 47 % | ff_cold |
+| dp, dn | 37.8 | 71.9 | met4, 8 um | 69 % | 60 % | ff_cold |
+| vss | 78.2 | 84.8 | met4, 12 um | 96 % | 47 % | ff_cold |
 | vdd | 2.6 | 2.6 | met4, 2 um | 19 % | 9 % | ff_cold |
 
 The vss bus is at 96 % of its average limit at ff_cold's P1dB drive. The buses were not run at the
@@ -276,38 +278,38 @@ Eight fixed-seed mismatch samples at tt in the same CI run (extracted) gave the 
 
 | parameter | range over 8 samples | limit | unit |
 |---|---|---|---|
-| output power at 1 dB compression | 19.96 to 20.28 | >= 15 | dBm |
+| output power at 1 dB compression | 19.85 to 20.23 | >= 15 | dBm |
 | stress ratio, compression bench to +9 dBm | 0.81 to 0.86 | <= 1.0 | |
-| each side's quiescent current against the slices on x 36 x the replica's, PWR = 3, 2, 1, 0 | 0.7-7.9, 1.5-10.8, 1.2-13.0, 0.8-15.0 (14.99) | <= 15 | % |
-| second harmonic at +3 dBm | -88.8 to -77.6 | <= -35 (stretch) | dBc |
+| each side's quiescent current against the slices on x 36 x the replica's, PWR = 3, 2, 1, 0 | 0.7-6.6, 0.8-8.9, 0.7-10.4, 2.3-13.6 | <= 15 | % |
+| second harmonic at +3 dBm | -91.0 to -74.8 | <= -35 (stretch) | dBc |
 
 The lowest setting's Iq spread is the widest, because slice 0's 40 fingers face the replica's 4, and M2,
-which is not sliced, runs there at a lower current density than the replica's.
+which is not sliced, runs there at a lower current density than the replica's 6 fingers of M2r.
 
 ### Crossings
 
 The crossings of the specified ranges that the five corners skip (slow and cold at 3.6 V, fast and hot
 at 3.0 V, passives against transistors at both ends, and tt at 0 C and 3.45 V, where the step is
 narrowest) were run outside CI on the extracted core with nominal devices (`make crossings`, Crossings of
-the specification's ranges, run on this design). Besides the step's own rows, three figures miss there,
-and each stays open in `signoff/pending`:
+the specification's ranges, run on this design). Besides the step's out-of-reach rows, three figures miss
+there, and each stays open in `signoff/pending`:
 
 | crossing | figure | value | limit |
 |---|---|---|---|
-| ff, 3.6 V, -40 C, RC high | stress ratio at +9 dBm (slice 0's M1 drain-gate) | 1.036 | <= 1.0 |
-| ff, 3.6 V, -40 C, RC high | oxide ratio at every setting to +9 dBm | 1.002 | <= 1.0 |
-| ff, 3.0 V, 85 C, RC low | small-signal gain at 2.400 GHz | 13.69 dB | >= 14 dB |
-| ff, 3.6 V, -40 C, RC high; tt, 3.45 V, 0 C | the -6 dB step at +3 dBm | -4.87, -4.98 dB | -7 to -5 dB |
+| ff, 3.6 V, -40 C, RC high | stress ratio at +9 dBm (slice 0's M1 drain-gate), stress and step benches | 1.034, 1.029 | <= 1.0 |
+| ff, 3.0 V, 85 C, RC low | small-signal gain at 2.400 GHz | 13.42 dB | >= 14 dB |
+| ff, 3.6 V, -40 C, RC high | the -6 dB step at +3 dBm | -4.90 dB | -7 to -5 dB |
 
 ### Model and logic
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| model P1dB minus transistors | same corner, signed | -0.34 | -0.09 | -0.09 | within +-0.5 | dB | model against extracted |
-| model output at PWR = 1 minus transistors | +3 dBm in, same corner, signed | -0.31 | -0.31 | +0.19 | within +-0.5 (own row) | dB | model against extracted |
-| model wake minus transistors | FCCNT = 2, +3 dBm, the RF path with ideal sequencer edges | -2.6 | -0.4 | +0.3 | printed | ns | model against extracted |
-| model P1dB | | 15.93 | 19.94 | 20.51 | >= 15, >= 17 at tt (own rows) | dBm | model |
-| two-tone IM3 at 6 dB back-off | total input power 6 dB under the input P1dB | -43.0 | -42.5 | -34.6 | <= -30 (stretch) | dBc | model |
+| model P1dB minus transistors | same corner, signed | -0.34 | -0.05 | -0.05 | within +-0.5 | dB | model against extracted |
+| model output at PWR = 1 minus transistors | +3 dBm in, same corner, signed | -0.34 | -0.34 | +0.21 | within +-0.5 (own row) | dB | model against extracted |
+| model wake minus transistors | FCCNT = 2, +3 dBm, the RF path with ideal sequencer edges | -2.5 | -1.0 | -0.5 | printed | ns | model against extracted |
+| same, in linear operation | -20 dBm in | -1.2 | -1.2 | +0.3 | printed | ns | model against extracted |
+| model P1dB | | 15.85 | 19.96 | 20.56 | >= 15, >= 17 at tt (own rows) | dBm | model |
+| two-tone IM3 at 6 dB back-off | total input power 6 dB under the input P1dB | -43.0 | -43.0 | -34.4 | <= -30 (stretch) | dBc | model |
 | sequencer testbench failures | Icarus, RTL around the model | | 0 | | 0 | | RTL |
 | unknown outputs after reset | Icarus, RTL and netlist | | 0 | | 0 | | RTL, netlist |
 | worst setup slack | routed, slow and fast, 5 % derate | | 2.150 | | >= 0 | ns | routed |
@@ -321,16 +323,17 @@ The curves are drawn by `make plots` at tt from `signoff sim signoff/sbpa.toml c
 
 ![Pout, gain and PAE against available input power at tt (extracted)](compression_tt.png)
 
-![Wake at tt, FCCNT = 2 at 64 MHz, +3 dBm in: output power and the bias nodes' one-period means from EN (extracted)](wake_tt.png)
+![Wake at tt, FCCNT = 2 at 64 MHz: output power at +3 and -20 dBm in, and the bias nodes' one-period means at +3 dBm, from EN (extracted)](wake_tt.png)
 
 The output-power step at tt is drawn by `make plots` from the compression deck at each setting, swept
-from -20 to +9 dBm, extracted. At the rated +3 dBm the settings give 20.5, 18.2, 15.2 and 12.8 dBm, steps
-of -2.4, -5.3 and -7.8 dB, and each lower setting's PAE is 0.1 to 0.5 point under full power's with its
-drive backed off to the same output.
+from -20 to +9 dBm, extracted. At the rated +3 dBm the settings give 20.4, 18.0, 15.1 and 12.6 dBm, steps
+of -2.4, -5.3 and -7.8 dB. Against full power with its drive backed off to the same output, PAE at the
+rated drive is 0.16 point higher at PWR = 2 and 0.14 and 0.52 point lower at PWR = 1 and 0 (step bench,
+CI run).
 
 ![Pout against available input power at each PWR setting, and PAE against Pout beside full power backed off in drive, tt (extracted)](step_tt.png)
 
-![sbpa_core as drawn, 425 x 366 um](sbpa_core_layout.png)
+![sbpa_core as drawn, 425 x 368 um](sbpa_core_layout.png)
 
 ## Design
 
@@ -351,7 +354,9 @@ peak current is 71.6 mA and the quiescent current 0.2 I1, 7.2 mA a side.
 | M1, nfet_01v8 | 495 um, L 0.15, 144 fingers in slices of 40, 18, 32 and 54 | 1.25 x Ipeak/Jpeak, so the lower density at Iq keeps the class-AB gain flat; slices in whole fingers |
 | M2, nfet_g5v0d10v5 | 1384 um, L 0.5, 144 fingers | carries Ipeak with its gate at the trough, 3.5 x M1 |
 | Cc | 1.76 pF, one MIM a slice | 2.5 x M1's input capacitance |
-| Rcs | 2.93 kohm over the slices, 144/n times that for a slice of n fingers | M1's gate bias from vb1, Rcs (Cc + Cin) = 7.2 ns, well inside the charge |
+| Rcs | 2.93 kohm over the slices, 144/n times that for a slice of n fingers | M1's gate bias from vb1, high against the gate's reactance at 2.45 GHz |
+| Rcs switch, nfet_g5v0d10v5 | 8 um, L 0.5 | opens Rcs at vb1 when the slice is off, and carries the fast charge |
+| gate fast charge, nfet_g5v0d10v5 | 4 um, L 0.5, on fc_hv | bypasses Rcs during the charge; its channel charge is left on the gate at the release |
 | gate switch, nfet_g5v0d10v5 | 4 um a finger of M1, L 0.5, gate fed through 20 kohm | series between a slice's Cc and its gate; its gate floats at 2.45 GHz |
 | off branch | the same nfet and a MIM of 1.44 x the slice's Cin, held at vb1 by a resistor like Rcs | keeps op/on's capacitance when the slice is off |
 | Cb | 8.56 pF, five 29.1 um MIM units | k = Cgd2 / (Cg2 + Cb) = 0.045 |
@@ -366,8 +371,8 @@ damper and the third-harmonic trap (0.794 without the third-harmonic trap, 0.847
 
 Each side's M1 is four slices. Slice 0 is on whenever the amplifier is biased, and slice k (k = 1, 2, 3)
 while PWR is k or more, so PWR = 3, 2, 1 and 0 leave 144, 90, 58 and 40 fingers on. Each slice's Cc
-reaches its gate through a series nfet switch; the slice's Rcs reaches vb1 through a small nfet of its
-own. An off slice opens both, holds its gate at VSS behind the switch and ends its Cc in an off branch
+reaches its gate through a series nfet switch; the slice's Rcs reaches vb1 through an nfet of its own,
+which also carries the gate's fast charge. An off slice opens both, holds its gate at VSS behind the switch and ends its Cc in an off branch
 of about the slice's input capacitance with the gate wiring, so the driver's tank sees about the same
 capacitance at every setting and stays tuned, and an off slice draws nothing from vb1. The switch's gate
 is fed through 20 kohm and follows the channel at 2.45 GHz, so the switch conducts over the gate's whole
@@ -378,11 +383,11 @@ mA.
 The lower settings are nearly linear at +3 dBm, and at PWR = 1 and 0 their gain even rises by up to 1.3 dB
 there at tt (`make plots`, extracted), while full power is 0.5-2.5 dB compressed, depending on the corner's
 gain. Each step therefore moves by about 1.2-1.8 dB over the corners, against a window of 2 dB (step bench,
-CI run of commit 6821ed9, extracted). The slices are set in whole fingers
+CI run of commit 5e51e1e, extracted). The slices are set in whole fingers
 (40, 18, 32 and 54) so that the -3 and -6 dB settings stay within 1 dB at the five corners. The -9 dB
-step then reads -7.78 dB at tt, and 38.5 fingers for slice 0 would centre it. It and the step's PAE are
+step then reads -7.81 dB at tt, and 38.5 fingers for slice 0 would centre it. It and the step's PAE are
 out of reach on the analysis and the attempts in `doc/failures.md` and stay in `signoff/pending`. At the
-crossings the spread is wider still: the -6 dB step reads -4.87 dB at ff, -40 C, 3.6 V with high
+crossings the spread is wider still: the -6 dB step reads -4.90 dB at ff, -40 C, 3.6 V with high
 resistors and capacitors (Output-power step, in Electrical characteristics). The replica is unchanged,
 so each side's quiescent current scales with the slices on.
 
@@ -433,19 +438,31 @@ because its source impedance (about 0.3 kohm with its diodes) into 19 pF left vg
 fast charge is therefore fed from a separate charge chain of three copies of the replica chain, powered
 only while fc is high, at a third of the impedance and with no run current. Its diodes are narrower than
 three copies by 1 + 2 R_chain / (Rb + Rg), because the run diodes also carry both g2 nodes' Rb-Rg
-current, so both chains run at one density and vgrf equals vgr. g2 at the release is within 0.34 % of
+current, so both chains run at one density and vgrf equals vgr. g2 at the release is within 0.50 % of
 its final value at every corner (extracted, CI run). The wake row counts from EN with the reference
 starting at EN, and the release falls about 46 ns after EN on the wake bench, where EN rises 1 ns after
 a clock edge.
 
+Each slice's M1 gate is held at VSS in power-down and must reach vb1 by the release. Through Rcs alone,
+with the slice's Cc, its gate switch's channel, its wiring and the switch in series with Rcs, it took
+21-23 ns at ss_hot, and the wake in linear operation, where the output follows M1's transconductance,
+ran past 100 ns. A 4 um thick nfet on fc_hv therefore bypasses each slice's Rcs during the charge. It
+reaches vb1 through Rcs's own switch, 8 um wide for it, so an off slice's gate stays at VSS. At the
+release the switch's channel charge and the driver's DC drop at op, coupled through Cc, leave each gate
+about 20 mV under vb1, and Rcs restores it in 8-20 ns, slowest at ss_hot. This recovery sets the wake in
+linear operation. At the rated drive the compressed stage hides it. A dummy switch on fc_hv_b took most of
+the kick back but cost about 0.2 dB of the gate's drive, so it is not used.
+
 ### Replica mirror loop
 
-The quiescent current is set by a replica of four fingers of each of M1 and M2 (1:36) at 200 uA of
-iref_core. One finger each (1:144) gave each side's quiescent current a sigma of about 10 % under
-mismatch. M2r's gate sits at vg2c, so M1r's drain matches M1's drain x. A thick follower (Msf) from
+The quiescent current is set by a replica of four fingers of M1 (1:36) at 200 uA of iref_core, under six
+fingers of M2. One finger each (1:144) gave each side's quiescent current a sigma of about 10 % under
+mismatch. M2r's gate sits at vg2c, so M1r's drain follows M1's drain x. At the low settings M2 runs at the
+slices' share of its full-power density, and M2r's lower density keeps xr nearer x there, at 1.5 % less
+current at full power. A thick follower (Msf) from
 M2r's drain drives vbf, which is joined to vb1 in the top level, and vb1 feeds both M1 gates through
 Rcs. vbf and vb1 are separate ports of sbpa_core, so the loop bench can break the loop with Tian's probe
-without moving its DC point. Its phase margin is 69.6 degrees or more (extracted, CI run).
+without moving its DC point. Its phase margin is 53.5 degrees or more at every setting (extracted, CI run).
 
 ### Driver
 
@@ -491,7 +508,7 @@ and one pull-down sinks 8.8 times the pfet's current there. The output stage of 
 
 ### Drawn core
 
-sbpa_core is drawn by a Magic script from the PDK's generators and occupies 425 x 366 um (0.156 mm^2).
+sbpa_core is drawn by a Magic script from the PDK's generators and occupies 425 x 368 um (0.156 mm^2).
 M1 and M2 are rows of units with the two sides mirror images interleaved about the centre, and the
 replica's fingers sit at the centre of the rows they copy. M1's units are grouped by slice, slice 0
 innermost, in the order of the Cc row above them, so each slice's gate track runs only over its own
@@ -514,7 +531,7 @@ The extraction adds about 0.44 pF on each drain and about 0.35 pF on each side's
 `design/sizing.py`, taken from an extraction with slices of 40, 18, 32 and 54 fingers). The output balun
 and the driver's tank are tuned with these capacitances, which are named in `design/sizing.py` with the
 gate switches' share at op fitted by AC runs of the whole path with the extracted core, so the driver's
-tank inductance is 4.20 nH. The schematic of sbpa_core alone,
+tank inductance is 4.16 nH. The schematic of sbpa_core alone,
 which carries no wire loads, is therefore detuned, and only the extracted core is judged.
 
 ## Model
@@ -540,14 +557,18 @@ gain rise up to 1.3 dB at +3 dBm (tt, `make plots`, extracted), so each has its 
 phi = alpha x^2 / (1 + beta x^2), which only the two-tone figure uses.
 
 The driver's envelope s(t) is 0 until drv_on and then rises as 1 - exp(-(t - t_on - t_d) / tau). While the
-reference and the cascode gates settle after bias_on, the output is short by r(t) = 1 - k_s exp(-(t -
-t_bias) / tau_s), which sets the last half decibel of the wake. The wake delay is thus the sequencer's
-clock wait and FCCNT periods plus the measured turn-on and settling. k_s and tau_s are fitted at FCCNT = 2,
-so other counts extrapolate them. The supply current in run is the bias and core current with every
+reference and the gates' bias settle after bias_on, the output is short by
+
+    r(t) = 1 - k_s exp(-(t - t_bias) / tau_s) / (1 + (a_in / a_s)^2)
+
+(held at 0 or more), which sets the last half decibel of the wake. In linear operation the output follows
+the gates' bias and the shortfall is whole; at a high drive the class-AB stage follows its swing and the
+shortfall fades. The wake delay is thus the sequencer's clock wait and FCCNT periods plus the measured
+turn-on and settling. k_s and tau_s are fitted at FCCNT = 2, so other counts extrapolate them. The supply current in run is the bias and core current with every
 slice on, less each off slice's quiescent current, plus the driver's after drv_on, plus a linear and a
 square term in a_out. In power-down it is the power-down deck's VDD + VDIG + IREF at the corner, held at
 every temperature because the IREF keeper and the logic set it (1.20 uA at tt 27 C from the model bench and
-1.19 uA at tt 85 C from the power-down bench, CI run of commit 6821ed9, extracted). Each stage's g and A move with VDD and temperature by first-order coefficients, and the other
+1.19 uA at tt 85 C from the power-down bench, CI run of commit 5e51e1e, extracted). Each stage's g and A move with VDD and temperature by first-order coefficients, and the other
 parameters hold at the corner where they were fitted.
 
 The parameters come from simulations that the `model` bench makes at each corner, with sbpa_core
@@ -557,29 +578,29 @@ balun into 50 ohm, fed by a current injected at op/on beside the quiet driver, s
 output impedance. It runs at full power over eight levels and at each lower setting over three (the
 small-signal reference and the swings around the rated drive). The core's input admittance changes with
 its output swing, which the driver block lacks, so the driver block's interface voltage is carried over by
-the two blocks' measured admittances. The turn-on and the settling come from the RF path woken at +3 dBm
-by the sequencer's edges at FCCNT = 2 (`tb/model_wake.sp`, the level shifters in the path, the sequencer's
-cells not). The VDD and temperature coefficients are the typical defaults', fitted by `make
+the two blocks' measured admittances. The turn-on comes from the RF path woken at +3 dBm by the
+sequencer's edges at FCCNT = 2 (`tb/model_wake.sp`, the level shifters in the path, the sequencer's cells
+not), k_s and tau_s from the same path woken at -20 dBm, and a_s from the share at +3 dBm on that tau_s. The VDD and temperature coefficients are the typical defaults', fitted by `make
 model-defaults` on both blocks run again 0.3 V and 30 C inside tt's ranges; at the fit point they multiply
 zero, so they do not move the bench's figures. The bench then sweeps the model in Icarus in 0.05 dB steps,
 finds its P1dB against its -35 dBm gain, takes its output at PWR = 1 and +3 dBm and its wake, and runs the
 whole path's own compression search at full power and at PWR = 1 on transistors, which the fit never sees.
 
-| corner | P1dB, model / transistors, dBm | difference, dB | Pout at PWR = 1, +3 dBm, model / transistors, dBm | difference, dB | wake, model / transistors, ns | difference, ns | IM3, dBc | power-down, uA |
+| corner | P1dB, model / transistors, dBm | difference, dB | Pout at PWR = 1, +3 dBm, model / transistors, dBm | difference, dB | wake at +3 dBm, model / transistors, ns | wake at -20 dBm, model / transistors, ns | IM3, dBc | power-down, uA |
 |---|---|---|---|---|---|---|---|---|
-| tt | 19.94 / 20.03 | -0.09 | 14.88 / 15.19 | -0.31 | 60.0 / 60.4 | -0.4 | -42.5 | 1.20 |
-| ss_hot | 15.93 / 16.26 | -0.33 | 10.39 / 10.28 | +0.11 | 82.3 / 84.9 | -2.6 | -34.6 | 0.98 |
-| ss_cold | 19.31 / 19.61 | -0.29 | 14.74 / 14.65 | +0.09 | 62.0 / 61.6 | +0.3 | -39.6 | 1.06 |
-| ff_cold | 20.51 / 20.85 | -0.34 | 16.07 / 15.88 | +0.19 | 52.8 / 53.5 | -0.7 | -40.6 | 1.67 |
-| ff_hot | 20.15 / 20.33 | -0.18 | 12.50 / 12.43 | +0.07 | 63.3 / 63.7 | -0.4 | -43.0 | 1.53 |
+| tt | 19.96 / 20.02 | -0.05 | 14.73 / 15.07 | -0.34 | 52.4 / 53.5 | 64.1 / 65.3 | -43.0 | 1.20 |
+| ss_hot | 15.85 / 16.19 | -0.34 | 10.22 / 10.16 | +0.06 | 59.1 / 59.6 | 78.3 / 79.2 | -34.4 | 0.98 |
+| ss_cold | 19.30 / 19.56 | -0.26 | 14.58 / 14.55 | +0.03 | 51.6 / 52.2 | 61.9 / 61.6 | -39.5 | 1.06 |
+| ff_cold | 20.56 / 20.85 | -0.29 | 15.93 / 15.72 | +0.21 | 52.1 / 53.1 | 59.6 / 60.0 | -40.5 | 1.67 |
+| ff_hot | 20.14 / 20.31 | -0.17 | 12.33 / 12.25 | +0.08 | 55.9 / 58.4 | 66.7 / 67.3 | -42.8 | 1.53 |
 
-These are from the CI run of commit 6821ed9 (model against extracted, each corner's own fit); `signoff sim
-signoff/sbpa.toml model` at the five corners gave the same figures. The limits are +-0.5 dB on P1dB and on the
-PWR = 1 output (own row `model_step`). The wake is printed, not judged. The transistors' wake here is the RF
-path's from EN with ideal sequencer edges; the wake bench, with the sequencer's cells, reads about 0.8 ns
-longer at tt (61.2 ns). The model's small-signal gain agrees with the transistors' within 0.035 dB at every
-corner. With AM-AM alone the IM3 figures are 0.5-4.4 dB lower, so IM3 is an estimate that rests on the fitted
-AM-PM (see the record below).
+These are from the CI run of commit 5e51e1e (model against extracted, each corner's own fit). The limits
+are +-0.5 dB on P1dB and on the PWR = 1 output (own row `model_step`). The wake is printed, not judged. The
+transistors' wake here is the RF path's from EN with ideal sequencer edges; the wake bench, with the
+sequencer's cells, reads 0.8 ns longer at tt at +3 dBm (54.3 ns) and 0.4 ns shorter at -20 dBm (64.9 ns).
+The model's small-signal gain agrees with the transistors' within 0.035 dB at every corner. With AM-AM alone
+the IM3 figures are 0.6-4.3 dB lower, so IM3 is an estimate that rests on the fitted AM-PM (see the record
+below).
 
 On the design before the output-power step, the VDD and temperature terms were checked at tt against the
 transistors away from the fit point (`signoff sim signoff/sbpa.toml compression --corner tt --at temp=85`,
@@ -588,16 +609,16 @@ against 20.24 dBm. At 3.0 V it gave 18.94 dBm against 18.96 dBm (`--at vdd=3.0`)
 again on this design.
 
 The model's default parameters are the typical corner's (`model/sbpa_model_tt.svh`, written by `make
-model-defaults`). The sequencer's testbench uses them. There the model is ready 45.5-60.8 ns after EN at
-FCCNT = 2 and 64 MHz, depending on EN's phase against CLK (60.0 ns for EN 1 ns after an edge), and at
-+3 dBm its output at PWR = 2, 1 and 0 is 2.56, 5.60 and 8.17 dB under full power's, against the
-transistors' 2.39, 5.31 and 7.78 dB at tt (`tb/logic.sh` and the step bench, run on this design).
+model-defaults`). The sequencer's testbench uses them at +3 dBm. There the model is ready 37.9-53.2 ns
+after EN at FCCNT = 2 and 64 MHz, depending on EN's phase against CLK (52.4 ns for EN 1 ns after an edge),
+and its output at PWR = 2, 1 and 0 is 2.60, 5.68 and 8.23 dB under full power's, against the transistors'
+2.41, 5.36 and 7.81 dB at tt (`tb/logic.sh` and the step bench, run on this design).
 
 `make model-record` runs the whole path's AM-AM and AM-PM at tt in 24 levels against the model. Its
-record is Model against the transistors at tt (`doc/model_sweep.md`, with `doc/model_tt.png`), run on this design. AM-AM agrees within 0.18 dB, and P1dB on
-the 24 levels is 20.21 dBm against the model's 19.94 dBm. AM-PM on transistors peaks at 7.5 degrees near
-0 dBm in, while the model's, fitted on the blocks, reaches only 2.3 degrees. The model's phase is thus up to
-5.3 degrees low, and its IM3 figures, which rest on that phase, read optimistic.
+record is Model against the transistors at tt (`doc/model_sweep.md`, with `doc/model_tt.png`), run on this design. AM-AM agrees within 0.17 dB, and P1dB on
+the 24 levels is 20.18 dBm against the model's 19.96 dBm. AM-PM on transistors peaks at 7.6 degrees near
+0 dBm in, while the model's, fitted on the blocks, reaches only 2.4 degrees. The model's phase is thus up to
+5.2 degrees low, and its IM3 figures, which rest on that phase, read optimistic.
 
 ## Sequencer
 
@@ -635,5 +656,5 @@ because it is asynchronous.
 | worst hold slack | 0.222 ns, the held PWR's own loop | fast |
 | routing DRC and antenna violations | 0 | |
 
-The slacks and violations are from the CI run of commit 6821ed9; the cell count
+The slacks and violations are from the CI run of commit 5e51e1e; the cell count
 and area are from the flow run made while the RTL was written (`make flow`).

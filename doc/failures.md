@@ -171,7 +171,15 @@ its wiring estimated from the earlier drawn core, unless a note says extracted.
   PWR = 0 to 3. Full power is unchanged, and the nominal error is 2.7 to 5.5 % at every setting and
   corner. The segments' switches first sat in the drain, where an off segment's inverted channel
   loaded xr and the loop's phase margin fell to 44 degrees at ss_cold. In the source they cut it off,
-  and the margin is 61.6 degrees.
+  and the margin is 61.6 degrees. The trim was not drawn, and M2r stayed at 4 fingers with the row met
+  at 14.99 % at PWR = 0.
+- **Quiescent current over 15 % on a new draw.** The gates' fast-charge switches change the order of the
+  extracted netlist, so the 8 fixed-seed samples are drawn afresh: sample 3 read 15.28 % at PWR = 0
+  (clean-clone CI run of commit afe1a9c, extracted), with the nominal error unchanged at 8.70 %. The 4-finger
+  M2r's margin had been that of one draw. Fix: M2r at 6 fingers, 1.5 times M1r's, which brings xr nearer x at
+  the low settings: 13.59 % worst at PWR = 0 (12.54 % with 8 fingers, for 3 % less Iq at full power), full
+  power's Iq 1.5 % lower (7.08-7.56 mA), the loop's phase margin 53.5 degrees at least and the gain 0.08 dB
+  lower (`signoff sim signoff/sbpa.toml iq loop compression`, extracted).
 
 ## Third-harmonic trap and the band
 
@@ -197,6 +205,44 @@ Without the third-harmonic trap, P1dB at ss_hot is 16.44 dBm and PAE 24.6 %; the
 - **Series blocker instead of a shunt trap.** A parallel L-C at 3f0 (0.5 nH) in series with RFOUT keeps
   the drains' 3f0 termination, but the whole load current flows through an inductor whose Q at f0 is 5
   when its Q is 15 at 3f0: 0.28 dB and 1.6 points at ss_hot, and ss_cold's H3 only -9.0 dBm. Not used.
+
+## Wake in linear operation
+
+These notes come from the wake bench (`signoff sim signoff/sbpa.toml wake`) and, where they say RF path, from
+the model bench's deck of the RF path woken by ideal sequencer edges (`tb/model_wake.sp`), extracted core.
+
+- **Wake slow in linear operation.** In power-down each slice's M1 gate is held at VSS, and at bias_on it
+  charged toward vb1 through its Rcs alone, because the fast charge reached g2 only. With the slice's Cc, the
+  gate switch's channel, the gate wiring and the 2 um switch in series with Rcs, that took about 21-23 ns at
+  ss_hot, where Rcs (Cc + Cin) is 7.2 ns by the design values. At +3 dBm the compressed stage hid the gates'
+  tail (87.3 ns at ss_hot), but at -20 dBm the output follows M1's transconductance: 118.0 ns at ss_hot and
+  104.9 ns at ss_cold against 100 ns (bench run to EN + 250 ns on commit 77ec3f1). Fix: a 4 um fast-charge
+  switch on fc_hv around each slice's Rcs, through the slice's own switch widened to 8 um so that only an on
+  slice charges: 60.0-78.4 ns at -20 dBm and 53.1-59.6 ns at +3 dBm over the corners (wake bench, CI run
+  of commit 5e51e1e).
+- **Release kick.** With the gates fast-charged, the wake in linear operation ends when they recover from
+  the release: the switch's channel charge and the driver's DC drop at op (17 mV at ss_hot) through Cc pull
+  each gate about 20 mV under vb1 at every corner, and Rcs restores it in 8-20 ns, slowest at ss_hot. Tried
+  and not used: a dummy of the switch on fc_hv_b on each gate took most of the kick back (68.6 against 75.5 ns
+  at ss_hot, schematic RF path) but cost about 0.2 dB of the gate's drive, and Magic gave its shorted
+  diffusion the whole node's area; an 8 um switch woke 2 ns slower; the fast path as a separate pair of
+  switches from vb1, with Rcs's own switch left at 2 um, woke 2.4 ns slower at ss_hot for the same gain.
+- **Wake bench's final taken too early.** The deck stopped at EN + 130 ns and took its final value from the
+  last 8 periods. In linear operation the output there was still 0.24 dB under its settled value (ss_hot,
+  -10 dBm, against a run to EN + 420 ns), so even the on time read short. Fix: the final is the last 48
+  periods, and the 48 before them must agree within 0.05 dB or the run fails. After the fast charge the
+  runs stop at EN + 170 ns, where the two windows agree within 0.014 dB at the worst corner (RF path).
+- **Start-up row blind to the slowest gate.** The wake bench watched slice 0's gates alone. Slice 3's, with
+  the largest Cc behind the smallest Rcs and the same 2 um switch, lagged most (52 against 20 mV under at
+  80 ns, ss_hot, -10 dBm), and with it the start-up row read 108.4 ns at ss_hot. Fix: every slice's gate is
+  written, and a gate counts where its slice's control is high at the end of the run.
+- **Gain lost to the fast-charge switches.** Placed last in the slice row, the switches and the fc_hv track
+  moved every gate riser against Cb: 7 fF more a side from the gates to VSS and 6 fF to g2, and 0.15 dB of
+  gain at ss_hot before the tank was retuned. Fix: the switch next to the off branch's, which brought the
+  gates' wiring back within 5 fF of before, and the sizing's wiring constants taken from the new extraction.
+  0.13 dB of small-signal gain stays lost at every corner after the retune (15.63 against 15.77 dB at
+  ss_hot, compression bench), from the switches' capacitance on the gates and on Rcs's far end; every row
+  still holds.
 
 ## Crossings
 
@@ -371,8 +417,9 @@ devices) missed three figures that the five corners meet. They stay open in `sig
   with the longest runs first, which left the spec group's last minute to short runs. A clean clone of commit
   3080c77 then printed 17 min 22 s (spec group 877 s), and one of c9afc17, the design before the model's
   settings, 18 min 42 s (spec group 918 s) right after it; a later pair printed 20 min 27 s (054b180,
-  documents only after 3080c77) and 22 min 3 s (c9afc17). Still over 13 minutes on this machine that day: open
-  in `signoff/pending`.
+  documents only after 3080c77) and 22 min 3 s (c9afc17). Still over 13 minutes on this machine that day. On
+  2026-12-23 the same machine printed 10 min 48 s for commit 5e51e1e, whose wake runs are longer, so the item
+  is closed.
 - **P1dB moved with the drive levels.** A straight line between levels 3 dB apart lies under a compressing
   gain curve, so P1dB read low by up to 0.43 dB and moved 0.3-0.4 dB when the levels moved. Fix: the
   1 dB crossing on the parabola through three levels, within 0.06 dB of a 1 dB-step run.
@@ -403,6 +450,13 @@ devices) missed three figures that the five corners meet. They stay open in `sig
   reference and g2 settle from bias_on. Fix: the turn-on and a slow rise from bias_on are fitted on the RF
   path woken by the sequencer's edges at the rated drive (`tb/model_wake.sp`): 60.0 ns against the
   transistors' 60.4 ns at tt (CI run of 6821ed9, model against extracted).
+- **Wake fitted at the rated drive only.** The output's slow rise was fitted at +3 dBm, where the
+  compressed stage hides the bias's settling, so in linear operation the model read the wake 11-20 ns
+  short of the transistors after the gates' fast charge (RF path, tt and ss_hot). A shortfall on the
+  stage's gain inside Rapp's law, fitted at -20 dBm, then read ss_hot 16 ns long at +3 dBm. Fix: the slow
+  rise is fitted at -20 dBm, its share at +3 dBm on the same time constant, and the share fades with the
+  input amplitude between them: within -2.5 to -0.5 ns at +3 dBm and -1.2 to +0.3 ns at -20 dBm over the
+  five corners (model bench, CI run of commit 5e51e1e, extracted).
 - **AM-PM low, not fixed.** On this design the whole path's phase rises 7.5 degrees by 0 dBm in
   (`make model-record`, extracted core), while the phase laws fitted on the two blocks give 2.3 degrees. The blocks'
   phases do not add up to the path's, and the model's IM3 reads optimistic by an amount not measured.
