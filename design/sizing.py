@@ -49,7 +49,7 @@ R_W = 3.5              # W(M2)/W(M1): beyond 3.5 the knee improves < 40 mV per s
 WF1_NOM = 2.7          # M1 finger width in the sweeps, um; the design's is W1/M (M1r is one finger of it)
 WF2_NOM = WF1_NOM * R_W  # M2 likewise, W2/M
 IREF = 200e-6          # iref_core at tt
-NF_REP = 4             # replica fingers of each of M1r and M2r: one finger gave each side's Iq sigma ~10 % under mismatch
+NF_REP = 4             # M1r's fingers, the replica ratio's unit: one finger gave each side's Iq sigma ~10 % under mismatch
 NF_REP2 = 6            # M2r's fingers, 1.5 x M1r's: at the low settings M2 runs at the slices' share of its density, and
                        # M2r at a lower density brings xr nearer x there (full power's Iq 1.5 % lower)
 FREQ = 2.45e9
@@ -389,8 +389,8 @@ def main():
     ropt = v1 / i1
     ipk = 2 * i1
     iq = 0.2 * i1
-    # NF_REP x M fingers per device, so that the replica (NF_REP fingers each) has the very finger of M1 and
-    # M2: narrow devices bin differently (a 2.7 um finger against 5 um ones is 2x off at ff, -40 C)
+    # NF_REP x M fingers per device, so that the replica's fingers (NF_REP of M1r, NF_REP2 of M2r) are the very
+    # fingers of M1 and M2: narrow devices bin differently (a 2.7 um finger against 5 um ones is 2x off at ff, -40 C)
     mrep = 2 * int(round(iq / IREF / 2))
     nf1 = nf2 = NF_REP * mrep
     wf1_min = ipk / j1 / nf1
