@@ -68,7 +68,7 @@ corner shows, printed every value of both configurations' `spec/values.csv` the 
 | self-bias start-up, every bias node within 2 %, ns (<= 100) | 64.6 | 68.9 | 61.3 | 61.5 | 65.8 |
 | g2 at the fast charge's release, off its final value, % (<= 2, own row) | 0.36 | 0.18 | 0.24 | 0.46 | 0.50 |
 | whole circuit woken by its sequencer, +3 dBm in: Pout, dBm (>= 15) | 20.49 | 17.10 | 20.26 | 21.52 | 18.81 |
-| power-down current at 85 C, VDD + VDIG + IREF, CLK running, uA (<= 5) | 1.19 | 0.98 | 0.98 | 1.53 | 1.53 |
+| power-down current at 85 C, VDD + VDIG + IREF, CLK running, sequencer cells without junction or wiring capacitance, which leaves out part of the running clock's current, uA (<= 5) | 1.19 | 0.98 | 0.98 | 1.53 | 1.53 |
 | IREF pin in power-down at 85 C, V (0.5-1.5, own row) | 0.71 | 0.73 | 0.73 | 0.69 | 0.69 |
 | quiescent power, mW (<= 120, tt only) | 83.2 | | | | |
 | stability, least mu 0.1-10 GHz (>= 1.0) | 1.039 | 1.039 | 1.039 | 1.038 | 1.039 |
@@ -89,7 +89,7 @@ corner shows, printed every value of both configurations' `spec/values.csv` the 
 | model P1dB minus transistors, dB (within +-0.5) | -0.05 | -0.34 | -0.26 | -0.29 | -0.17 |
 | model output at PWR = 1 and +3 dBm minus transistors, dB (within +-0.5, own row) | -0.34 | +0.06 | +0.03 | +0.21 | +0.08 |
 | model P1dB, dBm (>= 15, own row; >= 17 at tt, own row) | 19.96 | 15.85 | 19.30 | 20.56 | 20.14 |
-| two-tone IM3 at 6 dB back-off, model, dBc (<= -30, stretch) | -43.0 | -34.4 | -39.5 | -40.5 | -42.8 |
+| two-tone IM3 at 6 dB back-off, model, optimistic because the model's AM-PM is up to 5.2 degrees low at tt (`make model-record`), dBc (<= -30, stretch) | -43.0 | -34.4 | -39.5 | -40.5 | -42.8 |
 | sbpa_core alone, P1dB, dBm (>= 15, `signoff/sbpa_core.toml`) | 19.85 | 18.21 | 19.25 | 21.13 | 20.26 |
 
 The sequencer's self-checking testbench around the model had 0 failures and its reset test 0 unknown

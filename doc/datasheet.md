@@ -61,7 +61,7 @@ and the sequencer (synthesised to sky130_fd_sc_hd cells) are schematics.
 | iref | input | analog | 10 uA reference current sunk by the pin, from the radio, gated with EN (see Power-down and IREF) |
 | en | input | vdig | enable, high for operation, synchronous to clk |
 | clk | input | vdig | sequencer clock, 64 MHz |
-| rst_n | input | vdig | asynchronous clear, active low |
+| rst_n | input | vdig | asynchronous clear, active low; must be low, or EN low, while VDIG comes up, because the flops have no power-on reset |
 | fccnt2, fccnt1, fccnt0 | input | vdig | fast-charge count FCCNT[2:0], held static |
 | pwr1, pwr0 | input | vdig | output-power setting PWR[1:0]: 3 full power, 2, 1 and 0 about 3, 6 and 9 dB under it; sampled at the wake |
 
@@ -94,9 +94,11 @@ the clock has already stopped. Every flop is clocked through a latch clock gate
 The radio must gate its reference off in sleep and start it together with EN. In power-down a keeper of
 a few hundred nA from VDD (three 0.42/20 um thick pfets in series, off in run) feeds the IREF input
 diode, so the pin rests a little under its run voltage (0.69-0.73 V at 85 C, extracted, CI run) and the
-reference has little to recharge at wake. The keeper's current is part of the power-down figure. A
-reference left running in sleep would add its 10 uA to the power-down current, and the 5 uA limit would
-not be met.
+reference has little to recharge at wake. The reference alone charges the rest of the way, so the wake
+figures hold with at most 1 pF on the IREF pin and the reference at 10 uA within 0.2 ns of EN, as on the
+wake bench; more capacitance or a slower start lengthens the wake. The keeper's current is part of the
+power-down figure. A reference left running in sleep would add its 10 uA to the power-down current, and
+the 5 uA limit would not be met.
 
 ## Electrical characteristics
 
@@ -232,7 +234,7 @@ capacitors (`make crossings`, nominal devices) slice 0's M1 reaches 1.034 of its
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| EN to output within 0.5 dB of final | FCCNT = 2 at 64 MHz, +3 dBm, IREF starting at EN | 53.1 | 54.3 | 59.6 | <= 100 | ns | extracted |
+| EN to output within 0.5 dB of final | FCCNT = 2 at 64 MHz, +3 dBm, IREF source as in Power-down and IREF | 53.1 | 54.3 | 59.6 | <= 100 | ns | extracted |
 | same, in linear operation | -20 dBm in | 60.0 | 64.9 | 78.4 | <= 100 (own row) | ns | extracted |
 | same, at PWR = 0 | +3 dBm, ss_hot only | | | 60.0 | <= 100 | ns | extracted |
 | self-bias start-up, every bias node within 2 % | +3 dBm run | 61.3 | 64.6 | 68.9 | <= 100 | ns | extracted |
@@ -254,7 +256,7 @@ vcm and vcasd, and the IREF pin.
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
 | quiescent power | run, no RF, tt 3.3 V only | | 83.2 | | <= 120 | mW | extracted |
-| power-down current, VDD + VDIG + IREF | 85 C, EN low, CLK running, reference off | 0.98 | 1.19 | 1.53 | <= 5 | uA | extracted |
+| power-down current, VDD + VDIG + IREF | 85 C, EN low, CLK running, reference off; sequencer cells without junction or wiring capacitance, which leaves out part of the running clock's current | 0.98 | 1.19 | 1.53 | <= 5 | uA | extracted |
 | IREF pin voltage in power-down | 85 C, reference off | 0.69 | 0.71 | 0.73 | 0.5-1.5 | V | extracted |
 
 ### Bus currents
@@ -309,7 +311,7 @@ there, and each stays open in `signoff/pending`:
 | model wake minus transistors | FCCNT = 2, +3 dBm, the RF path with ideal sequencer edges | -2.5 | -1.0 | -0.5 | printed | ns | model against extracted |
 | same, in linear operation | -20 dBm in | -1.2 | -1.2 | +0.3 | printed | ns | model against extracted |
 | model P1dB | | 15.85 | 19.96 | 20.56 | >= 15, >= 17 at tt (own rows) | dBm | model |
-| two-tone IM3 at 6 dB back-off | total input power 6 dB under the input P1dB | -43.0 | -43.0 | -34.4 | <= -30 (stretch) | dBc | model |
+| two-tone IM3 at 6 dB back-off | total input power 6 dB under the input P1dB; optimistic, because the model's AM-PM is up to 5.2 degrees low at tt (Model) | -43.0 | -43.0 | -34.4 | <= -30 (stretch) | dBc | model |
 | sequencer testbench failures | Icarus, RTL around the model | | 0 | | 0 | | RTL |
 | unknown outputs after reset | Icarus, RTL and netlist | | 0 | | 0 | | RTL, netlist |
 | worst setup slack | routed, slow and fast, 5 % derate | | 2.150 | | >= 0 | ns | routed |
