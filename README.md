@@ -50,9 +50,10 @@ figures. The clone had no `shared/` beside it, so its lock check read not applic
 figures are **extracted** for sbpa_core (Magic's extraction with its parallel fingers merged, `make
 extract`) and **schematic** for the other blocks, with lumped baluns, inductors and traps. The model's
 figures are **model**, each from its own fit at that corner, against the extracted circuit. Full power
-(PWR = 3) and the rated +3 dBm drive unless a row names a setting or a drive. A later clean clone of commit
+(PWR = 3) and the rated +3 dBm drive unless a row names a setting or a drive. Later clean clones of commit
 334dab4, which after 5e51e1e changes the documents and the model bench's handling of a slow rise that no
-corner shows, printed every value of both configurations' `spec/values.csv` the same, in 10 min 49 s.
+corner shows, and of commit 71cf3c3, which changes the documents again, printed every value of both
+configurations' `spec/values.csv` the same, in 10 min 49 s and 9 min 37 s.
 
 | row (limit) | tt 3.3 V 27 C | ss_hot 3.0 V 85 C | ss_cold 3.0 V -40 C | ff_cold 3.6 V -40 C | ff_hot 3.6 V 85 C |
 |---|---|---|---|---|---|
