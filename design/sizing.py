@@ -87,9 +87,10 @@ C_G1_X = 31e-15        # M1's gates to x
 C_OP_VSS = 23e-15      # op to VSS, less the gate
 C_FC = 2.4e-15         # each slice's gate fast-charge switch, off, at M1's gate (the kit's models at tt); the off branch
                        # carries it too
-C_OP_SWITCH = 0.226e-12  # the slices' gate switches and off branches seen at op, per side: with it the tank is the
-                         # 4.2 nH whose gain at 2.45 GHz is highest at the weakest corner in AC runs of the whole
-                         # path with the extracted core (15.5 dB at ff_hot, 15.8 dB at ss_hot)
+C_OP_SWITCH = 0.218e-12  # the slices' gate switches and off branches seen at op, per side: with it the tank is
+                         # 4.19 nH, between the least gain, ff at 3.0 V and 85 C at 2.45 GHz, which a larger tank
+                         # raises, and ss_hot's PAE at 2.4835 GHz, which it lowers: about 0.06 dB against 0.25 points
+                         # for each 0.03 nH (compression runs of the whole path, extracted core)
 # outside the core: the top level's route estimates, and the driver's own drain capacitance per side (the
 # admittance at op/on at tt, schematic, less the tank and the core's input: 0.598 pF, of which the core 0.502)
 C_ROUTE_D = 40e-15

@@ -6,7 +6,7 @@ The plan was reviewed four times by readers who had no part in it: once before a
 (R3-1 to R3-8), once on the plan for the output-power step and the second-harmonic trap (R4-1 to
 R4-5), and once on that design's spectral and band gaps and its step (R5-2 in part and R5-5 to R5-8; R5-1,
 R5-3, R5-4, R5-9 and R5-2's driver budget concern ruggedness and later drawn blocks and are not built
-yet). R6-1 was shown by a held-out run of the wake in linear operation. Each fault they could show is listed below with the case that fails, its severity, what
+yet). R6-1 was shown by a held-out run of the wake in linear operation. R7-1 came from a run of the gain at the crossing of fast devices, 3.0 V and 85 C. Each fault they could show is listed below with the case that fails, its severity, what
 the design does about it, and the run or test that covers it. The figures of R4-1 to R4-5 are from the
 CI run of 2026-12-22 on a clean clone of commit a7191a2 (``signoff run`` on both configurations, report
 in ``build/signoff/``); the earlier rows keep those of the CI run of 2026-12-21 on commit 604cfc7, the
@@ -283,3 +283,9 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
      - high
      - A fast-charge switch around each slice's Rcs.
      - Own row ``wake_linear`` (-20 dBm, every corner): 60.0 to 78.4 ns.
+   * - R7-1
+     - Gain at 2.45 GHz at ff, 3.0 V, 85 C, on no corner, fell 0.26 dB with the fast charge and M2r's 6
+       fingers (14.09 dB, AC).
+     - low
+     - Driver tank back at 4.19 nH.
+     - Own row ``gain_lv``.

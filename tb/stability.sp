@@ -34,14 +34,16 @@ let at_min = real(mu) eq mu_min
 let mu_min_ghz = vecmax(freq * at_min) / 1e9
 print mu_min_ghz
 
-* match and gain at the carrier
+* band, 2.4-2.5 GHz, a point every 5 MHz
+sp lin 21 2.4g 2.5g
+
+* match and gain at the carrier, a point of the band's sweep
+* A line between the wide sweep's nearest points, 2.40 and 2.51 GHz, read the gain 0.2-0.3 dB low.
 let s11_db = db(s_1_1)
 let s21_db = db(s_2_1)
 meas sp s11_db_2g45 find s11_db at=2.45e9
 meas sp s21_db_2g45 find s21_db at=2.45e9
 
-* band, 2.4-2.5 GHz
-sp lin 21 2.4g 2.5g
 let d = s_1_1 * s_2_2 - s_1_2 * s_2_1
 let c11 = real(s_1_1) - j(imag(s_1_1))
 let mu = (1 - mag(s_1_1)^2) / (mag(s_2_2 - c11 * d) + mag(s_1_2 * s_2_1))

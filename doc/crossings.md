@@ -8,143 +8,148 @@ status is signoff's own verdict of that row at that corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 21.345 | dBm | ss_cold_hv | 21.345 | 21.345 | met on the schematic |
-| Power-added efficiency at the 1 dB compression point | at least 20 | 40.262 | % | ss_cold_hv | 40.262 | 40.262 | met on the schematic |
-| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 20.565 | dB | ss_cold_hv | 20.565 | 20.565 | met on the schematic |
-| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 0.92453 |  | ss_cold_hv | 0.92453 | 0.92453 | met on the schematic |
+| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 21.311 | dBm | ss_cold_hv | 21.311 | 21.311 | met on the schematic |
+| Power-added efficiency at the 1 dB compression point | at least 20 | 40.102 | % | ss_cold_hv | 40.102 | 40.102 | met on the schematic |
+| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 20.413 | dB | ss_cold_hv | 20.413 | 20.413 | met on the schematic |
+| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 0.91661 |  | ss_cold_hv | 0.91661 | 0.91661 | met on the schematic |
 | Power-down supply current at 85 C, VDD and VDIG together | at most 5 | 1.1605 | uA | ss_cold_hv temp=85 | 1.1605 | 1.1605 | met on the schematic |
 | Least Edwards-Sinsky mu factor, 50 ohm input to 50 ohm output, 0.1 to 10 GHz, enabled | at least 1 | 1.0385 |  | ss_cold_hv | 1.0385 | 1.0385 | met on the schematic |
-| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.92469 |  | ss_cold_hv | 0.92469 | 0.92469 | met on the schematic |
-| Output at PWR = 2 against full power (PWR = 3) at the rated +3 dBm drive, same corner: -3 dB within 1 dB (design review R4-2) | at least -4, at most -2 | -2.6227 | dB | ss_cold_hv | -2.6227 | -2.6227 | met on the schematic |
-| Output at PWR = 1 against full power at the rated +3 dBm drive, same corner: -6 dB within 1 dB (design review R4-2) | at least -7, at most -5 | -5.7404 | dB | ss_cold_hv | -5.7404 | -5.7404 | met on the schematic |
-| Output at PWR = 0 against full power at the rated +3 dBm drive, same corner: -9 dB within 1 dB (design review R4-2) | at least -10, at most -8 | -8.2755 | dB | ss_cold_hv | -8.2755 | -8.2755 | met on the schematic |
-| PAE at each lower setting at +3 dBm minus full power's PAE at the same output from its drive sweep, the least of the three | at least 0 | -0.3841 | points | ss_cold_hv | -0.3841 | -0.3841 | missed on the schematic |
-| Driver's op/on amplitude at +3 dBm and its small-signal gain at each lower setting against full power's, the largest deviation: the tank stays tuned (design review R4-1) | at most 1 | 0.18183 | dB | ss_cold_hv | 0.18183 | 0.18183 | met on the schematic |
-| Worst stress ratio of both stages at every setting up to the absolute maximum input, +9 dBm, 3 dB or more past full power's compression (design review R4-4) | at most 1 | 0.91838 |  | ss_cold_hv | 0.91838 | 0.91838 | met on the schematic |
-| Worst gate oxide ratio, \|Vgs\| / 1.95 V of the input devices of both stages, at every setting up to +9 dBm (design review R4-4) | at most 1 | 0.94689 |  | ss_cold_hv | 0.94689 | 0.94689 | met on the schematic |
+| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.91702 |  | ss_cold_hv | 0.91702 | 0.91702 | met on the schematic |
+| Output at PWR = 2 against full power (PWR = 3) at the rated +3 dBm drive, same corner: -3 dB within 1 dB (design review R4-2) | at least -4, at most -2 | -2.7151 | dB | ss_cold_hv | -2.7151 | -2.7151 | met on the schematic |
+| Output at PWR = 1 against full power at the rated +3 dBm drive, same corner: -6 dB within 1 dB (design review R4-2) | at least -7, at most -5 | -5.8533 | dB | ss_cold_hv | -5.8533 | -5.8533 | met on the schematic |
+| Output at PWR = 0 against full power at the rated +3 dBm drive, same corner: -9 dB within 1 dB (design review R4-2) | at least -10, at most -8 | -8.3943 | dB | ss_cold_hv | -8.3943 | -8.3943 | met on the schematic |
+| PAE at each lower setting at +3 dBm minus full power's PAE at the same output from its drive sweep, the least of the three | at least 0 | -0.4006 | points | ss_cold_hv | -0.4006 | -0.4006 | missed on the schematic |
+| Driver's op/on amplitude at +3 dBm and its small-signal gain at each lower setting against full power's, the largest deviation: the tank stays tuned (design review R4-1) | at most 1 | 0.16667 | dB | ss_cold_hv | 0.16667 | 0.16667 | met on the schematic |
+| Worst stress ratio of both stages at every setting up to the absolute maximum input, +9 dBm, 3 dB or more past full power's compression (design review R4-4) | at most 1 | 0.91042 |  | ss_cold_hv | 0.91042 | 0.91042 | met on the schematic |
+| Worst gate oxide ratio, \|Vgs\| / 1.95 V of the input devices of both stages, at every setting up to +9 dBm (design review R4-4) | at most 1 | 0.93864 |  | ss_cold_hv | 0.93864 | 0.93864 | met on the schematic |
 | Level shifter flips both ways, worst 50 % delay, at VDD 3.0/3.6 V with VDIG 1.62/1.98 V (design review finding 5) | at most 4 | 2.5702 | ns | ss_cold_hv vdd=3.0 vdig=1.62 | 2.0118 | 2.5702 | met on the schematic |
 | IREF pin in power-down, reference off, held by the keeper a little under its run voltage: neither shunted to 0 V nor floating (design review finding 4, R3-1) | at least 0.5, at most 1.5 | 0.74687 | V | ss_cold_hv temp=85 | 0.74687 | 0.74687 | met on the schematic |
-| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 51.815 | deg | ss_cold_hv | 51.815 | 51.815 | met on the schematic |
-| Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -16.464 | dB | ss_cold_hv setting=3 | -16.467 | -16.464 | met on the schematic |
+| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 51.814 | deg | ss_cold_hv | 51.814 | 51.814 | met on the schematic |
+| Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -16.049 | dB | ss_cold_hv setting=3 | -16.052 | -16.049 | met on the schematic |
 | Each output side's quiescent current within 15 % of the replica's times the slices on, worse side, every setting (design review R4-5) | at most 15 | 8.5749 | % | ss_cold_hv setting=0 | 3.2621 | 8.5749 | met on the schematic |
 | Quiescent current of a side at full power within 15 % of 0.2 I1 = 7.16 mA, the load line's class-AB bias | at least 6.09, at most 8.23 | 7.5772 | mA | ss_cold_hv | 7.5772 | 7.5772 | met on the schematic |
-| Output power at 1 dB compression at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 15 | 21.078 | dBm | ss_cold_hv f0=2483500000.0 | 21.078 | 21.64 | met on the schematic |
-| PAE at the 1 dB compression point at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 20 | 37.961 | % | ss_cold_hv f0=2483500000.0 | 37.961 | 42.981 | met on the schematic |
-| Small-signal gain at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 14 | 19.68 | dB | ss_cold_hv f0=2483500000.0 | 19.68 | 21.595 | met on the schematic |
-| Small-signal gain at 2.400 GHz at ff_hot (design review R5-2) | at least 14 | 21.595 | dB | ss_cold_hv f0=2400000000.0 | 21.595 | 21.595 | met on the schematic |
+| Output power at 1 dB compression at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 15 | 21.033 | dBm | ss_cold_hv f0=2483500000.0 | 21.033 | 21.633 | met on the schematic |
+| PAE at the 1 dB compression point at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 20 | 37.747 | % | ss_cold_hv f0=2483500000.0 | 37.747 | 42.944 | met on the schematic |
+| Small-signal gain at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 14 | 19.511 | dB | ss_cold_hv f0=2483500000.0 | 19.511 | 21.497 | met on the schematic |
+| Small-signal gain at 2.45 GHz with VDD at 3.0 V and VDIG at 1.62 V; at ff_hot (ff, 85 C, RC low) the least gain in the specification's ranges | at least 14 | 19.156 | dB | ss_cold_hv vdd=3.0 vdig=1.62 | 19.156 | 19.156 | met on the schematic |
+| Small-signal gain at 2.400 GHz at ff_hot (design review R5-2) | at least 14 | 21.497 | dB | ss_cold_hv f0=2400000000.0 | 21.497 | 21.497 | met on the schematic |
 
 ## ff_hot_lv
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 18.361 | dBm | ff_hot_lv | 18.361 | 18.361 | met on the schematic |
-| Power-added efficiency at the 1 dB compression point | at least 20 | 32.963 | % | ff_hot_lv | 32.963 | 32.963 | met on the schematic |
-| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 14.291 | dB | ff_hot_lv | 14.291 | 14.291 | met on the schematic |
-| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 0.72584 |  | ff_hot_lv | 0.72584 | 0.72584 | met on the schematic |
+| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 18.414 | dBm | ff_hot_lv | 18.414 | 18.414 | met on the schematic |
+| Power-added efficiency at the 1 dB compression point | at least 20 | 33.206 | % | ff_hot_lv | 33.206 | 33.206 | met on the schematic |
+| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 14.358 | dB | ff_hot_lv | 14.358 | 14.358 | met on the schematic |
+| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 0.72849 |  | ff_hot_lv | 0.72849 | 0.72849 | met on the schematic |
 | Power-down supply current at 85 C, VDD and VDIG together | at most 5 | 1.129 | uA | ff_hot_lv temp=85 | 1.129 | 1.129 | met on the schematic |
 | Least Edwards-Sinsky mu factor, 50 ohm input to 50 ohm output, 0.1 to 10 GHz, enabled | at least 1 | 1.039 |  | ff_hot_lv | 1.039 | 1.039 | met on the schematic |
-| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.73428 |  | ff_hot_lv | 0.73428 | 0.73428 | met on the schematic |
-| Output at PWR = 2 against full power (PWR = 3) at the rated +3 dBm drive, same corner: -3 dB within 1 dB (design review R4-2) | at least -4, at most -2 | -3.2227 | dB | ff_hot_lv | -3.2227 | -3.2227 | met on the schematic |
-| Output at PWR = 1 against full power at the rated +3 dBm drive, same corner: -6 dB within 1 dB (design review R4-2) | at least -7, at most -5 | -6.4692 | dB | ff_hot_lv | -6.4692 | -6.4692 | met on the schematic |
-| Output at PWR = 0 against full power at the rated +3 dBm drive, same corner: -9 dB within 1 dB (design review R4-2) | at least -10, at most -8 | -9.0816 | dB | ff_hot_lv | -9.0816 | -9.0816 | met on the schematic |
-| PAE at each lower setting at +3 dBm minus full power's PAE at the same output from its drive sweep, the least of the three | at least 0 | -1.2455 | points | ff_hot_lv | -1.2455 | -1.2455 | missed on the schematic |
-| Driver's op/on amplitude at +3 dBm and its small-signal gain at each lower setting against full power's, the largest deviation: the tank stays tuned (design review R4-1) | at most 1 | 0.084244 | dB | ff_hot_lv | 0.084244 | 0.084244 | met on the schematic |
-| Worst stress ratio of both stages at every setting up to the absolute maximum input, +9 dBm, 3 dB or more past full power's compression (design review R4-4) | at most 1 | 0.72394 |  | ff_hot_lv | 0.72394 | 0.72394 | met on the schematic |
-| Worst gate oxide ratio, \|Vgs\| / 1.95 V of the input devices of both stages, at every setting up to +9 dBm (design review R4-4) | at most 1 | 0.75562 |  | ff_hot_lv | 0.75562 | 0.75562 | met on the schematic |
+| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.73732 |  | ff_hot_lv | 0.73732 | 0.73732 | met on the schematic |
+| Output at PWR = 2 against full power (PWR = 3) at the rated +3 dBm drive, same corner: -3 dB within 1 dB (design review R4-2) | at least -4, at most -2 | -3.1848 | dB | ff_hot_lv | -3.1848 | -3.1848 | met on the schematic |
+| Output at PWR = 1 against full power at the rated +3 dBm drive, same corner: -6 dB within 1 dB (design review R4-2) | at least -7, at most -5 | -6.4019 | dB | ff_hot_lv | -6.4019 | -6.4019 | met on the schematic |
+| Output at PWR = 0 against full power at the rated +3 dBm drive, same corner: -9 dB within 1 dB (design review R4-2) | at least -10, at most -8 | -8.9962 | dB | ff_hot_lv | -8.9962 | -8.9962 | met on the schematic |
+| PAE at each lower setting at +3 dBm minus full power's PAE at the same output from its drive sweep, the least of the three | at least 0 | -1.2212 | points | ff_hot_lv | -1.2212 | -1.2212 | missed on the schematic |
+| Driver's op/on amplitude at +3 dBm and its small-signal gain at each lower setting against full power's, the largest deviation: the tank stays tuned (design review R4-1) | at most 1 | 0.1314 | dB | ff_hot_lv | 0.1314 | 0.1314 | met on the schematic |
+| Worst stress ratio of both stages at every setting up to the absolute maximum input, +9 dBm, 3 dB or more past full power's compression (design review R4-4) | at most 1 | 0.72521 |  | ff_hot_lv | 0.72521 | 0.72521 | met on the schematic |
+| Worst gate oxide ratio, \|Vgs\| / 1.95 V of the input devices of both stages, at every setting up to +9 dBm (design review R4-4) | at most 1 | 0.76078 |  | ff_hot_lv | 0.76078 | 0.76078 | met on the schematic |
 | Level shifter flips both ways, worst 50 % delay, at VDD 3.0/3.6 V with VDIG 1.62/1.98 V (design review finding 5) | at most 4 | 2.3983 | ns | ff_hot_lv vdd=3.0 vdig=1.62 | 1.9871 | 2.3983 | met on the schematic |
 | IREF pin in power-down, reference off, held by the keeper a little under its run voltage: neither shunted to 0 V nor floating (design review finding 4, R3-1) | at least 0.5, at most 1.5 | 0.6669 | V | ff_hot_lv temp=85 | 0.6669 | 0.6669 | met on the schematic |
-| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 62.372 | deg | ff_hot_lv | 62.372 | 62.372 | met on the schematic |
-| Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -17.44 | dB | ff_hot_lv setting=3 | -17.45 | -17.44 | met on the schematic |
+| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 62.371 | deg | ff_hot_lv | 62.371 | 62.371 | met on the schematic |
+| Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -17.159 | dB | ff_hot_lv setting=3 | -17.168 | -17.159 | met on the schematic |
 | Each output side's quiescent current within 15 % of the replica's times the slices on, worse side, every setting (design review R4-5) | at most 15 | 6.5019 | % | ff_hot_lv setting=0 | 0.84073 | 6.5019 | met on the schematic |
 | Quiescent current of a side at full power within 15 % of 0.2 I1 = 7.16 mA, the load line's class-AB bias | at least 6.09, at most 8.23 | 7.1062 | mA | ff_hot_lv | 7.1062 | 7.1062 | met on the schematic |
-| Output power at 1 dB compression at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 15 | 17.765 | dBm | ff_hot_lv f0=2400000000.0 | 17.765 | 18.576 | met on the schematic |
-| PAE at the 1 dB compression point at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 20 | 29.094 | % | ff_hot_lv f0=2400000000.0 | 29.094 | 34.617 | met on the schematic |
-| Small-signal gain at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 14 | 13.422 | dB | ff_hot_lv f0=2400000000.0 | 13.422 | 14.604 | missed on the schematic |
-| Small-signal gain at 2.400 GHz at ff_hot (design review R5-2) | at least 14 | 13.422 | dB | ff_hot_lv f0=2400000000.0 | 13.422 | 13.422 | missed on the schematic |
+| Output power at 1 dB compression at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 15 | 17.865 | dBm | ff_hot_lv f0=2400000000.0 | 17.865 | 18.605 | met on the schematic |
+| PAE at the 1 dB compression point at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 20 | 29.533 | % | ff_hot_lv f0=2400000000.0 | 29.533 | 34.755 | met on the schematic |
+| Small-signal gain at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 14 | 13.553 | dB | ff_hot_lv f0=2400000000.0 | 13.553 | 14.624 | missed on the schematic |
+| Small-signal gain at 2.45 GHz with VDD at 3.0 V and VDIG at 1.62 V; at ff_hot (ff, 85 C, RC low) the least gain in the specification's ranges | at least 14 | 14.358 | dB | ff_hot_lv vdd=3.0 vdig=1.62 | 14.358 | 14.358 | met on the schematic |
+| Small-signal gain at 2.400 GHz at ff_hot (design review R5-2) | at least 14 | 13.553 | dB | ff_hot_lv f0=2400000000.0 | 13.553 | 13.553 | missed on the schematic |
 
 ## ss_rc_low
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 16.516 | dBm | ss_rc_low | 16.516 | 16.516 | met on the schematic |
-| Power-added efficiency at the 1 dB compression point | at least 20 | 25.376 | % | ss_rc_low | 25.376 | 25.376 | met on the schematic |
-| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 15.057 | dB | ss_rc_low | 15.057 | 15.057 | met on the schematic |
-| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 0.69513 |  | ss_rc_low | 0.69513 | 0.69513 | met on the schematic |
+| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 16.588 | dBm | ss_rc_low | 16.588 | 16.588 | met on the schematic |
+| Power-added efficiency at the 1 dB compression point | at least 20 | 25.642 | % | ss_rc_low | 25.642 | 25.642 | met on the schematic |
+| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 15.107 | dB | ss_rc_low | 15.107 | 15.107 | met on the schematic |
+| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 0.69532 |  | ss_rc_low | 0.69532 | 0.69532 | met on the schematic |
 | Power-down supply current at 85 C, VDD and VDIG together | at most 5 | 0.97812 | uA | ss_rc_low temp=85 | 0.97812 | 0.97812 | met on the schematic |
 | Least Edwards-Sinsky mu factor, 50 ohm input to 50 ohm output, 0.1 to 10 GHz, enabled | at least 1 | 1.0393 |  | ss_rc_low | 1.0393 | 1.0393 | met on the schematic |
-| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.75219 |  | ss_rc_low | 0.75219 | 0.75219 | met on the schematic |
-| Output at PWR = 2 against full power (PWR = 3) at the rated +3 dBm drive, same corner: -3 dB within 1 dB (design review R4-2) | at least -4, at most -2 | -3.3612 | dB | ss_rc_low | -3.3612 | -3.3612 | met on the schematic |
-| Output at PWR = 1 against full power at the rated +3 dBm drive, same corner: -6 dB within 1 dB (design review R4-2) | at least -7, at most -5 | -6.6993 | dB | ss_rc_low | -6.6993 | -6.6993 | met on the schematic |
-| Output at PWR = 0 against full power at the rated +3 dBm drive, same corner: -9 dB within 1 dB (design review R4-2) | at least -10, at most -8 | -9.3722 | dB | ss_rc_low | -9.3722 | -9.3722 | met on the schematic |
-| PAE at each lower setting at +3 dBm minus full power's PAE at the same output from its drive sweep, the least of the three | at least 0 | -1.3862 | points | ss_rc_low | -1.3862 | -1.3862 | missed on the schematic |
-| Driver's op/on amplitude at +3 dBm and its small-signal gain at each lower setting against full power's, the largest deviation: the tank stays tuned (design review R4-1) | at most 1 | 0.25786 | dB | ss_rc_low | 0.25786 | 0.25786 | met on the schematic |
-| Worst stress ratio of both stages at every setting up to the absolute maximum input, +9 dBm, 3 dB or more past full power's compression (design review R4-4) | at most 1 | 0.70765 |  | ss_rc_low | 0.70765 | 0.70765 | met on the schematic |
-| Worst gate oxide ratio, \|Vgs\| / 1.95 V of the input devices of both stages, at every setting up to +9 dBm (design review R4-4) | at most 1 | 0.77689 |  | ss_rc_low | 0.77689 | 0.77689 | met on the schematic |
+| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.75438 |  | ss_rc_low | 0.75438 | 0.75438 | met on the schematic |
+| Output at PWR = 2 against full power (PWR = 3) at the rated +3 dBm drive, same corner: -3 dB within 1 dB (design review R4-2) | at least -4, at most -2 | -3.3329 | dB | ss_rc_low | -3.3329 | -3.3329 | met on the schematic |
+| Output at PWR = 1 against full power at the rated +3 dBm drive, same corner: -6 dB within 1 dB (design review R4-2) | at least -7, at most -5 | -6.6461 | dB | ss_rc_low | -6.6461 | -6.6461 | met on the schematic |
+| Output at PWR = 0 against full power at the rated +3 dBm drive, same corner: -9 dB within 1 dB (design review R4-2) | at least -10, at most -8 | -9.3014 | dB | ss_rc_low | -9.3014 | -9.3014 | met on the schematic |
+| PAE at each lower setting at +3 dBm minus full power's PAE at the same output from its drive sweep, the least of the three | at least 0 | -1.3618 | points | ss_rc_low | -1.3618 | -1.3618 | missed on the schematic |
+| Driver's op/on amplitude at +3 dBm and its small-signal gain at each lower setting against full power's, the largest deviation: the tank stays tuned (design review R4-1) | at most 1 | 0.31908 | dB | ss_rc_low | 0.31908 | 0.31908 | met on the schematic |
+| Worst stress ratio of both stages at every setting up to the absolute maximum input, +9 dBm, 3 dB or more past full power's compression (design review R4-4) | at most 1 | 0.70874 |  | ss_rc_low | 0.70874 | 0.70874 | met on the schematic |
+| Worst gate oxide ratio, \|Vgs\| / 1.95 V of the input devices of both stages, at every setting up to +9 dBm (design review R4-4) | at most 1 | 0.78121 |  | ss_rc_low | 0.78121 | 0.78121 | met on the schematic |
 | Level shifter flips both ways, worst 50 % delay, at VDD 3.0/3.6 V with VDIG 1.62/1.98 V (design review finding 5) | at most 4 | 3.0028 | ns | ss_rc_low vdd=3.0 vdig=1.62 | 2.4135 | 3.0028 | met on the schematic |
 | IREF pin in power-down, reference off, held by the keeper a little under its run voltage: neither shunted to 0 V nor floating (design review finding 4, R3-1) | at least 0.5, at most 1.5 | 0.72895 | V | ss_rc_low temp=85 | 0.72895 | 0.72895 | met on the schematic |
-| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 62.821 | deg | ss_rc_low | 62.821 | 62.821 | met on the schematic |
-| Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -17.342 | dB | ss_rc_low setting=3 | -17.351 | -17.342 | met on the schematic |
+| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 62.82 | deg | ss_rc_low | 62.82 | 62.82 | met on the schematic |
+| Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -17.074 | dB | ss_rc_low setting=3 | -17.083 | -17.074 | met on the schematic |
 | Each output side's quiescent current within 15 % of the replica's times the slices on, worse side, every setting (design review R4-5) | at most 15 | 7.6757 | % | ss_rc_low setting=0 | 2.1731 | 7.6757 | met on the schematic |
 | Quiescent current of a side at full power within 15 % of 0.2 I1 = 7.16 mA, the load line's class-AB bias | at least 6.09, at most 8.23 | 7.2006 | mA | ss_rc_low | 7.2006 | 7.2006 | met on the schematic |
-| Output power at 1 dB compression at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 15 | 15.804 | dBm | ss_rc_low f0=2400000000.0 | 15.804 | 16.751 | met on the schematic |
-| PAE at the 1 dB compression point at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 20 | 21.988 | % | ss_rc_low f0=2400000000.0 | 21.988 | 26.734 | met on the schematic |
-| Small-signal gain at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 14 | 14.296 | dB | ss_rc_low f0=2400000000.0 | 14.296 | 15.304 | met on the schematic |
-| Small-signal gain at 2.400 GHz at ff_hot (design review R5-2) | at least 14 | 14.296 | dB | ss_rc_low f0=2400000000.0 | 14.296 | 14.296 | met on the schematic |
+| Output power at 1 dB compression at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 15 | 15.932 | dBm | ss_rc_low f0=2400000000.0 | 15.932 | 16.788 | met on the schematic |
+| PAE at the 1 dB compression point at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 20 | 22.417 | % | ss_rc_low f0=2400000000.0 | 22.417 | 26.872 | met on the schematic |
+| Small-signal gain at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 14 | 14.409 | dB | ss_rc_low f0=2400000000.0 | 14.409 | 15.309 | met on the schematic |
+| Small-signal gain at 2.45 GHz with VDD at 3.0 V and VDIG at 1.62 V; at ff_hot (ff, 85 C, RC low) the least gain in the specification's ranges | at least 14 | 15.107 | dB | ss_rc_low vdd=3.0 vdig=1.62 | 15.107 | 15.107 | met on the schematic |
+| Small-signal gain at 2.400 GHz at ff_hot (design review R5-2) | at least 14 | 14.409 | dB | ss_rc_low f0=2400000000.0 | 14.409 | 14.409 | met on the schematic |
 
 ## ff_rc_high
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 21.677 | dBm | ff_rc_high | 21.677 | 21.677 | met on the schematic |
-| Power-added efficiency at the 1 dB compression point | at least 20 | 41.337 | % | ff_rc_high | 41.337 | 41.337 | met on the schematic |
-| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 20.934 | dB | ff_rc_high | 20.934 | 20.934 | met on the schematic |
-| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 1.0342 |  | ff_rc_high | 1.0342 | 1.0342 | missed on the schematic |
+| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 21.663 | dBm | ff_rc_high | 21.663 | 21.663 | met on the schematic |
+| Power-added efficiency at the 1 dB compression point | at least 20 | 41.265 | % | ff_rc_high | 41.265 | 41.265 | met on the schematic |
+| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 20.794 | dB | ff_rc_high | 20.794 | 20.794 | met on the schematic |
+| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 1.0263 |  | ff_rc_high | 1.0263 | 1.0263 | missed on the schematic |
 | Power-down supply current at 85 C, VDD and VDIG together | at most 5 | 1.5318 | uA | ff_rc_high temp=85 | 1.5318 | 1.5318 | met on the schematic |
 | Least Edwards-Sinsky mu factor, 50 ohm input to 50 ohm output, 0.1 to 10 GHz, enabled | at least 1 | 1.0383 |  | ff_rc_high | 1.0383 | 1.0383 | met on the schematic |
-| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.97226 |  | ff_rc_high | 0.97226 | 0.97226 | met on the schematic |
-| Output at PWR = 2 against full power (PWR = 3) at the rated +3 dBm drive, same corner: -3 dB within 1 dB (design review R4-2) | at least -4, at most -2 | -2.0488 | dB | ff_rc_high | -2.0488 | -2.0488 | met on the schematic |
-| Output at PWR = 1 against full power at the rated +3 dBm drive, same corner: -6 dB within 1 dB (design review R4-2) | at least -7, at most -5 | -4.9014 | dB | ff_rc_high | -4.9014 | -4.9014 | missed on the schematic |
-| Output at PWR = 0 against full power at the rated +3 dBm drive, same corner: -9 dB within 1 dB (design review R4-2) | at least -10, at most -8 | -7.3194 | dB | ff_rc_high | -7.3194 | -7.3194 | missed on the schematic |
-| PAE at each lower setting at +3 dBm minus full power's PAE at the same output from its drive sweep, the least of the three | at least 0 | -0.30588 | points | ff_rc_high | -0.30588 | -0.30588 | missed on the schematic |
-| Driver's op/on amplitude at +3 dBm and its small-signal gain at each lower setting against full power's, the largest deviation: the tank stays tuned (design review R4-1) | at most 1 | 0.2912 | dB | ff_rc_high | 0.2912 | 0.2912 | met on the schematic |
-| Worst stress ratio of both stages at every setting up to the absolute maximum input, +9 dBm, 3 dB or more past full power's compression (design review R4-4) | at most 1 | 1.0288 |  | ff_rc_high | 1.0288 | 1.0288 | missed on the schematic |
-| Worst gate oxide ratio, \|Vgs\| / 1.95 V of the input devices of both stages, at every setting up to +9 dBm (design review R4-4) | at most 1 | 0.99886 |  | ff_rc_high | 0.99886 | 0.99886 | met on the schematic |
+| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.96372 |  | ff_rc_high | 0.96372 | 0.96372 | met on the schematic |
+| Output at PWR = 2 against full power (PWR = 3) at the rated +3 dBm drive, same corner: -3 dB within 1 dB (design review R4-2) | at least -4, at most -2 | -2.1346 | dB | ff_rc_high | -2.1346 | -2.1346 | met on the schematic |
+| Output at PWR = 1 against full power at the rated +3 dBm drive, same corner: -6 dB within 1 dB (design review R4-2) | at least -7, at most -5 | -5.0126 | dB | ff_rc_high | -5.0126 | -5.0126 | met on the schematic |
+| Output at PWR = 0 against full power at the rated +3 dBm drive, same corner: -9 dB within 1 dB (design review R4-2) | at least -10, at most -8 | -7.4354 | dB | ff_rc_high | -7.4354 | -7.4354 | missed on the schematic |
+| PAE at each lower setting at +3 dBm minus full power's PAE at the same output from its drive sweep, the least of the three | at least 0 | -0.32422 | points | ff_rc_high | -0.32422 | -0.32422 | missed on the schematic |
+| Driver's op/on amplitude at +3 dBm and its small-signal gain at each lower setting against full power's, the largest deviation: the tank stays tuned (design review R4-1) | at most 1 | 0.27877 | dB | ff_rc_high | 0.27877 | 0.27877 | met on the schematic |
+| Worst stress ratio of both stages at every setting up to the absolute maximum input, +9 dBm, 3 dB or more past full power's compression (design review R4-4) | at most 1 | 1.0215 |  | ff_rc_high | 1.0215 | 1.0215 | missed on the schematic |
+| Worst gate oxide ratio, \|Vgs\| / 1.95 V of the input devices of both stages, at every setting up to +9 dBm (design review R4-4) | at most 1 | 0.99154 |  | ff_rc_high | 0.99154 | 0.99154 | met on the schematic |
 | Level shifter flips both ways, worst 50 % delay, at VDD 3.0/3.6 V with VDIG 1.62/1.98 V (design review finding 5) | at most 4 | 2.059 | ns | ff_rc_high vdd=3.0 vdig=1.62 | 1.6752 | 2.059 | met on the schematic |
 | IREF pin in power-down, reference off, held by the keeper a little under its run voltage: neither shunted to 0 V nor floating (design review finding 4, R3-1) | at least 0.5, at most 1.5 | 0.68573 | V | ff_rc_high temp=85 | 0.68573 | 0.68573 | met on the schematic |
-| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 50.063 | deg | ff_rc_high | 50.063 | 50.063 | met on the schematic |
-| Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -16.34 | dB | ff_rc_high setting=3 | -16.343 | -16.34 | met on the schematic |
+| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 50.062 | deg | ff_rc_high | 50.062 | 50.062 | met on the schematic |
+| Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -15.938 | dB | ff_rc_high setting=3 | -15.941 | -15.938 | met on the schematic |
 | Each output side's quiescent current within 15 % of the replica's times the slices on, worse side, every setting (design review R4-5) | at most 15 | 5.7195 | % | ff_rc_high setting=0 | 0.62921 | 5.7195 | met on the schematic |
 | Quiescent current of a side at full power within 15 % of 0.2 I1 = 7.16 mA, the load line's class-AB bias | at least 6.09, at most 8.23 | 7.3139 | mA | ff_rc_high | 7.3139 | 7.3139 | met on the schematic |
-| Output power at 1 dB compression at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 15 | 21.558 | dBm | ff_rc_high f0=2483500000.0 | 21.558 | 21.843 | met on the schematic |
-| PAE at the 1 dB compression point at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 20 | 39.682 | % | ff_rc_high f0=2483500000.0 | 39.682 | 43.475 | met on the schematic |
-| Small-signal gain at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 14 | 20.089 | dB | ff_rc_high f0=2483500000.0 | 20.089 | 21.876 | met on the schematic |
-| Small-signal gain at 2.400 GHz at ff_hot (design review R5-2) | at least 14 | 21.876 | dB | ff_rc_high f0=2400000000.0 | 21.876 | 21.876 | met on the schematic |
+| Output power at 1 dB compression at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 15 | 21.552 | dBm | ff_rc_high f0=2483500000.0 | 21.552 | 21.858 | met on the schematic |
+| PAE at the 1 dB compression point at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 20 | 39.639 | % | ff_rc_high f0=2483500000.0 | 39.639 | 43.536 | met on the schematic |
+| Small-signal gain at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 14 | 19.927 | dB | ff_rc_high f0=2483500000.0 | 19.927 | 21.796 | met on the schematic |
+| Small-signal gain at 2.45 GHz with VDD at 3.0 V and VDIG at 1.62 V; at ff_hot (ff, 85 C, RC low) the least gain in the specification's ranges | at least 14 | 19.541 | dB | ff_rc_high vdd=3.0 vdig=1.62 | 19.541 | 19.541 | met on the schematic |
+| Small-signal gain at 2.400 GHz at ff_hot (design review R5-2) | at least 14 | 21.796 | dB | ff_rc_high f0=2400000000.0 | 21.796 | 21.796 | met on the schematic |
 
 ## tt_cool_hv
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 20.829 | dBm | tt_cool_hv | 20.829 | 20.829 | met on the schematic |
-| Power-added efficiency at the 1 dB compression point | at least 20 | 41.558 | % | tt_cool_hv | 41.558 | 41.558 | met on the schematic |
-| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 20.112 | dB | tt_cool_hv | 20.112 | 20.112 | met on the schematic |
-| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 0.88339 |  | tt_cool_hv | 0.88339 | 0.88339 | met on the schematic |
+| Output power at 1 dB compression, 2.45 GHz, into 50 ohm | at least 15 | 20.833 | dBm | tt_cool_hv | 20.833 | 20.833 | met on the schematic |
+| Power-added efficiency at the 1 dB compression point | at least 20 | 41.567 | % | tt_cool_hv | 41.567 | 41.567 | met on the schematic |
+| Small-signal transducer gain, 50 ohm source to 50 ohm load | at least 14 | 20.051 | dB | tt_cool_hv | 20.051 | 20.051 | met on the schematic |
+| Worst peak stress over rating (cascode gate-drain / 5.0 V, input-device drain / 1.95 V), 3 dB past compression, in power-down and through wake-up | at most 1 | 0.88157 |  | tt_cool_hv | 0.88157 | 0.88157 | met on the schematic |
 | Power-down supply current at 85 C, VDD and VDIG together | at most 5 | 1.2441 | uA | tt_cool_hv temp=85 | 1.2441 | 1.2441 | met on the schematic |
 | Least Edwards-Sinsky mu factor, 50 ohm input to 50 ohm output, 0.1 to 10 GHz, enabled | at least 1 | 1.0385 |  | tt_cool_hv | 1.0385 | 1.0385 | met on the schematic |
-| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.89397 |  | tt_cool_hv | 0.89397 | 0.89397 | met on the schematic |
-| Output at PWR = 2 against full power (PWR = 3) at the rated +3 dBm drive, same corner: -3 dB within 1 dB (design review R4-2) | at least -4, at most -2 | -2.1427 | dB | tt_cool_hv | -2.1427 | -2.1427 | met on the schematic |
-| Output at PWR = 1 against full power at the rated +3 dBm drive, same corner: -6 dB within 1 dB (design review R4-2) | at least -7, at most -5 | -5.0419 | dB | tt_cool_hv | -5.0419 | -5.0419 | met on the schematic |
-| Output at PWR = 0 against full power at the rated +3 dBm drive, same corner: -9 dB within 1 dB (design review R4-2) | at least -10, at most -8 | -7.4758 | dB | tt_cool_hv | -7.4758 | -7.4758 | missed on the schematic |
-| PAE at each lower setting at +3 dBm minus full power's PAE at the same output from its drive sweep, the least of the three | at least 0 | -0.36245 | points | tt_cool_hv | -0.36245 | -0.36245 | missed on the schematic |
-| Driver's op/on amplitude at +3 dBm and its small-signal gain at each lower setting against full power's, the largest deviation: the tank stays tuned (design review R4-1) | at most 1 | 0.52873 | dB | tt_cool_hv | 0.52873 | 0.52873 | met on the schematic |
-| Worst stress ratio of both stages at every setting up to the absolute maximum input, +9 dBm, 3 dB or more past full power's compression (design review R4-4) | at most 1 | 0.89282 |  | tt_cool_hv | 0.89282 | 0.89282 | met on the schematic |
-| Worst gate oxide ratio, \|Vgs\| / 1.95 V of the input devices of both stages, at every setting up to +9 dBm (design review R4-4) | at most 1 | 0.94105 |  | tt_cool_hv | 0.94105 | 0.94105 | met on the schematic |
+| Worst input-device gate oxide stress \|Vgs\| / 1.95 V, over the stress bench's whole run (design review finding 3) | at most 1 | 0.8913 |  | tt_cool_hv | 0.8913 | 0.8913 | met on the schematic |
+| Output at PWR = 2 against full power (PWR = 3) at the rated +3 dBm drive, same corner: -3 dB within 1 dB (design review R4-2) | at least -4, at most -2 | -2.1634 | dB | tt_cool_hv | -2.1634 | -2.1634 | met on the schematic |
+| Output at PWR = 1 against full power at the rated +3 dBm drive, same corner: -6 dB within 1 dB (design review R4-2) | at least -7, at most -5 | -5.057 | dB | tt_cool_hv | -5.057 | -5.057 | met on the schematic |
+| Output at PWR = 0 against full power at the rated +3 dBm drive, same corner: -9 dB within 1 dB (design review R4-2) | at least -10, at most -8 | -7.4825 | dB | tt_cool_hv | -7.4825 | -7.4825 | missed on the schematic |
+| PAE at each lower setting at +3 dBm minus full power's PAE at the same output from its drive sweep, the least of the three | at least 0 | -0.36961 | points | tt_cool_hv | -0.36961 | -0.36961 | missed on the schematic |
+| Driver's op/on amplitude at +3 dBm and its small-signal gain at each lower setting against full power's, the largest deviation: the tank stays tuned (design review R4-1) | at most 1 | 0.56709 | dB | tt_cool_hv | 0.56709 | 0.56709 | met on the schematic |
+| Worst stress ratio of both stages at every setting up to the absolute maximum input, +9 dBm, 3 dB or more past full power's compression (design review R4-4) | at most 1 | 0.88997 |  | tt_cool_hv | 0.88997 | 0.88997 | met on the schematic |
+| Worst gate oxide ratio, \|Vgs\| / 1.95 V of the input devices of both stages, at every setting up to +9 dBm (design review R4-4) | at most 1 | 0.93996 |  | tt_cool_hv | 0.93996 | 0.93996 | met on the schematic |
 | Level shifter flips both ways, worst 50 % delay, at VDD 3.0/3.6 V with VDIG 1.62/1.98 V (design review finding 5) | at most 4 | 2.4182 | ns | tt_cool_hv vdd=3.0 vdig=1.62 | 1.9453 | 2.4182 | met on the schematic |
 | IREF pin in power-down, reference off, held by the keeper a little under its run voltage: neither shunted to 0 V nor floating (design review finding 4, R3-1) | at least 0.5, at most 1.5 | 0.71189 | V | tt_cool_hv temp=85 | 0.71189 | 0.71189 | met on the schematic |
-| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 54.847 | deg | tt_cool_hv | 54.847 | 54.847 | met on the schematic |
-| Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -26.869 | dB | tt_cool_hv setting=0 | -26.871 | -26.869 | met on the schematic |
+| Phase margin of the replica mirror loop (M1r, M2r, follower, vb1 and both sides' gate bias), Tian's probe, run state, the least of the four output-power settings (design review R3-4, R4-5) | at least 45 | 54.846 | deg | tt_cool_hv | 54.846 | 54.846 | met on the schematic |
+| Input match at 2.45 GHz at every output-power setting (design review R4-1) | at most -10 | -50.3 | dB | tt_cool_hv setting=0 | -50.784 | -50.3 | met on the schematic |
 | Each output side's quiescent current within 15 % of the replica's times the slices on, worse side, every setting (design review R4-5) | at most 15 | 7.2587 | % | tt_cool_hv setting=0 | 1.1874 | 7.2587 | met on the schematic |
 | Quiescent current of a side at full power within 15 % of 0.2 I1 = 7.16 mA, the load line's class-AB bias | at least 6.09, at most 8.23 | 7.3879 | mA | tt_cool_hv | 7.3879 | 7.3879 | met on the schematic |
-| Output power at 1 dB compression at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 15 | 20.732 | dBm | tt_cool_hv f0=2483500000.0 | 20.732 | 20.759 | met on the schematic |
-| PAE at the 1 dB compression point at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 20 | 40.836 | % | tt_cool_hv f0=2400000000.0 | 40.836 | 40.856 | met on the schematic |
-| Small-signal gain at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 14 | 19.76 | dB | tt_cool_hv f0=2483500000.0 | 19.76 | 20.152 | met on the schematic |
-| Small-signal gain at 2.400 GHz at ff_hot (design review R5-2) | at least 14 | 20.152 | dB | tt_cool_hv f0=2400000000.0 | 20.152 | 20.152 | met on the schematic |
+| Output power at 1 dB compression at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 15 | 20.717 | dBm | tt_cool_hv f0=2483500000.0 | 20.717 | 20.796 | met on the schematic |
+| PAE at the 1 dB compression point at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 20 | 40.776 | % | tt_cool_hv f0=2483500000.0 | 40.776 | 41.019 | met on the schematic |
+| Small-signal gain at the band edges, 2.400 and 2.4835 GHz (design review R5-2) | at least 14 | 19.654 | dB | tt_cool_hv f0=2483500000.0 | 19.654 | 20.179 | met on the schematic |
+| Small-signal gain at 2.45 GHz with VDD at 3.0 V and VDIG at 1.62 V; at ff_hot (ff, 85 C, RC low) the least gain in the specification's ranges | at least 14 | 18.967 | dB | tt_cool_hv vdd=3.0 vdig=1.62 | 18.967 | 18.967 | met on the schematic |
+| Small-signal gain at 2.400 GHz at ff_hot (design review R5-2) | at least 14 | 20.179 | dB | tt_cool_hv f0=2400000000.0 | 20.179 | 20.179 | met on the schematic |

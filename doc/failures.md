@@ -258,6 +258,20 @@ devices) missed three figures that the five corners meet. They stay open in `sig
 - **The -6 dB step at the cool, high-supply points.** -4.87 dB at ff_rc_high and -4.98 dB at tt, 3.45 V,
   0 C, where full power is least compressed at +3 dBm. The step's spread is the cause noted under "Step
   spread over the corners". Not fixed yet.
+- **Gain at 2.45 GHz at ff, 3.0 V, 85 C.** The gain row's least case in the stated ranges, which no
+  corner ran, fell from 14.36 to 14.09 dB (AC runs of the whole path at 2.45 GHz, extracted core) between
+  the design before the gates' fast charge and the one after it and M2r's 6 fingers. Putting the old parts
+  back one at a time in AC runs there: M2r at 6 fingers, which moved each side's Iq from 7.25 to 7.11 mA
+  (design value 7.16), 0.13 dB; the tank retuned for the switches, 4.16 against 4.19 nH, 0.07 dB; the
+  fast-charge switches themselves 0.02 dB and the rest of the new drawing 0.04 dB. Fix: the tank back at
+  4.19 nH (`C_OP_SWITCH` 0.218 pF), chosen against ss_hot's PAE at 2.4835 GHz, which falls about 0.25
+  points for each 0.03 nH. Iq stays at its design value and the switches stay for the wake. The gain
+  there is 14.36 dB on the compression bench (14.29 before), and the tank also raised the 2.400 GHz
+  gain at ff_hot_lv from 13.42 to 13.55 dB, lowered ff_rc_high's stress from 1.034 to 1.026 and
+  brought its -6 dB step into its window (-5.01 dB; `make crossings` on this design).
+- **Gain at 2.45 GHz read low by the stability bench.** Its S21 and S11 at 2.45 GHz came from a line
+  between the 50-a-decade sweep's points at 2.40 and 2.51 GHz: 13.80 dB for the gain at ff, 3.0 V,
+  85 C against 14.09 dB at 2.45 GHz itself. Fix: both are read at a point of the band's 5 MHz sweep.
 
 ## Layout and extraction of sbpa_core
 
