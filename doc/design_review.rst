@@ -228,9 +228,9 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
        length derived from it (60 periods). The driver's extraction budget belongs to its drawing,
        which is not built yet.
      - Own rows ``band_p1db``, ``band_pae`` and ``band_gain`` at 2.400 and 2.4835 GHz at ss_hot and
-       ``band_gain_low`` at 2.400 GHz at ff_hot (least P1dB 15.72 dBm, PAE 21.3 % and gain 15.00 dB at 2.4835 GHz, ss_hot; gain 15.13 dB at 2.400 GHz, ff_hot, CI run of commit 1f835a9). ``make crossings``
+       ``band_gain_low`` at 2.400 GHz at ff_hot (least P1dB 15.55 dBm, PAE 20.7 % and gain 14.66 dB at 2.4835 GHz, ss_hot; gain 14.95 dB at 2.400 GHz, ff_hot, CI run of commit 31b95d3). ``make crossings``
        (``doc/crossings.md``, extracted core, nominal devices) ran the band rows at the crossings: the ff_hot_lv crossing (3.0 V, 85 C, resistors
-       and capacitors low) gives 13.69 dB at 2.400 GHz, under 14, and stays open in ``signoff/pending``.
+       and capacitors low) gives 13.55 dB at 2.400 GHz, under 14, and stays open in ``signoff/pending``.
    * - R5-5
      - H3 into 50 ohm at +3 dBm is -23.0 to -19.9 dBc (+0.6 dBm) at ss_cold. A 3f0 trap sized at the
        typical MIM detunes to 6.96 or 7.80 GHz at the capacitor corners and does little at the slow
@@ -241,9 +241,10 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
        windings stay as tuned without it, and the trap takes most of the secondary's capacitor.
        Tuned at the cap-high corner, the fast corners sat 12 % over the notch (H3 -9.1 dBm at ff_cold);
        retuned windings cost 0.24 dB of P1dB at ss_hot (``doc/failures.md``).
-     - Own row ``h3`` (-12.5 dBm or lower under 8 mismatch samples at every corner, at most -10 dBm) on
+     - Own row ``h3`` (-12.2 dBm or lower under 8 mismatch samples at every corner, at most -10 dBm) on
        the ``h2`` row's runs; ``p1db`` and ``pae`` at ss_hot against the circuit without the trap
-       (0.17 dB and 0.95 point, at most 0.2 and 1), ``make notrap`` (``doc/harmonics.md``).
+       (0.17 dB and 0.95 point, at most 0.2 and 1), ``make notrap`` (``doc/harmonics.md``); CI run of
+       commit 31b95d3 and ``make notrap`` on it.
    * - R5-6
      - The output-power step follows full power's compression, which is largest between the corners:
        at 0 C and 3.45 V (tt) the three steps read -1.8, -4.6 and -7.3 dB, all outside their windows.
@@ -254,9 +255,9 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
        step table states the step's range over the corners and the crossings.
      - Own rows ``step_m3``, ``step_m6`` (met at every corner), ``step_m9`` and ``step_pae``
        (``out_of_reach``, in ``signoff/pending``); ``make crossings`` (``doc/crossings.md``). Over the
-       corners and the crossings the steps span -2.05 to -3.51, -4.90 to -6.84 and -7.32 to -9.52 dB (CI run
-       of commit 5e51e1e and ``make crossings`` on it). The -6 dB step leaves its window at ff_rc_high
-       (-4.90 dB), open in ``signoff/pending``.
+       corners and the crossings the steps span -2.13 to -3.54, -5.01 to -6.89 and -7.44 to -9.58 dB (CI run
+       of commit 31b95d3 and ``make crossings`` on it). The -6 dB step holds its window everywhere, by
+       0.01 dB at ff_rc_high (-5.01 dB).
    * - R5-7
      - Each side's Iq at the lowest setting under mismatch is the replica's 4 fingers against slice
        0's 40, and its error is wider than at full power; the mismatch row ran at full power only.
@@ -268,15 +269,15 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
        that joins M2r while a slice is off (22, 12, 8 and 4 fingers at PWR = 0 to 3) brought the schematic
        to 10.8 % at PWR = 0; it is not drawn.
      - Own row ``iq_mismatch`` at every setting, 8 samples each (worst 13.59 % at PWR = 0, 10.39, 8.88
-       and 6.64 % at PWR = 1, 2 and 3, tt, CI run of commit 5e51e1e).
+       and 6.64 % at PWR = 1, 2 and 3, tt, CI run of commit 31b95d3).
    * - R5-8
      - H2 depends on the output balun's symmetry: with one primary half 10 % longer, H2 reaches about
        -27.5 dBm at ss_cold against -30. The balun is the integrator's.
      - medium
      - The datasheet states the balance of the primary halves that keeps H2 at or under -30 dBm at
-       every corner (the halves within 5 % of each other; at 7 % ss_cold reads -30.4 dBm before mismatch).
+       every corner (the halves within 5 % of each other; at 7 % ss_cold reads -30.6 dBm before mismatch).
      - Printed row ``h2_unbalanced`` at ss_cold, the worst corner of ``make notrap``'s unbalanced runs,
-       with one half 5 and 10 % longer (-33.6 and -27.0 dBm in ``doc/harmonics.md``).
+       with one half 5 and 10 % longer (-33.9 and -27.2 dBm in ``doc/harmonics.md``).
    * - R6-1
      - At -20 dBm the wake read 118.0 ns at ss_hot: M1's gates charged from 0 V through Rcs alone,
        hidden at +3 dBm.
@@ -284,8 +285,8 @@ corner" means tt, ss_hot, ss_cold, ff_cold and ff_hot as the locked limits defin
      - A fast-charge switch around each slice's Rcs.
      - Own row ``wake_linear`` (-20 dBm, every corner): 60.0 to 78.4 ns.
    * - R7-1
-     - Gain at 2.45 GHz at ff, 3.0 V, 85 C, on no corner, fell 0.26 dB with the fast charge and M2r's 6
-       fingers (14.09 dB, AC).
+     - Gain at 2.45 GHz at ff, 3.0 V, 85 C fell 0.26 dB with the fast charge and M2r's 6 fingers
+       (14.09 dB, AC).
      - low
      - Driver tank back at 4.19 nH.
-     - Own row ``gain_lv``.
+     - Own row ``gain_lv``: 14.36 dB.

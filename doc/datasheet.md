@@ -102,7 +102,7 @@ the 5 uA limit would not be met.
 
 ## Electrical characteristics
 
-Every figure in this section is from the CI run of 2026-12-23 on commit 5e51e1e (`.ci/run` on a clean
+Every figure in this section is from the CI run of 2026-12-23 on commit 31b95d3 (`.ci/run` on a clean
 clone, which ran `signoff run` on both configurations of the project) unless it names another run. The
 figures are at full power (PWR = 3) unless they name a setting. Figures marked **extracted** are on
 sbpa_core's extracted netlist with the other blocks as schematics and lumped baluns and inductors.
@@ -124,21 +124,27 @@ and checked linear against -30 dBm within 0.05 dB. The rated drive is +3 dBm.
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| output power at 1 dB compression | 2.45 GHz | 16.19 | 20.02 | 20.85 | >= 15 | dBm | extracted |
-| PAE at P1dB | | 23.4 | 38.9 | 39.0 | >= 20 | % | extracted |
-| small-signal gain | -35 dBm in | 15.55 | 18.96 | 20.31 | >= 14 | dB | extracted |
-| output power at 1 dB compression | 2.400 and 2.4835 GHz, ss_hot | 15.64 | | 16.72 | >= 15 (own row) | dBm | extracted |
-| PAE at P1dB | 2.400 and 2.4835 GHz, ss_hot | 21.0 | | 26.0 | >= 20 (own row) | % | extracted |
-| small-signal gain | 2.400 and 2.4835 GHz, ss_hot; 2.400 GHz, ff_hot | 14.78 | | 16.42 | >= 14 (own rows) | dB | extracted |
-| output power, woken by the sequencer | +3 dBm in | 17.10 | 20.49 | 21.52 | >= 15 | dBm | extracted |
+| output power at 1 dB compression | 2.45 GHz | 16.13 | 20.02 | 20.92 | >= 15 | dBm | extracted |
+| PAE at P1dB | | 23.2 | 38.9 | 39.4 | >= 20 | % | extracted |
+| small-signal gain | -35 dBm in | 15.45 | 18.90 | 20.38 | >= 14 | dB | extracted |
+| small-signal gain | ff, 3.0 V, 85 C, RC low, -35 dBm in | 14.36 | | | >= 14 (own row) | dB | extracted |
+| output power at 1 dB compression | 2.400 and 2.4835 GHz, ss_hot | 15.55 | | 16.71 | >= 15 (own row) | dBm | extracted |
+| PAE at P1dB | 2.400 and 2.4835 GHz, ss_hot | 20.7 | | 26.0 | >= 20 (own row) | % | extracted |
+| small-signal gain | 2.400 and 2.4835 GHz, ss_hot; 2.400 GHz, ff_hot | 14.66 | | 16.36 | >= 14 (own rows) | dB | extracted |
+| output power, woken by the sequencer | +3 dBm in | 17.02 | 20.48 | 21.58 | >= 15 | dBm | extracted |
 | least mu, 0.1-10 GHz | run state | 1.038 | 1.039 | 1.039 | >= 1.0 | | extracted |
-| S11 at 2.45 GHz | every setting | -26.8 | -26.8 | -15.7 | <= -10 | dB | extracted |
-| second harmonic into 50 ohm | +3 dBm in, 8 mismatch samples at each corner | -77.6 | -70.5 to -54.6 | -49.8 | <= -30 (own row) | dBm | extracted |
-| third harmonic into 50 ohm | same runs | -33.8 | -27.9 to -24.0 | -12.5 | <= -10 (own row) | dBm | extracted |
-| sbpa_core alone, P1dB | through the driver's tank impedance | 18.21 | 19.85 | 21.13 | >= 15 | dBm | extracted |
+| S11 at 2.45 GHz | every setting | -44.0 | -44.0 | -15.3 | <= -10 | dB | extracted |
+| second harmonic into 50 ohm | +3 dBm in, 8 mismatch samples at each corner | -78.5 | -70.8 to -54.6 | -50.0 | <= -30 (own row) | dBm | extracted |
+| third harmonic into 50 ohm | same runs | -35.2 | -28.0 to -24.1 | -12.2 | <= -10 (own row) | dBm | extracted |
+| sbpa_core alone, P1dB | through the driver's tank impedance | 18.21 | 19.86 | 21.14 | >= 15 | dBm | extracted |
 
 The band edges' least P1dB, PAE and gain at ss_hot are at 2.4835 GHz; the gain at 2.400 GHz at ff_hot is
-14.81 dB. The least mu falls at the low end of the sweep, 0.1 GHz, where the passive baluns set it. The
+14.95 dB. The gain's least case in the stated ranges is ff at 3.0 V and 85 C with low resistors and
+capacitors, which the five corners skip: 14.36 dB at 2.45 GHz on the compression bench. The same run with
+a 1.7 ps time step instead of the bench's 13.6 ps gives 14.28 dB, and the stability bench's S21 there
+14.17 dB, so the bench reads this gain up to 0.19 dB high (`signoff sim signoff/sbpa.toml compression
+stability --corner ff_hot --at vdd=3.0 --at vdig=1.62` on this design, and its compression deck run again
+by hand with the finer step, extracted). The least mu falls at the low end of the sweep, 0.1 GHz, where the passive baluns set it. The
 hot corners have the least gain and ss_hot the least P1dB, because the gate switches' on-resistance and
 the driver's transconductance both fall hot.
 
@@ -150,30 +156,30 @@ bench, extracted. "Backed off" is full power's PAE at the same Pout, its drive r
 
 | corner | PWR | Pout, dBm | step, dB | PAE, % | full power backed off, PAE, % | Pdc, mW | Iq a side, mA | S11, dB |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3 | 20.43 |  | 40.6 |  | 267 | 7.31 | -26.8 |
-| tt | 2 | 18.01 | -2.41 | 29.6 | 29.5 | 207 | 4.67 | -26.8 |
-| tt | 1 | 15.06 | -5.36 | 19.1 | 19.2 | 158 | 3.07 | -26.8 |
-| tt | 0 | 12.61 | **-7.81** | 12.6 | 13.2 | 129 | 2.15 | -26.8 |
-| ss_hot | 3 | 16.99 |  | 26.0 |  | 185 | 7.21 | -15.7 |
-| ss_hot | 2 | 13.49 | -3.51 | 15.2 | 15.7 | 134 | 4.59 | -15.7 |
-| ss_hot | 1 | 10.16 | -6.84 | 8.2 | 9.2 | 102 | 3.01 | -15.7 |
-| ss_hot | 0 | 7.47 | -9.52 | 4.3 | 5.7 | 84 | 2.11 | -15.7 |
-| ss_cold | 3 | 20.17 |  | 41.0 |  | 249 | 7.08 | -16.5 |
-| ss_cold | 2 | 17.65 | -2.53 | 30.1 | 30.2 | 186 | 4.50 | -16.5 |
-| ss_cold | 1 | 14.55 | -5.62 | 19.1 | 19.5 | 139 | 2.94 | -16.5 |
-| ss_cold | 0 | 12.02 | -8.16 | 12.5 | 13.3 | 111 | 2.06 | -16.5 |
-| ff_cold | 3 | 21.56 |  | 42.4 |  | 333 | 7.32 | -16.7 |
-| ff_cold | 2 | 18.92 | -2.64 | 30.2 | 30.0 | 252 | 4.68 | -16.7 |
-| ff_cold | 1 | 15.72 | -5.84 | 19.0 | 19.0 | 187 | 3.09 | -16.7 |
-| ff_cold | 0 | 13.16 | -8.41 | 12.5 | 12.9 | 150 | 2.17 | -16.7 |
-| ff_hot | 3 | 18.83 |  | 28.5 |  | 261 | 7.56 | -17.4 |
-| ff_hot | 2 | 15.53 | -3.30 | 17.6 | 17.6 | 192 | 4.85 | -17.4 |
-| ff_hot | 1 | 12.25 | -6.58 | 10.1 | 10.5 | 146 | 3.21 | -17.4 |
-| ff_hot | 0 | 9.63 | -9.20 | 6.0 | 6.7 | 121 | 2.26 | -17.5 |
+| tt | 3 | 20.42 |  | 40.6 |  | 266 | 7.31 | -44.0 |
+| tt | 2 | 17.98 | -2.43 | 29.5 | 29.3 | 206 | 4.67 | -43.9 |
+| tt | 1 | 15.04 | -5.38 | 19.0 | 19.1 | 158 | 3.07 | -43.8 |
+| tt | 0 | 12.60 | **-7.82** | 12.6 | 13.1 | 128 | 2.15 | -43.8 |
+| ss_hot | 3 | 16.92 |  | 25.7 |  | 183 | 7.21 | -15.3 |
+| ss_hot | 2 | 13.37 | -3.54 | 14.9 | 15.5 | 132 | 4.59 | -15.3 |
+| ss_hot | 1 | 10.03 | -6.89 | 8.0 | 9.0 | 101 | 3.01 | -15.4 |
+| ss_hot | 0 | 7.34 | -9.58 | 4.1 | 5.5 | 83 | 2.11 | -15.4 |
+| ss_cold | 3 | 20.12 |  | 40.8 |  | 248 | 7.08 | -16.0 |
+| ss_cold | 2 | 17.51 | -2.61 | 29.6 | 29.7 | 184 | 4.50 | -16.0 |
+| ss_cold | 1 | 14.39 | -5.73 | 18.7 | 19.1 | 137 | 2.94 | -16.0 |
+| ss_cold | 0 | 11.86 | -8.27 | 12.2 | 12.9 | 110 | 2.06 | -16.0 |
+| ff_cold | 3 | 21.61 |  | 42.6 |  | 335 | 7.32 | -16.6 |
+| ff_cold | 2 | 19.05 | -2.56 | 30.8 | 30.5 | 255 | 4.68 | -16.6 |
+| ff_cold | 1 | 15.89 | -5.73 | 19.4 | 19.5 | 189 | 3.09 | -16.6 |
+| ff_cold | 0 | 13.33 | -8.28 | 12.9 | 13.2 | 152 | 2.17 | -16.6 |
+| ff_hot | 3 | 18.91 |  | 28.9 |  | 263 | 7.56 | -17.2 |
+| ff_hot | 2 | 15.65 | -3.26 | 17.9 | 17.9 | 194 | 4.85 | -17.2 |
+| ff_hot | 1 | 12.40 | -6.51 | 10.4 | 10.7 | 148 | 3.21 | -17.2 |
+| ff_hot | 0 | 9.79 | -9.12 | 6.2 | 6.9 | 122 | 2.26 | -17.2 |
 
 The step windows are -3, -6 and -9 dB within 1 dB, and a lower setting's PAE must be at least full
 power's backed off (own rows). The -3 and -6 dB steps are met at every corner. The -9 dB step misses at
-tt, and the step's PAE misses at every corner by 0.36-1.41 points; both are out of reach on the analysis
+tt, and the step's PAE misses at every corner by 0.35-1.43 points; both are out of reach on the analysis
 and attempts in `doc/failures.md` and stay open in `signoff/pending`. Each side's quiescent current is
 within 8.0 % of the slices on times 36 times the replica's current at every setting and corner.
 
@@ -182,16 +188,16 @@ ranges, nominal devices, extracted), the steps at +3 dBm span the following.
 
 | setting | window, dB | five corners, dB | corners and crossings, dB | outside the window |
 |---|---|---|---|---|
-| PWR = 2 | -4 to -2 | -2.41 to -3.51 | -2.05 to -3.51 | none |
-| PWR = 1 | -7 to -5 | -5.36 to -6.84 | -4.90 to -6.84 | ff, 3.6 V, -40 C, RC high (-4.90) |
-| PWR = 0 | -10 to -8 | -7.81 to -9.52 | -7.32 to -9.52 | tt (-7.81); ff, 3.6 V, -40 C, RC high (-7.32); tt, 3.45 V, 0 C (-7.48) |
+| PWR = 2 | -4 to -2 | -2.43 to -3.54 | -2.13 to -3.54 | none |
+| PWR = 1 | -7 to -5 | -5.38 to -6.89 | -5.01 to -6.89 | none |
+| PWR = 0 | -10 to -8 | -7.82 to -9.58 | -7.44 to -9.58 | tt (-7.82); ff, 3.6 V, -40 C, RC high (-7.44); tt, 3.45 V, 0 C (-7.48) |
 
 The step is narrowest where full power is most compressed at +3 dBm, which is cold with a high supply.
 
 ### Harmonics
 
 Harmonics into 50 ohm at the rated +3 dBm drive, full power, the worst of 8 fixed-seed mismatch samples at
-each corner, from `make notrap` on the circuit of commit 5e51e1e, which is this design's (Harmonics with and
+each corner, from `make notrap` on the circuit of commit 31b95d3, which is this design's (Harmonics with and
 without the traps, extracted). The circuit without its second-harmonic traps has its output balun retuned
 without them, and the circuit without its third-harmonic trap has the secondary's capacitor in the trap's
 place. The unbalanced cases have one primary half of the output balun longer by the share given, nominal
@@ -199,46 +205,46 @@ devices, both traps in.
 
 | corner | H2, dBm (dBc) | H3, dBm (dBc) | H2 without the 2f0 traps, dBm | H3 without the 3f0 trap, dBm | H2, one half 5 % / 10 % longer, dBm |
 |---|---|---|---|---|---|
-| tt | -54.6 (-74.8) | -24.0 (-44.6) | -42.9 | -5.9 | -38.7 / -32.3 |
-| ss_hot | -53.3 (-70.0) | -27.2 (-44.2) | -45.7 | -13.2 | -40.0 / -33.7 |
-| ss_cold | -49.8 (-69.6) | -15.8 (-36.2) | -42.7 | 0.0 | -33.6 / -27.0 |
-| ff_cold | -53.3 (-74.4) | -12.5 (-34.3) | -43.5 | -3.5 | -36.7 / -31.6 |
-| ff_hot | -56.8 (-75.2) | -26.5 (-44.9) | -46.6 | -20.3 | -42.1 / -35.7 |
+| tt | -54.6 (-74.8) | -24.1 (-44.6) | -43.8 | -5.9 | -38.8 / -32.3 |
+| ss_hot | -53.4 (-70.0) | -27.5 (-44.4) | -45.8 | -13.5 | -40.0 / -33.7 |
+| ss_cold | -50.0 (-69.7) | -16.1 (-36.4) | -42.9 | -0.3 | -33.9 / -27.2 |
+| ff_cold | -53.0 (-74.1) | -12.2 (-34.1) | -42.5 | -3.1 | -36.1 / -31.2 |
+| ff_hot | -56.5 (-75.1) | -27.0 (-45.4) | -46.3 | -20.7 | -41.9 / -35.5 |
 | limit | <= -30 | <= -10 (own row) | | | |
 
 The limit of -10 dBm on H3 assumes the radio's board filter gives about 20 dB at 7.35 GHz, so the antenna
 sees -30 dBm or less. The output balun's primary halves must match within 5 % to keep H2 at or under -30
-dBm at every corner; at 7 % ss_cold reads -30.4 dBm. The third-harmonic trap costs 0.17 dB of P1dB and
-0.95 point of PAE at ss_hot, and the second-harmonic traps 0.47 dB and 2.75 points there (`make notrap`, the
+dBm at every corner; at 7 % ss_cold reads -30.6 dBm. The third-harmonic trap costs 0.17 dB of P1dB and
+0.95 point of PAE at ss_hot, and the second-harmonic traps 0.47 dB and 2.74 points there (`make notrap`, the
 same runs).
 
 ### Stress
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| peak stress over rating | +9 dBm in, 3 dB or more past compression, power-down, wake, EN falling | 0.70 | 0.84 | 0.91 | <= 1.0 | | extracted |
-| input-device gate oxide, \|Vgs\| / 1.95 V | same run | 0.77 | 0.86 | 0.87 | <= 1.0 | | extracted |
-| peak stress over rating, both stages | every setting, to +9 dBm | 0.70 | 0.84 | 0.90 | <= 1.0 | | extracted |
-| gate oxide, input devices of both stages | every setting, to +9 dBm | 0.79 | 0.90 | 0.90 | <= 1.0 | | extracted |
+| peak stress over rating | +9 dBm in, 3 dB or more past compression, power-down, wake, EN falling | 0.70 | 0.83 | 0.91 | <= 1.0 | | extracted |
+| input-device gate oxide, \|Vgs\| / 1.95 V | same run | 0.77 | 0.85 | 0.87 | <= 1.0 | | extracted |
+| peak stress over rating, both stages | every setting, to +9 dBm | 0.70 | 0.84 | 0.91 | <= 1.0 | | extracted |
+| gate oxide, input devices of both stages | every setting, to +9 dBm | 0.78 | 0.90 | 0.90 | <= 1.0 | | extracted |
 
 The stress ratio is the worst over time, both sides and both stages of the cascode's gate-drain voltage
 over 5.0 V and the input device's larger of Vds and Vdg over 1.95 V.
 
 The absolute maximum input is +9 dBm, at least 3 dB past full power's compression at every corner and
-setting (full power's input P1dB is at most +5.58 dBm, at ff_hot). At +9 dBm the stress rows read at most
+setting (full power's input P1dB is at most +5.57 dBm, at ff_hot). At +9 dBm the stress rows read at most
 0.91 at the five corners, at ff_hot. At the crossing at ff, 3.6 V, -40 C with high resistors and
-capacitors (`make crossings`, nominal devices) slice 0's M1 reaches 1.034 of its drain-gate rating, so
-+9 dBm is over that rating there, and the oxide ratio is 0.999. That crossing is open in `signoff/pending`.
+capacitors (`make crossings`, nominal devices) slice 0's M1 reaches 1.026 of its drain-gate rating, so
++9 dBm is over that rating there, and the oxide ratio is 0.992. That crossing is open in `signoff/pending`.
 
 ### Wake and bias
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| EN to output within 0.5 dB of final | FCCNT = 2 at 64 MHz, +3 dBm, IREF source as in Power-down and IREF | 53.1 | 54.3 | 59.6 | <= 100 | ns | extracted |
+| EN to output within 0.5 dB of final | FCCNT = 2 at 64 MHz, +3 dBm, IREF source as in Power-down and IREF | 53.1 | 54.3 | 60.0 | <= 100 | ns | extracted |
 | same, in linear operation | -20 dBm in | 60.0 | 64.9 | 78.4 | <= 100 (own row) | ns | extracted |
 | same, at PWR = 0 | +3 dBm, ss_hot only | | | 60.0 | <= 100 | ns | extracted |
-| self-bias start-up, every bias node within 2 % | +3 dBm run | 61.3 | 64.6 | 68.9 | <= 100 | ns | extracted |
-| g2 at release, off its final value | same run, one-period running mean | 0.18 | 0.36 | 0.50 | <= 2 | % | extracted |
+| self-bias start-up, every bias node within 2 % | +3 dBm run | 61.2 | 64.6 | 68.9 | <= 100 | ns | extracted |
+| g2 at release, off its final value | same run, one-period running mean | 0.18 | 0.36 | 0.49 | <= 2 | % | extracted |
 | replica loop phase margin | run state, every setting | 53.5 | 56.5 | 60.0 | >= 45 | degrees | extracted |
 | each side's Iq at full power | run state, no RF | 7.08 | 7.31 | 7.56 | 6.09-8.23 | mA | extracted |
 | each side's Iq against the slices on x 36 x the replica's | every setting | | 7.1 | 8.0 | <= 15 | % | extracted |
@@ -267,11 +273,11 @@ pin's whole current, against the kit's limits at 90 C (met4 6.8 mA/um average an
 
 | bus | average, mA | RMS, mA | segment | average, share of limit | RMS, share of limit | corner |
 |---|---|---|---|---|---|---|
-| dp, dn | 37.8 | 71.9 | met4, 8 um | 69 % | 60 % | ff_cold |
-| vss | 78.2 | 84.8 | met4, 12 um | 96 % | 47 % | ff_cold |
+| dp, dn | 38.2 | 72.3 | met4, 8 um | 70 % | 61 % | ff_cold |
+| vss | 78.9 | 85.7 | met4, 12 um | 97 % | 48 % | ff_cold |
 | vdd | 2.6 | 2.6 | met4, 2 um | 19 % | 9 % | ff_cold |
 
-The vss bus is at 96 % of its average limit at ff_cold's P1dB drive. The buses were not run at the
+The vss bus is at 97 % of its average limit at ff_cold's P1dB drive. The buses were not run at the
 absolute maximum input, where the average current is higher.
 
 ### Mismatch
@@ -280,10 +286,10 @@ Eight fixed-seed mismatch samples at tt in the same CI run (extracted) gave the 
 
 | parameter | range over 8 samples | limit | unit |
 |---|---|---|---|
-| output power at 1 dB compression | 19.85 to 20.23 | >= 15 | dBm |
-| stress ratio, compression bench to +9 dBm | 0.81 to 0.86 | <= 1.0 | |
+| output power at 1 dB compression | 19.86 to 20.24 | >= 15 | dBm |
+| stress ratio, compression bench to +9 dBm | 0.80 to 0.86 | <= 1.0 | |
 | each side's quiescent current against the slices on x 36 x the replica's, PWR = 3, 2, 1, 0 | 0.7-6.6, 0.8-8.9, 0.7-10.4, 2.3-13.6 | <= 15 | % |
-| second harmonic at +3 dBm | -91.0 to -74.8 | <= -35 (stretch) | dBc |
+| second harmonic at +3 dBm | -91.4 to -74.8 | <= -35 (stretch) | dBc |
 
 The lowest setting's Iq spread is the widest, because slice 0's 40 fingers face the replica's 4, and M2,
 which is not sliced, runs there at a lower current density than the replica's 6 fingers of M2r.
@@ -293,25 +299,24 @@ which is not sliced, runs there at a lower current density than the replica's 6 
 The crossings of the specified ranges that the five corners skip (slow and cold at 3.6 V, fast and hot
 at 3.0 V, passives against transistors at both ends, and tt at 0 C and 3.45 V, where the step is
 narrowest) were run outside CI on the extracted core with nominal devices (`make crossings`, Crossings of
-the specification's ranges, run on this design). Besides the step's out-of-reach rows, three figures miss
+the specification's ranges, run on this design). Besides the step's out-of-reach rows, two figures miss
 there, and each stays open in `signoff/pending`:
 
 | crossing | figure | value | limit |
 |---|---|---|---|
-| ff, 3.6 V, -40 C, RC high | stress ratio at +9 dBm (slice 0's M1 drain-gate), stress and step benches | 1.034, 1.029 | <= 1.0 |
-| ff, 3.0 V, 85 C, RC low | small-signal gain at 2.400 GHz | 13.42 dB | >= 14 dB |
-| ff, 3.6 V, -40 C, RC high | the -6 dB step at +3 dBm | -4.90 dB | -7 to -5 dB |
+| ff, 3.6 V, -40 C, RC high | stress ratio at +9 dBm (slice 0's M1 drain-gate), stress and step benches | 1.026, 1.022 | <= 1.0 |
+| ff, 3.0 V, 85 C, RC low | small-signal gain at 2.400 GHz | 13.55 dB | >= 14 dB |
 
 ### Model and logic
 
 | parameter | conditions | min | typ | max | limit | unit | source |
 |---|---|---|---|---|---|---|---|
-| model P1dB minus transistors | same corner, signed | -0.34 | -0.05 | -0.05 | within +-0.5 | dB | model against extracted |
-| model output at PWR = 1 minus transistors | +3 dBm in, same corner, signed | -0.34 | -0.34 | +0.21 | within +-0.5 (own row) | dB | model against extracted |
-| model wake minus transistors | FCCNT = 2, +3 dBm, the RF path with ideal sequencer edges | -2.5 | -1.0 | -0.5 | printed | ns | model against extracted |
+| model P1dB minus transistors | same corner, signed | -0.33 | -0.04 | -0.04 | within +-0.5 | dB | model against extracted |
+| model output at PWR = 1 minus transistors | +3 dBm in, same corner, signed | -0.35 | -0.35 | +0.16 | within +-0.5 (own row) | dB | model against extracted |
+| model wake minus transistors | FCCNT = 2, +3 dBm, the RF path with ideal sequencer edges | -2.1 | -1.1 | +0.1 | printed | ns | model against extracted |
 | same, in linear operation | -20 dBm in | -1.2 | -1.2 | +0.3 | printed | ns | model against extracted |
-| model P1dB | | 15.85 | 19.96 | 20.56 | >= 15, >= 17 at tt (own rows) | dBm | model |
-| two-tone IM3 at 6 dB back-off | total input power 6 dB under the input P1dB; optimistic, because the model's AM-PM is up to 5.2 degrees low at tt (Model) | -43.0 | -43.0 | -34.4 | <= -30 (stretch) | dBc | model |
+| model P1dB | | 15.80 | 19.98 | 20.66 | >= 15, >= 17 at tt (own rows) | dBm | model |
+| two-tone IM3 at 6 dB back-off | total input power 6 dB under the input P1dB; optimistic, because the model's AM-PM is up to 5.1 degrees low at tt (Model) | -43.2 | -43.2 | -34.4 | <= -30 (stretch) | dBc | model |
 | sequencer testbench failures | Icarus, RTL around the model | | 0 | | 0 | | RTL |
 | unknown outputs after reset | Icarus, RTL and netlist | | 0 | | 0 | | RTL, netlist |
 | worst setup slack | routed, slow and fast, 5 % derate | | 2.150 | | >= 0 | ns | routed |
@@ -329,8 +334,8 @@ The curves are drawn by `make plots` at tt from `signoff sim signoff/sbpa.toml c
 
 The output-power step at tt is drawn by `make plots` from the compression deck at each setting, swept
 from -20 to +9 dBm, extracted. At the rated +3 dBm the settings give 20.4, 18.0, 15.1 and 12.6 dBm, steps
-of -2.4, -5.3 and -7.8 dB. Against full power with its drive backed off to the same output, PAE at the
-rated drive is 0.16 point higher at PWR = 2 and 0.14 and 0.52 point lower at PWR = 1 and 0 (step bench,
+of -2.4, -5.4 and -7.8 dB. Against full power with its drive backed off to the same output, PAE at the
+rated drive is 0.16 point higher at PWR = 2 and 0.14 and 0.53 point lower at PWR = 1 and 0 (step bench,
 CI run).
 
 ![Pout against available input power at each PWR setting, and PAE against Pout beside full power backed off in drive, tt (extracted)](step_tt.png)
@@ -382,15 +387,15 @@ swing; a switch whose gate sat on the control line pinched off near the gate's p
 stage. The switches' loss loads the driver, whose drain resistor is therefore 2.4 kohm and its tail 7.0
 mA.
 
-The lower settings are nearly linear at +3 dBm, and at PWR = 1 and 0 their gain even rises by up to 1.3 dB
+The lower settings are nearly linear at +3 dBm, and at PWR = 1 and 0 their gain even rises by up to 1.4 dB
 there at tt (`make plots`, extracted), while full power is 0.5-2.5 dB compressed, depending on the corner's
-gain. Each step therefore moves by about 1.2-1.8 dB over the corners, against a window of 2 dB (step bench,
-CI run of commit 5e51e1e, extracted). The slices are set in whole fingers
+gain. Each step therefore moves by about 1.1-1.8 dB over the corners, against a window of 2 dB (step bench,
+CI run of commit 31b95d3, extracted). The slices are set in whole fingers
 (40, 18, 32 and 54) so that the -3 and -6 dB settings stay within 1 dB at the five corners. The -9 dB
-step then reads -7.81 dB at tt, and 38.5 fingers for slice 0 would centre it. It and the step's PAE are
+step then reads -7.82 dB at tt, and 38.5 fingers for slice 0 would centre it. It and the step's PAE are
 out of reach on the analysis and the attempts in `doc/failures.md` and stay in `signoff/pending`. At the
-crossings the spread is wider still: the -6 dB step reads -4.90 dB at ff, -40 C, 3.6 V with high
-resistors and capacitors (Output-power step, in Electrical characteristics). The replica is unchanged,
+crossings the spread is wider still: the -6 dB step reads -5.01 dB at ff, -40 C, 3.6 V with high
+resistors and capacitors, 0.01 dB inside its window (Output-power step, in Electrical characteristics). The replica is unchanged,
 so each side's quiescent current scales with the slices on.
 
 ### Second-harmonic trap
@@ -532,8 +537,9 @@ The drawn core's buses at each corner's P1dB drive are in Bus currents, in Elect
 The extraction adds about 0.44 pF on each drain and about 0.35 pF on each side's gates (the constants of
 `design/sizing.py`, taken from an extraction with slices of 40, 18, 32 and 54 fingers). The output balun
 and the driver's tank are tuned with these capacitances, which are named in `design/sizing.py` with the
-gate switches' share at op fitted by AC runs of the whole path with the extracted core, so the driver's
-tank inductance is 4.16 nH. The schematic of sbpa_core alone,
+gate switches' share at op set by runs of the whole path with the extracted core, so the driver's tank
+inductance is 4.19 nH. A larger tank raises the gain at ff, 3.0 V, 85 C, the least in the stated ranges,
+and lowers ss_hot's PAE at 2.4835 GHz, about 0.06 dB against 0.25 points for each 0.03 nH. The schematic of sbpa_core alone,
 which carries no wire loads, is therefore detuned, and only the extracted core is judged.
 
 ## Model
@@ -555,7 +561,7 @@ F is Rapp's law (gain g, saturated amplitude A, knee p) applied to a gain that s
 around the amplitude c. At full power (PWR = 3) k_P is 1 and d_P, c_P are the stage's own d_st, c_st. A
 lower setting has fewer M1 fingers on, so its gain is the share k_P of full power's while its saturated
 amplitude, which the load line sets, stays. Unloaded by compression, a lower setting shows the class-AB
-gain rise up to 1.3 dB at +3 dBm (tt, `make plots`, extracted), so each has its own d_P and c_P. Each stage also has Saleh's phase law,
+gain rise up to 1.4 dB at +3 dBm (tt, `make plots`, extracted), so each has its own d_P and c_P. Each stage also has Saleh's phase law,
 phi = alpha x^2 / (1 + beta x^2), which only the two-tone figure uses.
 
 The driver's envelope s(t) is 0 until drv_on and then rises as 1 - exp(-(t - t_on - t_d) / tau). While the
@@ -570,7 +576,7 @@ turn-on and settling. k_s and tau_s are fitted at FCCNT = 2, so other counts ext
 slice on, less each off slice's quiescent current, plus the driver's after drv_on, plus a linear and a
 square term in a_out. In power-down it is the power-down deck's VDD + VDIG + IREF at the corner, held at
 every temperature because the IREF keeper and the logic set it (1.20 uA at tt 27 C from the model bench and
-1.19 uA at tt 85 C from the power-down bench, CI run of commit 5e51e1e, extracted). Each stage's g and A move with VDD and temperature by first-order coefficients, and the other
+1.19 uA at tt 85 C from the power-down bench, CI run of commit 31b95d3, extracted). Each stage's g and A move with VDD and temperature by first-order coefficients, and the other
 parameters hold at the corner where they were fitted.
 
 The parameters come from simulations that the `model` bench makes at each corner, with sbpa_core
@@ -590,18 +596,18 @@ whole path's own compression search at full power and at PWR = 1 on transistors,
 
 | corner | P1dB, model / transistors, dBm | difference, dB | Pout at PWR = 1, +3 dBm, model / transistors, dBm | difference, dB | wake at +3 dBm, model / transistors, ns | wake at -20 dBm, model / transistors, ns | IM3, dBc | power-down, uA |
 |---|---|---|---|---|---|---|---|---|
-| tt | 19.96 / 20.02 | -0.05 | 14.73 / 15.07 | -0.34 | 52.4 / 53.5 | 64.1 / 65.3 | -43.0 | 1.20 |
-| ss_hot | 15.85 / 16.19 | -0.34 | 10.22 / 10.16 | +0.06 | 59.1 / 59.6 | 78.3 / 79.2 | -34.4 | 0.98 |
-| ss_cold | 19.30 / 19.56 | -0.26 | 14.58 / 14.55 | +0.03 | 51.6 / 52.2 | 61.9 / 61.6 | -39.5 | 1.06 |
-| ff_cold | 20.56 / 20.85 | -0.29 | 15.93 / 15.72 | +0.21 | 52.1 / 53.1 | 59.6 / 60.0 | -40.5 | 1.67 |
-| ff_hot | 20.14 / 20.31 | -0.17 | 12.33 / 12.25 | +0.08 | 55.9 / 58.4 | 66.7 / 67.3 | -42.8 | 1.53 |
+| tt | 19.98 / 20.02 | -0.04 | 14.69 / 15.04 | -0.35 | 52.4 / 53.5 | 64.1 / 65.3 | -43.2 | 1.20 |
+| ss_hot | 15.80 / 16.13 | -0.33 | 10.11 / 10.03 | +0.08 | 60.1 / 60.0 | 78.3 / 79.2 | -34.4 | 0.98 |
+| ss_cold | 19.28 / 19.51 | -0.23 | 14.45 / 14.39 | +0.06 | 51.6 / 52.2 | 61.9 / 61.6 | -39.7 | 1.06 |
+| ff_cold | 20.66 / 20.92 | -0.26 | 16.05 / 15.89 | +0.16 | 52.1 / 53.1 | 59.6 / 60.0 | -40.8 | 1.67 |
+| ff_hot | 20.20 / 20.37 | -0.17 | 12.43 / 12.40 | +0.03 | 56.3 / 58.4 | 66.6 / 67.3 | -43.0 | 1.53 |
 
-These are from the CI run of commit 5e51e1e (model against extracted, each corner's own fit). The limits
+These are from the CI run of commit 31b95d3 (model against extracted, each corner's own fit). The limits
 are +-0.5 dB on P1dB and on the PWR = 1 output (own row `model_step`). The wake is printed, not judged. The
 transistors' wake here is the RF path's from EN with ideal sequencer edges; the wake bench, with the
 sequencer's cells, reads 0.8 ns longer at tt at +3 dBm (54.3 ns) and 0.4 ns shorter at -20 dBm (64.9 ns).
 The model's small-signal gain agrees with the transistors' within 0.035 dB at every corner. With AM-AM alone
-the IM3 figures are 0.6-4.3 dB lower, so IM3 is an estimate that rests on the fitted AM-PM (see the record
+the IM3 figures are 0.7-4.3 dB lower, so IM3 is an estimate that rests on the fitted AM-PM (see the record
 below).
 
 On the design before the output-power step, the VDD and temperature terms were checked at tt against the
@@ -611,16 +617,16 @@ against 20.24 dBm. At 3.0 V it gave 18.94 dBm against 18.96 dBm (`--at vdd=3.0`)
 again on this design.
 
 The model's default parameters are the typical corner's (`model/sbpa_model_tt.svh`, written by `make
-model-defaults`). The sequencer's testbench uses them at +3 dBm. There the model is ready 37.9-53.2 ns
+model-defaults`). The sequencer's testbench uses them at +3 dBm. There the model is ready 37.9-53.1 ns
 after EN at FCCNT = 2 and 64 MHz, depending on EN's phase against CLK (52.4 ns for EN 1 ns after an edge),
-and its output at PWR = 2, 1 and 0 is 2.60, 5.68 and 8.23 dB under full power's, against the transistors'
-2.41, 5.36 and 7.81 dB at tt (`tb/logic.sh` and the step bench, run on this design).
+and its output at PWR = 2, 1 and 0 is 2.61, 5.70 and 8.25 dB under full power's, against the transistors'
+2.43, 5.38 and 7.82 dB at tt (`tb/logic.sh` and the step bench, run on this design).
 
 `make model-record` runs the whole path's AM-AM and AM-PM at tt in 24 levels against the model. Its
 record is Model against the transistors at tt (`doc/model_sweep.md`, with `doc/model_tt.png`), run on this design. AM-AM agrees within 0.17 dB, and P1dB on
-the 24 levels is 20.18 dBm against the model's 19.96 dBm. AM-PM on transistors peaks at 7.6 degrees near
+the 24 levels is 20.18 dBm against the model's 19.98 dBm. AM-PM on transistors peaks at 7.5 degrees near
 0 dBm in, while the model's, fitted on the blocks, reaches only 2.4 degrees. The model's phase is thus up to
-5.2 degrees low, and its IM3 figures, which rest on that phase, read optimistic.
+5.1 degrees low, and its IM3 figures, which rest on that phase, read optimistic.
 
 ## Sequencer
 
@@ -658,5 +664,5 @@ because it is asynchronous.
 | worst hold slack | 0.222 ns, the held PWR's own loop | fast |
 | routing DRC and antenna violations | 0 | |
 
-The slacks and violations are from the CI run of commit 5e51e1e; the cell count
+The slacks and violations are from the CI run of commit 31b95d3; the cell count
 and area are from the flow run made while the RTL was written (`make flow`).

@@ -241,8 +241,9 @@ the model bench's deck of the RF path woken by ideal sequencer edges (`tb/model_
   gain at ss_hot before the tank was retuned. Fix: the switch next to the off branch's, which brought the
   gates' wiring back within 5 fF of before, and the sizing's wiring constants taken from the new extraction.
   0.13 dB of small-signal gain stays lost at every corner after the retune (15.63 against 15.77 dB at
-  ss_hot, compression bench), from the switches' capacitance on the gates and on Rcs's far end; every row
-  still holds.
+  ss_hot, compression bench), put then on the switches' capacitance on the gates and on Rcs's far end;
+  every row still held. Taken apart later at ff, 3.0 V, 85 C, the switches themselves cost only 0.02 dB
+  there (see "Gain at 2.45 GHz at ff, 3.0 V, 85 C" under Crossings).
 
 ## Crossings
 
@@ -268,7 +269,9 @@ devices) missed three figures that the five corners meet. They stay open in `sig
   points for each 0.03 nH. Iq stays at its design value and the switches stay for the wake. The gain
   there is 14.36 dB on the compression bench (14.29 before), and the tank also raised the 2.400 GHz
   gain at ff_hot_lv from 13.42 to 13.55 dB, lowered ff_rc_high's stress from 1.034 to 1.026 and
-  brought its -6 dB step into its window (-5.01 dB; `make crossings` on this design).
+  brought its -6 dB step into its window (-5.01 dB; `make crossings` on this design). The out-of-reach
+  rows moved by less than a tenth: the -9 dB step from -9.52 to -9.58 dB at ss_hot and the step's PAE
+  from -1.40 to -1.43 points there (CI run of commit 31b95d3).
 - **Gain at 2.45 GHz read low by the stability bench.** Its S21 and S11 at 2.45 GHz came from a line
   between the 50-a-decade sweep's points at 2.40 and 2.51 GHz: 13.80 dB for the gain at ff, 3.0 V,
   85 C against 14.09 dB at 2.45 GHz itself. Fix: both are read at a point of the band's 5 MHz sweep.
