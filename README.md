@@ -50,7 +50,9 @@ figures. The clone had no `shared/` beside it, so its lock check read not applic
 figures are **extracted** for sbpa_core (Magic's extraction with its parallel fingers merged, `make
 extract`) and **schematic** for the other blocks, with lumped baluns, inductors and traps. The model's
 figures are **model**, each from its own fit at that corner, against the extracted circuit. Full power
-(PWR = 3) and the rated +3 dBm drive unless a row names a setting or a drive.
+(PWR = 3) and the rated +3 dBm drive unless a row names a setting or a drive. A later clean clone of commit
+2cd4dc1, which after 31b95d3 changes the documents and the model's typical defaults, printed every value
+of both configurations' `spec/values.csv` the same, in 10 min 41 s.
 
 | row (limit) | tt 3.3 V 27 C | ss_hot 3.0 V 85 C | ss_cold 3.0 V -40 C | ff_cold 3.6 V -40 C | ff_hot 3.6 V 85 C |
 |---|---|---|---|---|---|
@@ -155,7 +157,7 @@ are read from the file times of the run's own folders under `build/signoff/sbpa/
 wake runs, started first, took 311-320 s against 91-239 s in the clean-clone run of commit 5e51e1e (10 min
 48 s in all, in an earlier session on a machine of the same kind), on decks that differ only in the driver
 tank's inductance; the one compression run that the row `gain_lv` adds is among the last runs of the spec
-group.
+group. The clean clone of 2cd4dc1 printed 10 min 41 s, its spec group 552 s and its faults 50 s.
 
 ## Where the circuit departs from the plan
 
